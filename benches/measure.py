@@ -1,0 +1,191 @@
+# =============================================================================
+# measure.py        edge, frequency, duty, phase and power measures
+# =============================================================================
+"""Waveform measures shared by the command benches.
+
+Every function raises MeasureError rather than return a made-up value, so a
+bench that cannot measure fails.
+"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Waveform files
+# -----------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as {name: array}, time under 't'.
+
+    wrdata writes a time column before every vector, so a file of n vectors
+    has 2n columns; every time column must match the first.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: unreadable waveform file ({error})")
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    if data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasureError(f"{path}: time columns differ")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    waves = {"t": time}
+    for index, name in enumerate(names):
+        waves[name] = data[:, 2 * index + 1]
+    return waves
+
+
+def _check(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a sample is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+# -----------------------------------------------------------------------------
+# Edges
+# -----------------------------------------------------------------------------
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated."""
+    t, v = _check(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, start=None, stop=None, least_cycles=2):
+    """Mean frequency from the first to the last rising edge in [start, stop]."""
+    edges = crossings(t, v, level, "rise")
+    edges = _window(edges, start, stop)
+    if edges.size < least_cycles + 1:
+        raise MeasureError(f"{edges.size} rising edges, need {least_cycles + 1}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty(t, v, level, start=None, stop=None, least_cycles=2):
+    """Mean high time over whole periods, as a fraction of the period."""
+    rises = _window(crossings(t, v, level, "rise"), start, stop)
+    falls = crossings(t, v, level, "fall")
+    if rises.size < least_cycles + 1:
+        raise MeasureError(f"{rises.size} rising edges, need {least_cycles + 1}")
+    high = 0.0
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in one period")
+        high += inside[0] - first
+    return high / (rises[-1] - rises[0])
+
+
+def _window(edges, start, stop):
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    return edges
+
+
+# -----------------------------------------------------------------------------
+# Detector phase error
+# -----------------------------------------------------------------------------
+
+def phase_errors(ref_edges, fb_edges, period):
+    """FB edge time less its REF edge time, one value per REF edge.
+
+    Each REF edge is paired with the FB edge nearest to it, which must lie
+    within half a period; positive means FB lags REF.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no edges to pair")
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    nearest = np.searchsorted(fb_edges, ref_edges)
+    errors = []
+    for ref, index in zip(ref_edges, nearest):
+        candidates = [fb_edges[k] for k in (index - 1, index) if 0 <= k < fb_edges.size]
+        fb = min(candidates, key=lambda edge: abs(edge - ref))
+        if abs(fb - ref) >= period / 2:
+            raise MeasureError(f"no FB edge within half a period of REF at {ref:.4e} s")
+        errors.append(fb - ref)
+    return np.array(errors)
+
+
+def spread(values):
+    """Peak-to-peak of a sequence."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    return float(values.max() - values.min())
+
+
+def settled_from(errors, window, limit):
+    """First index from which every window of errors spreads at most limit.
+
+    Returns None where the last window still spreads more.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < window:
+        raise MeasureError(f"{errors.size} cycles, need {window}")
+    first = None
+    for start in range(errors.size - window, -1, -1):
+        if spread(errors[start:start + window]) > limit:
+            break
+        first = start
+    return first
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept; the first of equal ones."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values")
+    if any(math.isnan(value) for value in values):
+        raise MeasureError("a value is not a number")
+    return max(values, key=abs)
+
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+
+def mean_power(t, current, vdd, start, stop):
+    """Mean supply power over [start, stop], trapezoidal average.
+
+    current is the current into the supply source's positive node, as ngspice
+    gives it, so a load drawing from the supply shows a negative current.
+    """
+    t, current = _check(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("power window outside the waveform")
+    inside = (t >= start) & (t <= stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return -vdd * charge / (stop - start)

@@ -1,0 +1,163 @@
+# =============================================================================
+# test_measure.py        known-answer tests of the waveform measures
+# =============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def square(frequency, duty_fraction, delay, stop, step, rise=20e-12):
+    """Trapezoidal clock of 0/1.2 V with finite edges."""
+    t = np.arange(0.0, stop, step)
+    phase = ((t - delay) * frequency) % 1.0
+    period = 1.0 / frequency
+    high = duty_fraction * period
+    local = phase * period
+    v = np.where(local < rise, local / rise,
+                 np.where(local < high, 1.0,
+                          np.where(local < high + rise, 1.0 - (local - high) / rise, 0.0)))
+    v = np.where(t < delay, 0.0, v)
+    return t, 1.2 * v
+
+
+# edges
+
+def test_rising_edges_at_known_times():
+    t, v = square(1e9, 0.5, 0.1e-9, 5e-9, 1e-12)
+    rises = measure.crossings(t, v, 0.6, "rise")
+    expected = 0.1e-9 + 10e-12 + np.arange(rises.size) * 1e-9
+    assert rises.size == 5
+    assert np.allclose(rises, expected, atol=0.2e-12)
+
+
+def test_falling_edges_are_not_rising_edges():
+    t, v = square(1e9, 0.3, 0.0, 4e-9, 1e-12)
+    rises = measure.crossings(t, v, 0.6, "rise")
+    falls = measure.crossings(t, v, 0.6, "fall")
+    assert np.allclose(falls[:3] - rises[:3], 0.3e-9, atol=0.5e-12)
+
+
+def test_unknown_edge_fails():
+    t, v = square(1e9, 0.5, 0.0, 3e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, 0.6, "both")
+
+
+# frequency and duty
+
+def test_frequency_known_answer():
+    t, v = square(6.4e9, 0.5, 0.0, 4e-9, 0.5e-12)
+    assert measure.frequency(t, v, 0.6) == pytest.approx(6.4e9, rel=1e-3)
+
+
+def test_frequency_needs_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, np.zeros_like(t), 0.6)
+
+
+def test_duty_known_answer_both_sides_of_half():
+    for fraction in (0.4, 0.6):
+        t, v = square(3.2e9, fraction, 0.0, 5e-9, 0.25e-12)
+        assert measure.duty(t, v, 0.6) == pytest.approx(fraction, abs=0.002)
+
+
+def test_duty_of_inverted_clock_is_complement():
+    t, v = square(3.2e9, 0.4, 0.0, 5e-9, 0.25e-12)
+    assert measure.duty(t, 1.2 - v, 0.6) == pytest.approx(0.6, abs=0.002)
+
+
+# phase error
+
+def test_phase_error_sign_is_fb_minus_ref():
+    ref = np.arange(10) * 5e-9
+    late = measure.phase_errors(ref, ref + 150e-12, 5e-9)
+    early = measure.phase_errors(ref, ref - 150e-12, 5e-9)
+    assert np.allclose(late, 150e-12)
+    assert np.allclose(early, -150e-12)
+
+
+def test_phase_error_pairs_nearest_edge():
+    ref = np.arange(6) * 5e-9
+    fb = np.concatenate(([-5e-9 + 40e-12], ref + 40e-12, [30e-9 + 40e-12]))
+    assert np.allclose(measure.phase_errors(ref, fb, 5e-9), 40e-12)
+    assert np.allclose(measure.phase_errors(ref, fb - 80e-12, 5e-9), -40e-12)
+
+
+def test_phase_error_without_partner_fails():
+    ref = np.arange(4) * 5e-9
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, np.array([100e-9]), 5e-9)
+
+
+def test_spread_and_settling():
+    errors = np.concatenate((np.linspace(100e-12, 0, 30), np.full(40, 1e-12)))
+    assert measure.spread(errors[-20:]) == pytest.approx(0.0)
+    start = measure.settled_from(errors, 20, 5e-12)
+    assert 20 <= start <= 30
+    assert measure.settled_from(np.linspace(100e-12, 0, 40), 20, 5e-12) is None
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([-30.0, 20.0]) == -30.0
+    assert measure.worst([20.0, -30.0]) == -30.0
+    assert measure.worst([30.0, -20.0]) == 30.0
+    assert measure.worst([-20.0, 30.0]) == 30.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst([])
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")])
+
+
+# power
+
+def test_power_known_answer():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.where(t < 5e-9, -10e-3, -20e-3)
+    assert measure.mean_power(t, current, 1.2, 5e-9, 10e-9) == pytest.approx(24e-3, rel=1e-3)
+    assert measure.mean_power(t, current, 1.2, 0.0, 5e-9) == pytest.approx(12e-3, rel=2e-3)
+
+
+def test_power_window_outside_fails():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.mean_power(t, -np.ones_like(t), 1.2, 5e-9, 20e-9)
+
+
+# files
+
+def test_wrdata_round_trip(tmp_path):
+    path = tmp_path / "w.data"
+    t = np.linspace(0, 1e-9, 5)
+    rows = np.column_stack((t, t * 2, t, t * 3))
+    np.savetxt(path, rows)
+    waves = measure.read_wrdata(path, ["a", "b"])
+    assert np.allclose(waves["b"], t * 3)
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.data", ["a"])
+
+
+def test_wrdata_garbled_fails(tmp_path):
+    path = tmp_path / "w.data"
+    path.write_text("0 1 0 2\n1e-12 x 1e-12 3\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["a", "b"])
+
+
+def test_wrdata_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "w.data"
+    np.savetxt(path, np.ones((3, 3)))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["a", "b"])
