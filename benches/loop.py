@@ -36,8 +36,8 @@ T_REF      = 1 / F_REF
 MAX_STEP   = 1 / (F_VCO * 50)     # trap at 50 steps a VCO cycle
 START_LAG  = 120e-12              # FB behind REF at the first comparison
 PHASE_STEP = 300e-12              # one reference period stretched by this
-STEP_CYCLE = 80                   # reference edge that is moved
-END_CYCLE  = 220                  # reference edges in the whole run
+STEP_CYCLE = 70                   # reference edge that is moved
+END_CYCLE  = 210                  # reference edges in the whole run
 WINDOW     = 20                   # cycles judged for lock
 LOCK_SPAN  = 5e-12                # spread that counts as settled
 EDGE       = 30e-12               # REF source edge, 0 to 100 %
@@ -45,6 +45,10 @@ R_SOURCE   = 200.0                # REF source impedance
 C_LOAD     = 100e-15              # CLKOUT load
 ICP_CODE   = (1, 0)               # ICP0, ICP1: nominal 75 uA
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.35, 0.575, 0.80
+KICK       = 2e-3                 # tank start, a short current pulse
+KICK_AT    = 0.2e-9
+OSCILLATOR_NETS = {"tp", "tn", "d2", "d4", "d8", "fb", "ibvco", "ibbuf"}
+CORE_NETS  = {"up", "upb", "dn", "dnb", "ibcp", "ibamp"}
 
 
 class BenchError(RuntimeError):
@@ -80,13 +84,16 @@ def run_ngspice(folder, name, deck):
     return text
 
 
+# A 1 Tohm shunt on every node lets the operating point converge past the
+# dynamic TSPC and detector nodes; it leaks 1 pA at 1 V.
 def preamble(title):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     return (f"{title}\n.include {header}\n.include {netlist}\n"
-            f".include {ROOT / 'spice' / 'pll.spice'}\n.option method=trap\n")
+            f".include {ROOT / 'spice' / 'pll.spice'}\n"
+            f".option method=trap abstol=1e-10 vntol=1e-5 rshunt=1e12\n")
 
 
 def analysis_stats(log):
@@ -102,7 +109,12 @@ def analysis_stats(log):
 # -----------------------------------------------------------------------------
 
 def tune_deck(vdd, bands, vctrl_points, stop):
-    """vco, coil and divchain loaded as in the pll, at fixed band and VCTRL."""
+    """vco, coil, filter and divchain loaded as in the pll, band fixed.
+
+    VCTRL floats on the loop filter from its preset, as it does in the pll,
+    because the varactors shift it by tens of millivolts while the tank
+    amplitude builds up. The 100 Mohm path only fixes the operating point.
+    """
     deck = preamble("loop tuning runs")
     deck += f"""
 .param band=0 vset={WINDOW_MID}
@@ -112,13 +124,14 @@ vb0  b0  0 {{ {vdd}*(band - 2*floor(band/2)) }}
 vb1  b1  0 {{ {vdd}*(floor(band/2) - 2*floor(band/4)) }}
 vb2  b2  0 {{ {vdd}*floor(band/4) }}
 vctl ctl 0 {{vset}}
-rctl ctl vctrl 1k
+rctl ctl vctrl 100meg
 xbias en ibcp ibamp ibvco ibbuf vdd 0 bias
+xlpf  vctrl 0 lpf
 xvco  tp tn vctrl b0 b1 b2 ibvco vdd 0 vco
 xcoil tp tn 0 coil
 xdiv  tp tn d2 d4 d8 vdd 0 divchain
 xdiv4 d8 fb vdd 0 div4
-xmux  d2 d4 d8 0 0 {vdd} out vdd 0 outmux
+xmux  d2 d4 d8 0 0 vdd out vdd 0 outmux
 cout  out 0 {C_LOAD}
 cwvctrl vctrl 0 8f
 cwtp tp 0 6f
@@ -127,48 +140,99 @@ cwd2 d2 0 4f
 cwd4 d4 0 4f
 cwd8 d8 0 6f
 cwfb fb 0 6f
-rload ibcp 0 1k
-rloadb ibamp 0 1k
-.ic v(tp)={vdd / 2 + 0.1} v(tn)={vdd / 2 - 0.1} v(vctrl)={{vset}}
+ikick 0 tp pulse(0 {KICK} {KICK_AT} 10p 10p 20p)
+.ic v(vctrl)={{vset}} v(xlpf.nc1)={{vset}}
 .control
 """
+    deck += "op\nprint all\n"
     runs = [(band, v) for band in bands for v in vctrl_points]
     for band, v in runs:
         deck += f"""alterparam band={band}
 alterparam vset={v}
 reset
 tran {MAX_STEP} {stop} 0 {MAX_STEP}
-meas tran tcyc trig v(d2) val={vdd / 2} rise=4 targ v(d2) val={vdd / 2} rise=12
-print {band} {v} 16/tcyc
+let vd = v(tp) - v(tn)
+meas tran ta when vd=0 rise=16
+meas tran tb when vd=0 rise=32
+meas tran vavg avg v(vctrl) from=$&ta to=$&tb
+let tunef = 16/(tb - ta)
+let tunev = vavg
+print tunef tunev
 """
     deck += ".endc\n.end\n"
     return deck, runs
 
 
 def tune(folder, vdd):
-    """Band nearest 6.4 GHz at mid-window and the VCTRL that gives 6.4 GHz."""
+    """Band nearest 6.4 GHz at mid-window, the VCTRL preset that gives
+    6.4 GHz once the tank has started, and the oscillator's operating point."""
     stop = 6e-9
     deck, runs = tune_deck(vdd, range(8), [WINDOW_MID], stop)
-    mids = parse_tune(run_ngspice(folder, "tune_bands", deck), len(runs))
-    band = int(np.argmin(np.abs(np.array(mids) - F_VCO)))
-    points = [WINDOW_LOW, WINDOW_MID, WINDOW_HIGH]
+    log = run_ngspice(folder, "tune_bands", deck)
+    mids = parse_tune(log, len(runs))
+    start = operating_point(log.split("tunef")[0], OSCILLATOR_NETS)
+    band = int(np.argmin(np.abs(np.array([f for f, _ in mids]) - F_VCO)))
     deck, runs = tune_deck(vdd, [band], [WINDOW_LOW, WINDOW_HIGH], stop)
-    ends = parse_tune(run_ngspice(folder, "tune_curve", deck), len(runs))
-    curve = [ends[0], mids[band], ends[1]]
-    fit = np.polyfit(points, curve, 2)
+    low, high = parse_tune(run_ngspice(folder, "tune_curve", deck), len(runs))
+    presets = [WINDOW_LOW, WINDOW_MID, WINDOW_HIGH]
+    curve = [low, mids[band], high]
+    settled = [v for _, v in curve]
+    fit = np.polyfit(settled, [f for f, _ in curve], 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
              if abs(r.imag) < 1e-9 and WINDOW_LOW - 0.1 <= r.real <= WINDOW_HIGH + 0.1]
     if not roots:
         raise BenchError(f"band {band} does not reach {F_VCO / 1e9} GHz: {curve}")
-    preset = min(roots, key=lambda r: abs(r - WINDOW_MID))
-    return band, preset, mids, curve
+    target = min(roots, key=lambda r: abs(r - WINDOW_MID))
+    shift = np.polyval(np.polyfit(settled, np.subtract(settled, presets), 1), target)
+    return band, target, target - shift, [f for f, _ in mids], curve, start
+
+
+def operating_point(log, nets):
+    """Node voltages of an operating point, as pll-level names.
+
+    Nodes inside an instance keep their path; top-level nets are kept only
+    where the pll has a net of that name.
+    """
+    voltages = {}
+    for name, value in re.findall(r"^([a-z][a-z0-9_.]*) = ([-+0-9.eE]+)$", log, re.M):
+        if "." in name or name in nets:
+            voltages[name] = float(value)
+    if not voltages:
+        raise BenchError("no operating point was printed")
+    return voltages
+
+
+def core_deck(vdd):
+    """Detector, pump, filter and static dividers, detector held in reset."""
+    icp0, icp1 = (vdd * bit for bit in ICP_CODE)
+    return preamble("loop core operating point") + f"""
+vdd    vdd  0 {vdd}
+ven    en   0 {vdd}
+vhold  hold 0 {vdd}
+vref   ref  0 0
+vfb    fb   0 0
+vicp0  icp0 0 {icp0}
+vicp1  icp1 0 {icp1}
+xbias   en ibcp ibamp ibvco ibbuf vdd 0 bias
+xpfd    ref fb hold up upb dn dnb vdd 0 pfd
+xcp     up upb dn dnb vctrl icp0 icp1 ibcp ibamp vdd 0 cp
+xlpf    vctrl 0 lpf
+xvhold  vctrl hold vdd 0 vhold
+xdivref ref clk100 vdd 0 div2
+xdivfb  fb fbh vdd 0 div2
+.control
+op
+print all
+.endc
+.end
+"""
 
 
 def parse_tune(log, count):
-    values = re.findall(r"16/tcyc\s*=\s*([0-9.eE+-]+)", log)
-    if len(values) != count:
-        raise BenchError(f"tuning runs gave {len(values)} frequencies, expected {count}")
-    return [float(v) for v in values]
+    pairs = re.findall(r"^tunef\s*=\s*([0-9.eE+-]+)\s*\ntunev\s*=\s*([0-9.eE+-]+)", log, re.M)
+    if len(pairs) != count:
+        raise BenchError(f"tuning runs gave {len(pairs)} results, expected {count}")
+    return [(float(f), float(v)) for f, v in pairs]
 
 
 # -----------------------------------------------------------------------------
@@ -186,7 +250,8 @@ def ref_source(vdd, first_edge, cycles, step_cycle, step):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def pll_deck(vdd, band, preset, ref_pwl, stop, vectors):
+def pll_deck(vdd, band, preset, start, ref_pwl, stop, vectors):
+    """preset is the pair (VCTRL, C1) of starting voltages."""
     bits = [vdd * ((band >> k) & 1) for k in range(3)]
     icp0, icp1 = (vdd * bit for bit in ICP_CODE)
     deck = preamble("anchorclock closed loop")
@@ -206,8 +271,8 @@ vsel0 sel0  0 0
 vsel1 sel1  0 0
 voe   oe    0 {vdd}
 cout  clkout 0 {C_LOAD}
-.ic v(xpll.vctrl)={preset:.5f} v(xpll.xlpf.nc1)={preset:.5f}
-+ v(xpll.tp)={vdd / 2 + 0.1} v(xpll.tn)={vdd / 2 - 0.1}
+ikick 0 xpll.tp pulse(0 {KICK} {KICK_AT} 10p 10p 20p)
+{initial_conditions(start, preset)}
 .control
 save {' '.join(vectors)}
 tran {MAX_STEP} {stop} 0 {MAX_STEP}
@@ -219,13 +284,28 @@ rusage all
     return deck
 
 
+def initial_conditions(start, preset):
+    """Block operating points as a first guess, the preset as a condition.
+
+    The whole pll's operating point does not converge from a cold guess, so
+    the operating points of the oscillator group and of the detector group
+    seed it. Only VCTRL and C1 are held to the preset.
+    """
+    guesses = {node: value for node, value in start.items()
+               if node not in ("vctrl", "xlpf.nc1")}
+    lines = [f"+ v(xpll.{node})={value:.6g}" for node, value in sorted(guesses.items())]
+    vctrl, c1 = preset
+    return (".nodeset\n" + "\n".join(lines) +
+            f"\n.ic v(xpll.vctrl)={vctrl:.6g} v(xpll.xlpf.nc1)={c1:.6g}")
+
+
 VECTORS = ["v(ref)", "v(xpll.fb)", "i(vdd)", "v(xpll.vctrl)"]
 NAMES   = ["ref", "fb", "ivdd", "vctrl"]
 
 
-def first_fb_edge(folder, vdd, band, preset):
+def first_fb_edge(folder, vdd, band, preset, start):
     """First FB rising edge with REF held low, which fixes the start lag."""
-    deck = pll_deck(vdd, band, preset, "0 0 1e-6 0", 12e-9, VECTORS)
+    deck = pll_deck(vdd, band, preset, start, "0 0 1e-6 0", 12e-9, VECTORS)
     run_ngspice(folder, "start", deck)
     waves = measure.read_wrdata(folder / "loop.data", NAMES)
     edges = measure.crossings(waves["t"], waves["fb"], vdd / 2, "rise")
@@ -269,19 +349,20 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     spiceinit(folder)
 
-    band, preset, mids, curve = tune(folder, vdd)
+    band, target, vctrl_start, mids, curve, start = tune(folder, vdd)
+    start.update(operating_point(run_ngspice(folder, "core", core_deck(vdd)), CORE_NETS))
+    preset = (vctrl_start, target)
     print(f"band = {band}")
-    print(f"preset_vctrl_v = {preset:.4f}")
+    print(f"target_vctrl_v = {target:.4f}")
+    print(f"preset_vctrl_v = {vctrl_start:.4f}")
     for k, f in enumerate(mids):
         print(f"f_mid_band{k}_ghz = {f / 1e9:.4f}")
 
-    lead = first_fb_edge(folder, vdd, band, preset)
+    lead = first_fb_edge(folder, vdd, band, preset, start)
     first_ref = lead - START_LAG
-    while first_ref < 2e-9:
-        first_ref += T_REF
     stop = first_ref + (args.cycles - 0.5) * T_REF + PHASE_STEP
     pwl = ref_source(vdd, first_ref, args.cycles, args.step_cycle, PHASE_STEP)
-    log = run_ngspice(folder, "loop", pll_deck(vdd, band, preset, pwl, stop, VECTORS))
+    log = run_ngspice(folder, "loop", pll_deck(vdd, band, preset, start, pwl, stop, VECTORS))
     steps, seconds = analysis_stats(log)
 
     waves = measure.read_wrdata(folder / "loop.data", NAMES)
