@@ -34,12 +34,14 @@ voe    oe     0  {vdd}
 .control
 set num_threads=1
 
-* 200 steps a VCO period, 36 periods to settle (the select takes one D8
-* cycle to reach the mux), duty over the next five CLKOUT cycles
+* 200 steps a VCO period. The run starts cold (uic) because the operating
+* point can fail to converge with the dividers at mid-rail. The select takes
+* one D8 cycle to reach the mux, so 36 periods settle before the duty cycle
+* is taken over five CLKOUT cycles.
 let per   = 1/6.4e9
 let tstep = per/200
 let tstop = 52*per
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop 0 $&tstep uic
 
 let vh = 0.5*v(vdd)[0]
 let t0 = 36*per

@@ -47,6 +47,7 @@ ICP_CODE   = (1, 0)               # ICP0, ICP1: nominal 75 uA
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.35, 0.575, 0.80
 KICK       = 2e-3                 # tank start, a short current pulse
 KICK_AT    = 0.2e-9
+HOLD_RELEASE = 0.1e-9             # detector reset at the operating point
 OSCILLATOR_NETS = {"tp", "tn", "d2", "d4", "d8", "fb", "ibvco", "ibbuf"}
 CORE_NETS  = {"up", "upb", "dn", "dnb", "ibcp", "ibamp"}
 
@@ -261,7 +262,7 @@ vsrc  src   0 pwl({ref_pwl})
 rsrc  src   ref {R_SOURCE}
 xpll  ref en hold b0 b1 b2 icp0 icp1 sel0 sel1 oe clkout clk100 fbh vdd 0 pll
 ven   en    0 {vdd}
-vhold hold  0 0
+vhold hold  0 pwl(0 {vdd} {HOLD_RELEASE:.4e} {vdd} {HOLD_RELEASE + EDGE:.4e} 0)
 vb0   b0    0 {bits[0]}
 vb1   b1    0 {bits[1]}
 vb2   b2    0 {bits[2]}
@@ -289,7 +290,8 @@ def initial_conditions(start, preset):
 
     The whole pll's operating point does not converge from a cold guess, so
     the operating points of the oscillator group and of the detector group
-    seed it. Only VCTRL and C1 are held to the preset.
+    seed it. HOLD is asserted at the operating point, as in the detector
+    group's, and released at once. Only VCTRL and C1 are held to the preset.
     """
     guesses = {node: value for node, value in start.items()
                if node not in ("vctrl", "xlpf.nc1")}
