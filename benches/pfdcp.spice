@@ -5,11 +5,14 @@ pfdcp static phase error of detector, pump and filter
 * FB runs 40 ps a cycle slower than REF, so the second and third reference
 * cycles see FB 20 ps ahead and 20 ps behind. The zero of the pump charge
 * per cycle on the line through those two cycles is the static phase error,
-* positive when FB lags REF.
+* positive when FB lags REF. Cvar stands in for the oscillator's load on
+* VCTRL as the vctrl bench measured it at the window ends (interpolated at
+* mid-window), because the ripple on VCTRL moves the error.
 
 .param vpre = 0.575
 .param tper = 5n
 .param tstep = 40p
+.param cvar  = 0.905p
 
 * supply and bias
 VDD   vdd    0      {vdd}
@@ -22,7 +25,10 @@ VREF  refs   0      PULSE(0 {vdd} 1n              40p 40p {tper/2-40p} {tper})
 VFB   fbs    0      PULSE(0 {vdd} {1n-1.5*tstep}  40p 40p {tper/2-40p} {tper+tstep})
 RREF  refs   ref    500
 RFB   fbs    fb     500
-VHOLD hold   0      0
+
+* HOLD clears both flops before the first edge. Without it UPB starts half-way
+* and the first pulse throws VCTRL and the dummy node off for several cycles.
+VHOLD hold   0      PWL(0 {vdd} 0.4n {vdd} 0.44n 0)
 
 * detector, pump and filter
 Xpfd  ref    fb     hold   up     upb    dn    dnb   vdd  0  pfd
@@ -31,6 +37,9 @@ VC1   icp1   0      0
 Xcp   up     upb    dn     dnb    pout   icp0  icp1  ibcp ibamp vdd 0 cp
 Vam   pout   vctrl  0
 Xlpf  vctrl  0      lpf
+
+* oscillator load
+Cvar  vctrl  0      {cvar}
 .ic v(vctrl)={vpre} v(xlpf.nc1)={vpre}
 
 .control
@@ -40,6 +49,15 @@ let resetw = 0
 foreach point 0.35 0.575 0.80
   foreach code 0 1 3
     alterparam vpre = $point
+    if $point = 0.35
+      alterparam cvar = 1.251p
+    end
+    if $point = 0.575
+      alterparam cvar = 0.905p
+    end
+    if $point = 0.80
+      alterparam cvar = 0.559p
+    end
     reset
     if $code = 0
       alter VC0 dc = 0

@@ -16,8 +16,8 @@ XM5   d1     d1    VDD  VDD  sg13_lv_pmos  w=8u    l=1u
 XM6   o1     d1    VDD  VDD  sg13_lv_pmos  w=8u    l=1u
 
 * output stage, current density of the load so o1 rests at the mirror voltage
-XM7   OUT    o1    VDD  VDD  sg13_lv_pmos  w=48u   l=0.5u  ng=6
-XM8   OUT    IB    VSS  VSS  sg13_lv_nmos  w=12u   l=1u    ng=2  ; 60 uA sink
+XM7   OUT    o1    VDD  VDD  sg13_lv_pmos  w=80u   l=0.5u  ng=10
+XM8   OUT    IB    VSS  VSS  sg13_lv_nmos  w=20u   l=1u    ng=4  ; 100 uA sink
 XC1   o1     OUT        cap_cmim  w=14u   l=14u
 
 .ends

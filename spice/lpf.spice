@@ -3,8 +3,13 @@
 * ============================================================================
 .subckt lpf VCTRL VSS
 
-XR1   VCTRL  nc1  VSS  rppd      w=1u    l=67.8u b=0   ; 17.5 kohm
-XC1   nc1    VSS       cap_cmim  w=78u   l=78u         ; 9.1 pF
-XC2   VCTRL  VSS       cap_cmim  w=16.5u l=16.5u       ; 0.41 pF, about 0.2 pF more sits on VCTRL
+XR1   VCTRL  nc1  VSS  rppd      w=1u    l=34.17u b=0  ; 8.85 kohm
+
+* C1, 18 pF in three plates, each under the kit's 8 pF cmim limit
+XC1a  nc1    VSS       cap_cmim  w=63.2u l=63.2u
+XC1b  nc1    VSS       cap_cmim  w=63.2u l=63.2u
+XC1c  nc1    VSS       cap_cmim  w=63.2u l=63.2u
+
+XC2   VCTRL  VSS       cap_cmim  w=9.95u l=9.95u       ; 0.15 pF, the varactors add 0.56 to 1.25 pF
 
 .ends

@@ -13,10 +13,10 @@ XM2   ar     REF   ur   VDD  sg13_lv_pmos  w=1u    l=0.13u
 XM3   ar     rst   VSS  VSS  sg13_lv_nmos  w=2u    l=0.13u
 XM4   UPB    ar    VDD  VDD  sg13_lv_pmos  w=8u    l=0.13u   ; sharp edge on the pump switch
 
-* XM5 and XM6 set how fast UPB falls, which trims the net pump charge so
-* that FB lags REF in lock at every VCTRL point (narrower is later).
-XM5   UPB    REF   mr   VSS  sg13_lv_nmos  w=3.5u  l=0.13u
-XM6   mr     ar    VSS  VSS  sg13_lv_nmos  w=3.5u  l=0.13u
+* XM5 and XM6 set how fast UPB falls, which trims the net pump charge in
+* lock (narrower is later). They are sized for the 130 uA pump switches.
+XM5   UPB    REF   mr   VSS  sg13_lv_nmos  w=4.6u  l=0.13u
+XM6   mr     ar    VSS  VSS  sg13_lv_nmos  w=4.6u  l=0.13u
 XM7   UP     UPB   VDD  VDD  sg13_lv_pmos  w=6u    l=0.13u
 XM8   UP     UPB   VSS  VSS  sg13_lv_nmos  w=3u    l=0.13u
 
@@ -41,7 +41,7 @@ XM23  na     DN    VSS  VSS  sg13_lv_nmos  w=2.5u  l=0.13u
 XM24  rstb   HOLD  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * reset driver
-XM25  rst    rstb  VDD  VDD  sg13_lv_pmos  w=5u    l=0.13u
+XM25  rst    rstb  VDD  VDD  sg13_lv_pmos  w=4.6u  l=0.13u
 XM26  rst    rstb  VSS  VSS  sg13_lv_nmos  w=2.5u  l=0.13u
 
 .ends
