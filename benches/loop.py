@@ -37,7 +37,7 @@ MAX_STEP   = 1 / (F_VCO * 50)     # trap at 50 steps a VCO cycle
 START_LAG  = 120e-12              # FB behind REF at the first comparison
 PHASE_STEP = 300e-12              # one reference period stretched by this
 STEP_CYCLE = 70                   # reference edge that is moved
-END_CYCLE  = 210                  # reference edges in the whole run
+END_CYCLE  = 185                  # reference edges in the whole run
 WINDOW     = 20                   # cycles judged for lock
 LOCK_SPAN  = 5e-12                # spread that counts as settled
 EDGE       = 30e-12               # REF source edge, 0 to 100 %
@@ -112,9 +112,11 @@ def analysis_stats(log):
 def tune_deck(vdd, bands, vctrl_points, stop):
     """vco, coil, filter and divchain loaded as in the pll, band fixed.
 
-    VCTRL floats on the loop filter from its preset, as it does in the pll,
-    because the varactors shift it by tens of millivolts while the tank
-    amplitude builds up. The 100 Mohm path only fixes the operating point.
+    VCTRL floats on the loop filter from its preset, as it does in the pll.
+    The varactors lift it by tens of millivolts while the tank amplitude
+    builds up, and it relaxes into C1 over tens of nanoseconds, but the
+    frequency follows the preset on C1, so the preset is what is fitted. The
+    100 Mohm path only fixes the operating point.
     """
     deck = preamble("loop tuning runs")
     deck += f"""
@@ -177,15 +179,13 @@ def tune(folder, vdd):
     low, high = parse_tune(run_ngspice(folder, "tune_curve", deck), len(runs))
     presets = [WINDOW_LOW, WINDOW_MID, WINDOW_HIGH]
     curve = [low, mids[band], high]
-    settled = [v for _, v in curve]
-    fit = np.polyfit(settled, [f for f, _ in curve], 2)
+    fit = np.polyfit(presets, [f for f, _ in curve], 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
              if abs(r.imag) < 1e-9 and WINDOW_LOW - 0.1 <= r.real <= WINDOW_HIGH + 0.1]
     if not roots:
         raise BenchError(f"band {band} does not reach {F_VCO / 1e9} GHz: {curve}")
     target = min(roots, key=lambda r: abs(r - WINDOW_MID))
-    shift = np.polyval(np.polyfit(settled, np.subtract(settled, presets), 1), target)
-    return band, target, target - shift, [f for f, _ in mids], curve, start
+    return band, target, [f for f, _ in mids], curve, start
 
 
 def operating_point(log, nets):
@@ -351,12 +351,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     spiceinit(folder)
 
-    band, target, vctrl_start, mids, curve, start = tune(folder, vdd)
+    band, target, mids, curve, start = tune(folder, vdd)
     start.update(operating_point(run_ngspice(folder, "core", core_deck(vdd)), CORE_NETS))
-    preset = (vctrl_start, target)
+    preset = (target, target)
     print(f"band = {band}")
-    print(f"target_vctrl_v = {target:.4f}")
-    print(f"preset_vctrl_v = {vctrl_start:.4f}")
+    print(f"preset_vctrl_v = {target:.4f}")
     for k, f in enumerate(mids):
         print(f"f_mid_band{k}_ghz = {f / 1e9:.4f}")
 

@@ -59,8 +59,10 @@ stands in ``signoff/pending``.
      - high
      - C2 counts every capacitance on VCTRL, and the drawn C2 is C1/15 less
        the measured load.
-     - ``vctrl`` bench prints the node's load at both window ends; the
-       model's use of it is not built yet (pending ``model``).
+     - ``vctrl`` bench prints the node's load at both window ends. It
+       measured 0.57 to 1.26 pF at tt, so the filter was rescaled (section
+       3). The model's use of the figure is not built yet (pending
+       ``model``).
    * - R6
      - Comparing model and transistors from a preset start spends the 20 %
        agreement limit on the start-frequency error and on the trap
@@ -148,3 +150,32 @@ stands.
        with the local KVCO of the bands near 6.4 GHz and prints the worst.
      - Rule written into the model's description; not built yet (pending
        ``model``).
+
+3 Changes after the plan
+========================
+
+The table below lists the changes that the block runs forced on the plan.
+Each was checked against the loop equations before it was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failing case
+     - Change
+     - Covered by
+   * - The varactors load VCTRL with 0.57 to 1.26 pF at tt, not 0.2 pF, so
+       the planned filter (17.5 kohm, 9.1 pF, 0.41 pF) has C1/C2 near 7 and a
+       phase margin under 50 degrees.
+     - R 8.85 kohm, C1 18 pF (three plates), C2 drawn 0.15 pF, Icp 130 uA
+       nominal (codes 97.5 to 195 uA), so fc stays near 4 MHz at the
+       measured KVCO of about 730 MHz/V and C1/C2 stays near 15.
+     - ``vctrl``, ``pfdcp``, ``hold`` and ``loop`` benches; bandwidth and
+       phase margin wait for the model.
+   * - Varactor gates on the tank sit at its 0.7 V common mode and stop
+       tuning above VCTRL 0.6 V at ss and -40 C.
+     - Varactor gates AC-coupled and biased near 1 V.
+     - ``vco`` bench at every corner.
+   * - The closed-loop run costs about five times the plan's CPU estimate.
+     - Device budget near 210 MOS, and a run of 185 reference cycles.
+     - ``loop`` bench prints its accepted steps and CPU seconds.

@@ -47,3 +47,123 @@ block and kept in the order met.
      - Loop filter rescaled to R 8.85 kohm, C1 18 pF and C2 drawn 0.15 pF,
        with a nominal pump current of 130 uA, so C1/C2 stays near 15 with
        the load counted.
+
+2 Oscillator
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First core conducted 0.47 mA at its trip point.
+     - Cross-coupled pairs of 10 and 20 um left the tail at 21 mV.
+     - Pairs widened to 60 um NMOS and 112 um PMOS.
+   * - The band code had no effect.
+     - Gate leakage floated the bank switch channels up to 1.1 V, so the switches never turned on.
+     - A 0.3 um pull-down on each switch node, gated by its band bit.
+   * - Varactor Q near 1 and the tank amplitude down to 0.1 to 0.3 V.
+     - The kit's RF model puts about 40 ohm of gate resistance on every instance whatever its fingers.
+     - Each varactor is 22 parallel devices (the kit device's own m=22).
+   * - Varactors stopped tuning above VCTRL 0.6 V at ss and -40 C (overlap -3.3 %), and KVCO spread from 263 to 1288 MHz/V at tt.
+     - Gates on the tank sat at its 0.7 V common mode.
+     - Gates AC-coupled through 1.35 pF and biased near 1 V by an rppd divider.
+   * - An .ic kick moved the band frequencies by up to 1 % and stopped one run with a time step too small.
+     - The kick shifted the charge on the varactor coupling capacitors, which settles over about 6 ns.
+     - The benches start the tank with a 20 ps current pulse.
+   * - A 50:1 tail mirror gave 2.0 mA.
+     - The tail dips into triode each half cycle.
+     - Ratio 56 at l = 0.4 um, 2.6 mA at tt.
+   * - Open: band 7 at VCTRL 0.35 V does not start from a small kick at ss, -40 C and 1.14 V.
+     - The NMOS and PMOS stack carries only 0.43 mA at its trip point there, and doubling both pairs reaches 0.72 mA.
+     - None yet. Listed in signoff/pending.
+
+3 Dividers and output mux
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first divide-by-2 stops above 6.0 GHz at the slow corner.
+     - The two-stage rise of qb takes longer than half a clock period with the soft clock from vcobuf.
+     - Not fixed in the first attempt. Listed in signoff/pending.
+   * - Retiming latches clocked from CK and CKB lost D2.
+     - The slow edge of q1 arrives about 106 ps after CK rises at tt and 143 ps at slow, so the latch node stayed near mid-rail.
+     - The first attempt drives D2 from two skewed inverters.
+   * - A master-slave retimer launching on CK falling edges lost D2 between 4.0 and 5.8 GHz at fast.
+     - The slow edge of q1 landed on the sampling edge.
+     - Dropped.
+   * - The first div2 master latch stuck at 0.43 V.
+     - Its keeper held against the weak high from the NMOS pass device.
+     - Keeper lengthened to 1.0 um and the inverter skewed low.
+   * - div2 stalled with medium keepers.
+     - The slave keeper loaded the master through the PMOS pass device.
+     - The keeper on each written side made weak (0.15/1.0 um).
+   * - CLKOUT swung only to 0.7 V at 3.2 GHz at tt.
+     - Output NAND of 1.6 um and driver of 8 um.
+     - NAND 3 um, driver 12/6 um.
+   * - The mux never switched from D2.
+     - A single weak pull-down inverter left D2 low at 0.18 V and the mux passed 0.42 V.
+     - The skew moved into the first of two inverters.
+   * - A runt pulse when switching from D8 to D2.
+     - D2 driven inverted removed the slot in which all taps are low.
+     - D2 made non-inverting.
+   * - The tspc bench search ended early.
+     - Values set with let after a run were lost at the next run.
+     - Values kept in the const plot.
+   * - The divbuf operating point did not converge.
+     - Dynamic nodes of the divider chain float at DC.
+     - The bench starts cold (uic) and settles for 36 periods.
+
+4 Bias, detector, pump and filter
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The bias core stuck at 1.3 uA.
+     - A device drain sat on a stray node.
+     - Drain connected to pg.
+   * - The up current was 11 uA.
+     - A single sg13_lv_pmos finger wider than 10 um simulates at about a fifth of its current.
+     - Every finger kept at 10 um or less with ng.
+   * - An 11 to 14 mV error in the pump reference.
+     - The V-to-I follower ran in triode.
+     - Wider reference diode and longer error-amplifier devices.
+   * - Up and down currents mismatched by 10 to 15 % over the window.
+     - lv NMOS output conductance is about 0.3/V even at L = 2 to 4 um.
+     - Wide-swing NMOS cascodes biased at 0.4 VDD, code legs on the V-to-I side.
+   * - cpamp offset of 14 to 48 mV at slow with its input at 0.8 V.
+     - The first stage left saturation.
+     - Input pair and load mirror resized (W/L 8 at L = 1 um).
+   * - Static phase error of -45 ps.
+     - The dummy switch opened 56 ps before the OUT switch closed and dumped about 4 fC into OUT each cycle.
+     - The OUT switch is driven from the flop's own node so it closes first.
+   * - Reset pulse 253 ps at tt.
+     - Weak flop pull-ups and reset driver under the switch loads.
+     - Stronger pull-ups, reset gate and driver, giving about 160 ps.
+   * - Charge per cycle numerically off by up to 25 ps.
+     - A maximum step of a two-hundredth of the period was too coarse for the pump pulses.
+     - 10 ps maximum step in the pfdcp bench.
+   * - The worst static phase error flipped sign between samples, so mean +-3 sigma reached 70 to 79 ps.
+     - Full-swing gates on switches whose sources follow OUT made the error depend on VCTRL.
+     - Sharper gate edges, larger mirrors and a detector trim that keeps FB lagging at every point.
+   * - Static phase error at slow rose to 107 ps after the pump rescale.
+     - The bench's VCTRL carried only the drawn 0.15 pF, so its ripple was three times the loop's.
+     - The pfdcp bench loads VCTRL with the oscillator capacitance measured by the vctrl bench.
+   * - One sample read -42 ps with a third of the expected charge change.
+     - UPB starts half-way at the operating point, so the first pulse kicked VCTRL by 65 mV.
+     - The bench holds HOLD high for the first 0.4 ns.
+   * - A single C1 plate broke the kit's 8 pF limit for one MIM.
+     - C1 was sized from the total alone.
+     - C1 drawn as three 6 pF plates.
