@@ -5,16 +5,20 @@ CONFIG  := signoff/anchorclock.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all loop test signoff bench behavioural clean
+.PHONY: all deps loop test signoff bench behavioural clean
 
 all: test
 
+# Python packages the benches and tests import
+deps:
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy scipy matplotlib pytest
+
 # closed loop on transistors at one corner
-loop:
+loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
 
 # measurement code
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # one block bench, e.g. make bench BENCH=vco CORNER=slow

@@ -47,6 +47,21 @@ block and kept in the order met.
      - Loop filter rescaled to R 8.85 kohm, C1 18 pF and C2 drawn 0.15 pF,
        with a nominal pump current of 130 uA, so C1/C2 stays near 15 with
        the load counted.
+   * - The loop bench takes 29 minutes at tt, over its 25-minute target.
+     - About 215 PSP devices at 2.5 to 4 Newton iterations a step, and 185
+       reference cycles at a 3.125 ps step.
+     - None yet. Listed in signoff/pending with its figures.
+   * - The loop at slow misses the lock spread (5.30 ps against 5).
+     - The pump current follows VDD over rppd and is 17 % low at slow, so
+       the loop is slower and the phase step has not settled when the run
+       ends.
+     - None yet. Listed in signoff/pending.
+   * - The closed loop at tt locks with FB about 28 ps ahead of REF, while
+       the pfdcp bench puts FB 7 to 35 ps behind.
+     - Not settled. The bench loads VCTRL with a plain capacitor equal to
+       the measured varactor load, while in the loop the varactors put a
+       ripple of about 60 mV at twice the tank frequency on VCTRL.
+     - None yet. Both stay inside the 80 ps row.
 
 2 Oscillator
 ============
@@ -120,6 +135,21 @@ block and kept in the order met.
    * - The divbuf operating point did not converge.
      - Dynamic nodes of the divider chain float at DC.
      - The bench starts cold (uic) and settles for 36 periods.
+   * - Second attempt: the first divide-by-2 still stops at 6.4 GHz at
+       slow after its devices were widened about twice.
+     - The first stage drives a full-size divider clock, so q1 edges take
+       about 100 ps at slow, and vcobuf's self-biased stages have a gain of
+       about 2 there, which leaves CK close to a sine at 7 GHz.
+     - None yet. A lighter first-stage load and a regenerative buffer are
+       the next steps.
+   * - Second attempt: the retiming latch still lost data.
+     - At 6.4 GHz the q1 edges arrive 61 to 74 ps (fast) and 90 to 129 ps
+       (slow) after CK rises, against a 78 ps half period.
+     - None yet. q1 must be faster first.
+   * - No CLKOUT at slow.
+     - D2 reaches the outmux NAND through two series transmission gates at
+       0.40 to 0.95 V only.
+     - None yet.
 
 4 Bias, detector, pump and filter
 =================================
