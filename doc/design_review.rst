@@ -130,7 +130,11 @@ stands.
        moves the tank by about 75 MHz.
      - Budget drift into each band's span and hold 6.4 GHz within the window
        on the band chosen at the other extreme.
-     - Still open and listed (pending ``band_drift_row``).
+     - Still open and listed (pending ``band_drift_row``). The run
+       ``signoff sim signoff/anchorclock.toml vco --corner tt --at
+       temp=-40,125`` (schematic) put band 3 at VCTRL 0.575 V at
+       6.497 GHz at -40 C and 6.396 GHz at 125 C, a drift of about
+       100 MHz.
    * - S3
      - The pfdcp bench ran at the highest ICP code only, where a fixed charge
        error gives the least phase error.

@@ -97,4 +97,8 @@ it stands in `signoff/pending`. Each sg13_lv device costs about 6.8 us a
 Newton iteration, and the pll holds about 215 of them. The loop bench runs
 185 reference cycles at a 3.125 ps maximum step.
 
-CI_TIMES
+A whole CI run (`bash .ci/run` on a clean clone with no HOME, at commit
+b8c2579) took 40 minutes of wall time and 142 CPU minutes on this machine's
+8 cores, and ended in SIGNOFF OPEN with every failing item on the pending
+list. The three loop runs, side by side there, took 33 to 35 CPU minutes
+each. The closed-loop figures of that run equal those in section 2.
