@@ -5,8 +5,10 @@ SG13G2 CMOS (sg13_lv devices, rppd resistors, cap_cmim capacitors). It
 multiplies a 200 MHz reference by 32 and gives the chip one selected clock of
 3.2, 1.6 or 0.8 GHz, from 1.2 V ±5 % over −40 to 125 °C. The three
 divide-by-2 stages after the LC tank are true-single-phase-clock (TSPC)
-flip-flops clocked by a buffered tank, and the 3.2 GHz tap is retimed by a
-latch so that both of its edges leave the same clock edge.
+flip-flops clocked by a buffered tank. In this first cut the 3.2 GHz tap is
+driven by a skewed inverter pair. The planned retiming latch, which launches
+both of its edges from the same clock edge, is not in the design yet and
+stands in `signoff/pending`.
 
 ## 1 Block diagram
 
