@@ -49,10 +49,12 @@ stands in ``signoff/pending``.
      - The TSPC output rises through one more stacked stage than it falls,
        which alone puts the 3.2 GHz duty near 38 %.
      - high
-     - The 3.2 GHz tap is retimed by a latch clocked by CKB, so both edges
-       leave CK falling edges through matched stacks.
-     - ``divbuf`` bench, 12 mismatch samples at every corner (row duty_3g2),
-       printing the D2 path's rise and fall delays from CK.
+     - The 3.2 GHz tap is to be retimed by a latch clocked by CKB, so both
+       edges leave CK falling edges through matched stacks. Two attempts
+       lost data and the first cut uses a skewed inverter pair instead
+       (pending ``retiming_latch``).
+     - ``divbuf`` bench, 12 mismatch samples at every corner (row duty_3g2,
+       pending), printing the D2 path's rise and fall delays from CK.
    * - R5
      - About 0.2 pF already sits on VCTRL, so C1/C2 falls to 11 to 13 and the
        phase margin to 53 to 55 degrees.
@@ -86,8 +88,9 @@ stands in ``signoff/pending``.
        CLKOUT, and a re-search runs CLKOUT fast.
      - low
      - Glitch-free selection and OE, which holds CLKOUT low until LOCKED.
-     - outmux is glitch-free by design; the SEL-stepping variant of
-       ``divbuf`` is not built yet.
+     - The SEL-stepping variant of ``divbuf`` is not built yet. A scratch
+       run at tt saw a 27.5 ps low pulse while D2 was selected (pending
+       ``outmux_runt``).
    * - R9
      - A lost reference freezes the lock detector with LOCKED set.
      - low
