@@ -351,7 +351,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     spiceinit(folder)
 
-    band, target, mids, curve, start = tune(folder, vdd)
+    band, target, mids, _, start = tune(folder, vdd)
     start.update(operating_point(run_ngspice(folder, "core", core_deck(vdd)), CORE_NETS))
     preset = (target, target)
     print(f"band = {band}")

@@ -25,8 +25,8 @@ block and kept in the order met.
    * - Closed-loop CPU time over the plan's 25 minutes.
      - Each sg13_lv PSP device costs about 6.8 us a Newton iteration, with
        2.5 to 4 iterations a step, about five times the plan's estimate.
-     - A device budget near 210 MOS for the whole pll, and a run of 210
-       reference cycles.
+     - A device budget near 210 MOS for the whole pll, and a run of 185
+       reference cycles. Still 29 minutes at tt (listed below).
    * - The whole pll's operating point did not converge (gmin and source
        stepping both failed).
      - The output mux's dynamic select nodes and the floating VCTRL node,
@@ -39,8 +39,12 @@ block and kept in the order met.
      - The varactors move VCTRL by tens of millivolts while the tank
        amplitude builds up, so a floating VCTRL settles away from a value
        set through a source.
-     - The tuning runs let VCTRL float on the loop filter as in the pll, and
-       the preset is taken from the VCTRL average they reach.
+     - The tuning runs let VCTRL float on the loop filter as in the pll.
+       A first fix fitted the frequency against the VCTRL average they
+       reach, which still left the loop settling at 31 mV below the preset,
+       because the average relaxes into C1 while the frequency hardly moves.
+       The frequency is now fitted against the preset on C1, and VCTRL and C1
+       both start there.
    * - VCTRL load measured 0.56 to 1.25 pF against the plan's 0.2 pF.
      - The varactors' own capacitance couples VCTRL to the tank, and the
        channel charge under the AC-coupled gates follows VCTRL.
