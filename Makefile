@@ -5,20 +5,37 @@ CONFIG  := signoff/anchorclock.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all deps loop test signoff bench behavioural clean
+.PHONY: all deps sw rtl loop model logic test signoff bench behavioural clean
 
 all: test
 
 # Python packages the benches and tests import
 deps:
-	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy scipy matplotlib pytest cocotb
+
+# bring-up library from source
+sw:
+	$(MAKE) -C sw
+
+# logic synthesises with no latch
+rtl:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv; synth -top anchorclock_logic; select -assert-none t:\$$_DLATCH* t:\$$_SR_* t:\$$dlatch* t:\$$sr"
 
 # closed loop on transistors at one corner
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
 
-# measurement code
-test: deps
+# phase-domain model at one corner
+model: deps
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1
+
+# logic bench and reset test
+logic: deps sw
+	signoff sim $(CONFIG) logic -j 1
+
+# measurement, model and logic-bench code
+test: deps sw rtl
 	$(PYTHON) -m pytest -q tests
 
 # one block bench, e.g. make bench BENCH=vco CORNER=slow

@@ -1,22 +1,106 @@
-===================================
-anchorclock logic (not built yet)
-===================================
+=================
+anchorclock logic
+=================
 
 1 Function
 ==========
 
-The logic runs on CLK100 and holds the start-up sequencer, the band search,
-the lock and loss-of-lock detectors and the register block. It is not written
-yet and stands in ``signoff/pending`` under ``logic``. The rules below are
-binding on it.
+The logic runs on CLK100, the reference divided by two in a transistor
+divider, and holds the start-up sequencer, the band search, the lock and
+loss-of-lock detectors, the reference watchdog and the register block. The
+reset (``rst_ni``) is active low, asserted asynchronously and released
+synchronously in each clock domain. FBH, the VCO divided by 64 (100 MHz in
+lock), clocks a free-running 10-bit counter in its own domain. The counter
+crosses into CLK100 in Gray code through two flops, so a sample taken at any
+phase is off by at most one count. Every count below is the difference of two
+such samples over a window of CLK100 cycles.
+
+The source is SystemVerilog in ``rtl/``, one module a file, with every
+constant in ``anchorclock_pkg``. The top level is ``anchorclock_logic``. Its
+ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Port
+     - Dir
+     - Function
+   * - ``clk_i``
+     - in
+     - CLK100
+   * - ``rst_ni``
+     - in
+     - asynchronous reset, active low
+   * - ``clk_fbh_i``
+     - in
+     - FBH
+   * - ``reg_addr_i[3:0]``, ``reg_wdata_i[7:0]``, ``reg_we_i``
+     - in
+     - register port, sampled on the rising edge of CLK100
+   * - ``reg_rdata_o[7:0]``
+     - out
+     - register read data, one cycle after the address
+   * - ``en_o``
+     - out
+     - EN, bias and VCO enable
+   * - ``hold_o``
+     - out
+     - HOLD, VCTRL held by vhold and the detector flops held clear
+   * - ``band_o[2:0]``
+     - out
+     - BAND, the VCO bank code (band 0 is the fastest)
+   * - ``icp_o[1:0]``
+     - out
+     - ICP, the pump current code
+   * - ``sel_o[1:0]``
+     - out
+     - SEL, the output tap
+   * - ``oe_o``
+     - out
+     - OE, CLKOUT enable
+   * - ``locked_o``
+     - out
+     - LOCKED
+
+The package constants that set the timing are listed below. A band plan that
+changes the count window changes ``WINDOW_CYCLES``, and TARGET then follows
+it (TARGET equals the window length at N = 32).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Constant
+     - Value
+     - Meaning
+   * - ``STARTUP_CYCLES``
+     - 256
+     - start-up wait, CLK100 cycles (2.56 µs)
+   * - ``SETTLE_CYCLES``
+     - 16
+     - gap before each search count
+   * - ``WINDOW_CYCLES``
+     - 128
+     - count window
+   * - ``LOCK_WINDOWS``
+     - 6
+     - windows after the anchor window that set LOCKED
+   * - ``TIMEOUT_CYCLES``
+     - 4000
+     - calibration time-out from START (40 µs)
 
 2 Start-up
 ==========
 
-The search must not start before the bias, the tank amplitude and the held
-VCTRL have settled. The wait is 96 CLK100 cycles, and it must be checked
-against a transistor start-up run from discharged nodes with EN stepped at
-every corner. The measured time is passed to the model.
+START (CTRL bit 0) raises EN and HOLD, sets band 4 and starts the start-up
+wait of ``STARTUP_CYCLES``. The search must not begin before the bias, the
+tank amplitude and the held VCTRL have settled, and the wait must keep at
+least 50 % margin over the slowest corner's settling from a transistor
+start-up run with EN stepped from discharged nodes. The default of 256 cycles
+is a placeholder until that run exists. With MANUAL (CTRL bit 4) set, the band
+is taken from the BAND register at the end of the wait and the search is
+skipped.
 
 3 Lock and loss of lock
 =======================
@@ -28,3 +112,258 @@ LOCKED is cleared and the sticky LOL flag is set once the sum moves by two
 counts or more from where LOCKED was set. A VCO that sits at a band's edge and
 slips cycles therefore reads as unlocked, even where each window misses the
 target by one or two counts.
+
+As built, the windows follow one another without a gap once HOLD is released,
+so the sum is the FBH phase in whole cycles against CLK100. The sum starts at
+zero, which is the first anchor. A window whose sum lies more than one count
+from the anchor becomes the new anchor, and LOCKED is set when
+``LOCK_WINDOWS`` windows in a row stay within one count of it. The sum at that
+moment is the reference for LOL. A frequency error of a third of a count a
+window (17 MHz at the VCO) or more moves the sum by two counts within any six
+windows, so it never sets LOCKED. A smaller error may set LOCKED for a while
+and then sets LOL. Six windows are needed by the dead-pump case of section 8,
+in which the held VCO sits 17.7 MHz from the target.
+
+With AUTO (CTRL bit 1) set, LOL restarts the search from the start-up wait.
+Without AUTO the detector keeps running and may set LOCKED again, while LOL
+stays set until it is cleared by writing 1 to it.
+
+When LOCKED is not reached within ``TIMEOUT_CYCLES`` of START, CAL_FAIL is
+set and the block parks with HOLD asserted. The time-out is disarmed at the
+first lock and armed again by each search.
+
+4 Band search
+=============
+
+The search counts three bands as a binary search over the eight bands,
+starting at band 4. A band whose count is at least TARGET keeps its bit, so
+the search moves towards the slower bands while the count is high. A fourth
+window then counts the neighbour of the third band on the side of TARGET
+(band 7 again where the third band is band 7 and still counts high), and the
+count nearer TARGET chooses the band. A tie keeps the third band. Each window
+is preceded by a settle gap of ``SETTLE_CYCLES``, so the search takes four
+times 144 cycles (5.76 µs) after the start-up wait.
+
+CAL_FAIL is set from the measured counts when the chosen band is band 0 and
+counts more than two below TARGET, or band 7 and counts more than two above
+it. The block then parks with HOLD asserted, and CAL_DONE is set in either
+case.
+
+5 Reference watchdog
+====================
+
+CLK100 stops with REF, which would freeze the lock detector with LOCKED set
+while the pump drives VCTRL to a rail. A heartbeat toggling every two CLK100
+cycles is synchronized into the FBH domain, where eight FBH cycles without a
+change raise a lost flag. The flag clears ``locked_o`` at once and reads as
+LOL. It is held until CLK100 runs again and acknowledges it through a
+four-phase handshake. The acknowledgement sets the sticky LOL in the CLK100
+domain and, with AUTO set, restarts the search.
+
+6 Registers
+===========
+
+The register block is written on a rising edge of CLK100 with ``reg_we_i``
+high and read one cycle after the address is presented. Unused addresses read
+0. The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 12 68
+
+   * - Addr
+     - Name
+     - Reset
+     - Bits
+   * - 0
+     - CTRL
+     - 0x00
+     - 0 START (self-clearing, reads 0), 1 AUTO, 3:2 SEL, 4 MANUAL band,
+       5 OE (CLKOUT before lock), 7 SOFT_RESET (self-clearing, reads 0)
+   * - 1
+     - STATUS
+     - 0x40
+     - 0 LOCKED, 1 CAL_DONE, 2 CAL_FAIL, 3 LOL (sticky, write 1 to clear),
+       6:4 band in use, read-only apart from LOL
+   * - 2
+     - BAND
+     - 0x00
+     - 2:0 manual band
+   * - 3
+     - ICP
+     - 0x01
+     - 1:0 pump current code (1 is the nominal 130 µA)
+   * - 4
+     - TARGET
+     - 128
+     - FBH count per window at a 200 MHz reference
+   * - 5
+     - COUNT
+     - 0x00
+     - last window's count, read-only, 255 at most
+   * - 6
+     - ID
+     - 0xAC
+     - read-only
+
+SOFT_RESET returns the sequencer, the detectors and STATUS to their reset
+state and drops EN and HOLD. It leaves CTRL, BAND, ICP and TARGET as written.
+OE is LOCKED or CTRL.OE, so CLKOUT stays low until lock unless CTRL.OE is
+set.
+
+7 Bring-up code
+===============
+
+``sw/anchorclock.c`` reaches the registers only through two functions that
+the caller supplies. ``anchorclock_bringup`` writes SOFT_RESET, TARGET and
+ICP, clears LOL, writes START with the caller's AUTO, SEL, MANUAL and OE
+bits, and polls STATUS. It returns the values below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Value
+     - Meaning
+   * - 0
+     - LOCKED seen
+   * - 1
+     - CAL_FAIL seen (a target out of reach, or the hardware time-out)
+   * - 2
+     - neither within 5,000 polls
+
+Each STATUS read takes at least one CLK100 cycle, so 5,000 polls last at
+least 50 µs, longer than the hardware time-out. The limit is a count of polls
+and never a wall-clock time. The library is built by ``make -C sw``, which
+runs ``gcc -O2 -Wall -Wextra -Werror -std=c11 -fPIC -shared`` into
+``build/sw/libanchorclock.so``.
+
+8 Verification
+==============
+
+The ``logic`` bench (``python3 benches/logic.py``) runs two parts. An Icarus
+testbench holds the block in reset and releases it with both clocks running,
+then reads every address, and counts the output ports that are ever unknown
+(``reset_unknowns``). A missing or failed simulation prints no figure.
+
+The second part is a cocotb testbench on Icarus. The bench drives REF and
+CLK100, runs the phase-domain model (``model/loop.py``) as the loop one
+reference period at a time, and places FBH edges from the model's feedback
+edges with a random divider delay (fixed seed). The C code runs in a bridge
+thread through ctypes, and each register callback resumes the simulator. The
+band tables and loop parameters are ``tests/cases/band_table_CORNER.csv`` and
+``tests/cases/loop_params_CORNER.json``. Each case is bounded by 400 µs of
+simulated time, and a case that the simulation never reaches counts as
+failed. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Pass condition
+   * - ``lock_CORNER``
+     - code 0 at 6.4 GHz, VCTRL at LOCKED within 0.35 to 0.80 V, LOCKED
+       held and no LOL over two more windows
+   * - ``sweep_CORNER_FMHZ``
+     - the reference moved so that the VCO target steps by 10 MHz between the
+       held frequencies of the two bands around 6.4 GHz, code 0 and VCTRL at
+       LOCKED within 0.35 to 0.80 V
+   * - ``target_above_band0_CORNER``, ``target_below_band7_CORNER``
+     - TARGET four counts beyond band 0 or band 7 at the held VCTRL, code 1
+       within 20 µs of the call, LOCKED never set
+   * - ``vco_low_at_band_top``
+     - the chosen band scaled at HOLD release so that its top is 1 % below
+       the target, code not 0 and LOCKED never set
+   * - ``dead_pump_6g43``
+     - 6.43 GHz target with the pump off, code not 0 and LOCKED never set
+   * - ``ref_loss``
+     - REF stopped for 5 µs in lock with AUTO, LOCKED low and the lost flag
+       set within 200 ns, LOL read once REF returns, a new search and a
+       relock within the window
+   * - ``auto_after_lol``
+     - the tank moved 6 % fast in lock with AUTO, LOL set, a new search, a
+       different band and a relock within the window
+   * - ``soft_reset_third_window``
+     - SOFT_RESET in the middle of the third search window, EN and HOLD
+       low, STATUS and CTRL clear, no restart, then a clean lock
+   * - ``manual_band``
+     - MANUAL with the band nearest 6.4 GHz, lock on that band with one
+       HOLD interval
+   * - ``registers``
+     - reset values, read and write of every register, read-only and
+       self-clearing bits, SEL, ICP and OE outputs
+
+The bench prints one line a case, the names of the failed cases,
+``reset_unknowns``, ``failures`` and ``cases``. A failed case stays in the
+list. The model bench takes its lock time from the entry below, which runs
+``lock_CORNER`` on the given table and parameters and prints ``lock_us``
+(reset release to LOCKED) or exits non-zero.
+
+::
+
+   python3 benches/logic.py lock-time --table CSV --params JSON
+
+The planted fault ``tests/faults/logic_no_neighbour.patch`` makes the search
+decide after its third window, so band 0 is never counted.
+
+9 Results
+=========
+
+The figures below come from the RTL in Icarus with the model as the loop, on
+the band tables and loop parameters that ``model/write_cases.py`` wrote from
+schematic runs at each corner. They were made by ``signoff sim
+build/cfg/logic.toml logic --corner tt -j 1 --out build/logic/signoff_run3``,
+where ``build/cfg/logic.toml`` is ``signoff/anchorclock.toml`` with this
+bench's stanza added. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - ``reset_unknowns``
+     - 0
+     - 0
+   * - ``failures`` (of 63 cases)
+     - 0
+     - 0
+   * - VCTRL at LOCKED over the sweep, tt (16 cases)
+     - 0.474 to 0.670 V
+     - 0.35 to 0.80 V
+   * - VCTRL at LOCKED over the sweep, slow (17 cases)
+     - 0.416 to 0.617 V
+     - 0.35 to 0.80 V
+   * - VCTRL at LOCKED over the sweep, fast (14 cases)
+     - 0.511 to 0.693 V
+     - 0.35 to 0.80 V
+   * - reset release to LOCKED over the sweep
+     - 16.05 to 16.48 µs
+     -
+   * - failure code for a target out of reach, after the call
+     - 8.44 µs
+     - 20 µs
+   * - LOCKED low and lost flag set after REF stops
+     - 95 ns
+     - 200 ns
+   * - CPU time of the bench
+     - 3.0 minutes
+     -
+
+The lock-time entry gives ``lock_us = 16.150`` at tt, slow and fast, from
+``python3 benches/logic.py lock-time --table
+tests/cases/band_table_CORNER.csv --params tests/cases/loop_params_CORNER.json``.
+The loop settles within the first window after HOLD is released at each
+corner, so the lock time is set by the start-up wait, the search and the lock
+windows.
+
+With ``tests/faults/logic_no_neighbour.patch`` applied to a copy, the same
+bench (``python3 benches/logic.py`` in the copy) gives ``failures = 5``. The
+three ``target_above_band0`` cases return the failure code only after
+40.12 µs, and two slow sweep points lock at 0.318 V and 0.810 V.
+
+The RTL synthesizes with ``yosys -p "read_slang rtl/*.sv; synth -top
+anchorclock_logic"`` to 1,343 generic cells and 211 flip-flops with no latch,
+and passes ``verilator --lint-only -Wall`` with the file-name check off.

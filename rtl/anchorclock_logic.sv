@@ -1,0 +1,159 @@
+// ============================================================================
+// anchorclock_logic.sv     anchorclock control logic, top level
+// ============================================================================
+module anchorclock_logic
+  import anchorclock_pkg::*;
+(
+  input  logic       clk_i,          // CLK100
+  input  logic       rst_ni,
+  input  logic       clk_fbh_i,      // FBH, VCO / 64
+
+  // register port
+  input  logic [3:0] reg_addr_i,
+  input  logic [7:0] reg_wdata_i,
+  input  logic       reg_we_i,
+  output logic [7:0] reg_rdata_o,
+
+  // analog controls
+  output logic       en_o,
+  output logic       hold_o,
+  output logic [2:0] band_o,
+  output logic [1:0] icp_o,
+  output logic [1:0] sel_o,
+  output logic       oe_o,
+  output logic       locked_o
+);
+
+  // ---------------------------------------------------------------------------
+  // Resets
+  // ---------------------------------------------------------------------------
+  logic rst_n, rst_fbh_n;
+
+  anchorclock_rst_sync u_rst_sync (
+    .clk_i       (clk_i),
+    .rst_ni      (rst_ni),
+    .rst_sync_no (rst_n)
+  );
+
+  anchorclock_rst_sync u_rst_sync_fbh (
+    .clk_i       (clk_fbh_i),
+    .rst_ni      (rst_ni),
+    .rst_sync_no (rst_fbh_n)
+  );
+
+  // ---------------------------------------------------------------------------
+  // FBH domain
+  // ---------------------------------------------------------------------------
+  logic [FBH_WIDTH-1:0] fbh_gray, fbh_gray_sync, fbh_count;
+  logic [1:0]           heartbeat_q;
+  logic                 lost, lost_sync, ack_q, ref_lost;
+
+  anchorclock_fbh_counter u_fbh_counter (
+    .clk_fbh_i (clk_fbh_i),
+    .rst_ni    (rst_fbh_n),
+    .gray_o    (fbh_gray)
+  );
+
+  anchorclock_ref_watchdog u_watchdog (
+    .clk_fbh_i   (clk_fbh_i),
+    .rst_ni      (rst_fbh_n),
+    .heartbeat_i (heartbeat_q[1]),
+    .ack_i       (ack_q),
+    .lost_o      (lost)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Crossings into CLK100
+  // ---------------------------------------------------------------------------
+  anchorclock_sync #(.Width(FBH_WIDTH)) u_sync_count (
+    .clk_i  (clk_i),
+    .rst_ni (rst_n),
+    .d_i    (fbh_gray),
+    .q_o    (fbh_gray_sync)
+  );
+
+  assign fbh_count = gray_to_bin(fbh_gray_sync);
+
+  anchorclock_sync u_sync_lost (
+    .clk_i  (clk_i),
+    .rst_ni (rst_n),
+    .d_i    (lost),
+    .q_o    (lost_sync)
+  );
+
+  // heartbeat toggles every other cycle, acknowledge follows the lost flag
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      heartbeat_q <= 2'd0;
+      ack_q       <= 1'b0;
+    end else begin
+      heartbeat_q <= heartbeat_q + 1'b1;
+      ack_q       <= lost_sync;
+    end
+  end
+
+  assign ref_lost = lost_sync && !ack_q;
+
+  // ---------------------------------------------------------------------------
+  // Registers and sequencer
+  // ---------------------------------------------------------------------------
+  logic       start, soft_reset, lol_clear, auto_mode, manual, ctrl_oe;
+  logic [2:0] band_manual;
+  logic [7:0] target, count;
+  logic       locked, cal_done, cal_fail, lol;
+
+  anchorclock_regs u_regs (
+    .clk_i        (clk_i),
+    .rst_ni       (rst_n),
+    .addr_i       (reg_addr_i),
+    .wdata_i      (reg_wdata_i),
+    .we_i         (reg_we_i),
+    .rdata_o      (reg_rdata_o),
+    .locked_i     (locked_o),
+    .cal_done_i   (cal_done),
+    .cal_fail_i   (cal_fail),
+    .lol_i        (lol || lost_sync),
+    .band_i       (band_o),
+    .count_i      (count),
+    .start_o      (start),
+    .soft_reset_o (soft_reset),
+    .lol_clear_o  (lol_clear),
+    .auto_o       (auto_mode),
+    .sel_o        (sel_o),
+    .manual_o     (manual),
+    .oe_o         (ctrl_oe),
+    .band_o       (band_manual),
+    .icp_o        (icp_o),
+    .target_o     (target)
+  );
+
+  anchorclock_seq u_seq (
+    .clk_i         (clk_i),
+    .rst_ni        (rst_n),
+    .soft_reset_i  (soft_reset),
+    .start_i       (start),
+    .auto_i        (auto_mode),
+    .manual_i      (manual),
+    .band_manual_i (band_manual),
+    .target_i      (target),
+    .lol_clear_i   (lol_clear),
+    .ref_lost_i    (ref_lost),
+    .fbh_count_i   (fbh_count),
+    .en_o          (en_o),
+    .hold_o        (hold_o),
+    .band_o        (band_o),
+    .locked_o      (locked),
+    .cal_done_o    (cal_done),
+    .cal_fail_o    (cal_fail),
+    .lol_o         (lol),
+    .count_o       (count)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Outputs
+  // ---------------------------------------------------------------------------
+  // LOCKED is gated by the FBH-domain flag because CLK100 stops with REF.
+  assign locked_o = locked && !lost;
+  assign oe_o     = locked_o || ctrl_oe;
+
+endmodule

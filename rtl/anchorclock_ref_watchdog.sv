@@ -1,0 +1,57 @@
+// ============================================================================
+// anchorclock_ref_watchdog.sv     reference-loss watchdog in the FBH domain
+// ============================================================================
+module anchorclock_ref_watchdog (
+  input  logic clk_fbh_i,
+  input  logic rst_ni,
+  input  logic heartbeat_i,
+  input  logic ack_i,
+  output logic lost_o
+);
+
+  localparam int unsigned LIMIT = 8;
+
+  logic       heartbeat_sync, ack_sync;
+  logic       heartbeat_q, beat;
+  logic [3:0] idle_q;
+  logic       lost_q;
+
+  anchorclock_sync #(.Width(2)) u_sync (
+    .clk_i  (clk_fbh_i),
+    .rst_ni (rst_ni),
+    .d_i    ({heartbeat_i, ack_i}),
+    .q_o    ({heartbeat_sync, ack_sync})
+  );
+
+  assign beat = heartbeat_sync ^ heartbeat_q;
+
+  // idle counter
+  always_ff @(posedge clk_fbh_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      heartbeat_q <= 1'b0;
+      idle_q      <= '0;
+    end else begin
+      heartbeat_q <= heartbeat_sync;
+      if (beat) begin
+        idle_q <= '0;
+      end else if (idle_q != 4'(LIMIT)) begin
+        idle_q <= idle_q + 1'b1;
+      end
+    end
+  end
+
+  // Lost is raised once, on the eighth idle cycle, and held until CLK100
+  // acknowledges it, because CLK100 is stopped while the flag matters.
+  always_ff @(posedge clk_fbh_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      lost_q <= 1'b0;
+    end else if (!beat && idle_q == 4'(LIMIT - 1)) begin
+      lost_q <= 1'b1;
+    end else if (ack_sync) begin
+      lost_q <= 1'b0;
+    end
+  end
+
+  assign lost_o = lost_q;
+
+endmodule

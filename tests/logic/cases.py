@@ -1,0 +1,424 @@
+# =============================================================================
+# cases.py        self-checking cases of the logic bench
+# =============================================================================
+import json
+import math
+import os
+import random
+import re
+import traceback
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, Timer, with_timeout
+
+from harness import (AUTO, BAND, CODE_CAL_FAILED, CODE_LOCKED, COUNT, CTRL, ICP, ID,
+                     LOCKED, LOL, MANUAL, OE, SOFT_RESET, START, STATUS, TARGET,
+                     WINDOW_HIGH_V, WINDOW_LOW_V, Bench, load_library)
+from model import loop
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNERS = ("tt", "slow", "fast")
+
+SWEEP_CENTRE_HZ   = 6.4e9
+SWEEP_STEP_HZ     = 10e6
+DEAD_PUMP_HZ      = 6.43e9
+CAL_FAIL_LIMIT_US = 20.0
+REF_LOSS_US       = 5.0
+REF_LOSS_LIMIT_NS = 200.0
+POLL_LIMIT        = 5000
+CASE_LIMIT_US     = 400
+
+
+def package_value(name):
+    text = (ROOT / "rtl" / "anchorclock_pkg.sv").read_text()
+    match = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*;", text)
+    if not match:
+        raise ValueError(f"{name} not found in the RTL package")
+    return int(match.group(1))
+
+
+WINDOW_CYCLES = package_value("WINDOW_CYCLES")
+SETTLE_CYCLES = package_value("SETTLE_CYCLES")
+
+
+# -----------------------------------------------------------------------------
+# Corner data
+# -----------------------------------------------------------------------------
+
+class Corner:
+    def __init__(self, name, table_path, params_path):
+        self.name = name
+        self.table = loop.BandTable.from_csv(table_path)
+        self.params = loop.LoopParams.from_json(params_path)
+        self.f_target_hz = self.params.n * self.params.f_ref_hz
+        self.target = WINDOW_CYCLES * self.params.n // 32
+        vhold = self.params.vhold_v
+        self.held_hz = [float(self.table.frequency(band, vhold)) for band in range(8)]
+
+    def count_at(self, band, f_ref_hz):
+        """FBH count of a band held at vhold, in one window."""
+        return self.held_hz[band] * WINDOW_CYCLES / (32.0 * f_ref_hz)
+
+    def sweep(self):
+        """VCO targets across the band step that holds the sweep centre."""
+        for band in range(7):
+            fast, slow = self.held_hz[band], self.held_hz[band + 1]
+            if slow <= SWEEP_CENTRE_HZ <= fast:
+                start = math.ceil(slow / SWEEP_STEP_HZ) * SWEEP_STEP_HZ
+                count = int((fast - start) // SWEEP_STEP_HZ) + 1
+                return [start + k * SWEEP_STEP_HZ for k in range(count)]
+        raise ValueError(f"{self.name}: no band step holds {SWEEP_CENTRE_HZ / 1e9} GHz")
+
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+
+class Record:
+    def __init__(self):
+        self.faults = []
+        self.notes = []
+
+    def check(self, condition, text):
+        if not condition:
+            self.faults.append(text)
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def lock_window(record, bench, what="lock"):
+    vctrl = bench.lock_vctrl
+    record.check(vctrl is not None, f"no {what} seen on LOCKED")
+    if vctrl is not None:
+        record.note(f"{what} VCTRL {vctrl:.3f} V")
+        record.check(WINDOW_LOW_V <= vctrl <= WINDOW_HIGH_V,
+                     f"{what} VCTRL outside {WINDOW_LOW_V}..{WINDOW_HIGH_V} V")
+
+
+def lock_us(bench):
+    return (bench.lock_ps - bench.release_ps) * 1e-6
+
+
+async def hold_lock(record, bench, cycles=2 * WINDOW_CYCLES):
+    await bench.cycles(cycles)
+    status = await bench.read(STATUS)
+    record.check(status & LOCKED, f"LOCKED dropped after lock (STATUS {status:#04x})")
+    record.check(not status & LOL, f"LOL set after lock (STATUS {status:#04x})")
+
+
+# -----------------------------------------------------------------------------
+# Cases
+# -----------------------------------------------------------------------------
+
+async def case_lock(bench, corner, rng, f_vco_hz=None, hold=True):
+    record = Record()
+    f_vco_hz = f_vco_hz or corner.f_target_hz
+    bench.configure(corner.params, corner.table, f_vco_hz / corner.params.n, rng)
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    lock_window(record, bench)
+    if bench.lock_ps is not None:
+        record.note(f"lock {lock_us(bench):.2f} us, band {int(bench.dut.band_o.value)}")
+    if code == CODE_LOCKED and hold:
+        await hold_lock(record, bench)
+    return record
+
+
+async def case_target_unreachable(bench, corner, rng, above):
+    record = Record()
+    f_ref_hz = corner.params.f_ref_hz
+    bench.configure(corner.params, corner.table, f_ref_hz, rng)
+    if above:
+        target = math.ceil(corner.count_at(0, f_ref_hz)) + 4
+    else:
+        target = math.floor(corner.count_at(7, f_ref_hz)) - 4
+    record.note(f"TARGET {target}")
+    await bench.reset()
+    code = await bench.bringup(target)
+    elapsed_us = (bench.return_ps - bench.start_ps) * 1e-6
+    record.note(f"code {code} after {elapsed_us:.2f} us")
+    record.check(code == CODE_CAL_FAILED, f"bring-up returned {code}, not 1")
+    record.check(elapsed_us <= CAL_FAIL_LIMIT_US,
+                 f"failure code after {elapsed_us:.2f} us, limit {CAL_FAIL_LIMIT_US}")
+    record.check(bench.lock_ps is None, "LOCKED was set")
+    return record
+
+
+async def case_vco_low_at_top(bench, corner, rng):
+    record = Record()
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    top = {}
+
+    def slow_down(band):
+        _, frequency = corner.table.points(band)
+        bench.freq_scale = 0.99 * corner.f_target_hz / float(frequency.max())
+        top["band"] = band
+
+    bench.on_hold_release = slow_down
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    record.note(f"code {code}, band {top.get('band')}, scale {bench.freq_scale:.4f}")
+    record.check("band" in top, "HOLD never released")
+    record.check(code != CODE_LOCKED, "bring-up reported lock")
+    record.check(bench.lock_ps is None, "LOCKED was set")
+    return record
+
+
+async def case_dead_pump(bench, corner, rng):
+    record = Record()
+    bench.configure(corner.params, corner.table, DEAD_PUMP_HZ / corner.params.n, rng)
+    bench.pump_on = False
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    band = int(bench.dut.band_o.value)
+    offset = corner.held_hz[band] - DEAD_PUMP_HZ
+    record.note(f"code {code}, band {band}, held VCO {offset / 1e6:+.1f} MHz from target")
+    record.check(code != CODE_LOCKED, "bring-up reported lock")
+    record.check(bench.lock_ps is None, "LOCKED was set")
+    return record
+
+
+async def case_ref_loss(bench, corner, rng):
+    record = Record()
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    code = await bench.bringup(corner.target, ctrl=AUTO)
+    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    if code != CODE_LOCKED:
+        return record
+    await bench.cycles(64)
+
+    # stop REF and CLK100
+    stop_ps = bench.next_edge_ps
+    bench.ref_present = False
+    bench.locked_fall_ps = None
+    bench.lost_rise_ps = None
+    await Timer(REF_LOSS_US, unit="us")
+    for name, time_ps in (("LOCKED low", bench.locked_fall_ps), ("LOL", bench.lost_rise_ps)):
+        if time_ps is None:
+            record.check(False, f"{name} not seen while REF was off")
+        else:
+            delay_ns = (time_ps - stop_ps) * 1e-3
+            record.note(f"{name} {delay_ns:.0f} ns after REF stopped")
+            record.check(delay_ns <= REF_LOSS_LIMIT_NS, f"{name} after {delay_ns:.0f} ns")
+
+    # REF back, AUTO searches again
+    bench.lock_ps = None
+    bench.lock_vctrl = None
+    bench.hold_rise_ps = []
+    bench.ref_present = True
+    await bench.cycles(8)
+    status = await bench.read(STATUS)
+    record.check(status & LOL, f"LOL not set once REF returned (STATUS {status:#04x})")
+    status = await bench.poll_status(LOCKED, POLL_LIMIT)
+    record.check(status is not None, "no relock after REF returned")
+    record.check(bench.hold_rise_ps, "no new search after REF returned")
+    lock_window(record, bench, "relock")
+    return record
+
+
+async def case_auto_after_lol(bench, corner, rng):
+    record = Record()
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    code = await bench.bringup(corner.target, ctrl=AUTO)
+    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    if code != CODE_LOCKED:
+        return record
+    first_band = int(bench.dut.band_o.value)
+
+    # tank jumps 6 % fast, beyond the band's reach
+    bench.lock_ps = None
+    bench.lock_vctrl = None
+    bench.hold_rise_ps = []
+    bench.freq_scale = 1.06
+    status = await bench.poll_status(LOL, POLL_LIMIT)
+    record.check(status is not None, "LOL never set")
+    status = await bench.poll_status(LOCKED, POLL_LIMIT)
+    record.check(status is not None, "no relock after LOL")
+    record.check(bench.hold_rise_ps, "AUTO did not search again")
+    band = int(bench.dut.band_o.value)
+    record.note(f"band {first_band} then {band}")
+    record.check(band != first_band, "band unchanged after the tank moved 6 %")
+    lock_window(record, bench, "relock")
+    return record
+
+
+async def case_soft_reset(bench, corner, rng):
+    record = Record()
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    await bench.write(CTRL, START)
+
+    # third window starts a settle gap after the second band change
+    changes = 0
+    band = int(bench.dut.band_o.value)
+    for _ in range(4000):
+        await FallingEdge(bench.dut.clk_i)
+        if int(bench.dut.band_o.value) != band:
+            band = int(bench.dut.band_o.value)
+            changes += 1
+            if changes == 2:
+                break
+    record.check(changes == 2, "search never reached its third window")
+    await bench.cycles(SETTLE_CYCLES + WINDOW_CYCLES // 2)
+    await bench.write(CTRL, SOFT_RESET)
+    await bench.cycles(4)
+
+    dut = bench.dut
+    record.check(int(dut.en_o.value) == 0, "EN still set after SOFT_RESET")
+    record.check(int(dut.hold_o.value) == 0, "HOLD still set after SOFT_RESET")
+    status = await bench.read(STATUS)
+    record.check(status & 0x0f == 0, f"STATUS {status:#04x} after SOFT_RESET")
+    control = await bench.read(CTRL)
+    record.check(control == 0, f"CTRL reads {control:#04x} after SOFT_RESET")
+    await bench.cycles(2 * WINDOW_CYCLES)
+    record.check(int(dut.en_o.value) == 0, "block restarted by itself after SOFT_RESET")
+
+    code = await bench.bringup(corner.target)
+    record.check(code == CODE_LOCKED, f"bring-up after SOFT_RESET returned {code}")
+    lock_window(record, bench)
+    return record
+
+
+async def case_manual_band(bench, corner, rng):
+    record = Record()
+    band = min(range(8), key=lambda b: abs(corner.held_hz[b] - corner.f_target_hz))
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    await bench.write(BAND, band)
+    code = await bench.bringup(corner.target, ctrl=MANUAL)
+    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    record.check(int(bench.dut.band_o.value) == band, f"band {int(bench.dut.band_o.value)}, not {band}")
+    record.check(len(bench.hold_rise_ps) == 1, "HOLD asserted more than once")
+    lock_window(record, bench)
+    return record
+
+
+async def case_registers(bench, corner, rng):
+    record = Record()
+    dut = bench.dut
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+
+    # reset values
+    expected = {CTRL: 0x00, STATUS: 0x40, BAND: 0x00, ICP: 0x01, TARGET: 128, COUNT: 0x00,
+                ID: 0xAC}
+    for address, value in expected.items():
+        read = await bench.read(address)
+        record.check(read == value, f"register {address} resets to {read:#04x}, not {value:#04x}")
+    for address in range(7, 16):
+        read = await bench.read(address)
+        record.check(read == 0, f"unused register {address} reads {read:#04x}")
+
+    # read and write
+    for address, value, back in ((BAND, 0xFD, 0x05), (ICP, 0xFE, 0x02), (TARGET, 0x5A, 0x5A),
+                                 (CTRL, 0x6A, 0x2A), (ID, 0x00, 0xAC), (COUNT, 0x55, 0x00)):
+        await bench.write(address, value)
+        read = await bench.read(address)
+        record.check(read == back, f"register {address} written {value:#04x} reads {read:#04x}")
+    record.check(int(dut.icp_o.value) == 2, "ICP output does not follow ICP")
+    record.check(int(dut.sel_o.value) == 2, "SEL output does not follow CTRL")
+    record.check(int(dut.oe_o.value) == 1, "OE low with CTRL.OE set")
+
+    # STATUS is read-only apart from LOL
+    await bench.write(STATUS, 0xF7)
+    read = await bench.read(STATUS)
+    record.check(read == 0x40, f"STATUS written reads {read:#04x}")
+
+    # OE stays low before lock, START and SOFT_RESET clear themselves
+    await bench.write(CTRL, 0x00)
+    await bench.cycles(2)
+    record.check(int(dut.oe_o.value) == 0, "OE high before lock with CTRL.OE clear")
+    await bench.write(CTRL, START | AUTO)
+    await bench.cycles(2)
+    read = await bench.read(CTRL)
+    record.check(read == AUTO, f"CTRL reads {read:#04x} after START")
+    record.check(int(dut.en_o.value) == 1 and int(dut.hold_o.value) == 1,
+                 "START did not raise EN and HOLD")
+    await bench.write(CTRL, SOFT_RESET | AUTO | OE)
+    await bench.cycles(2)
+    read = await bench.read(CTRL)
+    record.check(read == AUTO | OE, f"CTRL reads {read:#04x} after SOFT_RESET")
+    record.check(int(dut.en_o.value) == 0, "EN set after SOFT_RESET")
+    read = await bench.read(TARGET)
+    record.check(read == 0x5A, f"SOFT_RESET changed TARGET to {read:#04x}")
+    return record
+
+
+# -----------------------------------------------------------------------------
+# Plans
+# -----------------------------------------------------------------------------
+
+def load_corners(cases_dir):
+    return {name: Corner(name, Path(cases_dir) / f"band_table_{name}.csv",
+                         Path(cases_dir) / f"loop_params_{name}.json") for name in CORNERS}
+
+
+def bench_plan(corners):
+    plan = []
+    for name, corner in corners.items():
+        plan.append((f"lock_{name}", case_lock, (corner,)))
+    for name, corner in corners.items():
+        for f_vco_hz in corner.sweep():
+            plan.append((f"sweep_{name}_{f_vco_hz / 1e6:.0f}mhz", case_lock,
+                         (corner, f_vco_hz, False)))
+    for name, corner in corners.items():
+        plan.append((f"target_above_band0_{name}", case_target_unreachable, (corner, True)))
+        plan.append((f"target_below_band7_{name}", case_target_unreachable, (corner, False)))
+    typical = corners["tt"]
+    plan += [
+        ("vco_low_at_band_top", case_vco_low_at_top, (typical,)),
+        ("dead_pump_6g43", case_dead_pump, (typical,)),
+        ("ref_loss", case_ref_loss, (typical,)),
+        ("auto_after_lol", case_auto_after_lol, (typical,)),
+        ("soft_reset_third_window", case_soft_reset, (typical,)),
+        ("manual_band", case_manual_band, (typical,)),
+        ("registers", case_registers, (typical,)),
+    ]
+    return plan
+
+
+# -----------------------------------------------------------------------------
+# Runner
+# -----------------------------------------------------------------------------
+
+def emit(handle, entry):
+    handle.write(json.dumps(entry) + "\n")
+    handle.flush()
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    mode = os.environ["LOGIC_MODE"]
+    seed = int(os.environ.get("LOGIC_SEED", "1"))
+    bench = Bench(dut, load_library(os.environ["LOGIC_LIBRARY"]))
+    bench.start()
+
+    with open(os.environ["LOGIC_RESULTS"], "w") as handle:
+        if mode == "lock-time":
+            corner = Corner("given", os.environ["LOGIC_TABLE"], os.environ["LOGIC_PARAMS"])
+            plan = [("lock_time", case_lock, (corner,))]
+        else:
+            plan = bench_plan(load_corners(os.environ["LOGIC_CASES"]))
+            only = os.environ.get("LOGIC_ONLY", "")
+            if only:
+                plan = [entry for entry in plan if re.search(only, entry[0])]
+        emit(handle, {"plan": [name for name, _, _ in plan]})
+
+        for index, (name, function, arguments) in enumerate(plan):
+            rng = random.Random(seed * 1000 + index)
+            entry = {"case": name}
+            try:
+                record = await with_timeout(function(bench, *arguments[:1], rng, *arguments[1:]),
+                                            CASE_LIMIT_US, "us")
+                entry.update(passed=not record.faults, faults=record.faults, notes=record.notes)
+                if name == "lock_time" and bench.lock_ps is not None:
+                    entry["lock_us"] = lock_us(bench)
+            except Exception as error:
+                entry.update(passed=False, faults=[f"error: {error!r}"],
+                             notes=[traceback.format_exc(limit=3)])
+            emit(handle, entry)

@@ -1,0 +1,113 @@
+# =============================================================================
+# test_logic_bench.py        known answers for the logic bench's own code
+# =============================================================================
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+STUB = """
+`timescale 1ns / 1ps
+module anchorclock_logic (
+  input  logic       clk_i, rst_ni, clk_fbh_i,
+  input  logic [3:0] reg_addr_i,
+  input  logic [7:0] reg_wdata_i,
+  input  logic       reg_we_i,
+  output logic [7:0] reg_rdata_o,
+  output logic       en_o, hold_o,
+  output logic [2:0] band_o,
+  output logic [1:0] icp_o, sel_o,
+  output logic       oe_o, locked_o
+);
+  assign reg_rdata_o = 8'd0;
+  assign en_o = 1'b0;
+  assign hold_o = HOLD;
+  assign band_o = BAND;
+  assign icp_o = 2'd1;
+  assign sel_o = 2'd0;
+  assign oe_o = 1'b0;
+  assign locked_o = 1'b0;
+  initial begin
+    STOP
+  end
+endmodule
+"""
+
+
+def stub(tmp_path, hold="1'b0", band="3'd4", stop=""):
+    path = tmp_path / "stub.sv"
+    path.write_text(STUB.replace("HOLD", hold).replace("BAND", band).replace("STOP", stop))
+    return [path]
+
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
+
+
+# -----------------------------------------------------------------------------
+# Reset test
+# -----------------------------------------------------------------------------
+
+def test_reset_log_known_answer():
+    assert logic.parse_reset_log("reset_unknowns = 3\nreset test complete\n") == 3
+    assert logic.parse_reset_log("reset_unknowns = 0\nreset test complete\n") == 0
+
+
+def test_reset_log_incomplete_or_garbled():
+    assert logic.parse_reset_log("reset_unknowns = 0\n") is None
+    assert logic.parse_reset_log("reset_unknowns = x\nreset test complete\n") is None
+    assert logic.parse_reset_log("reset_unknowns = 0\nreset_unknowns = 0\nreset test complete\n") is None
+    assert logic.parse_reset_log("") is None
+
+
+@needs_icarus
+def test_reset_counts_each_unknown_port(tmp_path):
+    assert logic.reset_test(tmp_path, stub(tmp_path)) == 0
+    assert logic.reset_test(tmp_path, stub(tmp_path, hold="1'bx")) == 1
+    assert logic.reset_test(tmp_path, stub(tmp_path, hold="1'bz", band="3'b1x0")) == 2
+
+
+@needs_icarus
+def test_reset_crash_gives_no_figure(tmp_path):
+    assert logic.reset_test(tmp_path, stub(tmp_path, stop="#20 $fatal(1);")) is None
+    assert logic.reset_test(tmp_path, stub(tmp_path, stop="#20 $finish;")) is None
+    assert logic.reset_test(tmp_path, [tmp_path / "missing.sv"]) is None
+
+
+# -----------------------------------------------------------------------------
+# Case results
+# -----------------------------------------------------------------------------
+
+def write_results(path, lines):
+    path.write_text("".join(json.dumps(line) + "\n" for line in lines))
+    return path
+
+
+def test_results_in_plan_order_with_missing_case(tmp_path):
+    path = write_results(tmp_path / "r.jsonl", [
+        {"plan": ["a", "b", "c"]},
+        {"case": "b", "passed": False, "faults": ["x"], "notes": []},
+        {"case": "a", "passed": True, "faults": [], "notes": []}])
+    entries, complete = logic.collect_results(path)
+    assert [entry["case"] for entry in entries] == ["a", "b", "c"]
+    assert [entry["passed"] for entry in entries] == [True, False, False]
+    assert not complete
+
+
+def test_results_missing_empty_or_garbled(tmp_path):
+    with pytest.raises(logic.BenchFailure):
+        logic.collect_results(tmp_path / "none.jsonl")
+    with pytest.raises(logic.BenchFailure):
+        logic.collect_results(write_results(tmp_path / "e.jsonl", [{"plan": []}]))
+    with pytest.raises(logic.BenchFailure):
+        logic.collect_results(write_results(tmp_path / "g.jsonl", [
+            {"plan": ["a"]}, {"case": "a", "passed": "yes"}]))
+    (tmp_path / "t.jsonl").write_text('{"plan": ["a"]}\n{"case": "a", "pass')
+    with pytest.raises(logic.BenchFailure):
+        logic.collect_results(tmp_path / "t.jsonl")
