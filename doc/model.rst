@@ -1,20 +1,254 @@
-===========================================
-anchorclock phase-domain model (not built)
-===========================================
+==============================
+anchorclock phase-domain model
+==============================
 
 1 Function
 ==========
 
-The model is a discrete-time phase-domain loop in Python with NumPy and
-SciPy. It is not written yet and stands in ``signoff/pending`` under
-``model``. It takes Icp up and down, f(VCTRL) for each band as a table, N, R,
-C1 and C2 with the measured VCTRL load (``vctrl`` bench) from block runs at the
-same corner.
+The model is a discrete-time phase-domain loop in Python (NumPy and SciPy)
+of the tristate detector, the pump, the loop filter, the VCO and the
+divide-by-N. Every parameter is measured on the schematic at the corner
+being judged, by the command bench ``model`` (``model/bench.py``), which
+then prints the loop's bandwidth, phase margin and lock time. The loop bench
+calls the same measurement (``model.blocks.measure_blocks``) and compares the
+model's phase-step response with the transistors.
+
+The model steps one reference period a call (``PhaseLoop.advance``). A REF
+edge sets UP, an FB edge sets DN, and both clear together. Between these
+events the pump current is constant, so the filter voltages follow closed
+forms, and the VCO phase is the integral of f(VCTRL) along that trajectory.
+FB rises each time the VCO has run N cycles since the last FB edge. The pump
+therefore acts when the edges arrive and the VCO follows VCTRL within the
+period, so the detector's sampling delay is contained in the model and is
+not an added term. While HOLD is set the detector is held clear and VCTRL is
+pulled to the hold voltage through the hold source resistance. Without REF
+the detector sees FB alone and DN stays on. The detector's reset pulse is
+not modelled, so a mismatch of the up and down currents gives no static
+phase error in the model.
+
+The parameters and the runs that measure them are listed below. Every run
+uses the corner's models, supply and temperature through the sign-off
+header, and ``set num_threads=1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Parameter
+     - Run
+     - Cells
+   * - Icp up and down, codes 0 to 3
+     - DC sweep of a source on the pump output from 0.35 to 0.80 V, one
+       switch pair held on
+     - bias, cp, cpamp
+   * - f(VCTRL), bands 0 to 7
+     - VCTRL held by a source and ramped from 0.27 to 0.88 V over 12 ns
+       after a 2.5 ns start, trap at 3.125 ps (50 steps of a 6.4 GHz
+       cycle). Each table point (0.30 to 0.85 V in 50 mV steps) is a
+       straight-line fit of cycle frequency on VCTRL within 30 mV.
+     - bias, vco, coil, lpf, divchain, div4, outmux, the loop's wire loads
+   * - N
+     - FB period over the mean tank period, in the same runs, on the band
+       nearest 6.4 GHz at mid-window
+     - as above
+   * - VCTRL load beside the filter
+     - charge through a 20 mV VCTRL step, read at the same tank phase, at
+       0.35, 0.575 and 0.80 V, oscillator running
+     - bias, cp (idle), vhold (off), vco, coil, vcobuf, tspc_div2
+   * - R, C1, C2 drawn
+     - AC admittance of lpf from 1 kHz to 10 GHz, fitted to R in series
+       with C1, beside C2, within 1 % at every point
+     - lpf
+   * - Hold voltage and resistance
+     - operating point of vhold open and loaded 50 mV low
+     - vhold
+
+The operating point of the tuning runs holds the outmux select and apply
+latches at their SEL = 0 state, because from a cold guess it does not
+converge at ff with divchain, div4 and outmux together. The latches are free
+from the first time step.
+
+The C2 of the loop is the drawn C2 plus the measured VCTRL load,
+interpolated at the VCTRL in question. ``loop_params`` files carry the load
+at 0.575 V. A tank whose differential peak falls below 0.3 V in the ramp,
+an FB period that is not a whole number of tank cycles within 0.4, or a
+filter that does not fit stops the bench with no figure. The block runs
+take about 3.5 CPU minutes at one corner, 3.2 of them in the tuning runs.
 
 2 Bandwidth and phase margin
 ============================
 
-Bandwidth and phase margin are computed at every VCTRL point of the window,
-with the local KVCO of each band that reaches 6.4 GHz there. The bench prints
-the value furthest outside its limit, or nearest to it where all pass, so a
-die that locks near a window end is covered as well as one at mid-window.
+The open-loop gain of the type-II third-order loop is
+
+.. math::
+
+   G(s) = \frac{I_{cp} K_{VCO}}{N s} Z(s) H(s), \quad
+   Z(s) = \frac{1 + s R C_1}{s C_t (1 + s R C_1 C_2 / C_t)}, \quad
+   H(s) = \frac{1 - e^{-sT}}{sT}
+
+with KVCO in Hz/V, C\ :sub:`t` = C1 + C2, Icp the mean of the up and down
+currents, and T the reference period. H(s) is the detector's zero-order
+hold. The bandwidth (``bw_mhz``) is the unity-gain frequency of G, and the
+phase margin (``pm_deg``) is 180° plus the phase of G there. The divider's
+latency is not measured and not in G. A latency of 0.5 ns would take 0.7°
+off the margin at 4 MHz.
+
+Both are computed at every table point of the window (0.35 to 0.80 V), on
+every band that reaches 6.4 GHz somewhere in the window, with that point's
+local KVCO, Icp and VCTRL load, at ICP code 1 (the logic's reset value). A
+die whose tank is shifted by process is thereby covered wherever in the
+window it locks. The bench prints the value furthest outside its limit, or
+the one nearest to it where every point passes, and lists every point in its
+log. It also prints both figures at the corner's own lock point
+(``bw_lock_mhz``, ``pm_lock_deg``), on the band that runs nearest 6.4 GHz at
+0.575 V, as the band search would choose it. These two are reported only.
+
+3 Lock time
+===========
+
+The bench writes its band table and parameters into its run folder and
+calls the logic's lock-time entry (``benches/logic.py lock-time``), which
+runs the RTL and the bring-up code in Icarus with this model as the loop
+and prints ``lock_us`` from reset release to LOCKED. A failed entry stops
+the bench.
+
+4 Results
+=========
+
+The figures below come from the model with parameters measured on the
+schematic, one run a corner of
+``signoff sim build/cfg/model.toml model --corner C -j 1 --out build/model/C``
+(vco with the level-shifted pair and the replica varactor bias, cp and cpamp
+of the pump's final version). The tt and slow runs were made before the
+outmux latch condition of section 1 was added to the tuning runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Bandwidth, worst over the window (MHz)
+     - 2.083
+     - 2.677
+     - 1.373
+   * - Phase margin, worst over the window (deg)
+     - 57.19
+     - 61.83
+     - 43.44
+   * - Lock point, band and VCTRL (V)
+     - 3, 0.522
+     - 3, 0.491
+     - 3, 0.594
+   * - Bandwidth and phase margin at the lock point
+     - 4.73 MHz, 61.5°
+     - 4.23 MHz, 62.3°
+     - 3, 0.594FIG
+   * - Lock time (µs)
+     - 16.15
+     - 16.15
+     - 3, 0.594US
+   * - KVCO over the window (MHz/V)
+     - 345 to 930
+     - 510 to 869
+     - 176 to 985
+   * - Icp code 1, up / down (µA)
+     - 130.6 / 129.7
+     - 108.1 / 108.1
+     - 156.0 / 154.7
+   * - R (kΩ), C1 (pF), C2 drawn (pF)
+     - 8.849, 18.01, 0.153
+     - 9.918, 19.81, 0.168
+     - 7.900, 16.21, 0.138
+   * - VCTRL load at 0.35 / 0.575 / 0.80 V (fF)
+     - 689 / 726 / 875
+     - 750 / 761 / 841
+     - 717 / 729 / 984
+   * - Bench CPU time, lock-time run included (s)
+     - 345
+     - 378
+     - 458
+
+The specification's limits are 2.4 to 5.6 MHz for the bandwidth, 55° for
+the phase margin and 20 µs for the lock time.
+
+Bandwidth misses at tt and fast, and the phase margin at fast, at the low
+end of the window only. The local KVCO there falls to 345 MHz/V at tt and to
+176 MHz/V at fast (band 4 at 0.35 V), while it reaches 930 and 985 MHz/V
+near 0.65 V. Bandwidth follows KVCO almost in proportion, and the limit
+spans 2.33 to 1, so no choice of R, C1, C2 or Icp meets the row at every
+point of the window with these tuning curves. At fast the crossover falls
+near the filter zero at 0.35 to 0.40 V, which costs the phase margin. From
+0.50 V up the three corners give 3.07 to 5.63 MHz (fast, band 3 at 0.65 V,
+just over the limit) and at least 56.8°.
+
+The tuning curves of every band at the three corners are shown below. They
+are drawn by ``doc/plot_tuning.py`` from the band tables in
+``tests/cases``, which ``model/write_cases.py`` copies from the runs above.
+
+.. image:: tuning_curves.png
+
+5 Crossings
+===========
+
+The bench was run once at each crossing of the specification's ranges, on
+the schematic, with the results below. The runs were
+``signoff sim build/cfg/model.toml model --corner slow --at temp=-40``,
+``--corner fast --at temp=125 --at vdd=1.14``, ``--corner ss_bcs`` and
+``--corner ff_wcs``, each with ``-j 1`` and its own ``--out`` folder under
+``build/model``. The passive corners against the transistors are private
+corners (``ss_bcs``: ss, 125 °C, 1.14 V, bcs passives, and ``ff_wcs``: ff,
+−40 °C, 1.26 V, wcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Crossing
+     - Result
+   * - ss, −40 °C, 1.14 V
+     - No figure. FB rose once in most tuning runs, with half periods of
+       3.6 ns to over 8.7 ns where 2.5 ns is expected, so the divider chain
+       does not divide there and N cannot be measured.
+   * - ff, 125 °C, 1.14 V
+     - No figure. With the outmux latch condition the operating point
+       converges, but the VCTRL load at 0.80 V reads −359 fF and the bench
+       stops. The tank amplitude falls from 0.83 to 0.78 V between the two
+       charge readings, so the varactors' charge moves with the amplitude
+       as well as with VCTRL. A longer settling time before the step is
+       needed there and was not tried.
+   * - ss_bcs
+     - Bandwidth 2.571 MHz, met. Phase margin 54.90°, missed by 0.1° at
+       band 5 and 0.35 V (KVCO 481 MHz/V, VCTRL load 950 fF). Lock time
+       16.15 µs. The lock point (band 5, 0.612 V) gives 3.55 MHz and
+       58.1°.
+   * - ff_wcs
+     - Bandwidth 1.305 to 7.368 MHz over the window (prints 7.368, band 1
+       at 0.60 V), missed at both ends. Phase margin 50.12° at band 1 and
+       0.80 V, missed. KVCO spans 184 to 1321 MHz/V and the VCTRL load 295
+       to 1373 fF. The lock point (band 2, 0.628 V) gives 6.99 MHz and
+       60.1°, so the bandwidth misses there too. Lock time 16.15 µs.
+
+6 Tests
+=======
+
+``tests/test_model.py`` holds the model's own tests. The known answer is a
+loop whose pole sits 16 times above its zero with the gain set on the phase
+peak, so fc is 4 f\ :sub:`z` (4.2441 MHz) and the phase margin
+atan 4 − atan ¼ = 61.93° less the hold's 180 fc / f\ :sub:`ref` (3.82°).
+A start 5 MHz fast must move FB 3.906 ps early on the first edge and follow
+a pump-averaged continuous loop within 2 % of its 28.4 ps peak. Missing and
+garbled tables and parameter files must raise an error, and the worst pick
+is tried with unequal values in both orders. The measurement functions are
+tried on made-up tank waveforms with a known tuning slope and divide ratio,
+a dying tank, an FB period half a cycle off, and a known filter.
+
+7 Planted fault
+===============
+
+``tests/faults/lpf_half_r.patch`` draws the filter resistor at half its
+length (4.43 kΩ). On a patched copy the model bench at slow printed a
+bandwidth of 1.763 MHz and a phase margin of 43.26°, against 2.677 MHz and
+61.83° on the design, so both rows turn from met to missed there.

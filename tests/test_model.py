@@ -1,0 +1,310 @@
+# =============================================================================
+# test_model.py        loop equations, worst pick, inputs, start offset
+# =============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import loop, stability  # noqa: E402
+from model.loop import BandTable, LoopParams, ModelError, PhaseLoop  # noqa: E402
+
+F_REF = 200e6
+N     = 32
+KVCO  = 650e6
+
+
+def linear_table(kvco=KVCO):
+    rows = []
+    for band in range(8):
+        for vctrl in np.round(np.arange(0.30, 0.851, 0.05), 3):
+            rows.append((band, vctrl, N * F_REF + (3 - band) * 150e6 + kvco * (vctrl - 0.575)))
+    return BandTable(rows)
+
+
+def params(icp=130e-6):
+    return LoopParams([icp] * 4, [icp] * 4, 8.85e3, 18e-12, 1.2e-12)
+
+
+# -----------------------------------------------------------------------------
+# Known answer
+# -----------------------------------------------------------------------------
+
+# R 10 kohm, C1 15 pF, C2 1 pF put the pole 16 times above the zero, so the
+# phase peaks at fc = 4 fz = 4.2441 MHz with atan 4 - atan 1/4 = 61.928 deg.
+# |Z| there is 4 / (w Ct), so Icp KVCO = N w^2 Ct / (4 |H|) puts fc exactly on
+# the peak. The detector's hold then takes 180 fc / f_ref = 3.820 deg off.
+def textbook_loop(f_ref):
+    r, c1, c2 = 10e3, 15e-12, 1e-12
+    omega = 4 / (r * c1)
+    half = omega / (2 * f_ref)
+    hold = math.sin(half) / half
+    gain = N * omega ** 2 * (c1 + c2) / (4 * hold)
+    return r, c1, c2, gain, omega / (2 * math.pi)
+
+
+def test_textbook_bandwidth_and_margin():
+    r, c1, c2, gain, fc_expected = textbook_loop(F_REF)
+    icp = 100e-6
+    fc = stability.unity_gain_hz(icp, r, c1, c2, gain / icp, N, F_REF)
+    pm = stability.phase_margin_deg(fc, icp, r, c1, c2, gain / icp, N, F_REF)
+    assert fc_expected == pytest.approx(4.2441e6, rel=1e-4)
+    assert fc == pytest.approx(fc_expected, rel=1e-6)
+    assert pm == pytest.approx(61.928 - 3.820, abs=0.01)
+
+
+def test_margin_without_hold():
+    r, c1, c2, gain, fc_expected = textbook_loop(1e15)
+    fc = stability.unity_gain_hz(1e-4, r, c1, c2, gain / 1e-4, N, 1e15)
+    assert fc == pytest.approx(fc_expected, rel=1e-6)
+    assert stability.phase_margin_deg(fc, 1e-4, r, c1, c2, gain / 1e-4, N, 1e15) == \
+        pytest.approx(61.928, abs=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Worst pick
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, expected", [
+    ([3.0, 5.5], 5.5), ([5.5, 3.0], 5.5),
+    ([6.2, 2.3], 6.2), ([2.3, 6.2], 6.2),
+    ([2.5, 4.0], 2.5), ([4.0, 2.5], 2.5),
+])
+def test_worst_bandwidth(values, expected):
+    assert stability.worst(values, 2.4, 5.6) == expected
+
+
+@pytest.mark.parametrize("values, expected", [([56.0, 70.0], 56.0), ([70.0, 56.0], 56.0),
+                                              ([54.0, 53.0], 53.0), ([53.0, 54.0], 53.0)])
+def test_worst_phase_margin(values, expected):
+    assert stability.worst(values, 55.0) == expected
+
+
+def test_worst_needs_values():
+    with pytest.raises(ModelError):
+        stability.worst([], 2.4, 5.6)
+    with pytest.raises(ModelError):
+        stability.worst([float("nan"), 3.0], 2.4, 5.6)
+
+
+# -----------------------------------------------------------------------------
+# Inputs that must fail
+# -----------------------------------------------------------------------------
+
+def test_missing_table(tmp_path):
+    with pytest.raises(ModelError):
+        BandTable.from_csv(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "band,vctrl,f_hz\n0,0.3,6e9\n0,0.4,6.1e9\n",
+    "band,vctrl_v,f_hz\n0,0.3,6e9\n0,0.4\n",
+    "band,vctrl_v,f_hz\n0,0.3,6e9\n0,0.4,fast\n",
+    "band,vctrl_v,f_hz\n0,0.3,6e9\n",
+    "band,vctrl_v,f_hz\n0,0.3,6e9\n0,0.3,6.1e9\n",
+    "band,vctrl_v,f_hz\n0,0.3,6e9\n0,0.4,-6.1e9\n",
+])
+def test_garbled_table(tmp_path, text):
+    path = tmp_path / "table.csv"
+    path.write_text(text)
+    with pytest.raises(ModelError):
+        BandTable.from_csv(path)
+
+
+def test_table_round_trip(tmp_path):
+    table = linear_table()
+    table.to_csv(tmp_path / "table.csv", ["generated for a test"])
+    again = BandTable.from_csv(tmp_path / "table.csv")
+    assert again.frequency(5, 0.61) == pytest.approx(table.frequency(5, 0.61), rel=1e-9)
+    assert again.kvco(5, 0.61) == pytest.approx(KVCO, rel=1e-6)
+    assert again.frequency(5, 2.0) == again.frequency(5, 0.85)
+
+
+def test_missing_params(tmp_path):
+    with pytest.raises(ModelError):
+        LoopParams.from_json(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("text", [
+    "{",
+    "[1, 2]",
+    '{"icp_up_a": [1e-4, 1e-4, 1e-4, 1e-4], "icp_dn_a": [1e-4, 1e-4, 1e-4, 1e-4], "r_ohm": 9e3}',
+    '{"icp_up_a": [1e-4, 1e-4, 1e-4], "icp_dn_a": [1e-4, 1e-4, 1e-4, 1e-4], '
+    '"r_ohm": 9e3, "c1_f": 1.8e-11, "c2_f": 1.2e-12}',
+    '{"icp_up_a": [1e-4, 1e-4, 1e-4, 1e-4], "icp_dn_a": [1e-4, 1e-4, 1e-4, 1e-4], '
+    '"r_ohm": -9e3, "c1_f": 1.8e-11, "c2_f": 1.2e-12}',
+    '{"icp_up_a": [1e-4, 1e-4, 1e-4, 1e-4], "icp_dn_a": [1e-4, 1e-4, 1e-4, 1e-4], '
+    '"r_ohm": 9e3, "c1_f": 1.8e-11, "c2_f": 1.2e-12, "c3_f": 1e-12}',
+])
+def test_garbled_params(tmp_path, text):
+    path = tmp_path / "params.json"
+    path.write_text(text)
+    with pytest.raises(ModelError):
+        LoopParams.from_json(path)
+
+
+def test_params_round_trip(tmp_path):
+    params().to_json(tmp_path / "params.json", "generated for a test")
+    assert LoopParams.from_json(tmp_path / "params.json") == params()
+
+
+def test_agreement_inputs():
+    assert loop.agreement_pct([0, -300e-12], [0, -240e-12, 5.0], 300e-12) == pytest.approx(20.0)
+    with pytest.raises(ModelError):
+        loop.agreement_pct([], [1e-12], 300e-12)
+    with pytest.raises(ModelError):
+        loop.agreement_pct([1e-12], [1e-12], 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Start offset
+# -----------------------------------------------------------------------------
+
+def averaged_loop(p, kvco, offset_hz, cycles):
+    """Continuous pump-averaged loop, voltages from lock, phase error in
+    seconds with FB late positive. FB slips by (f - f0) / f0 of each second."""
+    icp = p.icp_a(1)
+    period = 1 / p.f_ref_hz
+    f0 = p.n * p.f_ref_hz
+
+    def rates(_, state):
+        v2, v1, error = state
+        current = icp * error / period
+        return [(current - (v2 - v1) / p.r_ohm) / p.c2_f,
+                (v2 - v1) / (p.r_ohm * p.c1_f),
+                -kvco * v2 / f0]
+
+    shift = offset_hz / kvco
+    times = period * np.arange(cycles + 1)
+    solution = solve_ivp(rates, (0, times[-1]), [shift, shift, 0.0], t_eval=times,
+                         rtol=1e-10, atol=1e-18, max_step=period / 20)
+    return solution.y[2][1:]
+
+
+def offset_run(offset_hz, cycles):
+    p = params()
+    table = linear_table()
+    run = PhaseLoop(p, table)
+    lock = table.lock_voltage(3, N * F_REF)
+    run.reset(lock + offset_hz / KVCO)
+    ref, fb = [], []
+    for _ in range(cycles + 1):
+        ref.append(run.time)
+        run.advance(3, 1, False)
+        fb += run.fb_edges
+    return loop.phase_errors(ref, fb)[1:cycles + 1]
+
+
+def test_start_offset_first_cycle():
+    # 5 MHz fast runs FB 5 ns x 5 MHz / 6.4 GHz = 3.906 ps early on the first edge
+    errors = offset_run(5e6, 1) - offset_run(0.0, 1)
+    assert errors[0] == pytest.approx(-5e-9 * 5e6 / (N * F_REF), rel=1e-3)
+
+
+def test_start_offset_trajectory():
+    cycles = 200
+    moved = offset_run(5e6, cycles) - offset_run(0.0, cycles)
+    expected = averaged_loop(params(), KVCO, 5e6, cycles)
+    peak = np.max(np.abs(expected))
+    assert np.argmax(np.abs(moved)) == pytest.approx(np.argmax(np.abs(expected)), abs=2)
+    assert np.max(np.abs(moved - expected)) < 0.02 * peak
+    assert abs(moved[-1]) < 0.02 * peak
+
+
+# -----------------------------------------------------------------------------
+# Phase step
+# -----------------------------------------------------------------------------
+
+def test_step_starts_at_minus_step_and_settles():
+    errors = loop.step_response(params(), linear_table(), 3, 0.575, 1, 300e-12, 300)
+    assert errors[0] == pytest.approx(-300e-12, abs=0.5e-12)
+    assert abs(errors[-1]) < 3e-12
+    assert np.all(errors[:5] < 0)
+
+
+def test_hold_pulls_to_vhold():
+    p = params()
+    run = PhaseLoop(p, linear_table())
+    run.reset(0.75)
+    for _ in range(400):
+        run.advance(3, 1, True)
+    assert run.vctrl == pytest.approx(p.vhold_v, abs=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Block measurements
+# -----------------------------------------------------------------------------
+
+from model import blocks  # noqa: E402
+
+
+def ramp_tank(f_of_v, amplitude=0.8, step=1e-12):
+    """Tank difference voltage under the bench's VCTRL ramp, phase integrated."""
+    stop = blocks.RAMP_START + blocks.RAMP_TIME + 0.3e-9
+    t = np.arange(0, stop, step)
+    vctrl = np.interp(t, [0, blocks.RAMP_START, blocks.RAMP_START + blocks.RAMP_TIME, stop],
+                      [blocks.RAMP_FROM, blocks.RAMP_FROM, blocks.RAMP_TO, blocks.RAMP_TO])
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (f_of_v(vctrl[1:]) + f_of_v(vctrl[:-1])) * step)))
+    return t, amplitude * np.sin(2 * np.pi * phase), vctrl, phase
+
+
+def test_tuning_curve_known_slope():
+    t, vd, vctrl, _ = ramp_tank(lambda v: 6.4e9 + 800e6 * (v - 0.575))
+    frequencies, swing = blocks.tuning_curve(t, vd, vctrl)
+    expected = 6.4e9 + 800e6 * (blocks.TABLE_POINTS - 0.575)
+    assert np.max(np.abs(frequencies - expected)) < 1e6
+    assert swing == pytest.approx(0.8, rel=0.01)
+
+
+def test_tuning_curve_dead_tank_fails():
+    t, vd, vctrl, _ = ramp_tank(lambda v: 6.4e9 + 0 * v, amplitude=0.1)
+    with pytest.raises(blocks.BenchError):
+        blocks.tuning_curve(t, vd, vctrl)
+
+
+@pytest.mark.parametrize("ratio", [32, 16])
+def test_divide_counts(ratio):
+    t, vd, _, phase = ramp_tank(lambda v: 6.4e9 + 800e6 * (v - 0.575))
+    fb = np.where(np.mod(phase - 0.3, ratio) < ratio / 2, 1.2, 0.0)
+    assert set(blocks.divide_counts(t, vd, fb, 1.2)) == {ratio}
+
+
+def test_divide_counts_half_cycle_fails():
+    t, vd, _, phase = ramp_tank(lambda v: 6.4e9 + 0 * v)
+    edges = 0.3 + np.array([0.0, 32.0, 64.5, 96.5])
+    fb = np.zeros_like(t)
+    for edge in edges:
+        fb[(phase >= edge) & (phase < edge + 16)] = 1.2
+    with pytest.raises(blocks.BenchError):
+        blocks.divide_counts(t, vd, fb, 1.2)
+
+
+def test_filter_fit_known_values():
+    f = np.logspace(3, 10, 141)
+    s = 2j * np.pi * f
+    r, c1, c2 = 8.85e3, 18e-12, 0.15e-12
+    fitted = blocks.fit_filter(f, s * c2 + s * c1 / (1 + s * r * c1))
+    assert fitted == pytest.approx((r, c1, c2), rel=1e-4)
+
+
+def test_filter_fit_wrong_shape_fails():
+    f = np.logspace(3, 10, 141)
+    s = 2j * np.pi * f
+    with pytest.raises(blocks.BenchError):
+        blocks.fit_filter(f, s * 1e-12 + 1e-4)
+
+
+def test_garbled_wrdata(tmp_path):
+    path = tmp_path / "run.data"
+    path.write_text("0 1 0\n1 2 1\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_columns(path, 2)
+    with pytest.raises(blocks.BenchError):
+        blocks.read_columns(tmp_path / "none.data", 1)
