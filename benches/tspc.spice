@@ -1,15 +1,19 @@
-tspc: divider chain range, driven as from the tank
+tspc: divider chain range on a frequency grid, and self-oscillation
 * ============================================================================
 * tspc.spice          divider chain input range and self-oscillation
 * ============================================================================
 * The tank is a differential sine through 400 ohm a side at the least tank
 * amplitude over the corners (0.82 V peak differential at the slow corner).
-.param fin  = 6.4g
-.param amp  = 0.41
-.param vcm  = 0.72
-.param vhold = 0.6
+.param fin   = 6.4g
+.param amp   = 0.41
+.param vcm   = 0.72
+.param level = 0
 
 vdd    vdd    0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Divider chain driven as from the tank
+* ----------------------------------------------------------------------------
 
 * tank source
 vtp    tankp  0  sin({vcm} {amp} {fin} 0 0 0)
@@ -19,7 +23,7 @@ rtn    tankn  tn 400
 cwtp   tp     0  6f
 cwtn   tn     0  6f
 
-* divider chain and its loads as in the pll
+* chain and its loads as in the pll
 xdiv   tp tn d2 d4 d8 vdd 0               divchain
 xmux   d2 d4 d8 sel0 sel1 oe clkout vdd 0 outmux
 xdiv4  d8 fb vdd 0                        div4
@@ -32,188 +36,238 @@ vsel0  sel0   0  0
 vsel1  sel1   0  0
 voe    oe     0  {vdd}
 
-* first stage alone, clock held at a DC level, for the self-oscillation
-vhold  ckhold 0  {vhold}
-xself  ckhold qself vdd 0                 tspc_div2
-cself  qself  0  8f
+* ----------------------------------------------------------------------------
+* First stage alone with its clock held at a DC level
+* ----------------------------------------------------------------------------
+* Loaded as inside divchain: the second stage, the first inverter of the
+* D2 tap driver and the q1 wire.
+vlev   levs   0  {level*vdd}
+rlev   levs   ckself 400
+cwlev  ckself 0  3f
+xself  ckself qself vdd 0                 tspc_div2
+xnext  qself  qnext vdd 0                 tspc_div2
+xtapp  tapb   qself vdd vdd sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+xtapn  tapb   qself 0   0   sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+cwself qself  0  2f
 
 .control
 set num_threads=1
 
-* ----------------------------------------------------------------------------
-* One run per frequency: 8 settling periods, then a window of 64 periods
-* in which D2, D4 and D8 must show exactly 32, 16 and 8 full rising edges.
-* ----------------------------------------------------------------------------
-let f      = 6.4e9
-let fpass  = 0
-let ffail  = 9e9
-let state  = 0
-let k      = 0
-let nbis   = 0
-let lo     = 0
-let hi     = 0
-let fmin   = 0
-let fmax   = 0
-let fself  = 0
-let vlev   = 0.5
+* ============================================================================
+* Frequency grid
+* ============================================================================
+* The grid is walked outward from 6.4 GHz, first up and then down (the 0
+* marks the turn), and each side stops at its first failing point. A point
+* runs at 50 steps an input period from a cold start. It settles for 8
+* periods or 2.5 ns, whichever is longer, because the tank buffer takes up
+* to 1.7 ns at slow to reach full swing from its cold bias. It then judges a
+* window of three D8 periods placed by the next D8 rising edge.
+let side    = 1
+let stopped = 0
+let broken  = 0
+let centre  = 0
+let f_pass_hi = 0
+let f_pass_lo = 0
+let f_fail_hi = 0
+let f_fail_lo = 0
 
-* Vectors made before the first analysis live in the const plot. Every
-* update names that plot, because a plain let after a run makes a copy in
-* the run's own plot that the next run no longer sees.
-while const.state lt 9
-  alterparam fin = $&const.f
+foreach fpoint 6.4e9 6.6e9 7.0e9 8.0e9 10e9 12e9 0 5.8e9 1.0e9
+  if $fpoint eq 0
+    let const.side    = -1
+    let const.stopped = 1 - const.centre
+    continue
+  end
+  if const.stopped
+    continue
+  end
+
+  * one point, cold start
+  alterparam fin = $fpoint
+  alterparam level = 0
   reset
-  let per   = 1/const.f
+  let per    = 1/$fpoint
+  let settle = 8
+  if 2.5e-9/per gt settle
+    let settle = ceil(2.5e-9/per)
+  end
   let tstep = per/50
-  let tstop = 72*per
-  tran $&tstep $&tstop 0 $&tstep
+  let tstop = (settle + 35)*per
+  set settlestr = "$&settle"
+  set tstepstr = "$&tstep"
+  set tstopstr = "$&tstop"
+  setplot const
+  tran $tstepstr $tstopstr 0 $tstepstr uic
+
+  * a run that stops early leaves the range undecided
+  let tlast = time[length(time)-1]
+  if tlast lt 0.999*$tstopstr
+    echo "point $fpoint Hz: run stopped at $&tlast s"
+    setplot const
+    let broken  = 1
+    let stopped = 1
+    destroy all
+    continue
+  end
   linearize v(d2) v(d4) v(d8) v(vdd)
-  let vh  = 0.5*v(vdd)[0]
-  let n0  = 8*50
-  let n1  = 72*50
-  let x2  = v(d2)[n0,n1] gt vh
-  let x4  = v(d4)[n0,n1] gt vh
-  let x8  = v(d8)[n0,n1] gt vh
-  let nx  = length(x2)
-  let r2  = x2[1,nx-1] - x2[0,nx-2]
-  let r4  = x4[1,nx-1] - x4[0,nx-2]
-  let r8  = x8[1,nx-1] - x8[0,nx-2]
-  let c2  = mean(r2 gt 0.5)*length(r2)
-  let c4  = mean(r4 gt 0.5)*length(r4)
-  let c8  = mean(r8 gt 0.5)*length(r8)
-  let full = (vecmax(v(d2)[n0,n1]) gt 1.6*vh) & (vecmin(v(d2)[n0,n1]) lt 0.4*vh)
-  let full = full & (vecmax(v(d4)[n0,n1]) gt 1.6*vh) & (vecmin(v(d4)[n0,n1]) lt 0.4*vh)
-  let full = full & (vecmax(v(d8)[n0,n1]) gt 1.6*vh) & (vecmin(v(d8)[n0,n1]) lt 0.4*vh)
-  let ok = full & (c2 eq 32) & (c4 eq 16) & (c8 eq 8)
-  echo "point $&const.f Hz: edges $&c2 $&c4 $&c8 full $&full ok $&ok"
+  let vsup = v(vdd)[0]
+  let n0   = 50*$settlestr
+  let nx   = length(v(d8)) - 1 - n0
+  let idx  = vector(nx)
+  let big  = 10*nx
 
-  * find a working start, stepping down from 6.4 GHz
-  if const.state eq 0
-    if ok
-      let const.fpass = const.f
-      let const.state = 1
-      let const.f = 4e9
-    else
-      let const.ffail = const.f
-      let const.k = const.k + 1
-      let const.f = 6.4e9 - 0.8e9*const.k
-      if const.k gt 3
-        let const.state = 9
-      end
-    end
-    continue
-  end
+  * window of three D8 periods, from half an input period after the 1st D8
+  * rise through mid-supply to as long after the 4th. The offset keeps the
+  * window's ends off the D8 edges, which at low frequency cross 50 % and
+  * 80 % within one sample.
+  let x  = v(d8)[n0,n0+nx]
+  let md = x gt 0.5*vsup
+  let rm = (md[1,nx] - md[0,nx-1]) lt 0.5
+  let e1 = vecmin(idx + big*rm)
+  let e2 = vecmin(idx + big*(rm | (idx le e1)))
+  let e3 = vecmin(idx + big*(rm | (idx le e2)))
+  let e4 = vecmin(idx + big*(rm | (idx le e3)))
+  let inside = (idx gt e1 + 25) & (idx le e4 + 25)
+  let span   = (e4 - e1)/50
 
-  * low edge: 4.0 GHz, then three bisections
-  if const.state eq 1
-    if ok
-      let const.fmin = const.f
-      let const.state = 3
-    else
-      let const.lo = const.f
-      let const.hi = const.fpass
-      let const.nbis = 0
-      let const.state = 2
-      let const.f = (const.lo + const.hi)/2
-      continue
-    end
+  * full-swing edges: rises through 80 % and falls through 20 % of the
+  * supply, counted between uniform samples inside the window
+  foreach tap d2 d4 d8
+    let x  = v($tap)[n0,n0+nx]
+    let hi = x gt 0.8*vsup
+    let lo = x lt 0.2*vsup
+    let rh = (hi[1,nx] - hi[0,nx-1]) gt 0.5
+    let rl = (lo[1,nx] - lo[0,nx-1]) gt 0.5
+    let rise_$tap = mean(rh & inside)*nx
+    let fall_$tap = mean(rl & inside)*nx
   end
-  if const.state eq 2
-    if ok
-      let const.hi = const.f
-    else
-      let const.lo = const.f
-    end
-    let const.nbis = const.nbis + 1
-    let const.f = (const.lo + const.hi)/2
-    if const.nbis ge 3
-      let const.fmin = const.hi
-      let const.state = 3
-    else
-      continue
-    end
-  end
+  let ok = (e4 lt big) & (abs(span - 24) lt 0.5)
+  let ok = ok & (rise_d2 eq 12) & (fall_d2 eq 12)
+  let ok = ok & (rise_d4 eq 6) & (fall_d4 eq 6)
+  let ok = ok & (rise_d8 eq 3) & (fall_d8 eq 3)
+  echo "point $fpoint Hz: window $&span periods, rises $&rise_d2 $&rise_d4 $&rise_d8, falls $&fall_d2 $&fall_d4 $&fall_d8, divides $&ok"
+  set okstr = "$&ok"
 
-  * high edge: the known failure above the start, else 9.0 GHz
-  if const.state eq 3
-    if const.ffail lt 9e9
-      let const.lo = const.fpass
-      let const.hi = const.ffail
-      let const.nbis = 0
-      let const.state = 4
-      let const.f = (const.lo + const.hi)/2
+  * record, and stop this side at its first failure
+  setplot const
+  if $okstr
+    if side gt 0
+      let f_pass_hi = $fpoint
+      let centre = 1
     else
-      let const.f = 9e9
-      let const.state = 6
+      let f_pass_lo = $fpoint
     end
-    continue
-  end
-  if const.state eq 6
-    if ok
-      let const.fmax = const.f
-      let const.state = 9
+  else
+    if side gt 0
+      let f_fail_hi = $fpoint
     else
-      let const.lo = const.fpass
-      let const.hi = const.f
-      let const.nbis = 0
-      let const.state = 4
-      let const.f = (const.lo + const.hi)/2
+      let f_fail_lo = $fpoint
     end
-    continue
+    let stopped = 1
   end
-  if const.state eq 4
-    if ok
-      let const.lo = const.f
-    else
-      let const.hi = const.f
-    end
-    let const.nbis = const.nbis + 1
-    let const.f = (const.lo + const.hi)/2
-    if const.nbis ge 3
-      let const.fmax = const.lo
-      let const.state = 9
-    end
-  end
+  destroy all
 end
 
-* no working start leaves an empty range
-if const.fpass eq 0
-  let const.fmin = 9e9
-  let const.fmax = 4e9
-end
-
-* ----------------------------------------------------------------------------
-* Self-oscillation: the first stage's clock is held at DC levels across the
-* switching region, and the fastest full-swing oscillation is taken (input
-* referred, twice the Q frequency). A stage that does not oscillate at any
-* level prints zero.
-* ----------------------------------------------------------------------------
+* ============================================================================
+* Self-oscillation of the first stage
+* ============================================================================
+* A 3 ns run at each level finds where the stage toggles most often with
+* full swing, and that level is then run for 12 ns. The frequency is the
+* mean period of Q between its first and last rise in the last 10 ns,
+* referred to the input (twice the Q frequency).
 alterparam amp = 0
-while const.vlev lt 0.81
-  alterparam vhold = $&const.vlev
+let best_level = 0
+let best_count = 0
+foreach fraction 0.5 0.55 0.6 0.65
+  alterparam level = $fraction
   reset
-  tran 5p 2n 0 5p uic
+  setplot const
+  tran 10p 3n 0 10p uic
   linearize v(qself) v(vdd)
-  let vh  = 0.5*v(vdd)[0]
-  let q   = v(qself)[200,400]
-  let xq  = q gt vh
-  let rq  = xq[1,200] - xq[0,199]
-  let cq  = mean(rq gt 0.5)*length(rq)
-  let swing = (vecmax(q) gt 1.6*vh) & (vecmin(q) lt 0.4*vh)
-  if swing & (cq ge 2)
-    let fq = 2*cq/1e-9
-    if fq gt const.fself
-      let const.fself = fq
-    end
+  let x  = v(qself)[100,300]
+  let hi = x gt 0.8*v(vdd)[0]
+  let lo = x lt 0.2*v(vdd)[0]
+  let rh = hi[1,200] - hi[0,199]
+  let rl = lo[1,200] - lo[0,199]
+  let nr = mean(rh gt 0.5)*200
+  let nf = mean(rl gt 0.5)*200
+  let score = nr + nf
+  echo "level $fraction vdd: full rises $&nr falls $&nf"
+  if score gt const.best_count
+    set countstr = "$&score"
+    setplot const
+    let best_count = $countstr
+    let best_level = $fraction
   end
-  let const.vlev = const.vlev + 0.05
+  destroy all
 end
 
-let f_min_ghz = const.fmin/1e9
-let f_max_ghz = const.fmax/1e9
-let self_ghz  = const.fself/1e9
-echo "f_min_ghz = $&f_min_ghz"
-echo "f_max_ghz = $&f_max_ghz"
-echo "self_ghz = $&self_ghz"
+let self_found = 0
+let self_freq = 0
+if best_count ge 2
+  set lvstr = "$&const.best_level"
+  alterparam level = $lvstr
+  reset
+  setplot const
+  tran 10p 12n 0 10p uic
+  linearize v(qself) v(vdd)
+  let vmid = 0.5*v(vdd)[0]
+  let x   = v(qself)[200,1200]
+  let idx = vector(1000)
+  let hi  = x gt 0.8*v(vdd)[0]
+  let lo  = x lt 0.2*v(vdd)[0]
+  let md  = x gt vmid
+  let rh  = (hi[1,1000] - hi[0,999]) gt 0.5
+  let rl  = (lo[1,1000] - lo[0,999]) gt 0.5
+  let rm  = (md[1,1000] - md[0,999]) gt 0.5
+  let nm  = mean(rm)*1000
+  let e1  = vecmin(idx + 10000*(rm lt 0.5))
+  let en  = vecmax(idx*rm)
+  let inside = (idx gt e1) & (idx le en)
+  let nr  = mean(rh & inside)*1000
+  let nf  = mean(rl & inside)*1000
+  if (nr eq nm - 1) & (nf eq nm - 1) & (nm ge 3)
+    let fq = (nm - 1)/(time[200+en+1] - time[200+e1+1])
+    echo "level $lvstr vdd: $&nm rises in 10 ns, Q at $&fq Hz"
+    set fqstr = "$&fq"
+    setplot const
+    let self_freq  = 2*$fqstr
+    let self_found = 1
+  end
+  destroy all
+end
+
+* ============================================================================
+* Figures
+* ============================================================================
+* An edge is printed only between a passing and a failing grid point. Where
+* a side passed to the end of the grid, the last point is printed as a bound.
+if centre eq 0
+  echo "6.4 GHz is not divided, so no range is printed"
+end
+if broken eq 0
+  if (centre eq 1) & (f_fail_hi gt 0)
+    let f_max_ghz = f_pass_hi/1e9
+    echo "f_max_ghz = $&f_max_ghz"
+  end
+  if (centre eq 1) & (f_fail_hi eq 0)
+    let f_max_above_ghz = f_pass_hi/1e9
+    echo "f_max_above_ghz = $&f_max_above_ghz"
+  end
+  if (centre eq 1) & (f_fail_lo gt 0)
+    let f_min_ghz = f_pass_lo/1e9
+    if f_pass_lo eq 0
+      let f_min_ghz = 6.4
+    end
+    echo "f_min_ghz = $&f_min_ghz"
+  end
+  if (centre eq 1) & (f_fail_lo eq 0)
+    let f_min_below_ghz = f_pass_lo/1e9
+    echo "f_min_below_ghz = $&f_min_below_ghz"
+  end
+end
+if self_found
+  let self_ghz = self_freq/1e9
+  echo "self_ghz = $&self_ghz"
+end
 .endc
 .end
