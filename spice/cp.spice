@@ -48,6 +48,11 @@ XM21  OUT    DN    sd   VSS  sg13_lv_nmos  w=2.6u  l=0.13u
 XM22  dum    DNB   sd   VSS  sg13_lv_nmos  w=2.6u  l=0.13u
 
 * dummy held at OUT
+* XM23 sinks about three quarters of the pump current from the dummy node at
+* every code and corner. While only DN is on, the up source flows into the
+* dummy node, and the buffer's own 150 uA sink alone falls short of the top
+* code's 234 uA at the fast corner.
 Xbuf  OUT    dum   IBAMP VDD VSS  cpamp
+XM23  dum    nd    VSS  VSS  sg13_lv_nmos  w=56u   l=1u    ng=7
 
 .ends
