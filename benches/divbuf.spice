@@ -1,12 +1,14 @@
 divbuf: 3.2 GHz output duty cycle through the divider chain and output mux
 * ============================================================================
-* divbuf.spice        CLKOUT duty cycle on the D2 tap
+* divbuf.spice        CLKOUT duty cycle and rate on every tap
 * ============================================================================
 * The tank is a differential sine through 400 ohm a side at the least tank
 * amplitude over the corners (0.82 V peak differential at the slow corner).
+* SEL comes from a logic flop, 50 ps edges through 1 kohm.
 .param fin  = 6.4g
 .param amp  = 0.41
 .param vcm  = 0.72
+.param per  = {1/fin}
 
 vdd    vdd    0  {vdd}
 
@@ -18,7 +20,15 @@ rtn    tankn  tn 400
 cwtp   tp     0  6f
 cwtn   tn     0  6f
 
-* divider chain, D2 selected, output enabled
+* select, D2 then D4 at 56 periods, then D8 at 88 periods
+vsel0  sel0s  0  pwl(0 0 {56*per} 0 {56*per+50p} {vdd})
+vsel1  sel1s  0  pwl(0 0 {88*per} 0 {88*per+50p} {vdd})
+rsel0  sel0s  sel0  1k
+rsel1  sel1s  sel1  1k
+cwsel0 sel0   0  2f
+cwsel1 sel1   0  2f
+
+* divider chain, output mux and div4 as in the pll
 xdiv   tp tn d2 d4 d8 vdd 0               divchain
 xmux   d2 d4 d8 sel0 sel1 oe clkout vdd 0 outmux
 xdiv4  d8 fb vdd 0                        div4
@@ -27,42 +37,147 @@ cwd4   d4     0  4f
 cwd8   d8     0  6f
 cwfb   fb     0  6f
 cout   clkout 0  100f
-vsel0  sel0   0  0
-vsel1  sel1   0  0
 voe    oe     0  {vdd}
 
 .control
 set num_threads=1
 
-* 200 steps a VCO period. The run starts cold (uic) because the operating
-* point can fail to converge with the dividers at mid-rail. The select takes
-* one D8 cycle to reach the mux, so 36 periods settle before the duty cycle
-* is taken over five CLKOUT cycles.
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* 100 steps a tank period. The run starts cold (uic) because the operating
+* point can fail to converge with the dividers at mid-rail. Each tap is
+* applied within 1.5 D8 periods of its SEL edge, so every window starts
+* two D8 periods after the edge.
 let per   = 1/6.4e9
-let tstep = per/200
-let tstop = 52*per
+let tstep = per/100
+let tstop = 120*per
 tran $&tstep $&tstop 0 $&tstep uic
+linearize v(clkout) v(xdiv.ck) v(d2) v(d4) v(d8) v(vdd)
 
-let vh = 0.5*v(vdd)[0]
-let t0 = 36*per
-meas tran trise1 when v(clkout)=$&vh rise=1 td=$&t0
-meas tran tfall1 when v(clkout)=$&vh fall=1 td=trise1
-meas tran trise9 when v(clkout)=$&vh rise=6 td=$&t0
-meas tran tfall9 when v(clkout)=$&vh fall=1 td=trise9
+let vcc = v(vdd)[0]
+let vh  = 0.5*vcc
+let v20 = 0.2*vcc
+let v80 = 0.8*vcc
 
-* D2 path delays, each from the last CK falling edge (v(xdiv.ck)) before
-* the CLKOUT edge
-let tr0 = trise9 - per
-let tf0 = tfall9 - per
-meas tran tckr when v(xdiv.ck)=$&vh fall=1 td=$&tr0
-meas tran tckf when v(xdiv.ck)=$&vh fall=1 td=$&tf0
+* taps over the D2 window, for the log only
+let i0 = 24*100
+let i1 = 56*100 - 1
+let ntap = i1 - i0
+let x  = v(d2)[i0,i1] gt vh
+let n2 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
+let x  = v(d4)[i0,i1] gt vh
+let n4 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
+let x  = v(d8)[i0,i1] gt vh
+let n8 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
+echo "tap rises from 24 to 56 tank periods: D2 $&n2, D4 $&n4, D8 $&n8 (16, 8, 4 expected)"
 
-let period     = (trise9 - trise1)/5
-let duty_pct   = 100*((tfall1 - trise1) + (tfall9 - trise9))/(2*period)
-let d2_rise_ps = (trise9 - tckr)*1e12
-let d2_fall_ps = (tfall9 - tckf)*1e12
-echo "duty_pct = $&duty_pct"
-echo "d2_rise_ps = $&d2_rise_ps"
-echo "d2_fall_ps = $&d2_fall_ps"
+* ----------------------------------------------------------------------------
+* CLKOUT crossings from 24 tank periods
+* ----------------------------------------------------------------------------
+* Crossings are interpolated on the linearized run. Each pulse that starts
+* inside a tap window must reach 0.8 VDD (high) or 0.2 VDD (low).
+* Windows: D2 24 to 56, D4 72 to 88, D8 104 to 120 tank periods.
+let w      = v(clkout)[24*100,120*100-1]
+let tw     = time[24*100,120*100-1]
+let nw     = length(w)
+let rises  = vector(64)*0 - 1
+let falls  = vector(64)*0 - 1
+let nrise  = 0
+let nfall  = 0
+let full   = 1
+let tprev  = 0
+let ext    = w[0]
+let i = 1
+while i lt nw
+  let up   = w[i] gt vh
+  let last = w[i-1] gt vh
+  if up ne last
+    let tc = tw[i-1] + (vh - w[i-1])/(w[i] - w[i-1])*tstep
+    let inwin = (tprev lt 56*per) | ((tprev ge 72*per) & (tprev lt 88*per)) | (tprev ge 104*per)
+    if (tprev gt 0) & inwin
+      if last
+        let full = full & (ext gt v80)
+      else
+        let full = full & (ext lt v20)
+      end
+    end
+    if up
+      if nrise lt 64
+        let rises[nrise] = tc
+      end
+      let nrise = nrise + 1
+    else
+      if nfall lt 64
+        let falls[nfall] = tc
+      end
+      let nfall = nfall + 1
+    end
+    let tprev = tc
+    let ext = w[i]
+  end
+  if up
+    if w[i] gt ext
+      let ext = w[i]
+    end
+  else
+    if w[i] lt ext
+      let ext = w[i]
+    end
+  end
+  let i = i + 1
+end
+
+* rises in each window
+let nr2 = floor(mean((rises ge 24*per) & (rises lt 56*per))*64 + 0.5)
+let nr4 = floor(mean((rises ge 72*per) & (rises lt 88*per))*64 + 0.5)
+let nr8 = floor(mean((rises ge 104*per) & (rises lt 120*per))*64 + 0.5)
+echo "rises D2 $&nr2 of 16, D4 $&nr4 of 4, D8 $&nr8 of 2, full swing $&full"
+let ok = full & (nrise le 64) & (nfall le 64) & (nr2 eq 16) & (nr4 eq 4) & (nr8 eq 2)
+
+* ----------------------------------------------------------------------------
+* Worst single D2 cycle over the whole FB period
+* ----------------------------------------------------------------------------
+* The 16 D2 cycles start at the window's rises, the first rises of the run
+* analysed. The rise after the window closes the last one.
+if ok
+  let worst = 50
+  let okcycle = 1
+  let k = 0
+  while k lt 16
+    let r0 = rises[k]
+    let r1 = rises[k+1]
+    let f0 = vecmin(falls + 1e3*(falls le r0))
+    if (r1 le r0) | (r1 gt r0 + 3*per) | (f0 le r0) | (f0 ge r1)
+      let okcycle = 0
+    else
+      let duty = 100*(f0 - r0)/(r1 - r0)
+      if abs(duty - 50) gt abs(worst - 50)
+        let worst = duty
+      end
+    end
+    let k = k + 1
+  end
+  if okcycle
+    let duty_pct = worst
+    echo "duty_pct = $&duty_pct"
+
+    * D2 path delays, each from the last CK falling edge before the edge
+    let rl  = rises[15]
+    let fl  = vecmin(falls + 1e3*(falls le rl))
+    let tr0 = rl - per
+    let tf0 = fl - per
+    meas tran tckr when v(xdiv.ck)=$&vh fall=1 td=$&tr0
+    meas tran tckf when v(xdiv.ck)=$&vh fall=1 td=$&tf0
+    let d2_rise_ps = (rl - tckr)*1e12
+    let d2_fall_ps = (fl - tckf)*1e12
+    echo "d2_rise_ps = $&d2_rise_ps"
+    echo "d2_fall_ps = $&d2_fall_ps"
+  else
+    echo "a D2 cycle has no clean rise and fall, no duty cycle"
+  end
+else
+  echo "CLKOUT missed its edge count or swing on a tap, no duty cycle"
+end
 .endc
 .end

@@ -3,29 +3,32 @@
 * ============================================================================
 .subckt div2 CK Q VDD VSS
 
-* ----------------------------------------------------------------------------
-* First latch, NMOS pass open while CK is high
-* ----------------------------------------------------------------------------
-* The pass device leaves m one threshold short of VDD, so the inverter is
-* skewed low and the weak keeper completes the level.
-XM1   m     CK    Q     VSS  sg13_lv_nmos  w=1.0u   l=0.13u  ng=1
-XM2   mb    m     VDD   VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
-XM3   mb    m     VSS   VSS  sg13_lv_nmos  w=1.2u   l=0.13u  ng=1
-XM4   m     mb    VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.3u   ng=1   ; keeper, completes the high
-XM5   m     mb    VSS   VSS  sg13_lv_nmos  w=0.15u  l=1.0u   ng=1   ; keeper
+* clock complement
+XC1   ckb   CK    VDD   VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
+XC2   ckb   CK    VSS   VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
 
 * ----------------------------------------------------------------------------
-* Second latch, PMOS pass open while CK is low
+* Master latch, open while CK is high
 * ----------------------------------------------------------------------------
-* Mirror of the first latch, skewed high for the weak low of the PMOS pass.
-XM6   s     CK    mb    VDD  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1
-XM7   sb    s     VDD   VDD  sg13_lv_pmos  w=1.2u   l=0.13u  ng=1
-XM8   sb    s     VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
-XM9   s     sb    VDD   VDD  sg13_lv_pmos  w=0.15u  l=1.0u   ng=1   ; keeper
-XM10  s     sb    VSS   VSS  sg13_lv_nmos  w=0.15u  l=0.3u   ng=1   ; keeper, completes the low
+XM1   m     CK    Q     VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
+XM2   m     ckb   Q     VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
+XM3   mb    m     VDD   VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
+XM4   mb    m     VSS   VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
+XM5   m     mb    VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.5u   ng=1   ; keeper, overdriven through the gate
+XM6   m     mb    VSS   VSS  sg13_lv_nmos  w=0.15u  l=0.5u   ng=1   ; keeper
 
-* output, also the first latch input
-XM11  Q     sb    VDD   VDD  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1
-XM12  Q     sb    VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+* ----------------------------------------------------------------------------
+* Slave latch, open while CK is low
+* ----------------------------------------------------------------------------
+XS1   s     ckb   mb    VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
+XS2   s     CK    mb    VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
+XS3   sb    s     VDD   VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
+XS4   sb    s     VSS   VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
+XS5   s     sb    VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.5u   ng=1   ; keeper
+XS6   s     sb    VSS   VSS  sg13_lv_nmos  w=0.15u  l=0.5u   ng=1   ; keeper
+
+* output, also the master input
+XO1   Q     sb    VDD   VDD  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1
+XO2   Q     sb    VSS   VSS  sg13_lv_nmos  w=0.8u   l=0.13u  ng=1
 
 .ends

@@ -4,51 +4,138 @@
 .subckt outmux D2 D4 D8 SEL0 SEL1 OE OUT VDD VSS
 
 * ----------------------------------------------------------------------------
-* Select capture
+* Slot clock
 * ----------------------------------------------------------------------------
-* The first stage of each bit samples SEL while D8 is high. The second stage
-* passes it through three series PMOS only while D2, D4 and D8 are all low,
-* so the taps change over in the one slot where the old and new tap are both
-* low. The second stage passes a weak low, which only eases the on-gate PMOS.
-XMA0  m0    D8    SEL0  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XMA1  mb0   m0    VDD   VDD  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1   ; weak, m0 high is one Vt short
-XMA2  mb0   m0    VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
-XMB0  p0a   D8    mb0   VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-XMB1  p0b   D4    p0a   VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-XMB2  x0    D2    p0b   VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-XMB3  y0    x0    VDD   VDD  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
-XMB4  y0    x0    VSS   VSS  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
+* The capture latches follow SEL while D8 is high. The apply latches are
+* written only while D2, D4 and D8 are all low, which is the last D2 low
+* phase before D8 rises, so a tap changes over only while the old and new tap
+* are low. The slot is decoded active low through an NMOS stack, so the new
+* tap is enabled one inverter before the old one is disabled, both still low.
+* D4 falls about when D2 rises, halfway through D8 low. d4x takes D4 through
+* three inverters so that race cannot open the slot.
+XK1   d8b   D8    VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+XK2   d8b   D8    VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XK3   d8d   d8b   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XK4   d8d   d8b   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XK5   d8e   d8d   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XK6   d8e   d8d   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XK7   d2b   D2    VDD   VDD  sg13_lv_pmos  w=2.4u  l=0.13u  ng=1
+XK8   d2b   D2    VSS   VSS  sg13_lv_nmos  w=1.2u  l=0.13u  ng=1
+XK9   d4b   D4    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XK10  d4b   D4    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XK11  d4d   d4b   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XK12  d4d   d4b   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XK13  d4x   d4d   VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+XK14  d4x   d4d   VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
 
-XMA3  m1    D8    SEL1  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XMA4  mb1   m1    VDD   VDD  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
-XMA5  mb1   m1    VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
-XMB5  p1a   D8    mb1   VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-XMB6  p1b   D4    p1a   VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-XMB7  x1    D2    p1b   VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-XMB8  y1    x1    VDD   VDD  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
-XMB9  y1    x1    VSS   VSS  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
+XK15  slotb d2b   VDD   VDD  sg13_lv_pmos  w=2.4u  l=0.13u  ng=1
+XK16  slotb d4x   VDD   VDD  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+XK17  slotb d8b   VDD   VDD  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+XK18  slotb d2b   ka    VSS  sg13_lv_nmos  w=4.0u  l=0.13u  ng=2
+XK19  ka    d4x   kb    VSS  sg13_lv_nmos  w=4.0u  l=0.13u  ng=2
+XK20  kb    d8b   VSS   VSS  sg13_lv_nmos  w=4.0u  l=0.13u  ng=2
+XK21  slot  slotb VDD   VDD  sg13_lv_pmos  w=2.4u  l=0.13u  ng=1
+XK22  slot  slotb VSS   VSS  sg13_lv_nmos  w=2.0u  l=0.13u  ng=1
 
 * ----------------------------------------------------------------------------
-* Tap mux, SEL0 picks D2 or D4, SEL1 picks that or D8
+* Capture latches
 * ----------------------------------------------------------------------------
-XMT0  a     x0    D2    VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=2
-XMT1  a     y0    D2    VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
-XMT2  a     y0    D4    VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=2
-XMT3  a     x0    D4    VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
-XMT4  n     x1    a     VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=2
-XMT5  n     y1    a     VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
-XMT6  n     y1    D8    VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=2
-XMT7  n     x1    D8    VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
+* The capture gates open on D8 two inverters late, so a new SEL cannot reach
+* the apply latches before the slot has closed on the D2 rising edge.
+XA1   c0    d8d   SEL0  VSS  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
+XA2   c0    d8e   SEL0  VDD  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
+XA3   c0b   c0    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XA4   c0b   c0    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XA5   c0    c0b   VDD   VDD  sg13_lv_pmos  w=0.15u l=0.5u   ng=1   ; keeper, overdriven through the gate
+XA6   c0    c0b   VSS   VSS  sg13_lv_nmos  w=0.15u l=0.5u   ng=1   ; keeper
+
+XB1   c1    d8d   SEL1  VSS  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
+XB2   c1    d8e   SEL1  VDD  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
+XB3   c1b   c1    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XB4   c1b   c1    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XB5   c1    c1b   VDD   VDD  sg13_lv_pmos  w=0.15u l=0.5u   ng=1   ; keeper
+XB6   c1    c1b   VSS   VSS  sg13_lv_nmos  w=0.15u l=0.5u   ng=1   ; keeper
+
+* ----------------------------------------------------------------------------
+* Tap decode, low for the tap to enable
+* ----------------------------------------------------------------------------
+* i2 = SEL0 or SEL1, i4 = not SEL0 or SEL1, i8 = not SEL1
+XC1   i2    c0b   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XC2   i2    c1b   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XC3   i2    c0b   x2    VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XC4   x2    c1b   VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XC5   i4    c0    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XC6   i4    c1b   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XC7   i4    c0    x4    VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XC8   x4    c1b   VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+
+* ----------------------------------------------------------------------------
+* Apply latches
+* ----------------------------------------------------------------------------
+* A clocked inverter with a clocked keeper, so nothing fights the write
+* and e and its complement are driven at all times.
+* enable 2
+XE1   u2    i2    VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XE2   e2    slotb u2    VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XE3   e2    slot  v2    VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XE4   v2    i2    VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XE5   e2b   e2    VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XE6   e2b   e2    VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XE7   y2    e2b   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XE8   e2    slot  y2    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XE9   e2    slotb z2    VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XE10  z2    e2b   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
+* enable 4
+XF1   u4    i4    VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XF2   e4    slotb u4    VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XF3   e4    slot  v4    VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XF4   v4    i4    VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XF5   e4b   e4    VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XF6   e4b   e4    VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XF7   y4    e4b   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XF8   e4    slot  y4    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XF9   e4    slotb z4    VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XF10  z4    e4b   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
+* enable 8
+XG1   u8    c1b   VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XG2   e8    slotb u8    VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XG3   e8    slot  v8    VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XG4   v8    c1b   VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XG5   e8b   e8    VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XG6   e8b   e8    VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XG7   y8    e8b   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XG8   e8    slot  y8    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XG9   e8    slotb z8    VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XG10  z8    e8b   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
+* ----------------------------------------------------------------------------
+* Tap mux
+* ----------------------------------------------------------------------------
+XT1   n     e2    D2    VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=2
+XT2   n     e2b   D2    VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
+XT3   n     e4    D4    VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=2
+XT4   n     e4b   D4    VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
+XT5   n     e8    D8    VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=2
+XT6   n     e8b   D8    VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
 
 * ----------------------------------------------------------------------------
 * Output enable and driver
 * ----------------------------------------------------------------------------
-* OE acts directly, so OUT is held low even when the taps stand still.
-XMN0  nb    n     VDD   VDD  sg13_lv_pmos  w=3.0u  l=0.13u  ng=4
-XMN1  nb    OE    VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=2
-XMN2  nb    n     nn    VSS  sg13_lv_nmos  w=3.0u  l=0.13u  ng=4
-XMN3  nn    OE    VSS   VSS  sg13_lv_nmos  w=3.0u  l=0.13u  ng=4
-XMD0  OUT   nb    VDD   VDD  sg13_lv_pmos  w=12.0u  l=0.13u  ng=12   ; 100 fF at 3.2 GHz
-XMD1  OUT   nb    VSS   VSS  sg13_lv_nmos  w=6.0u  l=0.13u  ng=6
+* OE acts directly, so OUT is held low even when the taps stand still. The
+* gate on n is kept small because n is driven through a pass gate.
+XN1   nb    n     VDD   VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+XN2   nb    OE    VDD   VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+XN3   nb    n     nn    VSS  sg13_lv_nmos  w=2.0u  l=0.13u  ng=1
+XN4   nn    OE    VSS   VSS  sg13_lv_nmos  w=2.0u  l=0.13u  ng=1
+
+* taper into 100 fF at 3.2 GHz
+XD1   o1    nb    VDD   VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+XD2   o1    nb    VSS   VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
+XD3   o2    o1    VDD   VDD  sg13_lv_pmos  w=5.0u  l=0.13u  ng=2
+XD4   o2    o1    VSS   VSS  sg13_lv_nmos  w=2.5u  l=0.13u  ng=1
+XD5   OUT   o2    VDD   VDD  sg13_lv_pmos  w=12.0u l=0.13u  ng=4
+XD6   OUT   o2    VSS   VSS  sg13_lv_nmos  w=6.0u  l=0.13u  ng=2
 
 .ends
