@@ -389,8 +389,7 @@ FBH is the oscillator divided by 64, 100 MHz at lock. A window of 128 CLK100
 cycles lasts 1.28 us and counts 128 FBH cycles at 6.4 GHz, which is TARGET.
 One count is 64 / 1.28 us = 50 MHz at the oscillator. The window stays at
 128 cycles. A 256-cycle search window would halve f_count to 25 MHz and cut
-e by 25 MHz. It fits the lock-time limit only if the lock detector keeps its
-own 128-cycle windows (section 7).
+e by 25 MHz, but it does not fit the lock-time limit (section 7).
 
 7 Lock time from reset
 ======================
@@ -413,21 +412,21 @@ The lock time from reset is budgeted below in CLK100 cycles of 10 ns.
    * - Acquisition, from the model
      -
      - 2.00 us
-   * - Lock detection, 2 x 128
-     - 256
-     - 2.56 us
+   * - Lock detection, 6 x 128
+     - 768
+     - 7.68 us
    * - Total
      -
-     - 12.88 us
+     - 18.00 us
 
-This leaves 7.12 us against the specification's 20 us. With 256-cycle
-windows for both the search and the lock detector the sum is 2.56 +
-4 x 2.72 + 2.00 + 2 x 2.56 = 20.56 us, which fails. With 256-cycle search
-windows and the lock detector at 2 x 128 cycles it is 2.56 + 10.88 + 2.00 +
-2.56 = 18.00 us, which passes with 2 us to spare. The acquisition starts at most e = 101 to 113.5 MHz from 6.4 GHz in
-the new plan, against 124.5 to 141 MHz today, so the model's 2 us is not
-expected to grow. The model's lock-time run must confirm it with the new
-band tables.
+This leaves 2.0 us against the specification's 20 us. The lock detector
+needs six windows because a held error of a third of a count a window must
+be caught (the dead-pump case of the logic bench), and the model bench's
+lock-time run gives 16.15 us at tt, slow and fast, inside this budget. A 256-cycle search window would add
+5.12 us and break the limit, so the search keeps 128-cycle windows. The
+acquisition starts at most e = 101 to 113.5 MHz from 6.4 GHz in the new
+plan, against 124.5 to 141 MHz today, so it is not expected to grow. The
+model's lock-time run must confirm it with the new band tables.
 
 8 Runs
 ======

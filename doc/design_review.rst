@@ -43,8 +43,8 @@ stands in ``signoff/pending``.
      - high
      - A fourth window counts the uncounted neighbour, the nearer count
        wins, and CAL_FAIL is decided from measured counts.
-     - Logic bench with the model across one band step; not built yet
-       (pending ``logic``, ``bringup``).
+     - Logic bench with the model across one band step at each corner's
+       band table (row logic_bench).
    * - R4
      - The TSPC output rises through one more stacked stage than it falls,
        which alone puts the 3.2 GHz duty near 38 %.
@@ -88,14 +88,14 @@ stands in ``signoff/pending``.
        CLKOUT, and a re-search runs CLKOUT fast.
      - low
      - Glitch-free selection and OE, which holds CLKOUT low until LOCKED.
-     - The SEL-stepping variant of ``divbuf`` is not built yet. A scratch
-       run at tt saw a 27.5 ps low pulse while D2 was selected (pending
-       ``outmux_runt``).
+     - ``outmux_runt`` bench steps SEL at 16 phases of D8 (row
+       outmux_runt, 156 ps). The narrowest pulse is the first D2 pulse after
+       a change to D2 (section 4, L2).
    * - R9
      - A lost reference freezes the lock detector with LOCKED set.
      - low
      - A watchdog in the FBH domain clears LOCKED and sets LOL.
-     - Logic bench case with REF stopped; not built yet (pending ``logic``).
+     - Logic bench case with REF stopped (row logic_bench).
    * - R10
      - The tspc bench loaded the first stage with the second alone, about
        half the real load.
@@ -125,19 +125,18 @@ stands.
      - The lock detector accumulates FBH less TARGET over windows without
        clearing it, sets LOCKED only while the sum stays within one over
        several windows, and clears LOCKED and sets LOL once it moves by two.
-     - Rule written into the logic's description; not built yet (pending
-       ``logic``).
+     - Built in the lock detector (six windows). The logic bench's
+       1 %-low and dead-pump cases hold it (row logic_bench).
    * - S2
      - A band chosen at one temperature extreme leaves about 23 MHz of its
        span for all drift to the other, while the varactor threshold alone
        moves the tank by about 75 MHz.
      - Budget drift into each band's span and hold 6.4 GHz within the window
        on the band chosen at the other extreme.
-     - Still open and listed (pending ``band_drift_row``). The run
-       ``signoff sim signoff/anchorclock.toml vco --corner tt --at
-       temp=-40,125`` (schematic) put band 3 at VCTRL 0.575 V at
-       6.497 GHz at -40 C and 6.396 GHz at 125 C, a drift of about
-       100 MHz.
+     - The varactor gate bias now follows the varactor threshold, and the
+       drift near 6.4 GHz fell from about 100 MHz to 4 to 24 MHz. Row
+       vco_band_drift reruns the bands either side of 6.4 GHz at the other
+       temperature extreme. The band plan and its review are in section 6.
    * - S3
      - The pfdcp bench ran at the highest ICP code only, where a fixed charge
        error gives the least phase error.
@@ -149,14 +148,15 @@ stands.
        the 96-cycle start-up wait.
      - A transistor start-up bench from discharged nodes with EN stepped at
        every corner, its time passed to the model.
-     - Not built yet (pending ``startup_bench``).
+     - Benches ``startup`` and ``starthold``, rows startup_bias,
+       startup_tank and startup_vctrl (wait of 2.56 us less 50 %).
    * - S5
      - Bandwidth and phase margin are computed at one lock point a corner,
        while a die can lock near either window end where KVCO is lower.
      - The model computes bandwidth and phase margin at every VCTRL point
        with the local KVCO of the bands near 6.4 GHz and prints the worst.
-     - Rule written into the model's description; not built yet (pending
-       ``model``).
+     - Built in the ``model`` bench (rows bandwidth and phase_margin, both
+       pending because KVCO is flat at the window's low end).
 
 3 Changes after the plan
 ========================
@@ -186,3 +186,208 @@ Each was checked against the loop equations before it was made.
    * - The closed-loop run costs about five times the plan's CPU estimate.
      - Device budget near 210 MOS, and a run of 185 reference cycles.
      - ``loop`` bench prints its accepted steps and CPU seconds.
+
+4 Review of the first loop
+==========================
+
+The first closed loop on transistors was reviewed with runs at conditions
+the three sign-off corners do not reach. The table gives each failing case,
+its severity, the fix and the bench or row that now covers it. Figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - div2 stops at tt 1.14 V, tt -40 C and ss -40 C 1.14 V, since its
+       NMOS pass lifts the latch node to 0.5 to 0.6 V only.
+     - high
+     - Transmission-gate master-slave div2 with a local CK inverter.
+     - ``divs`` bench, rows div4_rate, div2_rate, fbh_rate and their
+       1.14 V rows at -40 and 125 C.
+   * - L2
+     - SEL on 1.6 GHz leaves CLKOUT high; select nodes float and are
+       pumped above VDD.
+     - high
+     - Static capture and apply latches written in the all-low slot,
+       driving the pass gates through static inverters.
+     - ``divbuf`` runs every SEL setting; ``outmux_runt`` (row
+       outmux_runt, pending: 137 to 148 ps against 156 ps, the D2 tap's own
+       duty cycle sets it).
+   * - L3
+     - The vco bench timed a dead band.
+     - high
+     - Each point needs a settled amplitude of at least 0.4 V and full CK
+       swing, or the edge figures are not printed.
+     - ``vco`` bench, dead_points.
+   * - L4
+     - divbuf averaged two cycles and missed a dropped pulse.
+     - high
+     - Exact rise counts per tap over a whole FB period, worst single D2
+       cycle.
+     - ``divbuf`` bench (row duty_3g2, pending).
+   * - L5
+     - The loop locked 28 ps ahead while pfdcp put FB 7 to 35 ps behind.
+     - high
+     - pfdcp takes FB from div4 with its loads, REF through the loop's
+       source, and reads the phase at the detector pins. It gave -25.4 ps
+       on the loop's old blocks against the loop's -29.1 ps. The loop bench
+       prints its own static_error_ps.
+     - Rows static_phase_error and pump_lead_recovery.
+   * - L6
+     - The loop bench took 349,013 accepted steps, past its limit on a
+       slower machine.
+     - high
+     - A lock run and a step run side by side in the one bench, each under
+       220,000 steps (211,860 at most at tt), with minutes = 70.
+     - ``loop`` bench prints accepted steps for each run.
+   * - L7
+     - Bands 6 and 7 dead at ss -40 C 1.14 V.
+     - high
+     - AC-coupled, level-shifted pair gates and a replica varactor bias.
+     - Row vco_slow_cold (dead_points 0 at 1.14 V, -40 C at every corner).
+   * - L8
+     - The tspc bench printed bounds as edges and 0 GHz self-oscillation.
+     - medium
+     - Grid sweep, bounds under their own names, self-oscillation from a
+       12 ns run or nothing.
+     - ``tspc`` bench (rows tspc_low_edge and tspc_high_edge pending).
+   * - L9
+     - cpamp sank less than the up current.
+     - medium
+     - A tracking sink in cp and a 150 uA sink in cpamp.
+     - pfdcp FB-leading cases (row pump_lead_recovery).
+   * - L10
+     - Held VCTRL settling near the 0.96 us start-up wait.
+     - medium
+     - Wait of 256 CLK100 cycles (2.56 us); slowest settling 1.03 us at
+       ss -40 C 1.14 V.
+     - Rows startup_bias, startup_tank and startup_vctrl.
+   * - L11
+     - The lock plot showed VCTRL as a ripple band.
+     - low
+     - VCTRL averaged over each reference cycle.
+     - ``doc/plot_lock.py``.
+   * - L12
+     - A comment called the pump current 75 uA.
+     - low
+     - Mended (130 uA).
+     - Reading of ``benches/loop.py``.
+   * - L13
+     - The phase error in lock alternated by 2 ps on successive cycles.
+     - low
+     - Cause: the old div2 drew clock charge that depended on its data.
+       The new div4 ends in a driver, and the bench prints alternation_ps.
+     - ``loop`` bench.
+
+5 Review of the plan for the remaining work
+===========================================
+
+The table gives the cases found in the plan for this work and how each was
+closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A run sized at tt misses lock at slow.
+     - high
+     - Runs of 112 reference cycles sized from slow.
+     - ``loop`` bench at slow (row lock_corners).
+   * - P2
+     - Comparing from the preset spends the agreement limit.
+     - high
+     - The model is compared on the step run's 300 ps step applied in lock.
+     - ``loop`` bench, agreement_pct.
+   * - P3
+     - The band re-plan moves KVCO, Icp R, the VCTRL load, the count window
+       and the lock time.
+     - high
+     - Written as a plan and reviewed (section 6) before any block change.
+     - ``doc/band_plan.rst``.
+   * - P4
+     - TARGET in whole counts never moves a band's offset off the grid.
+     - medium
+     - The logic bench moves the VCO target in 10 MHz steps across a band
+       step with a random FBH phase.
+     - Row logic_bench.
+   * - P5
+     - out_of_reach needs three different attempt records.
+     - medium
+     - One file an attempt under ``doc/attempts/``.
+     - ``doc/attempts/``.
+
+6 Review of the band plan
+=========================
+
+The band plan for the temperature drift was read by a reviewer who had only
+the specification and the plan, and who worked by hand calculation. The
+findings are below. The plan is not yet carried into the oscillator, so
+the open findings stay with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or status
+   * - B1
+     - Read as the closed-loop -3 dB figure, the bandwidth would be about
+       1.6 times fc and fail at tt.
+     - high
+     - The locked row defines bandwidth as the open-loop unity-gain
+       frequency, which the plan and the model use.
+   * - B2
+     - At the passive crossings KVCO spans 596 to 1498 MHz/V, so fc reaches
+       6.0 to 6.2 MHz.
+     - high
+     - Open. Coupling capacitors several times the varactor, or a flattened
+       varactor, are to be tried with the plan.
+   * - B3
+     - The reach rule is not worked at the passive crossings, where the
+       bands either side of 6.4 GHz are 6 and 7 or 1 and 2.
+     - high
+     - Open, with the crossing runs at both temperatures.
+   * - B4
+     - Supply crossings (ss at 1.26 V, ff at 1.14 V) cut the upward reach by
+       about 33 MHz.
+     - medium
+     - Open.
+   * - B5
+     - A die whose search keeps the farther band locks up to 136 MHz from
+       the hold point, where KVCO is lower than the plan's range.
+     - medium
+     - Open. A finer VCTRL grid over the lock span is needed.
+   * - B6
+     - The allowed KVCO ratio is 1.78, not 2.1.
+     - low
+     - Corrected in the plan.
+   * - B7
+     - The 0.3 ns divider delay in the phase-margin budget is not measured.
+     - low
+     - Open.
+   * - B8
+     - A 256-cycle search window with 128-cycle lock detection gives
+       18.0 us, within 20 us.
+     - low
+     - Checked in the plan. The lock detector now needs six windows (the
+       dead-pump case), so a 256-cycle search would give 23.1 us, and the
+       search keeps 128 cycles.
+   * - B9
+     - Coverage is quoted at the easier temperature at each end.
+     - low
+     - Open.

@@ -201,3 +201,127 @@ block and kept in the order met.
    * - A single C1 plate broke the kit's 8 pF limit for one MIM.
      - C1 was sized from the total alone.
      - C1 drawn as three 6 pF plates.
+
+5 Blocks at every corner and crossing
+=====================================
+
+The failures below were met while the blocks were taken to every corner and
+to the crossings of the specified ranges (ss at -40 C and 1.14 V, ff at
+125 C and 1.14 V, and passives against transistors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - div2 stopped dividing at tt 1.14 V, at tt -40 C and at ss -40 C
+       1.14 V, so FB, FBH and CLK100 stopped.
+     - The NMOS pass device lifted the latch node to 0.5 to 0.6 V only.
+     - Transmission-gate master-slave latches with a local CK inverter and
+       weak keepers. The divs bench holds its rates at 1.14 V and both
+       temperature ends.
+   * - FB rose in 108 ps in the closed loop.
+     - The div2 output inverter drove the detector, the FBH divider and the
+       wire.
+     - div4 ends in a two-inverter driver (23 ps at tt, 31 ps at slow).
+   * - The output mux left CLKOUT high with SEL on 1.6 GHz, and its select
+       nodes were pumped above VDD.
+     - The select passed through three series PMOS into an undriven node.
+     - Static capture and apply latches, the apply written only in the slot
+       where every tap is low.
+   * - The first static apply latches flipped late or never within the
+       slot, and a new SEL could reach them while the slot was closing.
+     - A keeper fed from the loaded select line, a cross-coupled pair that
+       rose through its weak PMOS, a slot decoded by three series PMOS, and
+       capture gates opened by D8 itself.
+     - Clocked-inverter apply latches with clocked keepers, the slot decoded
+       by a NAND3 of the inverted taps, capture gates clocked by D8 two
+       inverters late.
+   * - CLKOUT swung to 0.65 V on D2, or the D2 pulse shrank to 66 to 119 ps.
+     - Two series pass gates into a large NAND, then NAND gating or extra
+       tap buffers that slowed one edge.
+     - One pass gate a tap, a small NAND with OE and a three-inverter taper.
+   * - The divbuf bench printed a duty cycle for a run that dropped a pulse.
+     - It averaged two cycles and never counted CLKOUT edges.
+     - Exact full-swing rise counts for each tap over a whole FB period, and
+       the worst single D2 cycle as the figure.
+   * - The vco bench passed a band that never started at ss, -40 C, 1.14 V.
+     - Frequency was timed from crossings with no amplitude check, and
+       vector() filled missing points with their index.
+     - Each point needs a settled amplitude of at least 0.4 V and full CK
+       swing; vectors start at a marker, and the edge figures print only
+       when every point counts.
+   * - Bands 6 and 7 did not start at ss, -40 C, 1.14 V.
+     - With the pair gates on the tank, the NMOS and PMOS gate drives had
+       to fit in 1.14 V, and the tail fell into triode at 0.48 mA.
+     - AC-coupled pair gates with rppd level shifts.
+   * - Band 3 moved 100 MHz between -40 and 125 C, and KVCO fell to a third
+       at the top of the window at ss, -40 C.
+     - The varactor gate bias came from VDD and the tank common mode and
+       did not follow the varactor threshold.
+     - Gate bias from a diode-connected varactor replica; drift 4 to
+       24 MHz.
+   * - The closed loop at slow kept drifting for its whole run.
+     - The varactor gate bias node relaxed with a 130 to 190 ns time
+       constant after the tank started.
+     - A stiffer replica bias and divider at that node.
+   * - The tspc bench printed its search bounds as edges and 0 GHz for
+       self-oscillation, and gave nothing at ss, -40 C, 1.14 V.
+     - A bisection between fixed bounds, a 1 ns self-oscillation window and
+       an operating point that did not converge.
+     - A grid walked outward from 6.4 GHz with bounds printed under their
+       own names, a 12 ns self-oscillation run and a cold start.
+   * - The first TSPC stage divides 6.4 GHz by 3 at ss, -40 C, 1.14 V.
+     - The stage is too slow for 6.4 GHz at that crossing.
+     - None yet (listed as ``tspc_slow_cold``).
+   * - At slow D2 stopped falling below 20 % of the supply at 6.4 GHz once
+       the static-select mux was in.
+     - The new mux loads D2 more than the old one.
+     - None yet; the D2 tap is rebuilt with the retiming latch.
+   * - cpamp let the dummy node rise 0.24 to 0.79 V above VCTRL while only
+       DN was on.
+     - It sank a fixed 100 uA against up to 234 uA of up current.
+     - A sink in cp that tracks the pump current and a 150 uA sink in
+       cpamp.
+   * - The first faster cpamp rang (27 to 45 degrees of phase margin).
+     - The output PMOS gate and the dummy node put the second pole near
+       the unity-gain frequency.
+     - 1.4 kohm in series with a 0.29 pF Miller capacitor.
+   * - pfdcp put FB 7 to 35 ps behind REF while the loop locked 28 ps ahead.
+     - The bench fed FB from a fast source and read the phase at the
+       sources, while the loop's FB came from the slow div4 output and the
+       detector's FB flop fires late on a slow edge.
+     - FB from div4 with its loads, REF through the loop's source, the
+       phase read at the detector pins.
+   * - Pump charge read with VCTRL drifting 30 mV across one window.
+     - The running tank was still starting, and the current into the pump's
+       own output capacitance was counted as pump charge.
+     - A quiet window before each pulse window is taken off, with window
+       edges on tank zero crossings.
+   * - The model's divide-ratio check saw 32 and 33 tank edges between FB
+       edges.
+     - The divider's delay drifts against the tank while VCTRL ramps.
+     - N from the FB period over the mean tank period.
+   * - The oscillator's operating point failed at ff in decks with the
+       divider chain, div4 and the output mux.
+     - The mux latches have no defined state without a SEL history.
+     - An initial condition on the select and apply latches for the
+       operating point only.
+   * - Bandwidth and phase margin miss at the window's low end at tt and
+       fast.
+     - The varactor C-V is flat below about 0.45 V (KVCO 176 MHz/V at
+       fast).
+     - Open; the varactor must be flattened (band plan, section 4).
+   * - The dead-pump case reported lock.
+     - Four windows within one count let a 17.7 MHz error through (1.4
+       counts over four windows).
+     - Six lock windows, which catch 16.7 MHz or more.
+   * - The loop bench passed its time limit on a slower machine.
+     - One run of 185 reference cycles, 349,013 accepted steps.
+     - A lock run and a step run side by side, each under 220,000 steps.
+   * - The step run had not settled before its step.
+     - It started 28 ps from the static error with a 2 to 3 MHz preset
+       error.
+     - A secant correction of the preset and the step at cycle 60.

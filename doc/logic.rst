@@ -97,8 +97,10 @@ START (CTRL bit 0) raises EN and HOLD, sets band 4 and starts the start-up
 wait of ``STARTUP_CYCLES``. The search must not begin before the bias, the
 tank amplitude and the held VCTRL have settled, and the wait must keep at
 least 50 % margin over the slowest corner's settling from a transistor
-start-up run with EN stepped from discharged nodes. The default of 256 cycles
-is a placeholder until that run exists. With MANUAL (CTRL bit 4) set, the band
+start-up run with EN stepped from discharged nodes. The wait is 256 cycles
+(2.56 us). The ``starthold`` and ``startup`` benches put the slowest settling
+at 1.03 us (held VCTRL at ss, -40 C, 1.14 V, schematic), and their rows hold
+each settling time under 1.706 us, the wait less 50 %. With MANUAL (CTRL bit 4) set, the band
 is taken from the BAND register at the end of the wait and the search is
 skipped.
 
