@@ -36,8 +36,8 @@ XRP4  lp2   TN    VSS  rppd  w=0.5u  l=4.4u  b=1
 * whatever its fingers, so each varactor is 22 cells in parallel (m=22).
 XCC1  TP    gp    cap_cmim  w=30u  l=30u                         ; 1.35 pF, 5x the varactor
 XCC2  TN    gn    cap_cmim  w=30u  l=30u
-XRG1  gp    vgb   VSS  rppd  w=0.5u  l=5.4u  b=1  m=6            ; 1 kohm
-XRG2  gn    vgb   VSS  rppd  w=0.5u  l=5.4u  b=1  m=6
+XRG1  gp    vgb   VSS  rppd  w=0.5u  l=5.4u  b=1  m=3            ; 2 kohm
+XRG2  gn    vgb   VSS  rppd  w=0.5u  l=5.4u  b=1  m=3
 XMV1  VCTRL gp    VCTRL VSS  sg13_lv_nmos  w=10u   l=0.2u  ng=5  m=22 rfmode=1
 XMV2  VCTRL gn    VCTRL VSS  sg13_lv_nmos  w=10u   l=0.2u  ng=5  m=22 rfmode=1
 
@@ -49,8 +49,8 @@ XMV2  VCTRL gn    VCTRL VSS  sg13_lv_nmos  w=10u   l=0.2u  ng=5  m=22 rfmode=1
 * the window at ss, -40 C, where KVCO fell to a third of its typical value.
 * The tank common mode falls about 35 mV when the oscillator starts and
 * pulls the varactor gates down through XCC1/XCC2. The bias devices are 40
-* unit cells in parallel and the gate resistors 1 kohm, so the gates recover
-* in about 5 ns. With one cell and 6 kohm they took about 130 ns, and the
+* unit cells in parallel and the gate resistors 2 kohm, so the gates recover
+* in about 7 ns. With one cell and 6 kohm they took about 130 ns, and the
 * frequency drifted for hundreds of ns after start-up. The parallel cells
 * leave the gate bias as it was with one, at a cost of about 1.2 mA.
 XRD1  VDD   vsr   VSS  rppd  w=0.5u  l=19u    b=1  m=40          ; 500 ohm
