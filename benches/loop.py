@@ -2,13 +2,7 @@
 # =============================================================================
 # loop.py        closed-loop transistor run of the whole pll
 # =============================================================================
-"""Command bench `loop`, run by signoff once a corner.
-
-The band and the preset VCTRL come from short oscillator runs at the loop's
-own time step and loads. The whole pll then starts with FB lagging REF,
-settles, takes a 300 ps stretch of one reference period, and runs on until
-the step has settled. Figures go to stdout as `name = number`.
-"""
+"""Command bench `loop`, run by signoff once a corner."""
 
 import argparse
 import os
@@ -16,40 +10,48 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import measure  # noqa: E402
+from model import blocks as model_blocks  # noqa: E402
+from model import loop as model_loop  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Run plan
 # -----------------------------------------------------------------------------
 
-F_REF      = 200e6
-N_DIV      = 32
-F_VCO      = F_REF * N_DIV
-T_REF      = 1 / F_REF
-MAX_STEP   = 1 / (F_VCO * 50)     # trap at 50 steps a VCO cycle
-START_LAG  = 120e-12              # FB behind REF at the first comparison
-PHASE_STEP = 300e-12              # one reference period stretched by this
-STEP_CYCLE = 70                   # reference edge that is moved
-END_CYCLE  = 185                  # reference edges in the whole run
-WINDOW     = 20                   # cycles judged for lock
-LOCK_SPAN  = 5e-12                # spread that counts as settled
-EDGE       = 30e-12               # REF source edge, 0 to 100 %
-R_SOURCE   = 200.0                # REF source impedance
-C_LOAD     = 100e-15              # CLKOUT load
-ICP_CODE   = (1, 0)               # ICP0, ICP1: nominal 75 uA
+F_REF        = 200e6
+N_DIV        = 32
+F_VCO        = F_REF * N_DIV
+T_REF        = 1 / F_REF
+MAX_STEP     = 1 / (F_VCO * 50)   # trap at 50 steps a VCO cycle
+START_LAG    = 110e-12            # lock run, FB behind REF at the first comparison
+NEAR_LAG     = -28e-12            # step run, FB ahead by the static error at tt
+PHASE_STEP   = 300e-12            # one reference period stretched by this
+LOCK_CYCLES  = 112                # reference edges in the lock run
+STEP_CYCLE   = 60                 # step run, first reference edge moved
+STEP_CYCLES  = 112                # reference edges in the step run
+WINDOW       = 20                 # cycles judged for lock
+DRIFT_LIMIT  = 1e-12              # half-window mean change that counts as locked
+STEP_DRIFT   = 2e-12              # the same before the step, under 1 % of the step
+STEP_BUDGET  = 220000             # accepted steps a whole-pll run may take
+EDGE         = 30e-12             # REF source edge, 0 to 100 %
+R_SOURCE     = 200.0              # REF source impedance
+C_LOAD       = 100e-15            # CLKOUT load
+ICP_CODE     = (1, 0)             # ICP0, ICP1: nominal 130 uA
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.35, 0.575, 0.80
-KICK       = 2e-3                 # tank start, a short current pulse
-KICK_AT    = 0.2e-9
+KICK         = 2e-3               # tank start, a short current pulse
+KICK_AT      = 0.2e-9
 HOLD_RELEASE = 0.1e-9             # detector reset at the operating point
 OSCILLATOR_NETS = {"tp", "tn", "d2", "d4", "d8", "fb", "ibvco", "ibbuf"}
-CORE_NETS  = {"up", "upb", "dn", "dnb", "ibcp", "ibamp"}
+CORE_NETS    = {"up", "upb", "dn", "dnb", "ibcp", "ibamp"}
+TUNE_NETS    = OSCILLATOR_NETS | {"out", "ibcp", "ibamp"}
 
 
 class BenchError(RuntimeError):
@@ -71,18 +73,41 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(folder, name, deck):
-    path = folder / f"{name}.spice"
-    path.write_text(deck)
+def launch(folder, name, deck):
+    (folder / f"{name}.spice").write_text(deck)
+    handle = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=folder,
+                               stdout=handle, stderr=subprocess.STDOUT)
+    return process, handle
+
+
+def finish(folder, name, process, handle):
+    returncode = process.wait()
+    handle.close()
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
-                                           text, re.M | re.I):
+    if returncode != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
+                                    text, re.M | re.I):
         raise BenchError(f"ngspice failed in {log}")
     return text
+
+
+def run_ngspice(folder, name, deck):
+    return finish(folder, name, *launch(folder, name, deck))
+
+
+def run_side_by_side(folder, decks):
+    """Every deck in its own ngspice at once; all must finish cleanly."""
+    running = {name: launch(folder, name, deck) for name, deck in decks.items()}
+    logs, failures = {}, []
+    for name, (process, handle) in running.items():
+        try:
+            logs[name] = finish(folder, name, process, handle)
+        except BenchError as error:
+            failures.append(str(error))
+    if failures:
+        raise BenchError("; ".join(failures))
+    return logs
 
 
 # A 1 Tohm shunt on every node lets the operating point converge past the
@@ -109,7 +134,7 @@ def analysis_stats(log):
 # Band and preset
 # -----------------------------------------------------------------------------
 
-def tune_deck(vdd, bands, vctrl_points, stop):
+def tune_deck(vdd, bands, vctrl_points, stop, guesses=None):
     """vco, coil, filter and divchain loaded as in the pll, band fixed.
 
     VCTRL floats on the loop filter from its preset, as it does in the pll.
@@ -145,9 +170,11 @@ cwd8 d8 0 6f
 cwfb fb 0 6f
 ikick 0 tp pulse(0 {KICK} {KICK_AT} 10p 10p 20p)
 .ic v(vctrl)={{vset}} v(xlpf.nc1)={{vset}}
-.control
 """
-    deck += "op\nprint all\n"
+    if guesses:
+        deck += ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}"
+                                          for node, value in sorted(guesses.items())) + "\n"
+    deck += ".control\nop\nprint all\n"
     runs = [(band, v) for band in bands for v in vctrl_points]
     for band, v in runs:
         deck += f"""alterparam band={band}
@@ -168,14 +195,22 @@ print tunef tunev
 
 def tune(folder, vdd):
     """Band nearest 6.4 GHz at mid-window, the VCTRL preset that gives
-    6.4 GHz once the tank has started, and the oscillator's operating point."""
+    6.4 GHz once the tank has started, the oscillator's operating point, and
+    the frequency reached at the fitted preset before its last correction."""
     stop = 6e-9
-    deck, runs = tune_deck(vdd, range(8), [WINDOW_MID], stop)
-    log = run_ngspice(folder, "tune_bands", deck)
-    mids = parse_tune(log, len(runs))
-    start = operating_point(log.split("tunef")[0], OSCILLATOR_NETS)
+
+    # The transient operating point of some bands fails at fast unless it
+    # starts from band 0's, so every tuning run gets that as a node guess.
+    deck, _ = tune_deck(vdd, [], [], stop)
+    log = run_ngspice(folder, "tune_op", deck)
+    start = operating_point(log, OSCILLATOR_NETS)
+    guesses = {node: value for node, value in operating_point(log, TUNE_NETS).items()
+               if node not in ("vctrl", "xlpf.nc1")}
+
+    deck, runs = tune_deck(vdd, range(8), [WINDOW_MID], stop, guesses)
+    mids = parse_tune(run_ngspice(folder, "tune_bands", deck), len(runs))
     band = int(np.argmin(np.abs(np.array([f for f, _ in mids]) - F_VCO)))
-    deck, runs = tune_deck(vdd, [band], [WINDOW_LOW, WINDOW_HIGH], stop)
+    deck, runs = tune_deck(vdd, [band], [WINDOW_LOW, WINDOW_HIGH], stop, guesses)
     low, high = parse_tune(run_ngspice(folder, "tune_curve", deck), len(runs))
     presets = [WINDOW_LOW, WINDOW_MID, WINDOW_HIGH]
     curve = [low, mids[band], high]
@@ -185,7 +220,17 @@ def tune(folder, vdd):
     if not roots:
         raise BenchError(f"band {band} does not reach {F_VCO / 1e9} GHz: {curve}")
     target = min(roots, key=lambda r: abs(r - WINDOW_MID))
-    return band, target, [f for f, _ in mids], curve, start
+
+    # one secant step from a run at the fitted preset
+    deck, runs = tune_deck(vdd, [band], [target], stop, guesses)
+    (reached, _), = parse_tune(run_ngspice(folder, "tune_preset", deck), len(runs))
+    slope = np.polyval(np.polyder(fit), target)
+    if not slope > 0:
+        raise BenchError(f"band {band} tunes the wrong way at {target:.3f} V")
+    refined = target + (F_VCO - reached) / slope
+    if not WINDOW_LOW - 0.1 <= refined <= WINDOW_HIGH + 0.1:
+        raise BenchError(f"refined preset {refined:.3f} V is outside the window")
+    return band, refined, [f for f, _ in mids], curve, start, reached
 
 
 def operating_point(log, nets):
@@ -251,7 +296,7 @@ def ref_source(vdd, first_edge, cycles, step_cycle, step):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def pll_deck(vdd, band, preset, start, ref_pwl, stop, vectors):
+def pll_deck(vdd, band, preset, start, ref_pwl, stop, data):
     """preset is the pair (VCTRL, C1) of starting voltages."""
     bits = [vdd * ((band >> k) & 1) for k in range(3)]
     icp0, icp1 = (vdd * bit for bit in ICP_CODE)
@@ -275,9 +320,9 @@ cout  clkout 0 {C_LOAD}
 ikick 0 xpll.tp pulse(0 {KICK} {KICK_AT} 10p 10p 20p)
 {initial_conditions(start, preset)}
 .control
-save {' '.join(vectors)}
+save {' '.join(VECTORS)}
 tran {MAX_STEP} {stop} 0 {MAX_STEP}
-wrdata loop.data {' '.join(vectors)}
+wrdata {data} {' '.join(VECTORS)}
 rusage all
 .endc
 .end
@@ -307,9 +352,9 @@ NAMES   = ["ref", "fb", "ivdd", "vctrl"]
 
 def first_fb_edge(folder, vdd, band, preset, start):
     """First FB rising edge with REF held low, which fixes the start lag."""
-    deck = pll_deck(vdd, band, preset, start, "0 0 1e-6 0", 12e-9, VECTORS)
+    deck = pll_deck(vdd, band, preset, start, "0 0 1e-6 0", 12e-9, "start.data")
     run_ngspice(folder, "start", deck)
-    waves = measure.read_wrdata(folder / "loop.data", NAMES)
+    waves = measure.read_wrdata(folder / "start.data", NAMES)
     edges = measure.crossings(waves["t"], waves["fb"], vdd / 2, "rise")
     edges = edges[edges > 1e-9]
     if edges.size == 0:
@@ -317,70 +362,188 @@ def first_fb_edge(folder, vdd, band, preset, start):
     return float(edges[0])
 
 
-def judge(waves, vdd, step_cycle):
+def run_deck(vdd, band, preset, start, first_ref, cycles, step_cycle, step, data):
+    stop = first_ref + (cycles - 0.5) * T_REF + step
+    pwl = ref_source(vdd, first_ref, cycles, step_cycle, step)
+    return pll_deck(vdd, band, preset, start, pwl, stop, data)
+
+
+def detector_errors(waves, vdd):
     ref = measure.crossings(waves["t"], waves["ref"], vdd / 2, "rise")
     fb = measure.crossings(waves["t"], waves["fb"], vdd / 2, "rise")
-    errors = measure.phase_errors(ref, fb, T_REF)
-    if errors.size < step_cycle + 2 * WINDOW:
-        raise BenchError(f"only {errors.size} reference cycles")
-    before = errors[step_cycle - WINDOW:step_cycle]
-    after = errors[step_cycle:]
-    settled = measure.settled_from(after, WINDOW, LOCK_SPAN)
-    last = errors[-WINDOW:]
-    power = measure.mean_power(waves["t"], waves["ivdd"], vdd, ref[-WINDOW - 1], ref[-1])
-    return {
-        "step_ps": errors[0] * 1e12,
-        "lock_error_ps": measure.spread(last) * 1e12,
-        "pre_step_spread_ps": measure.spread(before) * 1e12,
-        "step_response_ps": (errors[step_cycle] - before.mean()) * 1e12,
-        "settle_ns": (settled * T_REF * 1e9) if settled is not None else float("nan"),
-        "settled_cycles_after": (after.size - settled) if settled is not None else 0,
-        "power_mw": power * 1e3,
-        "vctrl_end_v": float(waves["vctrl"][-1]),
-        "cycles": errors.size,
-    }, errors
+    return ref, measure.phase_errors(ref, fb, T_REF)
 
+
+# -----------------------------------------------------------------------------
+# Judgement
+# -----------------------------------------------------------------------------
+
+def judge_lock(waves, vdd, cycles):
+    """Lock run figures; the three lock figures only once the run has settled."""
+    ref, errors = detector_errors(waves, vdd)
+    if errors.size != cycles:
+        raise BenchError(f"lock run gave {errors.size} reference cycles, expected {cycles}")
+    last = errors[-WINDOW:]
+    drift = measure.half_drift(last)
+    settled = abs(drift) <= DRIFT_LIMIT
+    figures = {
+        "step_ps": errors[0] * 1e12,
+        "lock_drift_ps": drift * 1e12,
+        "alternation_ps": abs(measure.alternation(last)) * 1e12,
+        "vctrl_end_v": float(waves["vctrl"][-1]),
+    }
+    if settled:
+        figures["lock_error_ps"] = measure.spread(last) * 1e12
+        figures["static_error_ps"] = float(last.mean()) * 1e12
+        power = measure.mean_power(waves["t"], waves["ivdd"], vdd, ref[-WINDOW], ref[-1])
+        figures["power_mw"] = power * 1e3
+    return figures, errors, settled
+
+
+def judge_step(waves, vdd, cycles, step_cycle):
+    """Step figures and the errors after the step, less the lock baseline."""
+    ref, errors = detector_errors(waves, vdd)
+    if errors.size != cycles:
+        raise BenchError(f"step run gave {errors.size} reference cycles, expected {cycles}")
+    before = errors[step_cycle - WINDOW:step_cycle]
+    drift = measure.half_drift(before)
+    settled = abs(drift) <= STEP_DRIFT
+    response = errors[step_cycle:] - before.mean()
+    after = measure.settled_from(response, WINDOW, 5e-12)
+    figures = {
+        "pre_step_drift_ps": drift * 1e12,
+        "pre_step_spread_ps": measure.spread(before) * 1e12,
+        "step_response_ps": response[0] * 1e12,
+        "vctrl_lock_v": measure.mean_level(waves["t"], waves["vctrl"],
+                                           ref[step_cycle - WINDOW], ref[step_cycle]),
+    }
+    if after is not None:
+        figures["step_settle_ns"] = after * T_REF * 1e9
+    return figures, errors, response, settled
+
+
+class Background(threading.Thread):
+    """A call on its own thread; join() hands back its result or raises."""
+
+    def __init__(self, call, *args):
+        super().__init__(daemon=True)
+        self.call, self.args = call, args
+        self.result, self.error = None, None
+
+    def run(self):
+        try:
+            self.result = self.call(*self.args)
+        except Exception as error:  # raised again on the main thread
+            self.error = error
+
+    def join(self, timeout=None):
+        super().join(timeout)
+        if self.error is not None:
+            raise BenchError(f"block measurement for the model failed: {self.error}")
+        return self.result
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=END_CYCLE)
+    parser.add_argument("--lock-cycles", type=int, default=LOCK_CYCLES)
+    parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES)
     parser.add_argument("--step-cycle", type=int, default=STEP_CYCLE)
     args = parser.parse_args()
+    if not (WINDOW <= args.step_cycle <= args.step_cycles - WINDOW and args.lock_cycles >= WINDOW):
+        raise BenchError("run lengths leave no room for the judged windows")
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     spiceinit(folder)
 
-    band, target, mids, _, start = tune(folder, vdd)
+    # model parameters on one core while the tuning runs take the other
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    model_run = Background(model_blocks.measure_blocks, model_folder, vdd)
+    model_run.start()
+
+    # band, preset and operating points
+    band, target, mids, _, start, reached = tune(folder, vdd)
     start.update(operating_point(run_ngspice(folder, "core", core_deck(vdd)), CORE_NETS))
     preset = (target, target)
     print(f"band = {band}")
     print(f"preset_vctrl_v = {target:.4f}")
+    print(f"fit_error_mhz = {(reached - F_VCO) / 1e6:.3f}")
     for k, f in enumerate(mids):
         print(f"f_mid_band{k}_ghz = {f / 1e9:.4f}")
 
+    # lock and step runs side by side
     lead = first_fb_edge(folder, vdd, band, preset, start)
-    first_ref = lead - START_LAG
-    stop = first_ref + (args.cycles - 0.5) * T_REF + PHASE_STEP
-    pwl = ref_source(vdd, first_ref, args.cycles, args.step_cycle, PHASE_STEP)
-    log = run_ngspice(folder, "loop", pll_deck(vdd, band, preset, start, pwl, stop, VECTORS))
-    steps, seconds = analysis_stats(log)
 
-    waves = measure.read_wrdata(folder / "loop.data", NAMES)
-    figures, errors = judge(waves, vdd, args.step_cycle)
-    np.savetxt(folder / "phase_errors.txt", errors * 1e12, fmt="%.3f")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"accepted_steps = {steps}")
-    print(f"analysis_cpu_s = {seconds:.1f}")
+    # A failed model measurement leaves agreement_pct unprinted, so its row
+    # fails, while the lock figures still stand on their own runs.
+    try:
+        params, table = model_run.join()
+    except (BenchError, model_blocks.BenchError, model_loop.ModelError,
+            measure.MeasureError) as error:
+        params = table = None
+        print(f"note: model block measurement failed ({error}); no agreement_pct")
+    decks = {
+        "lock": run_deck(vdd, band, preset, start, lead - START_LAG, args.lock_cycles,
+                         args.lock_cycles, 0.0, "lock.data"),
+        "step": run_deck(vdd, band, preset, start, lead - NEAR_LAG, args.step_cycles,
+                         args.step_cycle, PHASE_STEP, "step.data"),
+    }
+    logs = run_side_by_side(folder, decks)
+    stats = {name: analysis_stats(log) for name, log in logs.items()}
+
+    # lock run
+    waves = measure.read_wrdata(folder / "lock.data", NAMES)
+    figures, errors, locked = judge_lock(waves, vdd, args.lock_cycles)
+    np.savetxt(folder / "lock_errors.txt", errors * 1e12, fmt="%.3f")
+    report(figures)
+    if not locked:
+        print(f"note: lock run still drifting by {figures['lock_drift_ps']:.2f} ps over its"
+              f" last {WINDOW} cycles, so no lock figure is printed")
+
+    # step run
+    waves = measure.read_wrdata(folder / "step.data", NAMES)
+    figures, errors, response, settled = judge_step(waves, vdd, args.step_cycles,
+                                                    args.step_cycle)
+    np.savetxt(folder / "step_errors.txt", errors * 1e12, fmt="%.3f")
+    report(figures)
+    if not settled:
+        print(f"note: step run still drifting by {figures['pre_step_drift_ps']:.2f} ps"
+              " before the step, so no agreement is printed")
+
+    # model against the step run
+    if params is not None:
+        icp_code = ICP_CODE[0] + 2 * ICP_CODE[1]
+        model_errors = model_loop.step_response(params, table, band, figures["vctrl_lock_v"],
+                                                icp_code, PHASE_STEP, response.size)
+        np.savetxt(folder / "step_compare.txt",
+                   np.column_stack((response, model_errors)) * 1e12, fmt="%.3f",
+                   header="transistor_ps model_ps, from the stretched REF edge on")
+        if settled:
+            agreement = model_loop.agreement_pct(model_errors, response, PHASE_STEP)
+            print(f"agreement_pct = {agreement:.4f}")
+
+    # run cost
+    for name, (steps, seconds) in stats.items():
+        print(f"{name}_accepted_steps = {steps}")
+        print(f"{name}_analysis_cpu_s = {seconds:.1f}")
+        if steps > STEP_BUDGET:
+            print(f"note: the {name} run took more than {STEP_BUDGET} accepted steps")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
-    if figures["settled_cycles_after"] < WINDOW:
-        print("note: the phase step had not settled 20 cycles before the run ended")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, KeyError) as error:
+    except (BenchError, measure.MeasureError, model_loop.ModelError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

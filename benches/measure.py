@@ -161,6 +161,32 @@ def settled_from(errors, window, limit):
     return first
 
 
+def half_drift(values):
+    """Mean of the second half of an even-length sequence less that of the first.
+
+    Each half holds as many even as odd cycles, so a cycle-to-cycle
+    alternation does not show as drift.
+    """
+    values = _even_sequence(values)
+    half = values.size // 2
+    return float(values[half:].mean() - values[:half].mean())
+
+
+def alternation(values):
+    """Mean of the even-numbered values less that of the odd-numbered ones."""
+    values = _even_sequence(values)
+    return float(values[0::2].mean() - values[1::2].mean())
+
+
+def _even_sequence(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or values.size % 2:
+        raise MeasureError("need a 1-D sequence of an even number of values, two or more")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return values
+
+
 def worst(values):
     """The value of largest magnitude, sign kept; the first of equal ones."""
     values = [float(value) for value in values]
@@ -175,17 +201,21 @@ def worst(values):
 # Power
 # -----------------------------------------------------------------------------
 
+def mean_level(t, v, start, stop):
+    """Mean of v over [start, stop], trapezoidal average."""
+    t, v = _check(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("averaging window outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
 def mean_power(t, current, vdd, start, stop):
     """Mean supply power over [start, stop], trapezoidal average.
 
     current is the current into the supply source's positive node, as ngspice
     gives it, so a load drawing from the supply shows a negative current.
     """
-    t, current = _check(t, current)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise MeasureError("power window outside the waveform")
-    inside = (t >= start) & (t <= stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(times, t, current)
-    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
-    return -vdd * charge / (stop - start)
+    return -vdd * mean_level(t, current, start, stop)

@@ -339,7 +339,7 @@ xtspc ck d2 vdd 0 tspc_div2
 cwvctrl vctrl 0 8f
 cwtp    tp    0 6f
 cwtn    tn    0 6f
-vramp src  0 pwl(0 {{vstart}} 3n {{vstart}} 5n {{vstart+vstep}})
+vramp src  0 pwl(0 {{vstart}} 60n {{vstart}} 62n {{vstart+vstep}})
 vam   src  vctrl 0
 .ic v(tp)={vdd / 2 + 0.1} v(tn)={vdd / 2 - 0.1}
 .control
@@ -350,7 +350,7 @@ vam   src  vctrl 0
         deck += f"""alterparam vstart={start:.4f}
 alterparam vstep={step:.4f}
 reset
-tran {MAX_STEP} 7n 0 {MAX_STEP}
+tran {MAX_STEP} 64n 0 {MAX_STEP}
 let q = integ(i(vam))
 let vd = v(tp) - v(tn)
 wrdata load_{index}.data q vd
@@ -367,8 +367,8 @@ def vctrl_load(folder, vdd):
         step = LOAD_STEP if point < 0.7 else -LOAD_STEP
         t, (q, vd) = read_columns(folder / f"load_{index}.data", 2)
         rises = measure.crossings(t, vd, 0.0, "rise")
-        before = rises[(rises >= 1.5e-9) & (rises <= 3e-9)]
-        after = rises[(rises >= 5.5e-9) & (rises <= 7e-9)]
+        before = rises[(rises >= 58.5e-9) & (rises <= 60e-9)]
+        after = rises[(rises >= 62.5e-9) & (rises <= 64e-9)]
         if before.size == 0 or after.size == 0:
             raise BenchError(f"tank not running in the load run at {point} V")
         charge = np.interp(after[-1], t, q) - np.interp(before[-1], t, q)

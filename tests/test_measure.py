@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -104,6 +105,34 @@ def test_spread_and_settling():
     assert measure.settled_from(np.linspace(100e-12, 0, 40), 20, 5e-12) is None
 
 
+def test_half_drift_known_answer_both_directions():
+    falling = np.linspace(10e-12, 0, 20)
+    step = 10e-12 / 19
+    assert measure.half_drift(falling) == pytest.approx(-10 * step, rel=1e-9)
+    assert measure.half_drift(falling[::-1]) == pytest.approx(10 * step, rel=1e-9)
+
+
+def test_half_drift_ignores_alternation():
+    flat = np.tile([-26.9e-12, -28.9e-12], 10)
+    assert measure.half_drift(flat) == pytest.approx(0.0, abs=1e-18)
+    assert measure.half_drift(flat + np.arange(20) * 0.1e-12) == pytest.approx(1e-12, rel=1e-6)
+
+
+def test_alternation_known_answer_both_phases():
+    flat = np.tile([-26.9e-12, -28.9e-12], 10)
+    assert measure.alternation(flat) == pytest.approx(2e-12, rel=1e-6)
+    assert measure.alternation(flat[1:].tolist() + [-26.9e-12]) == pytest.approx(-2e-12, rel=1e-6)
+    assert measure.alternation(np.full(20, 5e-12)) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_half_drift_and_alternation_refuse_bad_input():
+    for bad in ([], [1.0], [1.0, 2.0, 3.0], [1.0, float("nan")], [[1.0, 2.0], [3.0, 4.0]]):
+        with pytest.raises(MeasureError):
+            measure.half_drift(bad)
+        with pytest.raises(MeasureError):
+            measure.alternation(bad)
+
+
 def test_worst_keeps_sign_in_both_orders():
     assert measure.worst([-30.0, 20.0]) == -30.0
     assert measure.worst([20.0, -30.0]) == -30.0
@@ -125,6 +154,13 @@ def test_power_known_answer():
     current = np.where(t < 5e-9, -10e-3, -20e-3)
     assert measure.mean_power(t, current, 1.2, 5e-9, 10e-9) == pytest.approx(24e-3, rel=1e-3)
     assert measure.mean_power(t, current, 1.2, 0.0, 5e-9) == pytest.approx(12e-3, rel=2e-3)
+
+
+def test_mean_level_known_answer():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where(t < 4e-9, 0.5, 0.7)
+    assert measure.mean_level(t, v, 4e-9, 10e-9) == pytest.approx(0.7, rel=1e-6)
+    assert measure.mean_level(t, v, 2e-9, 6e-9) == pytest.approx(0.6, abs=1e-3)
 
 
 def test_power_window_outside_fails():
@@ -161,3 +197,71 @@ def test_wrdata_wrong_column_count_fails(tmp_path):
     np.savetxt(path, np.ones((3, 3)))
     with pytest.raises(MeasureError):
         measure.read_wrdata(path, ["a", "b"])
+
+
+# loop bench judgement
+
+def loop_waves(errors, vdd=1.2, edge=30e-12, power=20e-3):
+    """REF and FB as ramps of one edge each, FB later than REF by errors[k]."""
+    period = loop.T_REF
+    errors = np.asarray(errors, dtype=float)
+    rises = 1e-9 + np.arange(errors.size) * period
+    times = np.unique(np.concatenate([
+        [0.0, rises[-1] + period / 2],
+        rises - edge / 2, rises + edge / 2, rises + period / 2 - edge / 2, rises + period / 2 + edge / 2,
+        rises + errors - edge / 2, rises + errors + edge / 2,
+        rises + errors + period / 2 - edge / 2, rises + errors + period / 2 + edge / 2]))
+
+    def clock(delays):
+        phase = (times[:, None] - rises[None, :] - delays[None, :])
+        high = np.clip(np.minimum(phase / edge + 0.5, (period / 2 - phase) / edge + 0.5), 0, 1)
+        return vdd * high.max(axis=1)
+
+    return {"t": times, "ref": clock(np.zeros_like(errors)), "fb": clock(errors),
+            "ivdd": np.full(times.size, -power / vdd), "vctrl": np.full(times.size, 0.6)}
+
+
+def test_lock_judgement_known_answer():
+    errors = np.concatenate((np.linspace(110e-12, -20e-12, 60), np.tile([-26.9e-12, -28.9e-12], 26)))
+    figures, measured, locked = loop.judge_lock(loop_waves(errors), 1.2, errors.size)
+    assert locked
+    assert np.allclose(measured, errors, atol=0.05e-12)
+    assert figures["step_ps"] == pytest.approx(110, abs=0.05)
+    assert figures["lock_error_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["static_error_ps"] == pytest.approx(-27.9, abs=0.05)
+    assert figures["alternation_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_lock_judgement_withholds_figures_while_drifting():
+    errors = np.linspace(110e-12, 0, 112)
+    figures, _, locked = loop.judge_lock(loop_waves(errors), 1.2, errors.size)
+    assert not locked
+    assert "lock_error_ps" not in figures
+    assert "static_error_ps" not in figures
+    assert "power_mw" not in figures
+    assert figures["lock_drift_ps"] == pytest.approx(-9.9, abs=0.05)
+
+
+def test_lock_judgement_wrong_cycle_count_fails():
+    errors = np.full(40, 10e-12)
+    with pytest.raises(loop.BenchError):
+        loop.judge_lock(loop_waves(errors), 1.2, 41)
+
+
+def test_step_judgement_subtracts_baseline():
+    before = np.tile([-26.9e-12, -28.9e-12], 20)
+    after = -27.9e-12 - 300e-12 * np.exp(-np.arange(72) / 10.0)
+    errors = np.concatenate((before, after))
+    figures, _, response, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 40)
+    assert settled
+    assert response[0] == pytest.approx(-300e-12, abs=0.05e-12)
+    assert figures["step_response_ps"] == pytest.approx(-300, abs=0.05)
+    assert figures["pre_step_spread_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["vctrl_lock_v"] == pytest.approx(0.6)
+
+
+def test_step_judgement_flags_drift_before_step():
+    errors = np.concatenate((np.linspace(60e-12, 0, 40), np.full(72, -300e-12)))
+    _, _, _, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 40)
+    assert not settled
