@@ -62,21 +62,19 @@ foreach ends 0.35 0.80
   let cload = (qb - qa) / dv * 1e15
   if $ends < 0.5
     set clow = "$&cload"
-    let cl = cload
   else
     set chigh = "$&cload"
-    let ch = cload
   end
 end
 
 * a load outside 0.1 to 5 pF means the node had not settled
-if cl > 100
-  if cl < 5000
+if $clow > 100
+  if $clow < 5000
     echo "cload_low_ff = $clow"
   end
 end
-if ch > 100
-  if ch < 5000
+if $chigh > 100
+  if $chigh < 5000
     echo "cload_high_ff = $chigh"
   end
 end
