@@ -245,7 +245,8 @@ from the schematic.
        slower machine.
      - high
      - A lock run and a step run side by side in the one bench, each under
-       220,000 steps (211,860 at most at tt), with minutes = 70.
+       220,000 steps (196,075 at most in the sign-off run at commit
+       108e344), with a time-out of 85 minutes for 45 to 48 minutes here.
      - ``loop`` bench prints accepted steps for each run.
    * - L7
      - Bands 6 and 7 dead at ss -40 C 1.14 V.
@@ -283,7 +284,8 @@ from the schematic.
      - The phase error in lock alternated by 2 ps on successive cycles.
      - low
      - Cause: the old div2 drew clock charge that depended on its data.
-       The new div4 ends in a driver, and the bench prints alternation_ps.
+       The new div4 ends in a driver, and the bench prints alternation_ps
+       (0.11 to 0.48 ps in the sign-off run, against 2.00 ps before).
      - ``loop`` bench.
 
 5 Review of the plan for the remaining work
@@ -304,7 +306,9 @@ closed.
    * - P1
      - A run sized at tt misses lock at slow.
      - high
-     - Runs of 112 reference cycles sized from slow.
+     - Runs of 112 reference cycles sized from slow. The lock run still
+       drifts at tt and slow, because the VCTRL preset is 20 to 37 mV off
+       (row lock_corners, pending).
      - ``loop`` bench at slow (row lock_corners).
    * - P2
      - Comparing from the preset spends the agreement limit.

@@ -325,3 +325,17 @@ to the crossings of the specified ranges (ss at -40 C and 1.14 V, ff at
      - It started 28 ps from the static error with a 2 to 3 MHz preset
        error.
      - A secant correction of the preset and the step at cycle 60.
+   * - The lock runs at tt and slow still drifted at their end (-1.92 and
+       -2.75 ps over the last 20 cycles), and every step run drifted before
+       its step, in the sign-off run at commit 108e344.
+     - The VCTRL preset comes from 6 ns tuning runs, in which the tank is
+       timed before the varactor gate bias has settled, so it sits 20 to
+       37 mV below the settled lock point.
+     - Open: time the chosen band's tuning points after about 50 ns.
+   * - The vctrl bench read the tank's start-up instead of the VCTRL load
+       (3375 and -584 fF), then lost its low-end figure.
+     - The ramp came 3 ns after the start while the varactor gate bias was
+       still recovering, and a vector made in the first run was read after
+       the second.
+     - The ramp waits 60 ns, the figures are kept as strings, and a load
+       outside 0.1 to 5 pF prints nothing.

@@ -5,10 +5,12 @@ SG13G2 CMOS (sg13_lv devices, rppd resistors, cap_cmim capacitors). It
 multiplies a 200 MHz reference by 32 and gives the chip one selected clock of
 3.2, 1.6 or 0.8 GHz, from 1.2 V ±5 % over −40 to 125 °C. The three
 divide-by-2 stages after the LC tank are true-single-phase-clock (TSPC)
-flip-flops clocked by a buffered tank. In this first cut the 3.2 GHz tap is
-driven by a skewed inverter pair. The planned retiming latch, which launches
-both of its edges from the same clock edge, is not in the design yet and
-stands in `signoff/pending`.
+flip-flops clocked by a buffered tank. A logic block on a 100 MHz clock
+starts the blocks, searches the oscillator's eight bands, detects lock and
+loss of lock, and holds the registers. The 3.2 GHz tap is still driven by a
+skewed inverter pair; the planned retiming latch, which launches both of its
+edges from the same clock edge, is not in the design yet and stands in
+`signoff/pending`.
 
 ## 1 Block diagram
 
@@ -19,58 +21,91 @@ stands in `signoff/pending`.
               |                |                                                      tspc /2 --D4 1.6 GHz--+--> outmux --> CLKOUT
               |                +-- FB 200 MHz <-- div4 <-------------- D8 ----------- tspc /2 --D8 0.8 GHz--+     ^ SEL, OE
               v                                    |
-            div2 --CLK100-->               div2 <--+--> FBH            bias (beta-multiplier) feeds every block
+            div2 --CLK100--> logic <--FBH-- div2 <-+                   bias (beta-multiplier) feeds every block
+                               EN, HOLD, BAND, ICP, SEL, OE, LOCKED; registers
 ```
 
-Every block is one hand-written SPICE subcircuit in `spice/`, and
-`spice/pll.spice` is the level above.
+Every analog block is one hand-written SPICE subcircuit in `spice/`, and
+`spice/pll.spice` is the level above. The logic is synthesisable
+SystemVerilog in `rtl/`, the bring-up code is C in `sw/`, and the
+phase-domain model is Python in `model/`. The design documents are in
+`doc/`: the logic (`logic.rst`), the model (`model.rst`), the band plan
+(`band_plan.rst`), the design reviews (`design_review.rst`), the block
+benches at the corners and crossings (`crossings.rst`) and the design
+failures (`failures.rst`).
 
 ## 2 Results
 
-Every figure below comes from the schematic (transistor netlists with the
-kit's junction areas and estimated wire loads), not from a layout. The block
-figures come from the run `signoff sim signoff/anchorclock.toml vco tspc divbuf
-pfdcp hold vctrl -j 2`, and the closed-loop figures from
-`signoff sim signoff/anchorclock.toml loop --corner C`, one run a corner, both
-at commit 1ddccd7. Mismatch rows use 12 samples with signoff's seeds.
+Every figure below comes from one run, the sign-off of `.ci/run` on a clean
+clone at commit 108e344 (`signoff run signoff/anchorclock.toml`), and says
+whether it comes from the schematic (transistor netlists with the kit's
+junction areas and estimated wire loads) or the model. Nothing is drawn or
+extracted yet. Mismatch rows use 12 samples with signoff's seeds and give
+mean ±3σ. The table lists the locked rows and the project's own rows.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| VCO lowest frequency | ≤ 6.24 GHz | 5.747 | 5.730 | 5.751 | met |
-| VCO highest frequency | ≥ 6.56 GHz | 7.186 | 7.317 | 7.031 | met |
-| Least band overlap | ≥ 20 % | 54.3 | 47.1 | 61.7 | met |
-| First TSPC lowest input | ≤ 5.8 GHz | 4.0 | 4.0 | 4.0 | met |
-| First TSPC highest input | ≥ 7.0 GHz | 8.68 | 6.4 | 9.0 | missed at slow |
-| 3.2 GHz duty, mean ±3σ | 45 to 55 % | no output on 1 sample | no output | 43.7 to 55.6 | missed |
-| Static phase error, mean ±3σ | ±80 ps | 7.0 to 35.0 | 7.3 to 45.1 | 10.2 to 34.2 | met |
-| Static phase error, stretch | ±40 ps | 35.0 | 45.1 | 34.2 | missed at slow |
-| Lock, phase-error spread over the last 20 cycles | ≤ 5 ps | 3.60 | 5.30 | 2.35 | met at tt |
-| Phase error at the start of the loop run | ≥ 100 ps | 117.8 | 117.9 | 117.7 | met |
-| Supply power in lock | ≤ 36 mW | 6.42 | 5.16 | 7.41 | met at tt |
-| VCTRL drift under HOLD (own row) | ±5 mV | 0.31 | 0.36 | −0.25 | met |
-| VCTRL load besides the filter, 0.35 / 0.80 V | reported | 1256 / 564 fF | 1230 / 564 fF | 1539 / 441 fF | |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| VCO lowest frequency | ≤ 6.24 GHz | 5.746 | 5.707 | 5.779 | schematic | met |
+| VCO highest frequency | ≥ 6.56 GHz | 7.319 | 7.360 | 7.231 | schematic | met |
+| Least band overlap | ≥ 20 % | 63.5 | 54.7 | 69.0 | schematic | met |
+| Dead band points at −40 °C, 1.14 V | 0 | 0 | 0 | 0 | schematic | met |
+| Reach past 6.4 GHz after −40 ↔ 125 °C, at 1.14 V | ≥ 0 MHz | 86.9 | 101.9 | 83.3 | schematic | met |
+| First TSPC highest input | ≥ 7.0 GHz | 8.0 | no range | 10 | schematic | missed at slow |
+| First TSPC lowest input | ≤ 5.8 GHz | below 1.0 (bound) | no range | below 1.0 (bound) | schematic | no edge found |
+| 3.2 GHz duty, mean ±3σ | 45 to 55 % | 35.7 to 56.1 | no output | 43.5 to 53.2 | schematic | missed |
+| div4, div2 and FBH rates, also at 1.14 V, −40 and 125 °C | 200, 100, 100 MHz | exact | exact | exact | schematic | met |
+| Narrowest CLKOUT pulse while SEL steps | ≥ 156 ps | 136.8 | none | 150.3 | schematic | missed |
+| Static phase error, mean ±3σ | ±80 ps | −28.4 to 59.4 | −61.9 to 73.1 | 9.9 to 33.7 | schematic | met |
+| Static phase error, stretch | ±40 ps | 59.4 | 73.1 | 33.7 | schematic | missed at tt, slow |
+| Cycle after FB leads by 300 ps or 1 ns, mean ±3σ | ±80 ps | −25.3 to 12.4 | −25.7 to 12.0 | −24.0 to 27.2 | schematic | met |
+| VCTRL drift under HOLD | ±5 mV | 0.31 | 0.37 | −0.26 | schematic | met |
+| Bias, tank, held VCTRL settled after EN | ≤ 1706 ns | 32, 14, 766 | 49, 40, 953 | 32, 22, 611 | schematic | met |
+| Bandwidth, worst window point | 2.4 to 5.6 MHz | 1.88 | 2.54 | 1.22 | model | missed at tt, fast |
+| Phase margin, worst window point | ≥ 55° | 52.7 | 58.7 | 38.7 | model | missed at tt, fast |
+| Lock from reset, search included | ≤ 20 µs | 16.15 | 16.15 | 16.15 | model and RTL | met |
+| Phase error at the start of the loop run | ≥ 100 ps | 107.8 | 107.9 | 107.6 | schematic | met |
+| Lock, spread over the last 20 cycles | ≤ 5 ps | not settled | not settled | 0.79 | schematic | missed at tt, slow |
+| Loop's own static phase error | ±80 ps | not settled | not settled | 8.71 | schematic | missed at tt, slow |
+| Supply power in lock | ≤ 36 mW | not settled | | 10.10 | schematic | missed at tt |
+| Model against transistors after a 300 ps step | ≤ 20 % | not settled | not settled | not settled | both | missed |
+| Logic bench failures (63 cases) | 0 | 0 | | | RTL, C and model | met |
+| Unknown outputs after reset | 0 | 0 | | | RTL | met |
 
-Bandwidth, phase margin, lock time, jitter, the model's agreement with the
-transistors and the logic rows wait for the model and the logic, which are
-not built yet. `signoff/pending` lists them with every missed row.
+The loop misses at tt and slow because its lock run has not stopped
+drifting within its 112 reference cycles (by −1.92 and −2.75 ps over the
+last 20). The VCTRL preset comes from tuning runs of 6 ns, in which the
+tank is timed before the varactor gate bias has settled, so the preset sits
+20 to 37 mV below the settled lock point and the loop spends the run
+slewing VCTRL. The tt lock row was met before the dividers, the output mux
+and the oscillator were reworked (2.56 ps on the earlier blocks). The fix,
+not made yet, is to time the chosen band's tuning points after the bias
+has settled (about 50 ns). Bandwidth
+and phase margin miss at the window's low end, where the varactor's C-V
+curve is flat and the local KVCO falls to 152 to 315 MHz/V. At each corner's
+own lock point they are 5.03, 4.41 and 6.00 MHz and 56.7, 58.8 and 54.3°.
+The band plan (`doc/band_plan.rst`) gives the varactor change that both
+need. `signoff/pending` lists every missed row with its figure.
 
-The closed loop at tt locks in band 4 from a preset VCTRL of 0.667 V with FB
-117.8 ps behind REF, settles, takes a 300 ps phase step at the 70th reference
-edge and settles again 415 ns later (figure below). The static phase error in
-lock is about −28 ps, with FB ahead of REF.
+The logic bench runs the RTL in Icarus with the C bring-up code through
+ctypes and the model as the loop, on band tables written by
+`model/write_cases.py` from model bench runs. `doc/crossings.rst` gives
+every block bench at the crossings of the specified ranges.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The figure is drawn by `doc/plot_lock.py` from the tt loop run above.
+The lock plot is drawn by `doc/plot_lock.py` from a tt loop run on the
+blocks before the rework, named in the script.
 
 ## 3 Use
 
-Two commands on a fresh machine with the tools of section 4 (both install the
-Python packages they need first):
+The commands below run on a fresh machine with the tools of section 4. Each
+installs the Python packages it needs first.
 
 ```
-make loop      # closed loop on transistors at the typical corner, prints its lock figures
-make test      # tests of the project's waveform measurements
+make test      # builds the bring-up library, synthesises the logic, runs the code tests
+make loop      # closed loop on transistors at the typical corner
+make model     # phase-domain model with its block measurements at one corner
+make logic     # logic bench and reset test
 ```
 
 `make bench BENCH=vco CORNER=slow` runs one block bench, and `make signoff`
@@ -80,27 +115,25 @@ includes.
 
 ## 4 Tools
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with NumPy, SciPy and pytest, and `signoff`, the sign-off command installed
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
+Verilog, Yosys with `read_slang`, gcc, Python 3 with NumPy, SciPy,
+matplotlib, pytest and cocotb, and `signoff`, the sign-off command installed
 on the project's machines. `signoff run signoff/anchorclock.toml` runs every
-bench at the typical, slow and fast corners and compares each figure with the
-locked limits. Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which
-lists each row not met and each part of the specification not built yet.
-`.ci/run` installs what it uses, runs the tests, runs the sign-off and prints
-`signoff/pending`.
+bench at the typical, slow and fast corners and compares each figure with
+the locked limits. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
+which lists each row not met and each part of the specification not built
+yet. `.ci/run` installs what it uses, builds the bring-up library and the
+logic, runs the tests, runs the sign-off and prints `signoff/pending`.
 
 ## 5 Run times
 
-The closed-loop bench at tt took 29 minutes of wall time on one core of this
-machine (349,013 accepted time steps, 1,751 CPU seconds for the whole bench,
-1,623 of them in the main transient). That is over the 25-minute target, and
-it stands in `signoff/pending`. Each sg13_lv device costs about 6.8 us a
-Newton iteration, and the pll holds about 215 of them. The loop bench runs
-185 reference cycles at a 3.125 ps maximum step.
+Each closed-loop transistor run is held by count to 220,000 accepted steps.
+In the sign-off run above the lock and step runs took 196,075 and 195,914
+steps at tt, 190,966 and 190,750 at slow and 181,073 and 181,064 at fast,
+with 2,130 to 2,340 CPU seconds of analysis each. The loop bench runs its
+two runs side by side and took 45 to 48 minutes of wall time a corner there,
+with its tuning runs and the model's block measurements. Its time-out of
+85 minutes leaves room for a machine 1.7 times slower.
 
-A whole CI run (`bash .ci/run` on a clean clone with no HOME, at commit
-b8c2579) took 40 minutes of wall time and 142 CPU minutes on this machine's
-8 cores, and ended in SIGNOFF OPEN with every failing item on the pending
-list. The three loop runs, side by side there, took 33 to 35 CPU minutes
-each. The closed-loop figures of that run equal those in section 2.
+CI_TIMES
