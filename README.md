@@ -136,4 +136,11 @@ two runs side by side and took 45 to 48 minutes of wall time a corner there,
 with its tuning runs and the model's block measurements. Its time-out of
 85 minutes leaves room for a machine 1.7 times slower.
 
-CI_TIMES
+The whole CI run (`bash .ci/run` on a clean clone with no HOME, at commit
+108e344) took 90 minutes of wall time and 533 CPU minutes on this machine's
+8 cores, against an aim of 30 minutes. It ended in SIGNOFF FAIL on the tt
+loop rows (lock_typical, power and static_error, whose lock run had not
+settled) and on a planted fault whose target row fails without it. All of
+these now stand in `signoff/pending` with their figures. The three
+loop benches, side by side, took 45 to 48 minutes and about 80 CPU minutes
+each. The pfdcp bench took 1 to 4 minutes a mismatch sample.
