@@ -8,7 +8,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -20,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
+from model.blocks import BenchError, run_ngspice, run_side_by_side, spiceinit  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -32,7 +32,7 @@ F_VCO        = F_REF * N_DIV
 T_REF        = 1 / F_REF
 MAX_STEP     = 1 / (F_VCO * 50)   # trap at 50 steps a VCO cycle
 START_LAG    = 110e-12            # lock run, FB behind REF at the first comparison
-NEAR_LAG     = -28e-12            # step run, FB ahead by the static error at tt
+NEAR_LAG     = 5e-12              # step run, FB behind by about the static error
 PHASE_STEP   = 300e-12            # one reference period stretched by this
 LOCK_CYCLES  = 112                # reference edges in the lock run
 STEP_CYCLE   = 60                 # step run, first reference edge moved
@@ -46,6 +46,9 @@ R_SOURCE     = 200.0              # REF source impedance
 C_LOAD       = 100e-15            # CLKOUT load
 ICP_CODE     = (1, 0)             # ICP0, ICP1: nominal 130 uA
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.35, 0.575, 0.80
+SHORT_TUNE   = (6e-9, 16, 32)     # stop, first and last timed tank cycles
+SETTLED_TUNE = (42e-9, 192, 224)  # timed from about 30 ns, the gate bias settled
+SETTLED_SPAN = 0.06               # second point of the settled secant, V above
 KICK         = 2e-3               # tank start, a short current pulse
 KICK_AT      = 0.2e-9
 HOLD_RELEASE = 0.1e-9             # detector reset at the operating point
@@ -54,72 +57,12 @@ CORE_NETS    = {"up", "upb", "dn", "dnb", "ibcp", "ibamp"}
 TUNE_NETS    = OSCILLATOR_NETS | {"out", "ibcp", "ibamp"}
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # -----------------------------------------------------------------------------
 # ngspice
 # -----------------------------------------------------------------------------
 
-def spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        path = kit / model
-        if not path.is_file():
-            raise BenchError(f"kit model {path} is missing")
-        lines.append(f"osdi {path}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def launch(folder, name, deck):
-    (folder / f"{name}.spice").write_text(deck)
-    handle = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=folder,
-                               stdout=handle, stderr=subprocess.STDOUT)
-    return process, handle
-
-
-def finish(folder, name, process, handle):
-    returncode = process.wait()
-    handle.close()
-    log = folder / f"{name}.log"
-    text = log.read_text(errors="replace")
-    if returncode != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
-                                    text, re.M | re.I):
-        raise BenchError(f"ngspice failed in {log}")
-    return text
-
-
-def run_ngspice(folder, name, deck):
-    return finish(folder, name, *launch(folder, name, deck))
-
-
-def run_side_by_side(folder, decks):
-    """Every deck in its own ngspice at once; all must finish cleanly."""
-    running = {name: launch(folder, name, deck) for name, deck in decks.items()}
-    logs, failures = {}, []
-    for name, (process, handle) in running.items():
-        try:
-            logs[name] = finish(folder, name, process, handle)
-        except BenchError as error:
-            failures.append(str(error))
-    if failures:
-        raise BenchError("; ".join(failures))
-    return logs
-
-
-# A 1 Tohm shunt on every node lets the operating point converge past the
-# dynamic TSPC and detector nodes; it leaks 1 pA at 1 V.
 def preamble(title):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    return (f"{title}\n.include {header}\n.include {netlist}\n"
-            f".include {ROOT / 'spice' / 'pll.spice'}\n"
-            f".option method=trap abstol=1e-10 vntol=1e-5 rshunt=1e12\n")
+    return model_blocks.preamble(title) + f".include {ROOT / 'spice' / 'pll.spice'}\n"
 
 
 def analysis_stats(log):
@@ -134,15 +77,17 @@ def analysis_stats(log):
 # Band and preset
 # -----------------------------------------------------------------------------
 
-def tune_deck(vdd, bands, vctrl_points, stop, guesses=None):
+def tune_deck(vdd, bands, vctrl_points, timing, guesses=None):
     """vco, coil, filter and divchain loaded as in the pll, band fixed.
 
     VCTRL floats on the loop filter from its preset, as it does in the pll.
     The varactors lift it by tens of millivolts while the tank amplitude
     builds up, and it relaxes into C1 over tens of nanoseconds, but the
     frequency follows the preset on C1, so the preset is what is fitted. The
-    100 Mohm path only fixes the operating point.
+    100 Mohm path only fixes the operating point. timing is the run's stop
+    time and the first and last tank cycles it is timed over.
     """
+    stop, first, last = timing
     deck = preamble("loop tuning runs")
     deck += f"""
 .param band=0 vset={WINDOW_MID}
@@ -153,23 +98,7 @@ vb1  b1  0 {{ {vdd}*(floor(band/2) - 2*floor(band/4)) }}
 vb2  b2  0 {{ {vdd}*floor(band/4) }}
 vctl ctl 0 {{vset}}
 rctl ctl vctrl 100meg
-xbias en ibcp ibamp ibvco ibbuf vdd 0 bias
-xlpf  vctrl 0 lpf
-xvco  tp tn vctrl b0 b1 b2 ibvco vdd 0 vco
-xcoil tp tn 0 coil
-xdiv  tp tn d2 d4 d8 vdd 0 divchain
-xdiv4 d8 fb vdd 0 div4
-xmux  d2 d4 d8 0 0 vdd out vdd 0 outmux
-cout  out 0 {C_LOAD}
-cwvctrl vctrl 0 8f
-cwtp tp 0 6f
-cwtn tn 0 6f
-cwd2 d2 0 4f
-cwd4 d4 0 4f
-cwd8 d8 0 6f
-cwfb fb 0 6f
-ikick 0 tp pulse(0 {KICK} {KICK_AT} 10p 10p 20p)
-.ic v(vctrl)={{vset}} v(xlpf.nc1)={{vset}}
+{model_blocks.oscillator_group()}.ic v(vctrl)={{vset}} v(xlpf.nc1)={{vset}}
 """
     if guesses:
         deck += ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}"
@@ -182,10 +111,10 @@ alterparam vset={v}
 reset
 tran {MAX_STEP} {stop} 0 {MAX_STEP}
 let vd = v(tp) - v(tn)
-meas tran ta when vd=0 rise=16
-meas tran tb when vd=0 rise=32
+meas tran ta when vd=0 rise={first}
+meas tran tb when vd=0 rise={last}
 meas tran vavg avg v(vctrl) from=$&ta to=$&tb
-let tunef = 16/(tb - ta)
+let tunef = {last - first}/(tb - ta)
 let tunev = vavg
 print tunef tunev
 """
@@ -195,22 +124,27 @@ print tunef tunev
 
 def tune(folder, vdd):
     """Band nearest 6.4 GHz at mid-window, the VCTRL preset that gives
-    6.4 GHz once the tank has started, the oscillator's operating point, and
-    the frequency reached at the fitted preset before its last correction."""
-    stop = 6e-9
+    6.4 GHz once the tank and the varactor gate bias have settled, the
+    oscillator's operating point, and the frequency reached at that preset.
 
+    Short runs pick the band and a first preset. The varactor gates take
+    about 7 ns to recover from the start-up dip in the tank common mode, and
+    a band timed before that runs about 35 MHz fast, so the preset is then
+    found again from runs timed after 35 ns, against the VCTRL they settle at.
+    """
     # The transient operating point of some bands fails at fast unless it
     # starts from band 0's, so every tuning run gets that as a node guess.
-    deck, _ = tune_deck(vdd, [], [], stop)
+    deck, _ = tune_deck(vdd, [], [], SHORT_TUNE)
     log = run_ngspice(folder, "tune_op", deck)
     start = operating_point(log, OSCILLATOR_NETS)
     guesses = {node: value for node, value in operating_point(log, TUNE_NETS).items()
                if node not in ("vctrl", "xlpf.nc1")}
 
-    deck, runs = tune_deck(vdd, range(8), [WINDOW_MID], stop, guesses)
+    # band and first preset from short runs
+    deck, runs = tune_deck(vdd, range(8), [WINDOW_MID], SHORT_TUNE, guesses)
     mids = parse_tune(run_ngspice(folder, "tune_bands", deck), len(runs))
     band = int(np.argmin(np.abs(np.array([f for f, _ in mids]) - F_VCO)))
-    deck, runs = tune_deck(vdd, [band], [WINDOW_LOW, WINDOW_HIGH], stop, guesses)
+    deck, runs = tune_deck(vdd, [band], [WINDOW_LOW, WINDOW_HIGH], SHORT_TUNE, guesses)
     low, high = parse_tune(run_ngspice(folder, "tune_curve", deck), len(runs))
     presets = [WINDOW_LOW, WINDOW_MID, WINDOW_HIGH]
     curve = [low, mids[band], high]
@@ -219,15 +153,23 @@ def tune(folder, vdd):
              if abs(r.imag) < 1e-9 and WINDOW_LOW - 0.1 <= r.real <= WINDOW_HIGH + 0.1]
     if not roots:
         raise BenchError(f"band {band} does not reach {F_VCO / 1e9} GHz: {curve}")
-    target = min(roots, key=lambda r: abs(r - WINDOW_MID))
+    first = min(roots, key=lambda r: abs(r - WINDOW_MID))
 
-    # one secant step from a run at the fitted preset
-    deck, runs = tune_deck(vdd, [band], [target], stop, guesses)
-    (reached, _), = parse_tune(run_ngspice(folder, "tune_preset", deck), len(runs))
-    slope = np.polyval(np.polyder(fit), target)
+    # settled secant across the first preset, then one more step
+    pair = {}
+    for name, point in (("tune_settled_a", first), ("tune_settled_b", first + SETTLED_SPAN)):
+        deck, _ = tune_deck(vdd, [band], [point], SETTLED_TUNE, guesses)
+        pair[name] = deck
+    logs = run_side_by_side(folder, pair)
+    (fa, va), = parse_tune(logs["tune_settled_a"], 1)
+    (fb, vb), = parse_tune(logs["tune_settled_b"], 1)
+    slope = (fb - fa) / (vb - va)
     if not slope > 0:
-        raise BenchError(f"band {band} tunes the wrong way at {target:.3f} V")
-    refined = target + (F_VCO - reached) / slope
+        raise BenchError(f"band {band} tunes the wrong way near {first:.3f} V")
+    target = va + (F_VCO - fa) / slope
+    deck, _ = tune_deck(vdd, [band], [target], SETTLED_TUNE, guesses)
+    (reached, vreached), = parse_tune(run_ngspice(folder, "tune_preset", deck), 1)
+    refined = vreached + (F_VCO - reached) / slope
     if not WINDOW_LOW - 0.1 <= refined <= WINDOW_HIGH + 0.1:
         raise BenchError(f"refined preset {refined:.3f} V is outside the window")
     return band, refined, [f for f, _ in mids], curve, start, reached
@@ -465,14 +407,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     spiceinit(folder)
 
-    # model parameters on one core while the tuning runs take the other
-    model_folder = folder / "model"
-    model_folder.mkdir(exist_ok=True)
-    model_run = Background(model_blocks.measure_blocks, model_folder, vdd)
-    model_run.start()
-
     # band, preset and operating points
     band, target, mids, _, start, reached = tune(folder, vdd)
+
+    # model parameters of this band beside the transistor runs
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    model_run = Background(model_blocks.measure_blocks, model_folder, vdd, [band])
+    model_run.start()
+
     start.update(operating_point(run_ngspice(folder, "core", core_deck(vdd)), CORE_NETS))
     preset = (target, target)
     print(f"band = {band}")
@@ -483,15 +426,6 @@ def main():
 
     # lock and step runs side by side
     lead = first_fb_edge(folder, vdd, band, preset, start)
-
-    # A failed model measurement leaves agreement_pct unprinted, so its row
-    # fails, while the lock figures still stand on their own runs.
-    try:
-        params, table = model_run.join()
-    except (BenchError, model_blocks.BenchError, model_loop.ModelError,
-            measure.MeasureError) as error:
-        params = table = None
-        print(f"note: model block measurement failed ({error}); no agreement_pct")
     decks = {
         "lock": run_deck(vdd, band, preset, start, lead - START_LAG, args.lock_cycles,
                          args.lock_cycles, 0.0, "lock.data"),
@@ -500,6 +434,14 @@ def main():
     }
     logs = run_side_by_side(folder, decks)
     stats = {name: analysis_stats(log) for name, log in logs.items()}
+
+    # A failed model measurement leaves agreement_pct unprinted, so its row
+    # fails, while the lock figures still stand on their own runs.
+    try:
+        params, table = model_run.join()
+    except (BenchError, model_loop.ModelError, measure.MeasureError) as error:
+        params = table = None
+        print(f"note: model block measurement failed ({error}); no agreement_pct")
 
     # lock run
     waves = measure.read_wrdata(folder / "lock.data", NAMES)

@@ -309,10 +309,10 @@ to the crossings of the specified ranges (ss at -40 C and 1.14 V, ff at
      - The mux latches have no defined state without a SEL history.
      - An initial condition on the select and apply latches for the
        operating point only.
-   * - Bandwidth and phase margin miss at the window's low end at tt and
-       fast.
-     - The varactor C-V is flat below about 0.45 V (KVCO 176 MHz/V at
-       fast).
+   * - Bandwidth and phase margin miss at tt and fast.
+     - KVCO of the bands that reach 6.4 GHz spans more than the 2.33 to 1
+       that 2.4 to 5.6 MHz allows (411 to 1144 MHz/V at tt), low at the
+       window's bottom and high near 0.55 V.
      - Open; the varactor must be flattened (band plan, section 4).
    * - The dead-pump case reported lock.
      - Four windows within one count let a 17.7 MHz error through (1.4
@@ -331,7 +331,20 @@ to the crossings of the specified ranges (ss at -40 C and 1.14 V, ff at
      - The VCTRL preset comes from 6 ns tuning runs, in which the tank is
        timed before the varactor gate bias has settled, so it sits 20 to
        37 mV below the settled lock point.
-     - Open: time the chosen band's tuning points after about 50 ns.
+     - The chosen band is timed again in 42 ns runs from 30 ns on, against
+       the VCTRL it settles at, and the preset is a secant root of those
+       runs. The step run starts FB 5 ps behind REF, near the static error.
+   * - The model's tuning curves ran 37 MHz low near the lock point at tt,
+       and KVCO near 0.35 V read 315 MHz/V where held runs gave 412 MHz/V.
+     - The VCTRL ramp began 2.5 ns after the start while the varactor gates
+       were still recovering, the 12 ns ramp dragged the gates tens of
+       millivolts behind it, and the source on VCTRL removed the filter's
+       ripple, which lowers the tank frequency by 4 to 8 MHz.
+     - A 15 ns hold, 36 ns ramps up and down with the mean of the two, the
+       cycle-mean VCTRL, and the source driving VCTRL through 1 kohm with
+       the filter returned to it. KVCO of band 4 at tt then agrees with
+       held runs within 1 % at 0.35 and 0.65 V and reads 7 % low near
+       0.45 V, where it rises fastest.
    * - The vctrl bench read the tank's start-up instead of the VCTRL load
        (3375 and -584 fF), then lost its low-end figure.
      - The ramp came 3 ns after the start while the varactor gate bias was

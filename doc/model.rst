@@ -42,10 +42,13 @@ header, and ``set num_threads=1``.
        switch pair held on
      - bias, cp, cpamp
    * - f(VCTRL), bands 0 to 7
-     - VCTRL held by a source and ramped from 0.27 to 0.88 V over 12 ns
-       after a 2.5 ns start, trap at 3.125 ps (50 steps of a 6.4 GHz
-       cycle). Each table point (0.30 to 0.85 V in 50 mV steps) is a
-       straight-line fit of cycle frequency on VCTRL within 30 mV.
+     - VCTRL held at 0.25 V for 15 ns, then ramped to 0.90 V and back
+       over 36 ns each way by a source through 1 kohm, with the filter
+       returned to the source, trap at 3.125 ps (50 steps of a 6.4 GHz
+       cycle). Each table point (0.30 to 0.85 V in 50 mV steps) is the
+       mean of two straight-line fits of cycle frequency on the cycle's
+       mean VCTRL within 30 mV, one on the way up and one on the way down.
+       Four runs of two bands go side by side.
      - bias, vco, coil, lpf, divchain, div4, outmux, the loop's wire loads
    * - N
      - FB period over the mean tank period, in the same runs, on the band
@@ -72,8 +75,10 @@ The C2 of the loop is the drawn C2 plus the measured VCTRL load,
 interpolated at the VCTRL in question. ``loop_params`` files carry the load
 at 0.575 V. A tank whose differential peak falls below 0.3 V in the ramp,
 an FB period that is not a whole number of tank cycles within 0.4, or a
-filter that does not fit stops the bench with no figure. The block runs
-take about 3.5 CPU minutes at one corner, 3.2 of them in the tuning runs.
+filter that does not fit stops the bench with no figure. The model bench
+took 33 CPU minutes at tt (``bench_cpu_s`` 1956), most of them in the
+tuning runs, and 14 to 16 minutes of wall time at each corner on a machine
+running other benches beside it. The loop bench measures only its own band.
 
 2 Bandwidth and phase margin
 ============================
@@ -117,10 +122,8 @@ the bench.
 
 The figures below come from the model with parameters measured on the
 schematic, one run a corner of
-``signoff sim build/cfg/model.toml model --corner C -j 1 --out build/model/C``
-(vco with the level-shifted pair and the replica varactor bias, cp and cpamp
-of the pump's final version). The tt and slow runs were made before the
-outmux latch condition of section 1 was added to the tuning runs.
+``signoff sim signoff/anchorclock.toml model --corner C -j 1 --out build/coord/model2_C``
+(``build/coord/model_tt2`` at tt), with the tuning runs of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -130,30 +133,30 @@ outmux latch condition of section 1 was added to the tuning runs.
      - tt
      - slow
      - fast
-   * - Bandwidth, worst over the window (MHz)
-     - 2.083
-     - 2.677
-     - 1.373
+   * - Bandwidth over the window (MHz)
+     - 2.34 to 5.87
+     - 2.39 to 5.01
+     - 1.50 to 7.07
    * - Phase margin, worst over the window (deg)
-     - 57.19
-     - 61.83
-     - 43.44
+     - 55.23
+     - 57.40
+     - 43.37
    * - Lock point, band and VCTRL (V)
-     - 3, 0.522
-     - 3, 0.491
-     - 3, 0.594
+     - 4, 0.648
+     - 4, 0.650
+     - 3, 0.566
    * - Bandwidth and phase margin at the lock point
-     - 4.73 MHz, 61.5°
-     - 4.23 MHz, 62.3°
-     - 3, 0.594FIG
+     - 5.32 MHz, 58.2°
+     - 4.25 MHz, 61.2°
+     - 6.44 MHz, 53.0°
    * - Lock time (µs)
      - 16.15
      - 16.15
-     - 3, 0.594US
+     - 16.15
    * - KVCO over the window (MHz/V)
-     - 345 to 930
-     - 510 to 869
-     - 176 to 985
+     - 411 to 1144
+     - 448 to 1032
+     - 206 to 1318
    * - Icp code 1, up / down (µA)
      - 130.6 / 129.7
      - 108.1 / 108.1
@@ -163,26 +166,26 @@ outmux latch condition of section 1 was added to the tuning runs.
      - 9.918, 19.81, 0.168
      - 7.900, 16.21, 0.138
    * - VCTRL load at 0.35 / 0.575 / 0.80 V (fF)
-     - 689 / 726 / 875
-     - 750 / 761 / 841
-     - 717 / 729 / 984
+     - 1227 / 998 / 689
+     - 1160 / 909 / 678
+     - 1291 / 1099 / 723
    * - Bench CPU time, lock-time run included (s)
-     - 345
-     - 378
-     - 458
+     - 1956
+     - 1733
+     - 1786
 
 The specification's limits are 2.4 to 5.6 MHz for the bandwidth, 55° for
 the phase margin and 20 µs for the lock time.
 
-Bandwidth misses at tt and fast, and the phase margin at fast, at the low
-end of the window only. The local KVCO there falls to 345 MHz/V at tt and to
-176 MHz/V at fast (band 4 at 0.35 V), while it reaches 930 and 985 MHz/V
-near 0.65 V. Bandwidth follows KVCO almost in proportion, and the limit
-spans 2.33 to 1, so no choice of R, C1, C2 or Icp meets the row at every
-point of the window with these tuning curves. At fast the crossover falls
-near the filter zero at 0.35 to 0.40 V, which costs the phase margin. From
-0.50 V up the three corners give 3.07 to 5.63 MHz (fast, band 3 at 0.65 V,
-just over the limit) and at least 56.8°.
+Bandwidth misses at every corner and the phase margin at fast. The local
+KVCO of the bands that reach 6.4 GHz is lowest at 0.35 V (411, 448 and
+206 MHz/V) and highest near 0.55 to 0.60 V (1144, 1032 and 1318 MHz/V).
+Bandwidth follows KVCO almost in proportion, and the limit spans 2.33 to 1,
+so no choice of R, C1, C2 or Icp meets the row at every point of the window
+with these tuning curves. At fast the crossover reaches 7.07 MHz, where the
+loop delay and the filter pole cost the phase margin. Before the tuning
+runs waited for the varactor gates (a 12 ns ramp from 2.5 ns), the same
+corners gave 2.08, 2.68 and 1.37 MHz at the low end and hid the high end.
 
 The tuning curves of every band at the three corners are shown below. They
 are drawn by ``doc/plot_tuning.py`` from the band tables in
@@ -194,7 +197,8 @@ are drawn by ``doc/plot_tuning.py`` from the band tables in
 ===========
 
 The bench was run once at each crossing of the specification's ranges, on
-the schematic, with the results below. The runs were
+the schematic, with the earlier tuning runs (a 12 ns ramp from 2.5 ns), with
+the results below. They have not been run again with the runs of section 1. The runs were
 ``signoff sim build/cfg/model.toml model --corner slow --at temp=-40``,
 ``--corner fast --at temp=125 --at vdd=1.14``, ``--corner ss_bcs`` and
 ``--corner ff_wcs``, each with ``-j 1`` and its own ``--out`` folder under

@@ -29,10 +29,12 @@ WINDOW       = (0.35, 0.80)
 WINDOW_MID   = 0.575
 TABLE_POINTS = np.round(np.arange(0.30, 0.851, 0.05), 3)
 FIT_HALF     = 0.03                      # VCTRL either side of a table point
-RAMP_FROM    = 0.27
-RAMP_TO      = 0.88
-RAMP_START   = 2.5e-9                    # tank settled before the ramp
-RAMP_TIME    = 12e-9
+RAMP_FROM    = 0.25
+RAMP_TO      = 0.90
+RAMP_START   = 15e-9                     # tank and varactor gates settled
+RAMP_TIME    = 36e-9                     # each way, up then down
+RAMP_SOURCE  = 1e3                       # VCTRL drive, keeps the filter's ripple
+TUNE_GROUPS  = 4                         # tuning runs side by side
 LEAST_SWING  = 0.3                       # tank amplitude, differential peak
 PUMP_POINTS  = np.round(np.arange(0.35, 0.801, 0.05), 3)
 LOAD_POINTS  = (0.35, WINDOW_MID, 0.80)
@@ -90,6 +92,30 @@ def run_ngspice(folder, name, deck):
     return text
 
 
+def run_side_by_side(folder, decks):
+    """Each deck in its own ngspice at once; every one must finish cleanly."""
+    running = []
+    for name, deck in decks.items():
+        (folder / f"{name}.spice").write_text(deck)
+        handle = open(folder / f"{name}.log", "w")
+        running.append((name, handle, subprocess.Popen(
+            ["ngspice", "-b", f"{name}.spice"], cwd=folder,
+            stdout=handle, stderr=subprocess.STDOUT)))
+    logs, failed = {}, []
+    for name, handle, process in running:
+        code = process.wait()
+        handle.close()
+        logs[name] = (folder / f"{name}.log").read_text(errors="replace")
+        if code != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
+                                  logs[name], re.M | re.I):
+            failed.append(name)
+    if failed:
+        raise BenchError(f"ngspice failed in {', '.join(failed)}")
+    return logs
+
+
+# A 1 Tohm shunt on every node lets the operating point converge past the
+# dynamic TSPC and detector nodes; it leaks 1 pA at 1 V.
 def preamble(title):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -195,22 +221,28 @@ def latch_conditions(vdd):
     return f".ic {' '.join(present)}\n" if present else ""
 
 
-# VCTRL is held by a source and ramped slowly across the window after the
-# tank has settled, so one run gives a whole band. The varactors see the ramp
-# as a quasi-static bias, 7 mV a tank cycle.
-def tune_deck(vdd, bands):
-    ramp_end = RAMP_START + RAMP_TIME
-    stop = ramp_end + 0.3e-9
-    deck = preamble("tuning curves at the loop's step and loads") + f"""
-.param band=0
-vdd  vdd 0 {vdd}
-ven  en  0 {vdd}
-vb0  b0  0 {{ {vdd}*(band - 2*floor(band/2)) }}
-vb1  b1  0 {{ {vdd}*(floor(band/2) - 2*floor(band/4)) }}
-vb2  b2  0 {{ {vdd}*floor(band/4) }}
-vctl vctrl 0 pwl(0 {RAMP_FROM} {RAMP_START:.4e} {RAMP_FROM} {ramp_end:.4e} {RAMP_TO} {stop:.4e} {RAMP_TO})
-xbias en ibcp ibamp ibvco ibbuf vdd 0 bias
-xlpf  vctrl 0 lpf
+# VCTRL is held at the bottom of the table until the tank and the varactor
+# gates have settled after start-up (time constant near 7 ns), then ramped up
+# across the window and back down. The ramp drags the AC-coupled varactor
+# gates along, one way on the way up and the other way on the way down, so
+# each table point is the mean of the two. The filter hangs between VCTRL and
+# the ramp source, and the source drives VCTRL through 1 kohm, so VCTRL
+# carries the varactors' ripple as it does on the filter in the pll. With
+# VCTRL held stiff the tank ran 4 to 8 MHz faster.
+def ramp_corners():
+    """(time, VCTRL) corners of the tuning ramp, and its stop time."""
+    top = RAMP_START + RAMP_TIME
+    bottom = top + RAMP_TIME
+    stop = bottom + 0.3e-9
+    return [(0.0, RAMP_FROM), (RAMP_START, RAMP_FROM), (top, RAMP_TO),
+            (bottom, RAMP_FROM), (stop, RAMP_FROM)], stop
+
+
+def oscillator_group(filter_ground="0"):
+    """Band-fixed oscillator with its filter, dividers and output mux, loaded
+    as in the pll and started by a short kick on TP."""
+    return f"""xbias en ibcp ibamp ibvco ibbuf vdd 0 bias
+xlpf  vctrl {filter_ground} lpf
 xvco  tp tn vctrl b0 b1 b2 ibvco vdd 0 vco
 xcoil tp tn 0 coil
 xdiv  tp tn d2 d4 d8 vdd 0 divchain
@@ -225,7 +257,22 @@ cwd4 d4 0 4f
 cwd8 d8 0 6f
 cwfb fb 0 6f
 ikick 0 tp pulse(0 {KICK} 0.2n 10p 10p 20p)
-{latch_conditions(vdd)}.control
+"""
+
+
+def tune_deck(vdd, bands):
+    corners, stop = ramp_corners()
+    ramp = " ".join(f"{t:.4e} {v}" for t, v in corners)
+    deck = preamble("tuning curves at the loop's step and loads") + f"""
+.param band=0
+vdd  vdd 0 {vdd}
+ven  en  0 {vdd}
+vb0  b0  0 {{ {vdd}*(band - 2*floor(band/2)) }}
+vb1  b1  0 {{ {vdd}*(floor(band/2) - 2*floor(band/4)) }}
+vb2  b2  0 {{ {vdd}*floor(band/4) }}
+vctl src 0 pwl({ramp})
+rsrc src vctrl {RAMP_SOURCE}
+{oscillator_group("src")}{latch_conditions(vdd)}.control
 """
     for band in bands:
         deck += (f"alterparam band={band}\nreset\n"
@@ -236,7 +283,8 @@ ikick 0 tp pulse(0 {KICK} 0.2n 10p 10p 20p)
 
 
 def tuning_curve(t, vd, vctrl):
-    """f at each table point from a local linear fit of cycle frequency on VCTRL.
+    """f at each table point, the mean of local linear fits of cycle
+    frequency on the cycle's mean VCTRL over the up and the down ramp.
 
     Returns (frequencies, least differential peak over the ramp).
     """
@@ -246,18 +294,23 @@ def tuning_curve(t, vd, vctrl):
         raise BenchError(f"tank made {rises.size} cycles in the ramp")
     middle = 0.5 * (rises[1:] + rises[:-1])
     f_cycle = 1.0 / np.diff(rises)
-    v_cycle = np.interp(middle, t, vctrl)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (vctrl[1:] + vctrl[:-1]) * np.diff(t))))
+    v_cycle = np.diff(np.interp(rises, t, charge)) * f_cycle
     peaks = [np.max(np.abs(vd[(t >= a) & (t < b)])) for a, b in zip(rises[:-1], rises[1:])]
     swing = float(min(peaks))
     if swing < LEAST_SWING:
         raise BenchError(f"tank amplitude fell to {swing:.3f} V during the ramp")
+    rising = middle < RAMP_START + RAMP_TIME
     frequencies = []
     for point in TABLE_POINTS:
-        near = np.abs(v_cycle - point) <= FIT_HALF
-        if np.count_nonzero(near) < 4:
-            raise BenchError(f"{np.count_nonzero(near)} cycles near VCTRL {point}")
-        slope, offset = np.polyfit(v_cycle[near] - point, f_cycle[near], 1)
-        frequencies.append(offset)
+        offsets = []
+        for way in (rising, ~rising):
+            near = way & (np.abs(v_cycle - point) <= FIT_HALF)
+            if np.count_nonzero(near) < 4:
+                raise BenchError(f"{np.count_nonzero(near)} cycles near VCTRL {point}")
+            slope, offset = np.polyfit(v_cycle[near] - point, f_cycle[near], 1)
+            offsets.append(offset)
+        frequencies.append(np.mean(offsets))
     return np.array(frequencies), swing
 
 
@@ -285,17 +338,20 @@ def divide_counts(t, vd, fb, vdd):
     return counts
 
 
-def band_table(folder, vdd):
-    """Table of every band, least swings, and N from the band nearest F_VCO.
+def band_table(folder, vdd, bands=range(8)):
+    """Table of the bands, least swings, and N from the band nearest F_VCO.
 
     N is read on the band that runs nearest 6.4 GHz at mid-window, where the
     loop locks, and every FB period there must hold the same count. The other
     bands' counts are kept for the log only, since the dividers need not
     work at the top of band 0.
     """
-    run_ngspice(folder, "tune", tune_deck(vdd, range(8)))
+    bands = list(bands)
+    groups = [bands[k::TUNE_GROUPS] for k in range(min(TUNE_GROUPS, len(bands)))]
+    run_side_by_side(folder, {f"tune_{k}": tune_deck(vdd, group)
+                              for k, group in enumerate(groups)})
     rows, swings, counts, middles = [], {}, {}, {}
-    for band in range(8):
+    for band in bands:
         t, (vd, vctrl, fb) = read_columns(folder / f"tune_{band}.data", 3)
         frequencies, swings[band] = tuning_curve(t, vd, vctrl)
         rows += [(band, float(v), float(f)) for v, f in zip(TABLE_POINTS, frequencies)]
@@ -479,14 +535,14 @@ print ipull
 # All blocks
 # -----------------------------------------------------------------------------
 
-def measure_all(folder, vdd):
+def measure_all(folder, vdd, bands=range(8)):
     folder = Path(folder)
     spiceinit(folder)
     up, dn = pump_currents(folder, vdd)
     r, c1, c2 = filter_values(folder, vdd)
     vhold, rhold = hold_values(folder, vdd)
     loads = vctrl_load(folder, vdd)
-    table, swings, n, counts = band_table(folder, vdd)
+    table, swings, n, counts = band_table(folder, vdd, bands)
     mid_load = float(np.interp(WINDOW_MID, [v for v, _ in loads], [c for _, c in loads]))
     params = LoopParams(
         icp_up_a=[float(np.interp(WINDOW_MID, PUMP_POINTS, up[k])) for k in range(4)],
@@ -496,7 +552,7 @@ def measure_all(folder, vdd):
     return Blocks(params, table, up, dn, loads, r, c1, c2, n, swings, counts)
 
 
-def measure_blocks(folder, vdd):
+def measure_blocks(folder, vdd, bands=range(8)):
     """LoopParams and BandTable of this corner, for the loop bench."""
-    blocks = measure_all(folder, vdd)
+    blocks = measure_all(folder, vdd, bands)
     return blocks.params, blocks.table

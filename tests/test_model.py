@@ -245,13 +245,18 @@ def test_hold_pulls_to_vhold():
 from model import blocks  # noqa: E402
 
 
-def ramp_tank(f_of_v, amplitude=0.8, step=1e-12):
-    """Tank difference voltage under the bench's VCTRL ramp, phase integrated."""
-    stop = blocks.RAMP_START + blocks.RAMP_TIME + 0.3e-9
+def ramp_tank(f_of_v, amplitude=0.8, step=1e-12, drag=0.0, ripple=0.0):
+    """Tank difference voltage under the bench's VCTRL ramp, phase integrated.
+
+    drag moves the VCTRL that the tank sees behind the ramp, as the varactor
+    gates do, and ripple adds a second-harmonic ripple to the VCTRL returned.
+    """
+    corners, stop = blocks.ramp_corners()
     t = np.arange(0, stop, step)
-    vctrl = np.interp(t, [0, blocks.RAMP_START, blocks.RAMP_START + blocks.RAMP_TIME, stop],
-                      [blocks.RAMP_FROM, blocks.RAMP_FROM, blocks.RAMP_TO, blocks.RAMP_TO])
-    phase = np.concatenate(([0.0], np.cumsum(0.5 * (f_of_v(vctrl[1:]) + f_of_v(vctrl[:-1])) * step)))
+    vctrl = np.interp(t, *zip(*corners))
+    seen = vctrl - drag * np.sign(np.gradient(vctrl, t))
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (f_of_v(seen[1:]) + f_of_v(seen[:-1])) * step)))
+    vctrl = vctrl + ripple * np.cos(4 * np.pi * phase)
     return t, amplitude * np.sin(2 * np.pi * phase), vctrl, phase
 
 
@@ -261,6 +266,22 @@ def test_tuning_curve_known_slope():
     expected = 6.4e9 + 800e6 * (blocks.TABLE_POINTS - 0.575)
     assert np.max(np.abs(frequencies - expected)) < 1e6
     assert swing == pytest.approx(0.8, rel=0.01)
+
+
+def test_tuning_curve_averages_vctrl_ripple():
+    def f_of_v(v):
+        return 6.4e9 + 800e6 * (v - 0.575)
+    t, vd, vctrl, _ = ramp_tank(f_of_v, ripple=0.02)
+    frequencies, _ = blocks.tuning_curve(t, vd, vctrl)
+    assert np.max(np.abs(frequencies - f_of_v(blocks.TABLE_POINTS))) < 1e6
+
+
+def test_tuning_curve_cancels_gate_drag():
+    def f_of_v(v):
+        return 6.4e9 + 800e6 * (v - 0.575)
+    t, vd, vctrl, _ = ramp_tank(f_of_v, drag=0.03)
+    frequencies, _ = blocks.tuning_curve(t, vd, vctrl)
+    assert np.max(np.abs(frequencies - f_of_v(blocks.TABLE_POINTS))) < 1e6
 
 
 def test_tuning_curve_dead_tank_fails():
