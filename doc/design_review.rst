@@ -63,8 +63,8 @@ stands in ``signoff/pending``.
        the measured load.
      - ``vctrl`` bench prints the node's load at both window ends. It
        measured 0.57 to 1.26 pF at tt, so the filter was rescaled (section
-       3). The model's use of the figure is not built yet (pending
-       ``model``).
+       3). The model bench measures the load at three VCTRL points and
+       adds it to C2 at each point.
    * - R6
      - Comparing model and transistors from a preset start spends the 20 %
        agreement limit on the start-frequency error and on the trap
@@ -73,9 +73,8 @@ stands in ``signoff/pending``.
      - The transistor run settles first, then a 300 ps phase step is applied
        and compared from lock; the preset comes from oscillator runs at the
        loop's own time step and loads.
-     - ``loop`` bench applies the step and prints the settling; the
-       comparison with the model is not built yet (pending
-       ``model_agreement``).
+     - ``loop`` bench applies the step in lock and prints agreement_pct
+       (7.7 to 8.7 % in the sign-off run at commit 05f5987).
    * - R7
      - The plan's own bench times add up to about 350 CPU minutes.
      - medium
@@ -156,7 +155,8 @@ stands.
      - The model computes bandwidth and phase margin at every VCTRL point
        with the local KVCO of the bands near 6.4 GHz and prints the worst.
      - Built in the ``model`` bench (rows bandwidth and phase_margin, both
-       pending because KVCO is flat at the window's low end).
+       pending because KVCO over the window spans more than the limit
+       allows).
 
 3 Changes after the plan
 ========================
@@ -245,8 +245,8 @@ from the schematic.
        slower machine.
      - high
      - A lock run and a step run side by side in the one bench, each under
-       220,000 steps (196,075 at most in the sign-off run at commit
-       108e344), with a time-out of 85 minutes for 45 to 48 minutes here.
+       220,000 steps (196,304 at most in the sign-off run at commit
+       05f5987), with a time-out of 110 minutes for 59 to 64 minutes there.
      - ``loop`` bench prints accepted steps for each run.
    * - L7
      - Bands 6 and 7 dead at ss -40 C 1.14 V.

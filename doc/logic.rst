@@ -123,8 +123,9 @@ from the anchor becomes the new anchor, and LOCKED is set when
 moment is the reference for LOL. A frequency error of a third of a count a
 window (17 MHz at the VCO) or more moves the sum by two counts within any six
 windows, so it never sets LOCKED. A smaller error may set LOCKED for a while
-and then sets LOL. Six windows are needed by the dead-pump case of section 8,
-in which the held VCO sits 17.7 MHz from the target.
+and then sets LOL. Six windows were needed by the dead-pump case of section 8
+on earlier band tables, where the held VCO sat 17.7 MHz from the target. On
+the present tables it sits 51.5 MHz from it.
 
 With AUTO (CTRL bit 1) set, LOL restarts the search from the start-up wait.
 Without AUTO the detector keeps running and may set LOCKED again, while LOL
@@ -314,10 +315,9 @@ decide after its third window, so band 0 is never counted.
 
 The figures below come from the RTL in Icarus with the model as the loop, on
 the band tables and loop parameters that ``model/write_cases.py`` wrote from
-schematic runs at each corner. They were made by ``signoff sim
-build/cfg/logic.toml logic --corner tt -j 1 --out build/logic/signoff_run3``,
-where ``build/cfg/logic.toml`` is ``signoff/anchorclock.toml`` with this
-bench's stanza added. The results are listed below.
+schematic runs at each corner. They come from the sign-off run of
+``.ci/run`` on a clean clone at commit 05f5987 (``signoff run
+signoff/anchorclock.toml``). The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -333,25 +333,25 @@ bench's stanza added. The results are listed below.
      - 0
      - 0
    * - VCTRL at LOCKED over the sweep, tt (16 cases)
-     - 0.474 to 0.670 V
+     - 0.494 to 0.629 V
      - 0.35 to 0.80 V
    * - VCTRL at LOCKED over the sweep, slow (17 cases)
-     - 0.416 to 0.617 V
+     - 0.442 to 0.606 V
      - 0.35 to 0.80 V
    * - VCTRL at LOCKED over the sweep, fast (14 cases)
-     - 0.511 to 0.693 V
+     - 0.540 to 0.650 V
      - 0.35 to 0.80 V
    * - reset release to LOCKED over the sweep
-     - 16.05 to 16.48 µs
+     - 15.95 to 16.38 µs
      -
    * - failure code for a target out of reach, after the call
      - 8.44 µs
      - 20 µs
    * - LOCKED low and lost flag set after REF stops
-     - 95 ns
+     - 100 ns
      - 200 ns
-   * - CPU time of the bench
-     - 3.0 minutes
+   * - Wall time of the bench in the sign-off run
+     - 5 minutes
      -
 
 The lock-time entry gives ``lock_us = 16.150`` at tt, slow and fast, from
@@ -362,9 +362,9 @@ corner, so the lock time is set by the start-up wait, the search and the lock
 windows.
 
 With ``tests/faults/logic_no_neighbour.patch`` applied to a copy, the same
-bench (``python3 benches/logic.py`` in the copy) gives ``failures = 5``. The
+bench gives ``failures = 4`` in the sign-off run at commit 05f5987. The
 three ``target_above_band0`` cases return the failure code only after
-40.12 µs, and two slow sweep points lock at 0.318 V and 0.810 V.
+40.12 µs, and one slow sweep point locks at 0.803 V.
 
 The RTL synthesizes with ``yosys -p "read_slang rtl/*.sv; synth -top
 anchorclock_logic"`` to 1,343 generic cells and 211 flip-flops with no latch,

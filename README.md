@@ -37,7 +37,7 @@ failures (`failures.rst`).
 ## 2 Results
 
 Every figure below comes from one run, the sign-off of `.ci/run` on a clean
-clone at commit 108e344 (`signoff run signoff/anchorclock.toml`), and says
+clone at commit 05f5987 (`signoff run signoff/anchorclock.toml`), and says
 whether it comes from the schematic (transistor netlists with the kit's
 junction areas and estimated wire loads) or the model. Nothing is drawn or
 extracted yet. Mismatch rows use 12 samples with signoff's seeds and give
@@ -60,31 +60,28 @@ mean ±3σ. The table lists the locked rows and the project's own rows.
 | Cycle after FB leads by 300 ps or 1 ns, mean ±3σ | ±80 ps | −25.3 to 12.4 | −25.7 to 12.0 | −24.0 to 27.2 | schematic | met |
 | VCTRL drift under HOLD | ±5 mV | 0.31 | 0.37 | −0.26 | schematic | met |
 | Bias, tank, held VCTRL settled after EN | ≤ 1706 ns | 32, 14, 766 | 49, 40, 953 | 32, 22, 611 | schematic | met |
-| Bandwidth, worst window point | 2.4 to 5.6 MHz | 1.88 | 2.54 | 1.22 | model | missed at tt, fast |
-| Phase margin, worst window point | ≥ 55° | 52.7 | 58.7 | 38.7 | model | missed at tt, fast |
+| Bandwidth over the window | 2.4 to 5.6 MHz | 2.34 to 5.87 | 2.39 to 5.01 | 1.50 to 7.07 | model | missed |
+| Phase margin, worst window point | ≥ 55° | 55.2 | 57.4 | 43.4 | model | missed at fast |
 | Lock from reset, search included | ≤ 20 µs | 16.15 | 16.15 | 16.15 | model and RTL | met |
 | Phase error at the start of the loop run | ≥ 100 ps | 107.8 | 107.9 | 107.6 | schematic | met |
-| Lock, spread over the last 20 cycles | ≤ 5 ps | not settled | not settled | 0.79 | schematic | missed at tt, slow |
-| Loop's own static phase error | ±80 ps | not settled | not settled | 8.71 | schematic | missed at tt, slow |
-| Supply power in lock | ≤ 36 mW | not settled | | 10.10 | schematic | missed at tt |
-| Model against transistors after a 300 ps step | ≤ 20 % | not settled | not settled | not settled | both | missed |
+| Lock, spread over the last 20 cycles | ≤ 5 ps | 0.28 | 0.65 | 0.11 | schematic | met |
+| Loop's own static phase error | ±80 ps | −1.44 | −4.60 | 7.95 | schematic | met |
+| Supply power in lock | ≤ 36 mW | 8.65 | 6.92 | 10.10 | schematic | met |
+| Model against transistors after a 300 ps step | ≤ 20 % | 8.73 | 8.24 | 7.72 | both | met |
 | Logic bench failures (63 cases) | 0 | 0 | | | RTL, C and model | met |
 | Unknown outputs after reset | 0 | 0 | | | RTL | met |
 
-The loop misses at tt and slow because its lock run has not stopped
-drifting within its 112 reference cycles (by −1.92 and −2.75 ps over the
-last 20). The VCTRL preset comes from tuning runs of 6 ns, in which the
-tank is timed before the varactor gate bias has settled, so the preset sits
-20 to 37 mV below the settled lock point and the loop spends the run
-slewing VCTRL. The tt lock row was met before the dividers, the output mux
-and the oscillator were reworked (2.56 ps on the earlier blocks). The fix,
-not made yet, is to time the chosen band's tuning points after the bias
-has settled (about 50 ns). Bandwidth
-and phase margin miss at the window's low end, where the varactor's C-V
-curve is flat and the local KVCO falls to 152 to 315 MHz/V. At each corner's
-own lock point they are 5.03, 4.41 and 6.00 MHz and 56.7, 58.8 and 54.3°.
-The band plan (`doc/band_plan.rst`) gives the varactor change that both
-need. `signoff/pending` lists every missed row with its figure.
+The loop locks at every corner from a VCTRL preset that tuning runs find
+after the varactor gates have settled (42 ns runs timed from 30 ns), and
+the model follows the transistors within 9 % of a 300 ps step applied in
+lock. Bandwidth and phase margin miss because the local KVCO of the bands
+that reach 6.4 GHz spans 411 to 1144 MHz/V at tt and 206 to 1318 MHz/V at
+fast over the window, more than the 2.33 to 1 that the bandwidth limit
+allows. It is low at VCTRL 0.35 V and high near 0.55 to 0.60 V. At each
+corner's own lock point the bandwidth is 5.32, 4.25 and 6.44 MHz and the
+phase margin 58.2, 61.2 and 53.0°. The band plan (`doc/band_plan.rst`)
+gives the varactor change that both need. `signoff/pending` lists every
+missed row with its figure.
 
 The logic bench runs the RTL in Icarus with the C bring-up code through
 ctypes and the model as the loop, on band tables written by
@@ -93,8 +90,8 @@ every block bench at the crossings of the specified ranges.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock plot is drawn by `doc/plot_lock.py` from a tt loop run on the
-blocks before the rework, named in the script.
+The lock plot is drawn by `doc/plot_lock.py` from the tt lock run of the
+sign-off run above.
 
 ## 3 Use
 
@@ -129,18 +126,18 @@ logic, runs the tests, runs the sign-off and prints `signoff/pending`.
 ## 5 Run times
 
 Each closed-loop transistor run is held by count to 220,000 accepted steps.
-In the sign-off run above the lock and step runs took 196,075 and 195,914
-steps at tt, 190,966 and 190,750 at slow and 181,073 and 181,064 at fast,
-with 2,130 to 2,340 CPU seconds of analysis each. The loop bench runs its
-two runs side by side and took 45 to 48 minutes of wall time a corner there,
-with its tuning runs and the model's block measurements. Its time-out of
-85 minutes leaves room for a machine 1.7 times slower.
+In the sign-off run above the lock and step runs took 196,304 and 195,946
+steps at tt, 190,901 and 190,759 at slow and 181,051 and 181,097 at fast,
+with 2,500 to 3,040 CPU seconds of analysis each. The loop bench runs its
+two runs side by side and took 59 to 64 minutes of wall time a corner there,
+with its tuning runs and the model's measurement of its own band. The model
+bench took 23 to 24 minutes a corner, most of it in its tuning runs. The
+time-outs (110 minutes for the loop bench, 42 for the model bench) leave
+room for a machine 1.7 times slower.
 
 The whole CI run (`bash .ci/run` on a clean clone with no HOME, at commit
-108e344) took 90 minutes of wall time and 533 CPU minutes on this machine's
-8 cores, against an aim of 30 minutes. It ended in SIGNOFF FAIL on the tt
-loop rows (lock_typical, power and static_error, whose lock run had not
-settled) and on a planted fault whose target row fails without it. All of
-these now stand in `signoff/pending` with their figures. The three
-loop benches, side by side, took 45 to 48 minutes and about 80 CPU minutes
-each. The pfdcp bench took 1 to 4 minutes a mismatch sample.
+05f5987) took 118 minutes of wall time and 694 CPU minutes on this
+machine's 8 cores, against an aim of 30 minutes. For its first 33 minutes
+three other simulations shared the machine, and at a low priority after
+that. It ended in SIGNOFF OPEN: every failing item stands in
+`signoff/pending`. The pfdcp bench took 1 to 4 minutes a mismatch sample.
