@@ -268,18 +268,11 @@ def test_tuning_curve_known_slope():
     assert swing == pytest.approx(0.8, rel=0.01)
 
 
-def test_tuning_curve_averages_vctrl_ripple():
+@pytest.mark.parametrize("drag, ripple", [(0.03, 0.0), (0.0, 0.02)])
+def test_tuning_curve_cancels_drag_and_ripple(drag, ripple):
     def f_of_v(v):
         return 6.4e9 + 800e6 * (v - 0.575)
-    t, vd, vctrl, _ = ramp_tank(f_of_v, ripple=0.02)
-    frequencies, _ = blocks.tuning_curve(t, vd, vctrl)
-    assert np.max(np.abs(frequencies - f_of_v(blocks.TABLE_POINTS))) < 1e6
-
-
-def test_tuning_curve_cancels_gate_drag():
-    def f_of_v(v):
-        return 6.4e9 + 800e6 * (v - 0.575)
-    t, vd, vctrl, _ = ramp_tank(f_of_v, drag=0.03)
+    t, vd, vctrl, _ = ramp_tank(f_of_v, drag=drag, ripple=ripple)
     frequencies, _ = blocks.tuning_curve(t, vd, vctrl)
     assert np.max(np.abs(frequencies - f_of_v(blocks.TABLE_POINTS))) < 1e6
 
