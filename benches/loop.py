@@ -130,7 +130,7 @@ def tune(folder, vdd):
     Short runs pick the band and a first preset. The varactor gates take
     about 7 ns to recover from the start-up dip in the tank common mode, and
     a band timed before that runs about 35 MHz fast, so the preset is then
-    found again from runs timed after 35 ns, against the VCTRL they settle at.
+    found again from runs timed after 30 ns, against the VCTRL they settle at.
     """
     # The transient operating point of some bands fails at fast unless it
     # starts from band 0's, so every tuning run gets that as a node guess.

@@ -334,6 +334,12 @@ to the crossings of the specified ranges (ss at -40 C and 1.14 V, ff at
      - The chosen band is timed again in 42 ns runs from 30 ns on, against
        the VCTRL it settles at, and the preset is a secant root of those
        runs. The step run starts FB 5 ps behind REF, near the static error.
+   * - Held tuning runs at 0.33 V found no 256th tank cycle. The loop
+       bench's first settled runs used the same window, so its runs were
+       stopped before they reached it.
+     - A 40 ns run holds only about 245 cycles where the band runs near
+       6.1 GHz, so the timed window ended past the run.
+     - 42 ns runs timed over tank cycles 192 to 224.
    * - The model's tuning curves ran 37 MHz low near the lock point at tt,
        and KVCO near 0.35 V read 315 MHz/V where held runs gave 412 MHz/V.
      - The VCTRL ramp began 2.5 ns after the start while the varactor gates

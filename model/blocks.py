@@ -79,17 +79,7 @@ def spiceinit(folder):
 
 
 def run_ngspice(folder, name, deck):
-    path = folder / f"{name}.spice"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
-                                           text, re.M | re.I):
-        raise BenchError(f"ngspice failed in {log}")
-    return text
+    return run_side_by_side(folder, {name: deck})[name]
 
 
 def run_side_by_side(folder, decks):
@@ -292,7 +282,6 @@ def tuning_curve(t, vd, vctrl):
     rises = rises[rises >= RAMP_START - 0.3e-9]
     if rises.size < 20:
         raise BenchError(f"tank made {rises.size} cycles in the ramp")
-    middle = 0.5 * (rises[1:] + rises[:-1])
     f_cycle = 1.0 / np.diff(rises)
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (vctrl[1:] + vctrl[:-1]) * np.diff(t))))
     v_cycle = np.diff(np.interp(rises, t, charge)) * f_cycle
@@ -300,7 +289,8 @@ def tuning_curve(t, vd, vctrl):
     swing = float(min(peaks))
     if swing < LEAST_SWING:
         raise BenchError(f"tank amplitude fell to {swing:.3f} V during the ramp")
-    rising = middle < RAMP_START + RAMP_TIME
+    # VCTRL lags the source through 1 kohm, so the turn is taken from VCTRL
+    rising = np.arange(v_cycle.size) <= np.argmax(v_cycle)
     frequencies = []
     for point in TABLE_POINTS:
         offsets = []
