@@ -313,7 +313,41 @@ to the crossings of the specified ranges (ss at -40 C and 1.14 V, ff at
      - KVCO of the bands that reach 6.4 GHz spans more than the 2.33 to 1
        that 2.4 to 5.6 MHz allows (411 to 1144 MHz/V at tt), low at the
        window's bottom and high near 0.55 V.
-     - Open; the varactor must be flattened (band plan, section 4).
+     - Open. A varactor in three parts on replica taps with an 80:1 tail
+       holds KVCO at 492 to 977 MHz/V in the limiting bands and meets both
+       rows in the model bench with C1 at 24 pF (bandwidth attempts 3 to
+       7), but the loop on it does not settle yet (below).
+   * - A varactor in three parts kept KVCO near 390 MHz/V at 0.35 V at fast
+       and with wcs passives.
+     - The taps are fractions of VDD, so at 1.26 V the middle and top C-V
+       steps move up and leave the bottom of the window to the lowest
+       part's flank.
+     - Nine cells in the bottom part and the middle tap at 0.40 VDD
+       (557 MHz/V at fast, band 4, 0.35 V in held runs).
+   * - KVCO at 0.80 V fell to 468 MHz/V at ss with bcs passives.
+     - At 1.14 V the top part's gate bias sits just under VDD, so no C-V
+       step can lie above about 0.6 V.
+     - The top part carries 12 of the 25 cells.
+   * - With the three-part varactor and C1 at 18 pF the phase margin at
+       fast was 54.1 deg at band 4, 0.35 V.
+     - The crossover there (3.15 MHz) came within a factor of three of the
+       1.0 MHz filter zero.
+     - C1 at 24 pF in four plates, which moves the zero to 0.75 MHz
+       (58.8 deg or more at every corner).
+   * - The model's tuning runs on the three-part varactor failed at fast
+       with "timestep too small" in bands 2, 3, 6 and 7.
+     - Their operating point did not converge from a cold guess once C1
+       had a fourth plate, since the kit's cap_cmim adds an internal node.
+     - Every tuning run starts from band 0's operating point as a node
+       guess, as the loop bench's tuning runs already did.
+   * - The loop on the three-part varactor with C1 at 24 pF did not settle
+       within its runs at tt (lock drift -1.57 ps, pre-step drift -6.06 ps)
+       and at slow (pre-step drift -3.28 ps).
+     - VCTRL settled 7 to 10 mV above the preset, so the preset from tuning
+       runs timed 30 to 35 ns after the start was about 6 MHz off on this
+       cell, and the lower zero lengthens the loop's slow tail.
+     - Open. The preset needs tuning runs timed after the cell has
+       settled, before the cell goes into the design.
    * - The dead-pump case reported lock.
      - Four windows within one count let a 17.7 MHz error through (1.4
        counts over four windows).

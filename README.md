@@ -80,8 +80,12 @@ fast over the window, more than the 2.33 to 1 that the bandwidth limit
 allows. It is low at VCTRL 0.35 V and high near 0.55 to 0.60 V. At each
 corner's own lock point the bandwidth is 5.32, 4.25 and 6.44 MHz and the
 phase margin 58.2, 61.2 and 53.0°. The band plan (`doc/band_plan.rst`)
-gives the varactor change that both need. `signoff/pending` lists every
-missed row with its figure.
+gives the varactor change that both need. A varactor in three parts on
+replica taps, with an 80:1 tail and C1 of 24 pF, meets both rows in the
+model bench at every corner, but the transistor loop on it does not yet
+settle within its runs, so it is not in the design (`doc/attempts/`,
+bandwidth attempts 3 to 7). `signoff/pending` lists every missed row with
+its figure.
 
 The logic bench runs the RTL in Icarus with the C bring-up code through
 ctypes and the model as the loop, on band tables written by
