@@ -145,3 +145,6 @@ machine's 8 cores, against an aim of 30 minutes. For its first 33 minutes
 three other simulations shared the machine, and at a low priority after
 that. It ended in SIGNOFF OPEN: every failing item stands in
 `signoff/pending`. The pfdcp bench took 1 to 4 minutes a mismatch sample.
+A second CI run at commit fe54fb9, whose circuits, benches and code are
+those of f490bdc, gave the same figures and ended in SIGNOFF OPEN after 115
+minutes of wall time and 716 CPU minutes.
