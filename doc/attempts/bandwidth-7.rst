@@ -63,3 +63,14 @@ drift of about 4 ps over cycles 40 to 60 with either C1, and 0.8 ps over
 cycles 92 to 112 with 24 pF against 0.3 ps with 18 pF. The change is not
 in the design. The rows stay missed with the figures of the present
 oscillator.
+
+A further run in a copy of the tree took the loop bench's settled tuning
+runs over tank cycles 1216 to 1280 (about 190 to 200 ns after the start) in
+place of 192 to 224. The preset at tt moved from 0.6476 to 0.6570 V and its
+error from 5.25 to 1.09 MHz, and the loop then locks at tt (spread 1.11 ps,
+lock drift -0.54 ps, static error 0.24 ps, pre-step drift -0.93 ps,
+agreement 7.29 %, power 10.44 mW). Both runs still take about 227,500
+accepted steps against the 220,000 budget, and slow and fast were not run
+with that change, so the cell is not in the design yet. Run:
+``signoff sim signoff/anchorclock.toml loop --corner tt -j 1 --out build/cand_loop_tt``
+in that copy.
