@@ -316,7 +316,7 @@ to the crossings of the specified ranges (ss at -40 C and 1.14 V, ff at
      - Open. A varactor in three parts on replica taps with an 80:1 tail
        holds KVCO at 492 to 977 MHz/V in the limiting bands and meets both
        rows in the model bench with C1 at 24 pF (bandwidth attempts 3 to
-       7), but the loop on it does not settle yet (below).
+       7), but the loop on it is not settled at every corner yet (below).
    * - A varactor in three parts kept KVCO near 390 MHz/V at 0.35 V at fast
        and with wcs passives.
      - The taps are fractions of VDD, so at 1.26 V the middle and top C-V
@@ -336,18 +336,23 @@ to the crossings of the specified ranges (ss at -40 C and 1.14 V, ff at
        (58.8 deg or more at every corner).
    * - The model's tuning runs on the three-part varactor failed at fast
        with "timestep too small" in bands 2, 3, 6 and 7.
-     - Their operating point did not converge from a cold guess once C1
-       had a fourth plate, since the kit's cap_cmim adds an internal node.
-     - Every tuning run starts from band 0's operating point as a node
-       guess, as the loop bench's tuning runs already did.
+     - Their operating point from a cold guess was marginal. It converged
+       with three C1 plates and failed with four, and the only difference
+       in the netlist was the fourth plate.
+     - On the candidate line every tuning run starts from band 0's
+       operating point as a node guess, as the loop bench's tuning runs
+       already did. It is not in the design yet.
    * - The loop on the three-part varactor with C1 at 24 pF did not settle
        within its runs at tt (lock drift -1.57 ps, pre-step drift -6.06 ps)
        and at slow (pre-step drift -3.28 ps).
      - VCTRL settled 7 to 10 mV above the preset, so the preset from tuning
        runs timed 30 to 35 ns after the start was about 6 MHz off on this
        cell, and the lower zero lengthens the loop's slow tail.
-     - Open. The preset needs tuning runs timed after the cell has
-       settled, before the cell goes into the design.
+     - Tuning runs timed over tank cycles 1216 to 1280, about 190 to
+       200 ns after the start, in a copy of the tree. The tt loop then
+       locks (spread 1.11 ps, pre-step drift -0.93 ps), but each run takes
+       about 227,500 accepted steps against 220,000, and slow and fast are
+       not run yet, so it stays open.
    * - The dead-pump case reported lock.
      - Four windows within one count let a 17.7 MHz error through (1.4
        counts over four windows).

@@ -82,8 +82,11 @@ corner's own lock point the bandwidth is 5.32, 4.25 and 6.44 MHz and the
 phase margin 58.2, 61.2 and 53.0°. The band plan (`doc/band_plan.rst`)
 gives the varactor change that both need. A varactor in three parts on
 replica taps, with an 80:1 tail and C1 of 24 pF, meets both rows in the
-model bench at every corner, but the transistor loop on it does not yet
-settle within its runs, so it is not in the design (`doc/attempts/`,
+model bench at every corner (one model bench run a corner with parameters
+from the schematic, bandwidth attempt 7). The transistor loop on it locks
+at tt only once its preset comes from tuning runs timed after about
+190 ns, its runs exceed the 220,000-step budget, and slow and fast are not
+run with that change, so it is not in the design (`doc/attempts/`,
 bandwidth attempts 3 to 7). `signoff/pending` lists every missed row with
 its figure.
 
