@@ -14,44 +14,52 @@ module anchorclock_lock_detect
   output logic                 slip_o
 );
 
-  localparam int unsigned RUN_WIDTH = $clog2(LOCK_WINDOWS + 1);
+  localparam int unsigned             RUN_WIDTH = $clog2(LOCK_WINDOWS + 1);
+  localparam logic signed [SUM_WIDTH-1:0] SLIP  = SUM_WIDTH'(SLIP_COUNTS);
 
-  logic signed [SUM_WIDTH-1:0] sum_q, sum_d, anchor_q, lock_sum_q;
-  logic signed [SUM_WIDTH-1:0] error, from_anchor, from_lock;
-  logic [RUN_WIDTH-1:0]        run_q;
-  logic                        locked_q, slip_q;
-  logic                        near_anchor, near_lock;
+  logic signed [SUM_WIDTH-1:0]              sum_q, sum_d, anchor_q;
+  logic signed [SUM_WIDTH-1:0]              error, from_anchor, drift;
+  logic [LOCK_WINDOWS-1:0][SUM_WIDTH-1:0]   history_q;
+  logic [RUN_WIDTH-1:0]                     run_q;
+  logic                                     locked_q, slip_q;
+  logic                                     near_anchor, drifting;
 
   assign error       = SUM_WIDTH'($signed({1'b0, count_i})) - SUM_WIDTH'($signed({1'b0, target_i}));
   assign sum_d       = sum_q + error;
   assign from_anchor = sum_d - anchor_q;
-  assign from_lock   = sum_d - lock_sum_q;
   assign near_anchor = from_anchor >= -1 && from_anchor <= 1;
-  assign near_lock   = from_lock >= -1 && from_lock <= 1;
+
+  // Loss of lock compares the sum with its value LOCK_WINDOWS windows back
+  // rather than with the sum at lock. A REF gap of a few edges steps the sum
+  // by the CLK100 cycles it removed and never steps it back, so a fixed
+  // reference would add up every gap into a false loss of lock.
+  assign drift    = sum_d - $signed(history_q[LOCK_WINDOWS-1]);
+  assign drifting = drift >= SLIP || drift <= -SLIP;
 
   // The sum is never cleared while the loop runs, so a slow cycle slip adds
   // up across windows even where each window is within one count.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      sum_q      <= '0;
-      anchor_q   <= '0;
-      lock_sum_q <= '0;
-      run_q      <= '0;
-      locked_q   <= 1'b0;
-      slip_q     <= 1'b0;
+      sum_q     <= '0;
+      anchor_q  <= '0;
+      history_q <= '0;
+      run_q     <= '0;
+      locked_q  <= 1'b0;
+      slip_q    <= 1'b0;
     end else if (clear_i) begin
-      sum_q      <= '0;
-      anchor_q   <= '0;
-      lock_sum_q <= '0;
-      run_q      <= '0;
-      locked_q   <= 1'b0;
-      slip_q     <= 1'b0;
+      sum_q     <= '0;
+      anchor_q  <= '0;
+      history_q <= '0;
+      run_q     <= '0;
+      locked_q  <= 1'b0;
+      slip_q    <= 1'b0;
     end else begin
       slip_q <= 1'b0;
       if (window_i) begin
-        sum_q <= sum_d;
+        sum_q     <= sum_d;
+        history_q <= {history_q[LOCK_WINDOWS-2:0], sum_d};
         if (locked_q) begin
-          if (!near_lock) begin
+          if (drifting) begin
             locked_q <= 1'b0;
             slip_q   <= 1'b1;
             anchor_q <= sum_d;
@@ -60,8 +68,7 @@ module anchorclock_lock_detect
         end else if (near_anchor) begin
           run_q <= run_q + 1'b1;
           if (run_q == RUN_WIDTH'(LOCK_WINDOWS - 1)) begin
-            locked_q   <= 1'b1;
-            lock_sum_q <= sum_d;
+            locked_q <= 1'b1;
           end
         end else begin
           anchor_q <= sum_d;

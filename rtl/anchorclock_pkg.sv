@@ -14,6 +14,9 @@ package anchorclock_pkg;
   // windows in a row, after the anchor window, that set LOCKED
   parameter int unsigned LOCK_WINDOWS   = 6;
 
+  // drift over LOCK_WINDOWS windows that clears LOCKED
+  parameter int unsigned SLIP_COUNTS    = 3;
+
   // ---------------------------------------------------------------------------
   // Widths
   // ---------------------------------------------------------------------------

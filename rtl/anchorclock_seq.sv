@@ -55,6 +55,7 @@ module anchorclock_seq
   logic [FBH_WIDTH-1:0]      trial_count_q, trial_count_d;
   logic [FBH_WIDTH-1:0]      mark_q, mark_d;
   logic [7:0]                count_q, count_d;
+  logic [7:0]                target_q, target_d;
   logic                      cal_done_q, cal_done_d;
   logic                      cal_fail_q, cal_fail_d;
   logic                      lol_q, lol_d;
@@ -72,6 +73,7 @@ module anchorclock_seq
   logic [2:0]           chosen_band;
   logic [FBH_WIDTH-1:0] chosen_count;
   logic                 locked, slip;
+  logic                 restart;
 
   function automatic logic [FBH_WIDTH:0] span(logic [FBH_WIDTH-1:0] count,
                                               logic [FBH_WIDTH:0]   target);
@@ -82,7 +84,7 @@ module anchorclock_seq
 
   assign window_count     = fbh_count_i - mark_q;
   assign window_count_sat = (window_count > FBH_WIDTH'(255)) ? 8'd255 : window_count[7:0];
-  assign target_wide      = (FBH_WIDTH+1)'(target_i);
+  assign target_wide      = (FBH_WIDTH+1)'(target_q);
   assign at_or_above      = {1'b0, window_count} >= target_wide;
   assign distance         = span(window_count, target_wide);
   assign trial_distance   = span(trial_count_q, target_wide);
@@ -101,13 +103,16 @@ module anchorclock_seq
   // ---------------------------------------------------------------------------
   // Lock detector
   // ---------------------------------------------------------------------------
+  // The detector is cleared from the next state, in the cycle of START or
+  // of a restart. Cleared a cycle later, its LOCKED would disarm the new
+  // time-out, and a window ending in that cycle could pulse LOCKED under HOLD.
   anchorclock_lock_detect u_lock_detect (
     .clk_i    (clk_i),
     .rst_ni   (rst_ni),
-    .clear_i  (soft_reset_i || state_q != StTrack || ref_lost_i),
+    .clear_i  (soft_reset_i || state_d != StTrack || ref_lost_i),
     .window_i (state_q == StTrack && window_end),
     .count_i  (window_count),
-    .target_i (target_i),
+    .target_i (target_q),
     .locked_o (locked),
     .slip_o   (slip)
   );
@@ -126,6 +131,7 @@ module anchorclock_seq
     trial_count_d = trial_count_q;
     mark_d        = mark_q;
     count_d       = count_q;
+    target_d      = target_q;
     cal_done_d    = cal_done_q;
     cal_fail_d    = cal_fail_q;
     lol_d         = lol_q && !lol_clear_i;
@@ -241,12 +247,15 @@ module anchorclock_seq
       state_d = StStartup;
     end
 
-    if (state_d == StStartup && state_q != StStartup) begin
+    // a search takes TARGET at its start, so a rewrite waits for the next one
+    restart = start_i || (state_d == StStartup && state_q != StStartup);
+    if (restart) begin
       timer_d    = '0;
       deadline_d = '0;
       armed_d    = 1'b1;
       step_d     = 2'd0;
       band_d     = 3'b100;
+      target_d   = target_i;
       cal_done_d = 1'b0;
       cal_fail_d = 1'b0;
     end
@@ -264,6 +273,7 @@ module anchorclock_seq
       trial_count_q <= '0;
       mark_q        <= '0;
       count_q       <= 8'd0;
+      target_q      <= TARGET_RESET;
       cal_done_q    <= 1'b0;
       cal_fail_q    <= 1'b0;
       lol_q         <= 1'b0;
@@ -278,6 +288,7 @@ module anchorclock_seq
       trial_count_q <= '0;
       mark_q        <= '0;
       count_q       <= 8'd0;
+      target_q      <= TARGET_RESET;
       cal_done_q    <= 1'b0;
       cal_fail_q    <= 1'b0;
       lol_q         <= 1'b0;
@@ -292,6 +303,7 @@ module anchorclock_seq
       trial_count_q <= trial_count_d;
       mark_q        <= mark_d;
       count_q       <= count_d;
+      target_q      <= target_d;
       cal_done_q    <= cal_done_d;
       cal_fail_q    <= cal_fail_d;
       lol_q         <= lol_d;
