@@ -12,7 +12,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, Timer, with_timeout
 
-from harness import (AUTO, BAND, CODE_CAL_FAILED, CODE_LOCKED, COUNT, CTRL, ICP, ID,
+from harness import (AUTO, BAND, CAL_FAIL, CODE_CAL_FAILED, CODE_LOCKED, COUNT, CTRL, ICP, ID,
                      LOCKED, LOL, MANUAL, OE, SOFT_RESET, START, STATUS, TARGET,
                      WINDOW_HIGH_V, WINDOW_LOW_V, Bench, load_library)
 from model import loop
@@ -28,6 +28,9 @@ REF_LOSS_US       = 5.0
 REF_LOSS_LIMIT_NS = 200.0
 POLL_LIMIT        = 5000
 CASE_LIMIT_US     = 400
+TIMEOUT_SLACK     = 8        # CLK100 cycles from the START strobe to a STATUS read
+GAP_SPACING_US    = 5.0
+TWO_EDGE_GAPS     = 5
 
 
 def package_value(name):
@@ -38,8 +41,11 @@ def package_value(name):
     return int(match.group(1))
 
 
-WINDOW_CYCLES = package_value("WINDOW_CYCLES")
-SETTLE_CYCLES = package_value("SETTLE_CYCLES")
+WINDOW_CYCLES  = package_value("WINDOW_CYCLES")
+SETTLE_CYCLES  = package_value("SETTLE_CYCLES")
+TIMEOUT_CYCLES = package_value("TIMEOUT_CYCLES")
+LOCK_WINDOWS   = package_value("LOCK_WINDOWS")
+TRACK_STATE    = 4           # StTrack in anchorclock_seq
 
 
 # -----------------------------------------------------------------------------
@@ -59,6 +65,12 @@ class Corner:
     def count_at(self, band, f_ref_hz):
         """FBH count of a band held at vhold, in one window."""
         return self.held_hz[band] * WINDOW_CYCLES / (32.0 * f_ref_hz)
+
+    def far_band(self):
+        """The band held farthest from the target, and whether any VCTRL reaches it."""
+        band = max(range(8), key=lambda b: abs(self.held_hz[b] - self.f_target_hz))
+        _, frequency = self.table.points(band)
+        return band, float(frequency.min()) <= self.f_target_hz <= float(frequency.max())
 
     def sweep(self):
         """VCO targets across the band step that holds the sweep centre."""
@@ -349,6 +361,155 @@ async def case_registers(bench, corner, rng):
     return record
 
 
+async def timeout_after_start(record, bench, start_ps):
+    """CAL_FAIL from the time-out counted from a START, with no LOCKED on the way."""
+    status = await bench.poll_status(LOCKED | CAL_FAIL, POLL_LIMIT)
+    elapsed = (bench.sim_ps - start_ps) / bench.period_ps / 2
+    if status is None:
+        record.check(False, f"neither LOCKED nor CAL_FAIL within {POLL_LIMIT} polls")
+        return
+    record.note(f"STATUS {status:#04x} {elapsed:.0f} cycles after START")
+    if status & LOCKED:
+        record.check(False, f"LOCKED read {elapsed:.0f} cycles after START")
+    else:
+        record.check(TIMEOUT_CYCLES <= elapsed <= TIMEOUT_CYCLES + TIMEOUT_SLACK,
+                     f"CAL_FAIL {elapsed:.0f} cycles after START, time-out {TIMEOUT_CYCLES}")
+    rises = [time_ps for time_ps in bench.lock_rise_ps if time_ps > start_ps]
+    record.check(not rises, f"LOCKED rose {len(rises)} times after START")
+    record.check(not bench.held_outputs_ps,
+                 f"LOCKED or OE high with HOLD asserted, {len(bench.held_outputs_ps)} samples")
+
+
+async def case_start_while_locked(bench, corner, rng):
+    record = Record()
+    band, reachable = corner.far_band()
+    record.check(not reachable, f"band {band} reaches the target")
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    if code != CODE_LOCKED:
+        return record
+
+    # START on a manual band that cannot lock
+    await bench.write(BAND, band)
+    bench.held_outputs_ps = []
+    start_ps = bench.sim_ps
+    await bench.write(CTRL, MANUAL | START)
+    await timeout_after_start(record, bench, start_ps)
+    return record
+
+
+async def case_start_on_lock_window(bench, corner, rng):
+    record = Record()
+    dut = bench.dut
+    band, reachable = corner.far_band()
+    record.check(not reachable, f"band {band} reaches the target")
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    await bench.write(TARGET, corner.target)
+    await bench.write(BAND, band)
+    await bench.write(CTRL, START)
+
+    # The write below lands START on the cycle that ends the window which
+    # would set LOCKED, two cycles after this falling edge.
+    for _ in range(8 * TIMEOUT_CYCLES):
+        await FallingEdge(dut.clk_i)
+        if (int(dut.u_seq.state_q.value) == TRACK_STATE
+                and int(dut.u_seq.u_lock_detect.run_q.value) == LOCK_WINDOWS - 1
+                and int(dut.u_seq.timer_q.value) == WINDOW_CYCLES - 3):
+            break
+    else:
+        record.check(False, "the search never reached the window that sets LOCKED")
+        return record
+    start_ps = bench.sim_ps
+    await bench.write(CTRL, MANUAL | START)
+    record.check(int(dut.u_seq.start_i.value) and int(dut.u_seq.window_end.value)
+                 and int(dut.u_seq.u_lock_detect.near_anchor.value),
+                 "START did not land on a window within one count of the anchor")
+    await timeout_after_start(record, bench, start_ps)
+    return record
+
+
+async def keep_lock_through_gaps(bench, corner, rng, edges, gaps):
+    record = Record()
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    if code != CODE_LOCKED:
+        return record
+
+    bench.locked_fall_ps = None
+    bench.oe_fall_ps = None
+    bench.lost_rise_ps = None
+    for _ in range(gaps):
+        bench.ref_skip = edges
+        await Timer(GAP_SPACING_US, unit="us")
+    await bench.cycles((LOCK_WINDOWS + 2) * WINDOW_CYCLES)
+
+    for name, time_ps in (("LOCKED", bench.locked_fall_ps), ("OE", bench.oe_fall_ps)):
+        if time_ps is not None:
+            record.check(False, f"{name} fell {(time_ps - bench.start_ps) * 1e-6:.2f} us "
+                                f"after the bring-up call")
+    record.check(bench.lost_rise_ps is None, "the watchdog flagged a lost reference")
+    status = await bench.read(STATUS)
+    record.check(status & LOCKED, f"LOCKED clear after the gaps (STATUS {status:#04x})")
+    record.check(not status & LOL, f"LOL set after the gaps (STATUS {status:#04x})")
+    total = bench.dut.u_seq.u_lock_detect.sum_q.value.to_signed()
+    record.note(f"count sum {total} after {gaps} gaps of {edges} REF edges")
+    return record
+
+
+async def case_ref_gaps(bench, corner, rng):
+    return await keep_lock_through_gaps(bench, corner, rng, 2, TWO_EDGE_GAPS)
+
+
+async def case_ref_gap_four(bench, corner, rng):
+    return await keep_lock_through_gaps(bench, corner, rng, 4, 1)
+
+
+async def case_target_rewrite(bench, corner, rng):
+    record = Record()
+    dut = bench.dut
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    record.check(code == CODE_LOCKED, f"first bring-up returned {code}")
+    expected = int(dut.band_o.value)
+
+    # second search, TARGET rewritten in its second window
+    rewrite = math.ceil(corner.count_at(0, corner.params.f_ref_hz)) + 4
+    await bench.write(CTRL, SOFT_RESET)
+    bench.lock_ps = None
+    bench.lock_vctrl = None
+    await bench.write(CTRL, START)
+    band = int(dut.band_o.value)
+    for _ in range(4 * TIMEOUT_CYCLES):
+        await FallingEdge(dut.clk_i)
+        if int(dut.band_o.value) != band:
+            break
+    else:
+        record.check(False, "the search never left band 4")
+        return record
+    await bench.cycles(SETTLE_CYCLES + WINDOW_CYCLES // 2)
+    await bench.write(TARGET, rewrite)
+    record.note(f"TARGET {corner.target} rewritten to {rewrite}")
+
+    status = await bench.poll_status(LOCKED | CAL_FAIL, POLL_LIMIT)
+    record.check(status is not None and status & LOCKED and not status & CAL_FAIL,
+                 f"STATUS {status if status is None else hex(status)}, not LOCKED")
+    band = int(dut.band_o.value)
+    record.note(f"band {band}, first search band {expected}")
+    record.check(band == expected, f"band {band}, not {expected}")
+    lock_window(record, bench)
+    if status is not None and status & LOCKED:
+        await hold_lock(record, bench)
+    read = await bench.read(TARGET)
+    record.check(read == rewrite, f"TARGET reads {read}, not {rewrite}")
+    return record
+
+
 # -----------------------------------------------------------------------------
 # Plans
 # -----------------------------------------------------------------------------
@@ -378,6 +539,11 @@ def bench_plan(corners):
         ("soft_reset_third_window", case_soft_reset, (typical,)),
         ("manual_band", case_manual_band, (typical,)),
         ("registers", case_registers, (typical,)),
+        ("start_while_locked", case_start_while_locked, (typical,)),
+        ("start_on_lock_window", case_start_on_lock_window, (typical,)),
+        ("ref_gaps_two_edges", case_ref_gaps, (typical,)),
+        ("ref_gap_four_edges", case_ref_gap_four, (typical,)),
+        ("target_rewrite_in_search", case_target_rewrite, (typical,)),
     ]
     return plan
 

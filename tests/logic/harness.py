@@ -67,6 +67,7 @@ class Bench:
         self.f_ref_hz = f_ref_hz
         self.period_ps = 1e12 / f_ref_hz
         self.ref_present = True
+        self.ref_skip = 0
         self.pump_on = True
         self.freq_scale = 1.0
         self.on_hold_release = None
@@ -81,8 +82,12 @@ class Bench:
         self.lock_ps = None
         self.lock_vctrl = None
         self.locked_level = 0
+        self.lock_rise_ps = []
         self.locked_fall_ps = None
+        self.oe_level = 0
+        self.oe_fall_ps = None
         self.lost_rise_ps = None
+        self.held_outputs_ps = []
         self.hold_rise_ps = []
         self.bus_errors = []
         self.reads = 0
@@ -115,28 +120,43 @@ class Bench:
                 await self._wait_until(time_ps)
                 dut.clk_fbh_i.value = level
             await self._wait_until(edge)
-            if self.ref_present:
+            present = self.ref_present and not self.ref_skip
+            if self.ref_skip:
+                self.ref_skip -= 1
+            if present:
                 self.clk_level ^= 1
                 dut.clk_i.value = self.clk_level
             if self.loop is not None:
                 self._sample()
-                self._advance(edge)
+                self._advance(edge, present)
             self.next_edge_ps = edge + self.period_ps
 
     def _sample(self):
         dut = self.dut
         locked = int(dut.locked_o.value) if known(dut.locked_o.value) else 0
+        if locked and not self.locked_level:
+            self.lock_rise_ps.append(self.sim_ps)
         if locked and self.lock_ps is None:
             self.lock_ps = self.sim_ps
             self.lock_vctrl = self.loop.vctrl
         if self.locked_level and not locked and self.locked_fall_ps is None:
             self.locked_fall_ps = self.sim_ps
         self.locked_level = locked
+
+        # LOCKED or OE seen while HOLD is asserted
+        hold = int(dut.hold_o.value) if known(dut.hold_o.value) else 0
+        oe = int(dut.oe_o.value) if known(dut.oe_o.value) else 0
+        if hold and (locked or oe):
+            self.held_outputs_ps.append(self.sim_ps)
+        if self.oe_level and not oe and self.oe_fall_ps is None:
+            self.oe_fall_ps = self.sim_ps
+        self.oe_level = oe
+
         lost = dut.u_watchdog.lost_q.value
         if known(lost) and int(lost) and self.lost_rise_ps is None:
             self.lost_rise_ps = self.sim_ps
 
-    def _advance(self, edge_ps):
+    def _advance(self, edge_ps, ref_present):
         dut = self.dut
         outputs = (dut.en_o.value, dut.hold_o.value, dut.band_o.value, dut.icp_o.value)
         if not all(known(value) for value in outputs):
@@ -161,7 +181,7 @@ class Bench:
             self.on_hold_release(band)
         self.hold_level = hold
 
-        self.loop.advance(band, icp, bool(hold), ref_present=self.ref_present,
+        self.loop.advance(band, icp, bool(hold), ref_present=ref_present,
                           pump_on=self.pump_on, freq_scale=self.freq_scale,
                           f_ref_hz=self.f_ref_hz)
         for fb_s in self.loop.fb_edges:
