@@ -68,11 +68,12 @@ def parse_reset_log(text):
     return int(figures[0])
 
 
-def reset_test(work, sources=None):
+def reset_test(work, sources=None, ports_only=False):
     image = work / "reset.vvp"
     sources = rtl_sources() if sources is None else sources
+    defines = ["-DRESET_PORTS_ONLY"] if ports_only else []
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image)]
+        ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image)] + defines
         + [str(path) for path in sources] + [str(TESTS / "reset_tb.sv")],
         capture_output=True, text=True)
     if compile_run.returncode != 0:

@@ -1,13 +1,15 @@
 // ============================================================================
-// reset_tb.sv     unknown outputs of the logic during and after reset
+// reset_tb.sv     unknown outputs and registers around reset
 // ============================================================================
 `timescale 1ns / 1ps
+
+`define PROBE(signal) probe(`"signal`", $isunknown(signal));
 
 module reset_tb;
 
   logic       clk = 1'b0;
   logic       clk_fbh = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_we = 1'b0;
@@ -18,9 +20,9 @@ module reset_tb;
   logic [1:0] icp, sel;
 
   int unsigned unknowns = 0;
-  logic [7:0]  flagged = '0;
-  string       names [8] = '{"reg_rdata_o", "en_o", "hold_o", "band_o",
-                             "icp_o", "sel_o", "oe_o", "locked_o"};
+  int unsigned index;
+  bit          flagged [128];
+  string       phase;
 
   anchorclock_logic dut (
     .clk_i       (clk),
@@ -39,26 +41,104 @@ module reset_tb;
     .locked_o    (locked)
   );
 
-  // CLK100 and an FBH slightly off it
+  // CLK100 and an FBH slightly off it, first rising edges at 5 ns and 5.2 ns
   always #5.0 clk = ~clk;
   always #5.2 clk_fbh = ~clk_fbh;
 
-  // one count for each output port that is ever unknown
-  task automatic check(input string phase);
-    logic [7:0] unknown;
-    unknown = {$isunknown(locked), $isunknown(oe), $isunknown(sel), $isunknown(icp),
-               $isunknown(band), $isunknown(hold), $isunknown(en), $isunknown(reg_rdata)};
-    for (int i = 0; i < 8; i++) begin
-      if (unknown[i] && !flagged[i]) begin
-        flagged[i] = 1'b1;
-        unknowns++;
-        $display("unknown %s %s at %0t", names[i], phase, $time);
-      end
+  // ---------------------------------------------------------------------------
+  // One count for each signal that is ever unknown
+  // ---------------------------------------------------------------------------
+  task automatic probe(input string name, input bit unknown);
+    if (unknown && !flagged[index]) begin
+      flagged[index] = 1'b1;
+      unknowns++;
+      $display("unknown %s %s at %0t", name, phase, $time);
     end
+    index++;
   endtask
 
+  task automatic check(input string when);
+    phase = when;
+    index = 0;
+
+    // outputs
+    `PROBE(reg_rdata)
+    `PROBE(en)
+    `PROBE(hold)
+    `PROBE(band)
+    `PROBE(icp)
+    `PROBE(sel)
+    `PROBE(oe)
+    `PROBE(locked)
+
+`ifndef RESET_PORTS_ONLY
+    // resets, crossings and FBH domain
+    `PROBE(dut.u_rst_sync.stage_q)
+    `PROBE(dut.u_rst_sync_fbh.stage_q)
+    `PROBE(dut.u_fbh_counter.count_q)
+    `PROBE(dut.u_fbh_counter.gray_q)
+    `PROBE(dut.u_watchdog.u_sync.meta_q)
+    `PROBE(dut.u_watchdog.u_sync.sync_q)
+    `PROBE(dut.u_watchdog.heartbeat_q)
+    `PROBE(dut.u_watchdog.idle_q)
+    `PROBE(dut.u_watchdog.lost_q)
+    `PROBE(dut.u_sync_count.meta_q)
+    `PROBE(dut.u_sync_count.sync_q)
+    `PROBE(dut.u_sync_lost.meta_q)
+    `PROBE(dut.u_sync_lost.sync_q)
+    `PROBE(dut.heartbeat_q)
+    `PROBE(dut.ack_q)
+
+    // register block
+    `PROBE(dut.u_regs.auto_q)
+    `PROBE(dut.u_regs.manual_q)
+    `PROBE(dut.u_regs.oe_q)
+    `PROBE(dut.u_regs.sel_q)
+    `PROBE(dut.u_regs.icp_q)
+    `PROBE(dut.u_regs.band_q)
+    `PROBE(dut.u_regs.target_q)
+    `PROBE(dut.u_regs.rdata_q)
+    `PROBE(dut.u_regs.start_q)
+    `PROBE(dut.u_regs.soft_reset_q)
+    `PROBE(dut.u_regs.lol_clear_q)
+
+    // sequencer
+    `PROBE(dut.u_seq.state_q)
+    `PROBE(dut.u_seq.timer_q)
+    `PROBE(dut.u_seq.deadline_q)
+    `PROBE(dut.u_seq.armed_q)
+    `PROBE(dut.u_seq.step_q)
+    `PROBE(dut.u_seq.band_q)
+    `PROBE(dut.u_seq.trial_band_q)
+    `PROBE(dut.u_seq.trial_count_q)
+    `PROBE(dut.u_seq.mark_q)
+    `PROBE(dut.u_seq.count_q)
+    `PROBE(dut.u_seq.target_q)
+    `PROBE(dut.u_seq.cal_done_q)
+    `PROBE(dut.u_seq.cal_fail_q)
+    `PROBE(dut.u_seq.lol_q)
+
+    // lock detector
+    `PROBE(dut.u_seq.u_lock_detect.sum_q)
+    `PROBE(dut.u_seq.u_lock_detect.anchor_q)
+    `PROBE(dut.u_seq.u_lock_detect.history_q)
+    `PROBE(dut.u_seq.u_lock_detect.run_q)
+    `PROBE(dut.u_seq.u_lock_detect.locked_q)
+    `PROBE(dut.u_seq.u_lock_detect.slip_q)
+`endif
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+  // Reset starts released and is asserted before the first clock edge, so
+  // that every flop sees a reset edge. A register without reset is then still
+  // unknown at the first check, before any clock can load it.
   initial begin
     #1;
+    rst_n = 1'b0;
+    #1;
+    check("before the first clock");
     repeat (6) begin
       @(negedge clk);
       check("in reset");

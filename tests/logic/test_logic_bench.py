@@ -2,7 +2,6 @@
 # test_logic_bench.py        known answers for the logic bench's own code
 # =============================================================================
 import json
-import shutil
 import sys
 from pathlib import Path
 
@@ -47,9 +46,6 @@ def stub(tmp_path, hold="1'b0", band="3'd4", stop=""):
     return [path]
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
-
-
 # -----------------------------------------------------------------------------
 # Reset test
 # -----------------------------------------------------------------------------
@@ -66,18 +62,21 @@ def test_reset_log_incomplete_or_garbled():
     assert logic.parse_reset_log("") is None
 
 
-@needs_icarus
 def test_reset_counts_each_unknown_port(tmp_path):
-    assert logic.reset_test(tmp_path, stub(tmp_path)) == 0
-    assert logic.reset_test(tmp_path, stub(tmp_path, hold="1'bx")) == 1
-    assert logic.reset_test(tmp_path, stub(tmp_path, hold="1'bz", band="3'b1x0")) == 2
+    assert logic.reset_test(tmp_path, stub(tmp_path), ports_only=True) == 0
+    assert logic.reset_test(tmp_path, stub(tmp_path, hold="1'bx"), ports_only=True) == 1
+    assert logic.reset_test(tmp_path, stub(tmp_path, hold="1'bz", band="3'b1x0"),
+                            ports_only=True) == 2
 
 
-@needs_icarus
 def test_reset_crash_gives_no_figure(tmp_path):
-    assert logic.reset_test(tmp_path, stub(tmp_path, stop="#20 $fatal(1);")) is None
-    assert logic.reset_test(tmp_path, stub(tmp_path, stop="#20 $finish;")) is None
+    assert logic.reset_test(tmp_path, stub(tmp_path, stop="#20 $fatal(1);"), ports_only=True) is None
+    assert logic.reset_test(tmp_path, stub(tmp_path, stop="#20 $finish;"), ports_only=True) is None
     assert logic.reset_test(tmp_path, [tmp_path / "missing.sv"]) is None
+
+
+def test_reset_without_internals_gives_no_figure(tmp_path):
+    assert logic.reset_test(tmp_path, stub(tmp_path)) is None
 
 
 # -----------------------------------------------------------------------------
