@@ -85,7 +85,11 @@ it (TARGET equals the window length at N = 32).
      - count window
    * - ``LOCK_WINDOWS``
      - 6
-     - windows after the anchor window that set LOCKED
+     - windows after the anchor window that set LOCKED, and the span of
+       the loss-of-lock check
+   * - ``SLIP_COUNTS``
+     - 4
+     - change of the sum over ``LOCK_WINDOWS`` windows that clears LOCKED
    * - ``TIMEOUT_CYCLES``
      - 4000
      - calibration time-out from START (40 µs)
@@ -94,7 +98,9 @@ it (TARGET equals the window length at N = 32).
 ==========
 
 START (CTRL bit 0) raises EN and HOLD, sets band 4 and starts the start-up
-wait of ``STARTUP_CYCLES``. The search must not begin before the bias, the
+wait of ``STARTUP_CYCLES``. It does so from any state, locked or not and
+during a wait already running, and in the same cycle it arms the time-out,
+clears the lock detector and takes TARGET for the search. The search must not begin before the bias, the
 tank amplitude and the held VCTRL have settled, and the wait must keep at
 least 50 % margin over the slowest corner's settling from a transistor
 start-up run with EN stepped from discharged nodes. The wait is 256 cycles
@@ -110,22 +116,42 @@ skipped.
 The detector accumulates the difference FBH count less TARGET over successive
 128-cycle windows and never clears the sum while the loop runs. LOCKED is set
 only after the sum has stayed within one count over several windows in a row.
-LOCKED is cleared and the sticky LOL flag is set once the sum moves by two
-counts or more from where LOCKED was set. A VCO that sits at a band's edge and
-slips cycles therefore reads as unlocked, even where each window misses the
-target by one or two counts.
+LOCKED is cleared and the sticky LOL flag is set once the sum has moved by
+``SLIP_COUNTS`` (four) or more over the last ``LOCK_WINDOWS`` windows. A VCO
+that sits at a band's edge and slips cycles therefore reads as unlocked, even
+where each window misses the target by less than one count.
 
 As built, the windows follow one another without a gap once HOLD is released,
 so the sum is the FBH phase in whole cycles against CLK100. The sum starts at
 zero, which is the first anchor. A window whose sum lies more than one count
 from the anchor becomes the new anchor, and LOCKED is set when
-``LOCK_WINDOWS`` windows in a row stay within one count of it. The sum at that
-moment is the reference for LOL. A frequency error of a third of a count a
-window (17 MHz at the VCO) or more moves the sum by two counts within any six
-windows, so it never sets LOCKED. A smaller error may set LOCKED for a while
-and then sets LOL. Six windows were needed by the dead-pump case of section 8
-on earlier band tables, where the held VCO sat 17.7 MHz from the target. On
-the present tables it sits 51.5 MHz from it.
+``LOCK_WINDOWS`` windows in a row stay within one count of it. A frequency
+error of a third of a count a window (17 MHz at the VCO) or more moves the sum
+by two counts within any six windows, so it never sets LOCKED. Six windows
+were needed by the dead-pump case of section 8 on earlier band tables, where
+the held VCO sat 17.7 MHz from the target. On the present tables it sits
+51.5 MHz from it.
+
+Once LOCKED is set, each window compares the sum with its value six windows
+back. Either end of that span may read one count low where the FBH edge falls
+close to the CLK100 edge, so the change read is within one count of the true
+one. An error of five sixths of a count a window (42 MHz at the VCO) or more
+therefore clears LOCKED within six windows, and a loop that jumps out of lock
+clears it on the first window.
+
+The reference for this check slides because CLK100 comes from REF. A REF gap
+of n edges removes n/2 CLK100 cycles while FBH runs on, so the sum steps by
+n/2 counts and keeps the step after the loop's phase has returned to zero.
+Compared with the sum at lock, every such step would add up into a false LOL.
+With the sliding span, gaps that total up to four REF edges within six
+windows (7.68 µs) step the sum by two counts, read as three at most, and hold
+LOCKED and CLKOUT. A slower drift that starts after lock may hold LOCKED,
+because the count alone cannot tell it from a run of REF gaps.
+
+The detector is cleared in the cycle in which the sequencer leaves tracking,
+whether by START, by an AUTO restart, by SOFT_RESET or by the time-out. LOCKED
+therefore never rises while HOLD is asserted, and neither does OE unless
+CTRL.OE is set.
 
 With AUTO (CTRL bit 1) set, LOL restarts the search from the start-up wait.
 Without AUTO the detector keeps running and may set LOCKED again, while LOL
@@ -133,13 +159,16 @@ stays set until it is cleared by writing 1 to it.
 
 When LOCKED is not reached within ``TIMEOUT_CYCLES`` of START, CAL_FAIL is
 set and the block parks with HOLD asserted. The time-out is disarmed at the
-first lock and armed again by each search.
+first lock and armed again by each search, including a START written while
+LOCKED is set.
 
 4 Band search
 =============
 
 The search counts three bands as a binary search over the eight bands,
-starting at band 4. A band whose count is at least TARGET keeps its bit, so
+starting at band 4. The search and the lock detector use the TARGET value
+taken when the search started, so a write to TARGET takes effect at the next
+START or AUTO restart. A band whose count is at least TARGET keeps its bit, so
 the search moves towards the slower bands while the count is high. A fourth
 window then counts the neighbour of the third band on the side of TARGET
 (band 7 again where the third band is band 7 and still counts high), and the
@@ -199,7 +228,8 @@ high and read one cycle after the address is presented. Unused addresses read
    * - 4
      - TARGET
      - 128
-     - FBH count per window at a 200 MHz reference
+     - FBH count per window at a 200 MHz reference, taken at each search
+       start
    * - 5
      - COUNT
      - 0x00

@@ -15,7 +15,7 @@ package anchorclock_pkg;
   parameter int unsigned LOCK_WINDOWS   = 6;
 
   // drift over LOCK_WINDOWS windows that clears LOCKED
-  parameter int unsigned SLIP_COUNTS    = 3;
+  parameter int unsigned SLIP_COUNTS    = 4;
 
   // ---------------------------------------------------------------------------
   // Widths

@@ -31,6 +31,8 @@ CASE_LIMIT_US     = 400
 TIMEOUT_SLACK     = 8        # CLK100 cycles from the START strobe to a STATUS read
 GAP_SPACING_US    = 5.0
 TWO_EDGE_GAPS     = 5
+SLIP_RATE         = 1.0      # counts a window short of TARGET, band at its top
+SLIP_LIMIT        = 16       # windows from the tank change to LOL
 
 
 def package_value(name):
@@ -469,6 +471,32 @@ async def case_ref_gap_four(bench, corner, rng):
     return await keep_lock_through_gaps(bench, corner, rng, 4, 1)
 
 
+async def case_slip_after_lock(bench, corner, rng):
+    record = Record()
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    if code != CODE_LOCKED:
+        return record
+
+    # tank slowed so that the band's top runs short of the target
+    band = int(bench.dut.band_o.value)
+    _, frequency = corner.table.points(band)
+    count_hz = 32.0 * corner.params.f_ref_hz / WINDOW_CYCLES
+    bench.freq_scale = (corner.f_target_hz - SLIP_RATE * count_hz) / float(frequency.max())
+    change_ps = bench.sim_ps
+    status = await bench.poll_status(LOL, POLL_LIMIT)
+    if status is None:
+        record.check(False, "LOL never set")
+        return record
+    windows = (bench.sim_ps - change_ps) / bench.period_ps / 2 / WINDOW_CYCLES
+    record.note(f"LOL {windows:.1f} windows after the change, scale {bench.freq_scale:.4f}")
+    record.check(not status & LOCKED, f"LOCKED with LOL (STATUS {status:#04x})")
+    record.check(windows <= SLIP_LIMIT, f"LOL after {windows:.1f} windows, limit {SLIP_LIMIT}")
+    return record
+
+
 async def case_target_rewrite(bench, corner, rng):
     record = Record()
     dut = bench.dut
@@ -543,6 +571,7 @@ def bench_plan(corners):
         ("start_on_lock_window", case_start_on_lock_window, (typical,)),
         ("ref_gaps_two_edges", case_ref_gaps, (typical,)),
         ("ref_gap_four_edges", case_ref_gap_four, (typical,)),
+        ("slip_after_lock", case_slip_after_lock, (typical,)),
         ("target_rewrite_in_search", case_target_rewrite, (typical,)),
     ]
     return plan
