@@ -275,9 +275,15 @@ runs ``gcc -O2 -Wall -Wextra -Werror -std=c11 -fPIC -shared`` into
 ==============
 
 The ``logic`` bench (``python3 benches/logic.py``) runs two parts. An Icarus
-testbench holds the block in reset and releases it with both clocks running,
-then reads every address, and counts the output ports that are ever unknown
-(``reset_unknowns``). A missing or failed simulation prints no figure.
+testbench (``tests/logic/reset_tb.sv``) starts with reset released and
+asserts it 1 ns later, before the first clock edge, so that every flop sees a
+reset edge. It checks once before that first edge, through six cycles in
+reset and 40 after the release, and on a read of every address. The figure
+``reset_unknowns`` counts each output port and each register of the logic
+that is ever unknown at a check. A register without reset is still unknown at
+the first check, because no clock edge has yet loaded it. A missing or failed
+simulation, or a register that the testbench names and the RTL lacks, prints
+no figure.
 
 The second part is a cocotb testbench on Icarus. The bench drives REF and
 CLK100, runs the phase-domain model (``model/loop.py``) as the loop one
@@ -326,6 +332,26 @@ failed. The cases are listed below.
    * - ``registers``
      - reset values, read and write of every register, read-only and
        self-clearing bits, SEL, ICP and OE outputs
+   * - ``start_while_locked``
+     - in lock, BAND set to the band held farthest from 6.4 GHz (out of
+       reach at every VCTRL) and MANUAL with START written, CAL_FAIL read
+       4,000 to 4,008 cycles after the write, no LOCKED read or rising and
+       neither LOCKED nor OE high while HOLD is asserted
+   * - ``start_on_lock_window``
+     - as above from a search that is about to lock, with MANUAL and START
+       landing on the cycle that ends the window which sets LOCKED
+   * - ``ref_gaps_two_edges``
+     - five gaps of two REF edges 5 µs apart in lock, LOCKED and OE never
+       fall, no lost reference and no LOL
+   * - ``ref_gap_four_edges``
+     - one gap of four REF edges in lock, the same conditions
+   * - ``slip_after_lock``
+     - in lock, the tank scaled so that the band's top lies one count a
+       window below the target, LOL with LOCKED clear within 16 windows
+   * - ``target_rewrite_in_search``
+     - TARGET rewritten to an unreachable value in the second search window,
+       lock on the band of an undisturbed search with VCTRL within 0.35 to
+       0.80 V, LOCKED held for two more windows, TARGET reading the new value
 
 The bench prints one line a case, the names of the failed cases,
 ``reset_unknowns``, ``failures`` and ``cases``. A failed case stays in the
@@ -338,7 +364,12 @@ list. The model bench takes its lock time from the entry below, which runs
    python3 benches/logic.py lock-time --table CSV --params JSON
 
 The planted fault ``tests/faults/logic_no_neighbour.patch`` makes the search
-decide after its third window, so band 0 is never counted.
+decide after its third window, so band 0 is never counted. A second planted
+fault, ``tests/faults/logic_state_no_reset.patch``, leaves the sequencer's
+state register without its asynchronous reset. The pytest
+``tests/test_logic_reset_fault.py`` applies it to a copy of ``rtl/`` and
+expects the reset test to give ``reset_unknowns = 3`` (the state register,
+EN and HOLD before the first clock), with 0 from an unpatched copy.
 
 9 Results
 =========

@@ -365,17 +365,20 @@ async def case_registers(bench, corner, rng):
 
 async def timeout_after_start(record, bench, start_ps):
     """CAL_FAIL from the time-out counted from a START, with no LOCKED on the way."""
+    def cycles():
+        return (bench.sim_ps - start_ps) / bench.period_ps / 2
+
+    # the bring-up code stops at either bit, the wait for CAL_FAIL goes on
     status = await bench.poll_status(LOCKED | CAL_FAIL, POLL_LIMIT)
-    elapsed = (bench.sim_ps - start_ps) / bench.period_ps / 2
+    if status is not None and status & LOCKED:
+        record.check(False, f"LOCKED read {cycles():.0f} cycles after START")
+        status = await bench.poll_status(CAL_FAIL, POLL_LIMIT)
     if status is None:
-        record.check(False, f"neither LOCKED nor CAL_FAIL within {POLL_LIMIT} polls")
-        return
-    record.note(f"STATUS {status:#04x} {elapsed:.0f} cycles after START")
-    if status & LOCKED:
-        record.check(False, f"LOCKED read {elapsed:.0f} cycles after START")
+        record.check(False, f"no CAL_FAIL within {POLL_LIMIT} polls of START")
     else:
-        record.check(TIMEOUT_CYCLES <= elapsed <= TIMEOUT_CYCLES + TIMEOUT_SLACK,
-                     f"CAL_FAIL {elapsed:.0f} cycles after START, time-out {TIMEOUT_CYCLES}")
+        record.note(f"STATUS {status:#04x} {cycles():.0f} cycles after START")
+        record.check(TIMEOUT_CYCLES <= cycles() <= TIMEOUT_CYCLES + TIMEOUT_SLACK,
+                     f"CAL_FAIL {cycles():.0f} cycles after START, time-out {TIMEOUT_CYCLES}")
     rises = [time_ps for time_ps in bench.lock_rise_ps if time_ps > start_ps]
     record.check(not rises, f"LOCKED rose {len(rises)} times after START")
     record.check(not bench.held_outputs_ps,
