@@ -14,15 +14,15 @@ module anchorclock_lock_detect
   output logic                 slip_o
 );
 
-  localparam int unsigned             RUN_WIDTH = $clog2(LOCK_WINDOWS + 1);
-  localparam logic signed [SUM_WIDTH-1:0] SLIP  = SUM_WIDTH'(SLIP_COUNTS);
+  localparam int unsigned                 RUN_WIDTH = $clog2(LOCK_WINDOWS + 1);
+  localparam logic signed [SUM_WIDTH-1:0] SLIP      = SUM_WIDTH'(SLIP_COUNTS);
 
-  logic signed [SUM_WIDTH-1:0]              sum_q, sum_d, anchor_q;
-  logic signed [SUM_WIDTH-1:0]              error, from_anchor, drift;
-  logic [LOCK_WINDOWS-1:0][SUM_WIDTH-1:0]   history_q;
-  logic [RUN_WIDTH-1:0]                     run_q;
-  logic                                     locked_q, slip_q;
-  logic                                     near_anchor, drifting;
+  logic signed [SUM_WIDTH-1:0]            sum_q, sum_d, anchor_q;
+  logic signed [SUM_WIDTH-1:0]            error, from_anchor, drift;
+  logic [LOCK_WINDOWS-1:0][SUM_WIDTH-1:0] history_q;
+  logic [RUN_WIDTH-1:0]                   run_q;
+  logic                                   locked_q, slip_q;
+  logic                                   near_anchor, drifting;
 
   assign error       = SUM_WIDTH'($signed({1'b0, count_i})) - SUM_WIDTH'($signed({1'b0, target_i}));
   assign sum_d       = sum_q + error;
