@@ -98,17 +98,19 @@ it (TARGET equals the window length at N = 32).
 ==========
 
 START (CTRL bit 0) raises EN and HOLD, sets band 4 and starts the start-up
-wait of ``STARTUP_CYCLES``. It does so from any state, locked or not and
-during a wait already running, and in the same cycle it arms the time-out,
-clears the lock detector and takes TARGET for the search. The search must not begin before the bias, the
+wait of ``STARTUP_CYCLES``. The search must not begin before the bias, the
 tank amplitude and the held VCTRL have settled, and the wait must keep at
 least 50 % margin over the slowest corner's settling from a transistor
 start-up run with EN stepped from discharged nodes. The wait is 256 cycles
 (2.56 us). The ``starthold`` and ``startup`` benches put the slowest settling
 at 1.03 us (held VCTRL at ss, -40 C, 1.14 V, schematic), and their rows hold
-each settling time under 1.706 us, the wait less 50 %. With MANUAL (CTRL bit 4) set, the band
-is taken from the BAND register at the end of the wait and the search is
-skipped.
+each settling time under 1.706 us, the wait less 50 %. With MANUAL (CTRL
+bit 4) set, the band is taken from the BAND register at the end of the wait
+and the search is skipped.
+
+START acts in the same way from any state, locked or not, and restarts a wait
+already running. In the cycle that takes it, the time-out is armed, the lock
+detector is cleared and TARGET is copied for the search.
 
 3 Lock and loss of lock
 =======================
@@ -166,15 +168,15 @@ LOCKED is set.
 =============
 
 The search counts three bands as a binary search over the eight bands,
-starting at band 4. The search and the lock detector use the TARGET value
-taken when the search started, so a write to TARGET takes effect at the next
-START or AUTO restart. A band whose count is at least TARGET keeps its bit, so
+starting at band 4. A band whose count is at least TARGET keeps its bit, so
 the search moves towards the slower bands while the count is high. A fourth
 window then counts the neighbour of the third band on the side of TARGET
 (band 7 again where the third band is band 7 and still counts high), and the
 count nearer TARGET chooses the band. A tie keeps the third band. Each window
 is preceded by a settle gap of ``SETTLE_CYCLES``, so the search takes four
-times 144 cycles (5.76 µs) after the start-up wait.
+times 144 cycles (5.76 µs) after the start-up wait. The search and the lock
+detector use the TARGET value copied when the search started, so a write to
+TARGET takes effect at the next START or AUTO restart.
 
 CAL_FAIL is set from the measured counts when the chosen band is band 0 and
 counts more than two below TARGET, or band 7 and counts more than two above
@@ -376,9 +378,10 @@ EN and HOLD before the first clock), with 0 from an unpatched copy.
 
 The figures below come from the RTL in Icarus with the model as the loop, on
 the band tables and loop parameters that ``model/write_cases.py`` wrote from
-schematic runs at each corner. They come from the sign-off run of
-``.ci/run`` on a clean clone at commit 05f5987 (``signoff run
-signoff/anchorclock.toml``). The results are listed below.
+schematic runs at each corner. They come from ``signoff sim
+signoff/anchorclock.toml logic -j 1 --out build/logic`` at commit f974633,
+which took 2 minutes 7 seconds of wall time on one core. The results are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +393,7 @@ signoff/anchorclock.toml``). The results are listed below.
    * - ``reset_unknowns``
      - 0
      - 0
-   * - ``failures`` (of 63 cases)
+   * - ``failures`` (of 69 cases)
      - 0
      - 0
    * - VCTRL at LOCKED over the sweep, tt (16 cases)
@@ -411,22 +414,43 @@ signoff/anchorclock.toml``). The results are listed below.
    * - LOCKED low and lost flag set after REF stops
      - 100 ns
      - 200 ns
-   * - Wall time of the bench in the sign-off run
-     - 5 minutes
+   * - CAL_FAIL read after START in lock on an unreachable band
+     - 4,004 cycles
+     - 4,000 to 4,008 cycles
+   * - count sum after five two-edge gaps, after one four-edge gap
+     - 3, 2
+     -
+   * - LOL after the tank moves one count a window short
+     - 4.0 windows
+     - 16 windows
+   * - CPU time of the run (user and system)
+     - 126 s
      -
 
 The lock-time entry gives ``lock_us = 16.150`` at tt, slow and fast, from
 ``python3 benches/logic.py lock-time --table
-tests/cases/band_table_CORNER.csv --params tests/cases/loop_params_CORNER.json``.
+tests/cases/band_table_CORNER.csv --params tests/cases/loop_params_CORNER.json``
+(about 4 s of CPU time each, at commit b29baac).
 The loop settles within the first window after HOLD is released at each
 corner, so the lock time is set by the start-up wait, the search and the lock
 windows.
 
-With ``tests/faults/logic_no_neighbour.patch`` applied to a copy, the same
-bench gives ``failures = 4`` in the sign-off run at commit 05f5987. The
+With ``tests/faults/logic_no_neighbour.patch`` applied to a copy of commit
+b29baac, the bench (``python3 benches/logic.py`` in that copy) gives
+``failures = 4`` of 69. The
 three ``target_above_band0`` cases return the failure code only after
-40.12 µs, and one slow sweep point locks at 0.803 V.
+40.12 µs, and one slow sweep point (6.33 GHz) locks at 0.803 V.
 
-The RTL synthesizes with ``yosys -p "read_slang rtl/*.sv; synth -top
-anchorclock_logic"`` to 1,343 generic cells and 211 flip-flops with no latch,
-and passes ``verilator --lint-only -Wall`` with the file-name check off.
+The six cases added with this revision were also run on the RTL before it,
+with the same bench. The two START cases read LOCKED four cycles after START
+and never see CAL_FAIL, and each shows LOCKED and OE high for one cycle under
+HOLD. Both gap cases drop LOCKED and OE and set LOL, and the TARGET rewrite
+ends in CAL_FAIL on band 0. The slip case passes there as well, with LOL after
+2.0 windows. The reset testbench of the earlier revision gives
+``reset_unknowns = 0`` on a copy with ``logic_state_no_reset.patch`` applied,
+where the present one gives 3.
+
+The RTL synthesizes with ``make rtl`` (``yosys -p "read_slang rtl/*.sv; synth
+-top anchorclock_logic"``) to 1,482 generic cells and 283 flip-flops with no
+latch, against 1,343 cells and 211 flip-flops before the sliding loss-of-lock
+check and the sequencer's copy of TARGET were added. The RTL passes ``verilator --lint-only -Wall`` with the file-name check off.
