@@ -1,4 +1,4 @@
-vctrl: capacitance on the VCTRL node at both ends of the window
+vctrl: capacitance on the VCTRL node across the window
 * ============================================================================
 * vctrl.spice        VCTRL node load, oscillator running
 * ============================================================================
@@ -41,12 +41,20 @@ vam   src  vctrl 0
 
 .control
 set num_threads=1
-foreach ends 0.35 0.80
-  if $ends < 0.5
+
+* The mid point steps across 0.575 V, as the model bench does.
+foreach point 0.35 0.575 0.80
+  if $point = 0.35
     alterparam vstart=0.35
     alterparam vstep=0.02
     let dv = 0.02
-  else
+  end
+  if $point = 0.575
+    alterparam vstart=0.565
+    alterparam vstep=0.02
+    let dv = 0.02
+  end
+  if $point = 0.80
     alterparam vstart=0.80
     alterparam vstep=-0.02
     let dv = -0.02
@@ -60,9 +68,13 @@ foreach ends 0.35 0.80
   meas tran qa find q at=ta
   meas tran qb find q at=tb
   let cload = (qb - qa) / dv * 1e15
-  if $ends < 0.5
+  if $point = 0.35
     set clow = "$&cload"
-  else
+  end
+  if $point = 0.575
+    set cmid = "$&cload"
+  end
+  if $point = 0.80
     set chigh = "$&cload"
   end
 end
@@ -71,6 +83,11 @@ end
 if $clow > 100
   if $clow < 5000
     echo "cload_low_ff = $clow"
+  end
+end
+if $cmid > 100
+  if $cmid < 5000
+    echo "cload_mid_ff = $cmid"
   end
 end
 if $chigh > 100
