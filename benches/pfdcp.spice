@@ -13,8 +13,8 @@ pfdcp static phase error of detector, pump and filter
 * the VCTRL of the case, from the table in the control section, and a corner
 * that the table does not hold gets no figures. At tt, mid-window and ICP
 * code 1 the running tank gave 5.9 ps where a 998 fF stand-in gave 4.6 ps
-* (slow 1.8 and 1.2 ps at 909 fF), and that one case cost more CPU time than
-* all the others together.
+* (slow 1.8 and 1.2 ps at 909 fF), and that case alone took about 40 % of
+* the bench's CPU time.
 *
 * div4 starts from a set state, so FB first rises near 2.5 ns in every run.
 * The detector flops take about 1 ns to precharge after HOLD falls, and the
@@ -116,7 +116,7 @@ set fbcase = "$&f0"
 let supply = v(vdd)[0]
 set supply = "$&supply"
 
-let row = -1
+let entry = -1
 let column = 0
 while column < length(tmos)
   let hit = 1
@@ -136,12 +136,12 @@ while column < length(tmos)
     let hit = 0
   end
   if hit = 1
-    let row = column
+    let entry = column
   end
   let column = column + 1
 end
-set row = "$&row"
-if $row < 0
+set entry = "$&entry"
+if $entry < 0
   set ok = 0
   echo the load table holds no column for this corner
 end
@@ -190,13 +190,13 @@ if $ok = 1
       set vbit1 = "$&vbit1"
       let cload = 0
       if $point = 0.35
-        let cload = tlow[$row]*1e-15
+        let cload = tlow[$entry]*1e-15
       end
       if $point = 0.575
-        let cload = tmid[$row]*1e-15
+        let cload = tmid[$entry]*1e-15
       end
       if $point = 0.80
-        let cload = thigh[$row]*1e-15
+        let cload = thigh[$entry]*1e-15
       end
       if cload = 0
         set ok = 0
@@ -309,7 +309,7 @@ if $slopes = 0
   set ok = 0
 end
 if $ok = 1
-  let cload = tmid[$row]*1e-15
+  let cload = tmid[$entry]*1e-15
   set cload = "$&cload"
   foreach ahead 300e-12 1e-9
     let tl0 = $fbcase + $ahead - 15e-12

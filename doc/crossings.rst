@@ -168,21 +168,29 @@ what the bench measures.
      - --
      - 150.4
    * - pfdcp, phase_error_ps (nominal)
-     - 20.3
-     - 19.5
-     - 22.1
-     - 13.6
-     - 25.5
-     - 16.0
-     - 23.9
+     - 18.8
+     - 17.7
+     - 20.9
+     - 12.3
+     - 23.5
+     - --
+     - --
    * - pfdcp, lead_error_ps (nominal)
-     - -8.3
-     - -7.1
-     - 5.9
-     - -11.1
-     - -11.4
-     - -8.2
-     - 7.1
+     - -7.2
+     - -7.7
+     - 6.2
+     - -11.3
+     - -9.8
+     - --
+     - --
+   * - pfdcp, reset_pulse_ps
+     - 163.0
+     - 232.8
+     - 120.4
+     - 218.8
+     - 155.5
+     - --
+     - --
    * - starthold, vctrl_ns
      - 766
      - 952
@@ -201,7 +209,15 @@ what the bench measures.
      - 29.0
 
 The vco figures are from the oscillator with the low-impedance varactor
-bias. The start-up figures are from the oscillator before that change, and
+bias. The pfdcp figures are from the bench that loads VCTRL with the vctrl
+bench's load at each condition, in runs ``build/after_C`` of
+``signoff sim signoff/anchorclock.toml pfdcp --corner C --samples 0``, with
+``--at temp`` and ``--at vdd`` for the crossings (``after_sscold`` and
+``after_ffhot``). Its
+load table has no column for the two passive crossings, so it prints
+nothing there. The reset pulse at slow and at ss cold is longer than the
+120 to 200 ps planned, and the static phase error there is no larger than
+at tt. The start-up figures are from the oscillator before that change, and
 the vco bench's -40 C and 125 C rows at 1.14 V are run by signoff at every
 corner.
 
