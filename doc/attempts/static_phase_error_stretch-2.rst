@@ -5,7 +5,7 @@ static_phase_error_stretch, attempt 2: pump bench with the measured load
 Change
 ======
 
-The circuits are those of attempt 1. The ``pfdcp`` bench loads VCTRL with
+The circuits are those of commit fc11502. The ``pfdcp`` bench loads VCTRL with
 the load that the ``vctrl`` bench measures with the tank running, at the
 corner and at the VCTRL of each case (1227, 996 and 689 fF at 0.35, 0.575
 and 0.80 V at tt), where it had used 649, 742 and 834 fF at every corner.
