@@ -73,8 +73,9 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * A point counts only when the tank amplitude in the last window is above
 * the floor and within the settling tolerance of the window before, and CK
-* crosses 0.2 and 0.8 VDD on every tank cycle of the last window. Other
-* points keep the marker and add to dead_points.
+* rises through 0.8 VDD and falls through 0.2 VDD exactly once a tank cycle
+* over the timed cycles. Other points keep the marker and add to
+* dead_points.
 let marker    = -1
 let amp_floor = 0.4          ; V, differential peak
 let settle    = 0.05         ; last window against the one before
@@ -173,11 +174,13 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   meas tran ckmax max v(ck)     from=$&const.t_late to=$&const.t_end
   meas tran ckmin min v(ck)     from=$&const.t_late to=$&const.t_end
 
-  * edge counts from the samples
+  * tank rises from the samples
   * Each count is the number of sample pairs where a level is first passed.
   let np     = length(time)
-  let after  = time[1,np-1] ge const.t_early
-  let late   = time[1,np-1] ge const.t_late
+  let tpair  = time[1,np-1]
+  let idx    = vector(np-1)
+  let big    = 10*np
+  let after  = tpair ge const.t_early
   let pos    = vdiff gt 0
   let ckup   = v(ck) gt 0.8*vsup
   let ckdown = v(ck) lt 0.2*vsup
@@ -185,11 +188,8 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   let ckrise = (ckup[1,np-1] - ckup[0,np-2]) gt 0.5
   let ckfall = (ckdown[1,np-1] - ckdown[0,np-2]) gt 0.5
   let n_timed = mean(rises*after)*(np-1)
-  let n_tank  = mean(rises*late)*(np-1)
-  let n_up    = mean(ckrise*late)*(np-1)
-  let n_down  = mean(ckfall*late)*(np-1)
 
-  * acceptance
+  * settled amplitude
   let good = 1
   if a_late < const.amp_floor
     let good = 0
@@ -197,27 +197,56 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   if abs(a_late - a_early) > const.settle*a_early
     let good = 0
   end
-  if n_tank < 2.5
-    let good = 0
-  end
-  if abs(n_up - n_tank) > 1.5
-    let good = 0
-  end
-  if abs(n_down - n_tank) > 1.5
+  if n_timed < 4.5
     let good = 0
   end
 
   * frequency over whole cycles after t_early
   * The first crossing the sample count sees may be interpolated to just
   * before t_early, so one cycle fewer is timed than counted.
-  let fnow = const.marker
+  let fnow   = const.marker
+  let ftimed = const.marker
+  let n_up   = const.marker
+  let n_down = const.marker
+  let cycles = 0
   if good > 0.5
     let last = n_timed - 1
     meas tran t_first when v(tp)=v(tn) rise=1 td=$&const.t_early
     meas tran t_last  when v(tp)=v(tn) rise=$&last td=$&const.t_early
-    let fnow = (last - 1)/(t_last - t_first)/1e9
+    let cycles = last - 1
+    let period = (t_last - t_first)/cycles
+    let ftimed = 1/period/1e9
+
+    * CK edges over exactly the timed cycles
+    * The window is shifted to start half a cycle before a CK edge, so no
+    * edge sits on its ends where one sample decides whether it counts.
+    foreach edge rise fall
+      let mask  = ck$edge
+      let first = vecmin(idx + big*((mask & (tpair ge t_first)) lt 0.5))
+      let edges = const.marker
+      if first < np - 1.5
+        let w_start = tpair[first] - period/2
+        while w_start > t_first
+          let w_start = w_start - period
+        end
+        let w_stop = w_start + cycles*period
+        let edges  = mean(mask & (tpair ge w_start) & (tpair lt w_stop))*(np-1)
+      end
+      let ck_$edge = edges
+    end
+    let n_up   = ck_rise
+    let n_down = ck_fall
+    if abs(n_up - cycles) > 0.5
+      let good = 0
+    end
+    if abs(n_down - cycles) > 0.5
+      let good = 0
+    end
   end
-  echo "point band $&const.code vctrl $&const.vc at $&tnow C: $&fnow GHz, $&a_late V after $&a_early V, CK $&ckmin to $&ckmax V, counted $&good"
+  if good > 0.5
+    let fnow = ftimed
+  end
+  echo "point band $&const.code vctrl $&const.vc at $&tnow C: $&ftimed GHz, $&a_late V after $&a_early V, CK $&ckmin to $&ckmax V, CK rises $&n_up falls $&n_down in $&cycles cycles, counted $&good"
 
   set gstr = "$&good"
   set fstr = "$&fnow"
