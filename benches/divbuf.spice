@@ -2,21 +2,14 @@ divbuf: 3.2 GHz output duty cycle through the divider chain and output mux
 * ============================================================================
 * divbuf.spice        CLKOUT duty cycle and rate on every tap
 * ============================================================================
-* The tank is a differential sine through 400 ohm a side at the least tank
-* amplitude over the corners (0.82 V peak differential at the slow corner).
 * SEL comes from a logic flop, 50 ps edges through 1 kohm.
 .param fin  = 6.4g
-.param amp  = 0.41
-.param vcm  = 0.72
 .param per  = {1/fin}
 
 vdd    vdd    0  {vdd}
 
-* tank source
-vtp    tankp  0  sin({vcm} {amp} {fin} 0 0 0)
-vtn    tankn  0  sin({vcm} {amp} {fin} 0 0 180)
-rtp    tankp  tp 400
-rtn    tankn  tn 400
+* tank drive
+.include $ROOT/benches/tank_drive.spice
 cwtp   tp     0  6f
 cwtn   tn     0  6f
 
@@ -49,11 +42,49 @@ set num_threads=1
 * point can fail to converge with the dividers at mid-rail. Each tap is
 * applied within 1.5 D8 periods of its SEL edge, so every window starts
 * two D8 periods after the edge.
-let per   = 1/6.4e9
-let tstep = per/100
-let tstop = 120*per
-tran $&tstep $&tstop 0 $&tstep uic
-linearize v(clkout) v(xdiv.ck) v(d2) v(d4) v(d8) v(vdd)
+let per     = 1/6.4e9
+let tstep   = per/100
+let tstop   = 120*per
+let gain    = 1.085
+let tries   = 0
+let matched = 0
+
+* The tank drive gain is rescaled until tp-tn holds from 1.5 % below to
+* 0.5 % above the table's amplitude from 24 tank periods on, in three runs
+* at most.
+while tries lt 3
+  set gainstr = "$&const.gain"
+  alterparam tank_gain = $gainstr
+  reset
+  setplot const
+  let tries = tries + 1
+  tran $&tstep $&tstop 0 $&tstep uic
+  linearize v(clkout) v(xdiv.ck) v(d2) v(d4) v(d8) v(vdd) v(tp) v(tn) v(tank_target) v(tank_known)
+  let vd     = v(tp)[24*100,120*100-1] - v(tn)[24*100,120*100-1]
+  let amp    = (vecmax(vd) - vecmin(vd))/2
+  let target = v(tank_target)[0]
+  if v(tank_known)[0] lt 0.5
+    echo "the tank table holds no amplitude for this process, supply and temperature"
+    setplot const
+    break
+  end
+  let ratio = amp/target
+  echo "drive gain $gainstr: $&amp V at tp-tn for $&target V"
+  if (ratio ge 0.985) & (ratio le 1.005)
+    let const.matched = 1
+    break
+  end
+  set ratiostr = "$&ratio"
+  setplot const
+  let gain = gain*0.995/$ratiostr
+  destroy all
+end
+if const.matched eq 0
+  echo "the drive amplitude was not matched, no figures"
+end
+if const.matched gt 0
+let tank_amp_v = amp
+echo "tank_amp_v = $&tank_amp_v"
 
 let vcc = v(vdd)[0]
 let vh  = 0.5*vcc
@@ -178,6 +209,7 @@ if ok
   end
 else
   echo "CLKOUT missed its edge count or swing on a tap, no duty cycle"
+end
 end
 .endc
 .end

@@ -198,6 +198,70 @@ def worst(values):
 
 
 # -----------------------------------------------------------------------------
+# Divider range on a frequency grid
+# -----------------------------------------------------------------------------
+
+DIVIDE_STATES = ("divides", "fails", "undecided")
+
+
+def divide_range(grid, points, centre):
+    """Ends of the unbroken run of dividing grid points that holds centre.
+
+    grid is every frequency of the grid; points maps the frequencies that
+    were run to one of DIVIDE_STATES. Each side is walked outward from
+    centre up to its first point that does not divide. Returns (low, high,
+    low_at_end, high_at_end), where an end is None when that side met an
+    undecided point and a flag is true where the run reached the grid's own
+    end. Returns None when centre itself does not divide.
+    """
+    grid = [float(value) for value in grid]
+    if len(grid) < 2 or any(b <= a for a, b in zip(grid, grid[1:])):
+        raise MeasureError("the grid must hold two or more rising frequencies")
+    if not all(math.isfinite(value) for value in grid):
+        raise MeasureError("a grid frequency is not finite")
+    states = {}
+    for frequency, state in points.items():
+        frequency = float(frequency)
+        if state not in DIVIDE_STATES:
+            raise MeasureError(f"unknown state {state!r} at {frequency:g}")
+        matches = [value for value in grid if math.isclose(value, frequency, rel_tol=1e-9)]
+        if not matches:
+            raise MeasureError(f"{frequency:g} is not on the grid")
+        states[matches[0]] = state
+    middle = [value for value in grid if math.isclose(value, float(centre), rel_tol=1e-9)]
+    if not middle:
+        raise MeasureError(f"the centre {centre:g} is not on the grid")
+    start = grid.index(middle[0])
+    if grid[start] not in states:
+        raise MeasureError("the centre was not run")
+    if states[grid[start]] != "divides":
+        return None
+
+    ends = []
+    for step in (-1, 1):
+        index = start
+        end, at_end = grid[start], False
+        while True:
+            index += step
+            if index < 0 or index >= len(grid):
+                at_end = True
+                break
+            state = states.get(grid[index])
+            if state is None:
+                raise MeasureError(f"{grid[index]:g} was not run, though its neighbour divides")
+            if state == "fails":
+                break
+            if state == "undecided":
+                end = None
+                break
+            end = grid[index]
+        ends.append((end, at_end))
+
+    (low, low_at_end), (high, high_at_end) = ends
+    return low, high, low_at_end, high_at_end
+
+
+# -----------------------------------------------------------------------------
 # Power
 # -----------------------------------------------------------------------------
 

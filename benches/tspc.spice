@@ -2,11 +2,7 @@ tspc: divider chain range on a frequency grid, and self-oscillation
 * ============================================================================
 * tspc.spice          divider chain input range and self-oscillation
 * ============================================================================
-* The tank is a differential sine through 400 ohm a side at the least tank
-* amplitude over the corners (0.82 V peak differential at the slow corner).
 .param fin   = 6.4g
-.param amp   = 0.41
-.param vcm   = 0.72
 .param level = 0
 
 vdd    vdd    0  {vdd}
@@ -14,12 +10,7 @@ vdd    vdd    0  {vdd}
 * ----------------------------------------------------------------------------
 * Divider chain driven as from the tank
 * ----------------------------------------------------------------------------
-
-* tank source
-vtp    tankp  0  sin({vcm} {amp} {fin} 0 0 0)
-vtn    tankn  0  sin({vcm} {amp} {fin} 0 0 180)
-rtp    tankp  tp 400
-rtn    tankn  tn 400
+.include $ROOT/benches/tank_drive.spice
 cwtp   tp     0  6f
 cwtn   tn     0  6f
 
@@ -57,114 +48,158 @@ set num_threads=1
 * Frequency grid
 * ============================================================================
 * The grid is walked outward from 6.4 GHz, first up and then down (the 0
-* marks the turn), and each side stops at its first failing point. A point
-* runs at 50 steps an input period from a cold start. It settles for 8
-* periods or 2.5 ns, whichever is longer, because the tank buffer takes up
-* to 1.7 ns at slow to reach full swing from its cold bias. It then judges a
-* window of three D8 periods placed by the next D8 rising edge.
-let side    = 1
-let stopped = 0
-let broken  = 0
-let centre  = 0
-let f_pass_hi = 0
-let f_pass_lo = 0
-let f_fail_hi = 0
-let f_fail_lo = 0
+* marks the turn), and each side stops at its first point that does not
+* divide. The grid is fine from 5.8 to 7.0 GHz only. A point runs at 50 steps
+* an input period from a cold start. It settles for 8 periods or 2.5 ns,
+* whichever is longer, because the tank buffer takes up to 1.7 ns at slow to
+* reach full swing from its cold bias. It then judges a window of three D8
+* periods placed by the next D8 rising edge.
+echo "tspc grid GHz: 1 2.5 4 5 5.4 5.8 6 6.4 6.6 6.8 7 7.5 8.5 10 12"
+let side     = 1
+let stopped  = 0
+let unknown  = 0
+let gain     = 1.085
+let gain_centre = gain
+let tank_amp = 0
+let amp_low  = 0.985
+let amp_high = 1.005
 
-foreach fpoint 6.4e9 6.6e9 7.0e9 8.0e9 10e9 12e9 0 5.8e9 1.0e9
+foreach fpoint 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 5.0e9 4.0e9 2.5e9 1.0e9
   if $fpoint eq 0
     let const.side    = -1
-    let const.stopped = 1 - const.centre
+    let const.stopped = const.unknown
+    let const.gain    = const.gain_centre
     continue
   end
   if const.stopped
     continue
   end
+  let fghz = $fpoint/1e9
+  set fghzstr = "$&fghz"
 
-  * one point, cold start
-  alterparam fin = $fpoint
-  alterparam level = 0
-  reset
-  let per    = 1/$fpoint
-  let settle = 8
-  if 2.5e-9/per gt settle
-    let settle = ceil(2.5e-9/per)
-  end
-  let tstep = per/50
-  let tstop = (settle + 35)*per
-  set settlestr = "$&settle"
-  set tstepstr = "$&tstep"
-  set tstopstr = "$&tstop"
-  setplot const
-  tran $tstepstr $tstopstr 0 $tstepstr uic
-
-  * a run that stops early leaves the range undecided
-  let tlast = time[length(time)-1]
-  if tlast lt 0.999*$tstopstr
-    echo "point $fpoint Hz: run stopped at $&tlast s"
+  * tank drive gain, rescaled until tp-tn holds the table's amplitude
+  * The amplitude must lie from 1.5 % below to 0.5 % above it, on the side
+  * that makes division harder, within three runs. A point whose amplitude
+  * is still off is undecided.
+  * The rescaled run is reached through the else branch, because continue
+  * inside this while goes on with the next foreach point.
+  let tries   = 0
+  let state   = 2
+  while tries lt 3
+    set gainstr = "$&const.gain"
+    alterparam fin = $fpoint
+    alterparam tank_gain = $gainstr
+    alterparam level = 0
+    reset
+    let per    = 1/$fpoint
+    let settle = 8
+    if 2.5e-9/per gt settle
+      let settle = ceil(2.5e-9/per)
+    end
+    let tstep = per/50
+    let tstop = (settle + 35)*per
+    set settlestr = "$&settle"
+    set tstepstr = "$&tstep"
+    set tstopstr = "$&tstop"
     setplot const
-    let broken  = 1
-    let stopped = 1
-    destroy all
-    continue
+    let tries = tries + 1
+    tran $tstepstr $tstopstr 0 $tstepstr uic
+
+    * a run that stops early leaves the point undecided
+    let tlast = time[length(time)-1]
+    if tlast lt 0.999*$tstopstr
+      echo "point $fpoint Hz: run stopped at $&tlast s"
+      destroy all
+      break
+    end
+    linearize v(d2) v(d4) v(d8) v(vdd) v(tp) v(tn) v(tank_target) v(tank_known)
+    let vsup = v(vdd)[0]
+    let n0   = 50*$settlestr
+    let nx   = length(v(d8)) - 1 - n0
+
+    * drive amplitude after the settling time
+    let target = v(tank_target)[0]
+    let vd     = v(tp)[n0,n0+nx] - v(tn)[n0,n0+nx]
+    let amp    = (vecmax(vd) - vecmin(vd))/2
+    if v(tank_known)[0] lt 0.5
+      echo "the tank table holds no amplitude for this process, supply and temperature, so the grid is not run"
+      set ampstr = "0"
+      setplot const
+      let unknown = 1
+      let stopped = 1
+      destroy all
+      break
+    end
+    let ratio = amp/target
+    echo "point $fpoint Hz: drive gain $gainstr, $&amp V at tp-tn for $&target V"
+    set ampstr = "$&amp"
+    set ratiostr = "$&ratio"
+    if (ratio lt const.amp_low) | (ratio gt const.amp_high)
+      setplot const
+      let gain = gain*0.995/$ratiostr
+      destroy all
+    else
+
+      * window of three D8 periods, from half an input period after the 1st D8
+      * rise through mid-supply to as long after the 4th. The offset keeps the
+      * window's ends off the D8 edges, which at low frequency cross 50 % and
+      * 80 % within one sample.
+      let idx = vector(nx)
+      let big = 10*nx
+      let x  = v(d8)[n0,n0+nx]
+      let md = x gt 0.5*vsup
+      let rm = (md[1,nx] - md[0,nx-1]) lt 0.5
+      let e1 = vecmin(idx + big*rm)
+      let e2 = vecmin(idx + big*(rm | (idx le e1)))
+      let e3 = vecmin(idx + big*(rm | (idx le e2)))
+      let e4 = vecmin(idx + big*(rm | (idx le e3)))
+      let inside = (idx gt e1 + 25) & (idx le e4 + 25)
+      let span   = (e4 - e1)/50
+
+      * full-swing edges: rises through 80 % and falls through 20 % of the
+      * supply, counted between uniform samples inside the window
+      foreach tap d2 d4 d8
+        let x  = v($tap)[n0,n0+nx]
+        let hi = x gt 0.8*vsup
+        let lo = x lt 0.2*vsup
+        let rh = (hi[1,nx] - hi[0,nx-1]) gt 0.5
+        let rl = (lo[1,nx] - lo[0,nx-1]) gt 0.5
+        let rise_$tap = mean(rh & inside)*nx
+        let fall_$tap = mean(rl & inside)*nx
+      end
+      let ok = (e4 lt big) & (abs(span - 24) lt 0.5)
+      let ok = ok & (rise_d2 eq 12) & (fall_d2 eq 12)
+      let ok = ok & (rise_d4 eq 6) & (fall_d4 eq 6)
+      let ok = ok & (rise_d8 eq 3) & (fall_d8 eq 3)
+      echo "point $fpoint Hz: window $&span periods, rises $&rise_d2 $&rise_d4 $&rise_d8, falls $&fall_d2 $&fall_d4 $&fall_d8, divides $&ok"
+      set okstr = "$&ok"
+      setplot const
+      let state   = 1 - $okstr
+      destroy all
+      break
+    end
   end
-  linearize v(d2) v(d4) v(d8) v(vdd)
-  let vsup = v(vdd)[0]
-  let n0   = 50*$settlestr
-  let nx   = length(v(d8)) - 1 - n0
-  let idx  = vector(nx)
-  let big  = 10*nx
 
-  * window of three D8 periods, from half an input period after the 1st D8
-  * rise through mid-supply to as long after the 4th. The offset keeps the
-  * window's ends off the D8 edges, which at low frequency cross 50 % and
-  * 80 % within one sample.
-  let x  = v(d8)[n0,n0+nx]
-  let md = x gt 0.5*vsup
-  let rm = (md[1,nx] - md[0,nx-1]) lt 0.5
-  let e1 = vecmin(idx + big*rm)
-  let e2 = vecmin(idx + big*(rm | (idx le e1)))
-  let e3 = vecmin(idx + big*(rm | (idx le e2)))
-  let e4 = vecmin(idx + big*(rm | (idx le e3)))
-  let inside = (idx gt e1 + 25) & (idx le e4 + 25)
-  let span   = (e4 - e1)/50
-
-  * full-swing edges: rises through 80 % and falls through 20 % of the
-  * supply, counted between uniform samples inside the window
-  foreach tap d2 d4 d8
-    let x  = v($tap)[n0,n0+nx]
-    let hi = x gt 0.8*vsup
-    let lo = x lt 0.2*vsup
-    let rh = (hi[1,nx] - hi[0,nx-1]) gt 0.5
-    let rl = (lo[1,nx] - lo[0,nx-1]) gt 0.5
-    let rise_$tap = mean(rh & inside)*nx
-    let fall_$tap = mean(rl & inside)*nx
-  end
-  let ok = (e4 lt big) & (abs(span - 24) lt 0.5)
-  let ok = ok & (rise_d2 eq 12) & (fall_d2 eq 12)
-  let ok = ok & (rise_d4 eq 6) & (fall_d4 eq 6)
-  let ok = ok & (rise_d8 eq 3) & (fall_d8 eq 3)
-  echo "point $fpoint Hz: window $&span periods, rises $&rise_d2 $&rise_d4 $&rise_d8, falls $&fall_d2 $&fall_d4 $&fall_d8, divides $&ok"
-  set okstr = "$&ok"
-
-  * record, and stop this side at its first failure
+  * record, and stop this side at its first point that does not divide
   setplot const
-  if $okstr
-    if side gt 0
-      let f_pass_hi = $fpoint
-      let centre = 1
-    else
-      let f_pass_lo = $fpoint
+  if state eq 0
+    echo "tspc point $fghzstr GHz: divides"
+  end
+  if state eq 1
+    echo "tspc point $fghzstr GHz: fails"
+  end
+  if state eq 2
+    echo "tspc point $fghzstr GHz: undecided"
+  end
+  if $fpoint eq 6.4e9
+    let gain_centre = gain
+    if state lt 2
+      let tank_amp = $ampstr
     end
-  else
-    if side gt 0
-      let f_fail_hi = $fpoint
-    else
-      let f_fail_lo = $fpoint
-    end
+  end
+  if state gt 0
     let stopped = 1
   end
-  destroy all
 end
 
 * ============================================================================
@@ -174,7 +209,7 @@ end
 * full swing, and that level is then run for 12 ns. The frequency is the
 * mean period of Q between its first and last rise in the last 10 ns,
 * referred to the input (twice the Q frequency).
-alterparam amp = 0
+alterparam tank_gain = 0
 let best_level = 0
 let best_count = 0
 foreach fraction 0.5 0.55 0.6 0.65
@@ -239,31 +274,9 @@ end
 * ============================================================================
 * Figures
 * ============================================================================
-* An edge is printed only between a passing and a failing grid point. Where
-* a side passed to the end of the grid, the last point is printed as a bound.
-if centre eq 0
-  echo "6.4 GHz is not divided, so no range is printed"
-end
-if broken eq 0
-  if (centre eq 1) & (f_fail_hi gt 0)
-    let f_max_ghz = f_pass_hi/1e9
-    echo "f_max_ghz = $&f_max_ghz"
-  end
-  if (centre eq 1) & (f_fail_hi eq 0)
-    let f_max_above_ghz = f_pass_hi/1e9
-    echo "f_max_above_ghz = $&f_max_above_ghz"
-  end
-  if (centre eq 1) & (f_fail_lo gt 0)
-    let f_min_ghz = f_pass_lo/1e9
-    if f_pass_lo eq 0
-      let f_min_ghz = 6.4
-    end
-    echo "f_min_ghz = $&f_min_ghz"
-  end
-  if (centre eq 1) & (f_fail_lo eq 0)
-    let f_min_below_ghz = f_pass_lo/1e9
-    echo "f_min_below_ghz = $&f_min_below_ghz"
-  end
+* The range ends are printed by tspc_range.py from the tspc point lines.
+if tank_amp gt 0
+  echo "tank_amp_v = $&tank_amp"
 end
 if self_found
   let self_ghz = self_freq/1e9

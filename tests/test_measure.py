@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
 import measure  # noqa: E402
+import tspc_range  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -167,6 +168,85 @@ def test_power_window_outside_fails():
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasureError):
         measure.mean_power(t, -np.ones_like(t), 1.2, 5e-9, 20e-9)
+
+
+# divider range
+
+GRID = [1.0, 2.5, 4.0, 5.0, 5.4, 5.8, 6.0, 6.4, 6.6, 6.8, 7.0, 7.5, 8.5, 10.0, 12.0]
+
+
+def divide_map(passing, failing=(), undecided=()):
+    points = {value: "divides" for value in passing}
+    points.update({value: "fails" for value in failing})
+    points.update({value: "undecided" for value in undecided})
+    return points
+
+
+def test_divide_range_known_edges():
+    points = divide_map([5.8, 6.0, 6.4, 6.6, 6.8], failing=[5.4, 7.0])
+    assert measure.divide_range(GRID, points, 6.4) == (5.8, 6.8, False, False)
+
+
+def test_divide_range_hole_at_centre_gives_nothing():
+    points = divide_map([1.0, 2.5, 4.0, 5.0, 5.4, 5.8, 6.0, 6.6, 6.8], failing=[6.4])
+    assert measure.divide_range(GRID, points, 6.4) is None
+    text = "tspc grid GHz: " + " ".join(f"{value:g}" for value in GRID) + "\n"
+    text += "".join(f"tspc point {value:g} GHz: {state}\n" for value, state in points.items())
+    assert not [line for line in tspc_range.figures(text) if "=" in line]
+
+
+def test_divide_range_stops_at_a_hole_below_centre():
+    points = divide_map([1.0, 2.5, 4.0, 5.0, 5.8, 6.0, 6.4, 6.6, 6.8, 7.0, 7.5], failing=[5.4, 8.5])
+    assert measure.divide_range(GRID, points, 6.4) == (5.8, 7.5, False, False)
+
+
+def test_divide_range_to_both_grid_ends():
+    points = divide_map(GRID)
+    assert measure.divide_range(GRID, points, 6.4) == (1.0, 12.0, True, True)
+    text = "tspc grid GHz: " + " ".join(f"{value:g}" for value in GRID) + "\n"
+    text += "".join(f"tspc point {value:g} GHz: divides\n" for value in reversed(GRID))
+    lines = tspc_range.figures(text)
+    assert "f_min_ghz = 1" in lines and "f_max_ghz = 12" in lines
+    assert sum("not an edge" in line for line in lines) == 2
+
+
+def test_divide_range_undecided_side_gives_no_end():
+    points = divide_map([5.8, 6.0, 6.4, 6.6], failing=[5.4], undecided=[6.8])
+    assert measure.divide_range(GRID, points, 6.4) == (5.8, None, False, False)
+
+
+def test_divide_range_refuses_bad_maps():
+    with pytest.raises(MeasureError):
+        measure.divide_range(GRID, divide_map([6.0, 6.4]), 6.4)
+    with pytest.raises(MeasureError):
+        measure.divide_range(GRID, divide_map([6.4, 6.5], failing=[6.0]), 6.4)
+    with pytest.raises(MeasureError):
+        measure.divide_range(GRID, {6.4: "maybe"}, 6.4)
+    with pytest.raises(MeasureError):
+        measure.divide_range(list(reversed(GRID)), divide_map(GRID), 6.4)
+    with pytest.raises(MeasureError):
+        measure.divide_range(GRID, divide_map([6.0], failing=[6.6]), 6.4)
+
+
+def test_range_log_garbled_or_missing_fails():
+    grid = "tspc grid GHz: " + " ".join(f"{value:g}" for value in GRID) + "\n"
+    with pytest.raises(MeasureError):
+        tspc_range.figures(grid + "tspc point 6.4 GHz: divides\ntspc point 6.6 GHz divides\n")
+    with pytest.raises(MeasureError):
+        tspc_range.figures(grid + "tspc point 6.4 GHz: divides\ntspc point 6.4 GHz: fails\n")
+    with pytest.raises(MeasureError):
+        tspc_range.figures("tspc point 6.4 GHz: fails\n")
+    with pytest.raises(MeasureError):
+        tspc_range.figures(grid)
+    with pytest.raises(MeasureError):
+        tspc_range.figures("tspc grid GHz: 5.8 six 7.0\ntspc point 5.8 GHz: fails\n")
+
+
+def test_range_script_fails_without_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert tspc_range.main() == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert tspc_range.main() == 1
 
 
 # files
