@@ -49,26 +49,27 @@ set num_threads=1
 * ============================================================================
 * The grid is walked outward from 6.4 GHz, first up and then down (the 0
 * marks the turn), and each side stops at its first point that does not
-* divide. The grid is fine from 5.8 to 7.0 GHz only. A point runs at 50 steps
+* divide. The lower side is run even where 6.4 GHz fails, for the log. The
+* grid is fine from 5.8 to 7.0 GHz only. A point runs at 50 steps
 * an input period from a cold start. It settles for 8 periods or 2.5 ns,
 * whichever is longer, because the tank buffer takes up to 1.7 ns at slow to
 * reach full swing from its cold bias. It then judges a window of three D8
 * periods placed by the next D8 rising edge.
 echo "tspc grid GHz: 1 2.5 4 5 5.4 5.8 6 6.4 6.6 6.8 7 7.5 8.5 10 12"
-let side     = 1
-let stopped  = 0
-let unknown  = 0
-let gain     = 1.085
+let stopped     = 0
+let unknown     = 0
+let gain        = 1.085
 let gain_centre = gain
-let tank_amp = 0
-let amp_low  = 0.985
-let amp_high = 1.005
+let fprev       = 6.4
+let tank_amp    = 0
+let amp_low     = 0.985
+let amp_high    = 1.005
 
 foreach fpoint 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 5.0e9 4.0e9 2.5e9 1.0e9
   if $fpoint eq 0
-    let const.side    = -1
     let const.stopped = const.unknown
     let const.gain    = const.gain_centre
+    let const.fprev   = 6.4
     continue
   end
   if const.stopped
@@ -76,6 +77,10 @@ foreach fpoint 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9
   end
   let fghz = $fpoint/1e9
   set fghzstr = "$&fghz"
+
+  * first gain from the last point's, moved along the slope seen at tt
+  let gain  = gain*(0.996 + 0.0141*fghz)/(0.996 + 0.0141*fprev)
+  let fprev = fghz
 
   * tank drive gain, rescaled until tp-tn holds the table's amplitude
   * The amplitude must lie from 1.5 % below to 0.5 % above it, on the side
@@ -193,6 +198,7 @@ foreach fpoint 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9
   end
   if $fpoint eq 6.4e9
     let gain_centre = gain
+let fprev    = 6.4
     if state lt 2
       let tank_amp = $ampstr
     end
@@ -274,7 +280,10 @@ end
 * ============================================================================
 * Figures
 * ============================================================================
-* The range ends are printed by tspc_range.py from the tspc point lines.
+* tspc_range.py prints the ends of the unbroken run of dividing points that
+* holds 6.4 GHz from the tspc point lines, and nothing where 6.4 GHz does
+* not divide. A run that reaches the end of the grid prints that end, marked
+* as the grid's end: a bound on the safe side, not an edge.
 if tank_amp gt 0
   echo "tank_amp_v = $&tank_amp"
 end

@@ -65,7 +65,8 @@ time, in this session's runs.
 
 The table gives each bench's figures at each condition. A dash means that
 the bench printed nothing for that figure, because the circuit did not do
-what the bench measures.
+what the bench measures. n.r. means that the bench was not rerun there
+after its last change.
 
 .. list-table::
    :header-rows: 1
@@ -135,30 +136,54 @@ what the bench measures.
      - 23.3
      - 31.1
      - 17.6
+   * - tspc, f_min_ghz
+     - 1.0 (grid end)
+     - --
+     - 1.0 (grid end)
+     - --
+     - 1.0 (grid end)
+     - n.r.
+     - n.r.
    * - tspc, f_max_ghz
-     - 8.0
+     - 7.5
      - --
      - 10
      - --
-     - 8.0
-     - --
-     - 10
+     - 8.5
+     - n.r.
+     - n.r.
    * - tspc, self_ghz
      - 1.96
      - 1.38
      - 3.14
      - --
      - 3.53
-     - 1.38
-     - 3.14
+     - n.r.
+     - n.r.
+   * - tspc, tank_amp_v
+     - 0.697
+     - 0.716
+     - 0.657
+     - 0.618
+     - 0.650
+     - n.r.
+     - n.r.
    * - divbuf, duty_pct (nominal)
-     - 46.4
-     - --
-     - 48.5
-     - --
-     - 46.1
+     - 46.2
      - --
      - 48.4
+     - --
+     - 46.1
+     - n.r.
+     - n.r.
+   * - divbuf, tank_amp_v
+     - 0.698
+     - 0.716
+     - 0.657
+     - 0.618
+     - 0.650
+     - n.r.
+     - n.r.
    * - outmux_runt, outmux_runt_ps
      - 136.8
      - --
@@ -203,7 +228,24 @@ what the bench measures.
 The vco figures are from the oscillator with the low-impedance varactor
 bias. The start-up figures are from the oscillator before that change, and
 the vco bench's -40 C and 125 C rows at 1.14 V are run by signoff at every
-corner.
+corner. The vco bench was rerun at tt, slow and fast (with their -40 C and
+125 C rows at 1.14 V) at commit 706fb85, where CK must rise and fall
+exactly once a tank cycle over the timed cycles. Its figures at the first
+five conditions did not move. The ss bcs and ff wcs columns of the vco
+rows are from the bench before that change.
+
+The tspc and divbuf rows are from runs at commit 278f2b8 or later, in which
+both benches drive tp and tn from ``benches/tank_drive.spice``. That source
+holds the least tank amplitude that the vco bench gives between 6.24 and
+6.56 GHz at the run's corner, supply and temperature, and each bench sets
+its gain until the amplitude it measures at tp-tn lies from 1.5 % below to
+0.5 % above it. The table of the include has no rows for the passive
+crossings, so the benches print no figure there. The earlier benches drove
+the chain through 400 ohm a side from 0.82 V peak differential, which left
+0.588 V at tp-tn at slow.
+
+A tspc range that reaches the end of the grid (1.0 or 12 GHz) is printed
+as that end. It is a bound on the safe side, not an edge of the divider.
 
 3 Cases that stop working
 =========================
@@ -211,14 +253,20 @@ corner.
 The cases below stop working inside the specified range. Each stands in
 ``signoff/pending``.
 
-- At ss, -40 C, 1.14 V the first TSPC stage divides 6.4 GHz by 3, so the
-  chain has no range there and the model bench's tuning runs see no
-  correct FB (``tspc_slow_cold``).
-- At slow and with ss devices and bcs passives, D2 does not swing fully at
-  6.4 GHz with the static-select output mux on it, so the tspc range,
-  divbuf and outmux_runt benches print nothing. With bcs passives the
-  select cannot leave D2 once chosen, because the slot needs D2 low. Both
-  wait for the retimed D2 tap of the divider chain.
+- At ss, -40 C, 1.14 V and the tank's 0.618 V, the first TSPC stage
+  divides 6.4 GHz by 2 (q1 3.200, D4 1.600 and D8 0.800 GHz over a 20 ns
+  run), but the D2 tap swings only from 0.66 to 1.19 V, so the tspc bench
+  fails 6.4 GHz and 6.0 GHz and prints no range. At 0.647 V the D2 tap
+  falls to 0.33 V, still above 20 % of the supply. The earlier statement
+  that the first stage divides by 3 came from the weaker source of the
+  earlier benches (``tspc_slow_cold``).
+- At slow, with the tank's 0.716 V, D2 falls below 20 % of the supply on
+  11 of 12 edges at 6.4 GHz (9 of 12 with the earlier source). The chain
+  divides with every edge at 6.0 and 5.8 GHz, and fails again at 5.4 GHz,
+  so the tspc bench prints no range there. divbuf gets 2 of 16 CLKOUT
+  rises on D2 at slow and none on any tap at ss, -40 C, 1.14 V. With bcs
+  passives the select cannot leave D2 once chosen, because the slot needs
+  D2 low. These cases wait for the retimed D2 tap of the divider chain.
 - At ff with wcs passives the bands near 6.4 GHz tune at 184 to
   1321 MHz/V, and the model gives a bandwidth of 1.3 to 7.4 MHz and a phase
   margin of 50.1 deg (``model`` bench). At ss with bcs passives the phase
