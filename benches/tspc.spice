@@ -51,10 +51,12 @@ set num_threads=1
 * marks the turn), and each side stops at its first point that does not
 * divide. The lower side is run even where 6.4 GHz fails, for the log. The
 * grid is fine from 5.8 to 7.0 GHz only. A point runs at 50 steps
-* an input period from a cold start. It settles for 8 periods or 2.5 ns,
-* whichever is longer, because the tank buffer takes up to 1.7 ns at slow to
-* reach full swing from its cold bias. It then judges a window of three D8
-* periods placed by the next D8 rising edge.
+* an input period from a cold start. It settles for 8 periods or 8 ns,
+* whichever is longer, because the D2 duty cycle drifts for that long after
+* a cold start at slow (3.75 ns at tt) while the buffer's self-bias settles.
+* Judged from 2.5 ns, slow failed 6.4 GHz on a D2 edge that a 20 ns run
+* gets right from 5 ns on. It then judges a window of three D8 periods
+* placed by the next D8 rising edge.
 echo "tspc grid GHz: 1 2.5 4 5 5.4 5.8 6 6.4 6.6 6.8 7 7.5 8.5 10 12"
 let stopped     = 0
 let unknown     = 0
@@ -98,8 +100,8 @@ foreach fpoint 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9
     reset
     let per    = 1/$fpoint
     let settle = 8
-    if 2.5e-9/per gt settle
-      let settle = ceil(2.5e-9/per)
+    if 8e-9/per gt settle
+      let settle = ceil(8e-9/per)
     end
     let tstep = per/50
     let tstop = (settle + 35)*per
