@@ -13,9 +13,9 @@ vdd    vdd    0  {vdd}
 cwtp   tp     0  6f
 cwtn   tn     0  6f
 
-* select, D2 then D4 at 56 periods, then D8 at 88 periods
-vsel0  sel0s  0  pwl(0 0 {56*per} 0 {56*per+50p} {vdd})
-vsel1  sel1s  0  pwl(0 0 {88*per} 0 {88*per+50p} {vdd})
+* select, D2 then D4 at 88 periods, then D8 at 120 periods
+vsel0  sel0s  0  pwl(0 0 {88*per} 0 {88*per+50p} {vdd})
+vsel1  sel1s  0  pwl(0 0 {120*per} 0 {120*per+50p} {vdd})
 rsel0  sel0s  sel0  1k
 rsel1  sel1s  sel1  1k
 cwsel0 sel0   0  2f
@@ -39,18 +39,20 @@ set num_threads=1
 * Run
 * ----------------------------------------------------------------------------
 * 100 steps a tank period. The run starts cold (uic) because the operating
-* point can fail to converge with the dividers at mid-rail. Each tap is
-* applied within 1.5 D8 periods of its SEL edge, so every window starts
-* two D8 periods after the edge.
+* point can fail to converge with the dividers at mid-rail. Nothing is
+* judged before 56 tank periods (8.75 ns), because the D2 duty cycle drifts
+* for about 9 ns after a cold start at slow while the buffer's self-bias
+* settles. Each tap is applied within 1.5 D8 periods of its SEL edge, so
+* every window starts two D8 periods after the edge.
 let per     = 1/6.4e9
 let tstep   = per/100
-let tstop   = 120*per
+let tstop   = 152*per
 let gain    = 1.085
 let tries   = 0
 let matched = 0
 
 * The tank drive gain is rescaled until tp-tn holds from 1.5 % below to
-* 0.5 % above the table's amplitude from 24 tank periods on, in three runs
+* 0.5 % above the table's amplitude from 56 tank periods on, in three runs
 * at most.
 while tries lt 3
   set gainstr = "$&const.gain"
@@ -60,7 +62,7 @@ while tries lt 3
   let tries = tries + 1
   tran $&tstep $&tstop 0 $&tstep uic
   linearize v(clkout) v(xdiv.ck) v(d2) v(d4) v(d8) v(vdd) v(tp) v(tn) v(tank_target) v(tank_known)
-  let vd     = v(tp)[24*100,120*100-1] - v(tn)[24*100,120*100-1]
+  let vd     = v(tp)[56*100,152*100-1] - v(tn)[56*100,152*100-1]
   let amp    = (vecmax(vd) - vecmin(vd))/2
   let target = v(tank_target)[0]
   if v(tank_known)[0] lt 0.5
@@ -92,8 +94,8 @@ let v20 = 0.2*vcc
 let v80 = 0.8*vcc
 
 * taps over the D2 window, for the log only
-let i0 = 24*100
-let i1 = 56*100 - 1
+let i0 = 56*100
+let i1 = 88*100 - 1
 let ntap = i1 - i0
 let x  = v(d2)[i0,i1] gt vh
 let n2 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
@@ -101,16 +103,16 @@ let x  = v(d4)[i0,i1] gt vh
 let n4 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
 let x  = v(d8)[i0,i1] gt vh
 let n8 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
-echo "tap rises from 24 to 56 tank periods: D2 $&n2, D4 $&n4, D8 $&n8 (16, 8, 4 expected)"
+echo "tap rises from 56 to 88 tank periods: D2 $&n2, D4 $&n4, D8 $&n8 (16, 8, 4 expected)"
 
 * ----------------------------------------------------------------------------
-* CLKOUT crossings from 24 tank periods
+* CLKOUT crossings from 56 tank periods
 * ----------------------------------------------------------------------------
 * Crossings are interpolated on the linearized run. Each pulse that starts
 * inside a tap window must reach 0.8 VDD (high) or 0.2 VDD (low).
-* Windows: D2 24 to 56, D4 72 to 88, D8 104 to 120 tank periods.
-let w      = v(clkout)[24*100,120*100-1]
-let tw     = time[24*100,120*100-1]
+* Windows: D2 56 to 88, D4 104 to 120, D8 136 to 152 tank periods.
+let w      = v(clkout)[56*100,152*100-1]
+let tw     = time[56*100,152*100-1]
 let nw     = length(w)
 let rises  = vector(64)*0 - 1
 let falls  = vector(64)*0 - 1
@@ -125,7 +127,7 @@ while i lt nw
   let last = w[i-1] gt vh
   if up ne last
     let tc = tw[i-1] + (vh - w[i-1])/(w[i] - w[i-1])*tstep
-    let inwin = (tprev lt 56*per) | ((tprev ge 72*per) & (tprev lt 88*per)) | (tprev ge 104*per)
+    let inwin = (tprev lt 88*per) | ((tprev ge 104*per) & (tprev lt 120*per)) | (tprev ge 136*per)
     if (tprev gt 0) & inwin
       if last
         let full = full & (ext gt v80)
@@ -160,9 +162,9 @@ while i lt nw
 end
 
 * rises in each window
-let nr2 = floor(mean((rises ge 24*per) & (rises lt 56*per))*64 + 0.5)
-let nr4 = floor(mean((rises ge 72*per) & (rises lt 88*per))*64 + 0.5)
-let nr8 = floor(mean((rises ge 104*per) & (rises lt 120*per))*64 + 0.5)
+let nr2 = floor(mean((rises ge 56*per) & (rises lt 88*per))*64 + 0.5)
+let nr4 = floor(mean((rises ge 104*per) & (rises lt 120*per))*64 + 0.5)
+let nr8 = floor(mean((rises ge 136*per) & (rises lt 152*per))*64 + 0.5)
 echo "rises D2 $&nr2 of 16, D4 $&nr4 of 4, D8 $&nr8 of 2, full swing $&full"
 let ok = full & (nrise le 64) & (nfall le 64) & (nr2 eq 16) & (nr4 eq 4) & (nr8 eq 2)
 
