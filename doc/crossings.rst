@@ -138,15 +138,15 @@ after its last change.
      - 17.6
    * - tspc, f_min_ghz
      - 1.0 (grid end)
-     - --
+     - 1.0 (grid end)
      - 1.0 (grid end)
      - --
      - 1.0 (grid end)
      - n.r.
      - n.r.
    * - tspc, f_max_ghz
-     - 7.5
-     - --
+     - 8.5
+     - 6.4
      - 10
      - --
      - 8.5
@@ -169,11 +169,11 @@ after its last change.
      - n.r.
      - n.r.
    * - divbuf, duty_pct (nominal)
-     - 46.2
+     - 46.6
      - --
      - 48.4
      - --
-     - 46.1
+     - 46.4
      - n.r.
      - n.r.
    * - divbuf, tank_amp_v
@@ -234,8 +234,8 @@ exactly once a tank cycle over the timed cycles. Its figures at the first
 five conditions did not move. The ss bcs and ff wcs columns of the vco
 rows are from the bench before that change.
 
-The tspc and divbuf rows are from runs at commit 278f2b8 or later, in which
-both benches drive tp and tn from ``benches/tank_drive.spice``. That source
+The tspc rows are from runs at commit 877db04 and the divbuf rows from runs
+at commit e7f4ba7, in which both benches drive tp and tn from ``benches/tank_drive.spice``. That source
 holds the least tank amplitude that the vco bench gives between 6.24 and
 6.56 GHz at the run's corner, supply and temperature, and each bench sets
 its gain until the amplitude it measures at tp-tn lies from 1.5 % below to
@@ -246,6 +246,10 @@ the chain through 400 ohm a side from 0.82 V peak differential, which left
 
 A tspc range that reaches the end of the grid (1.0 or 12 GHz) is printed
 as that end. It is a bound on the safe side, not an edge of the divider.
+Each tspc point is judged after 8 ns and divbuf from 8.75 ns, because at
+slow the D2 duty cycle drifts for about 9 ns after a cold start while the
+buffer's self-bias settles. Judged from 2.5 ns, slow failed 6.4 GHz on one
+D2 edge that a 20 ns run at the same drive gets right from 5 ns on.
 
 3 Cases that stop working
 =========================
@@ -255,18 +259,19 @@ The cases below stop working inside the specified range. Each stands in
 
 - At ss, -40 C, 1.14 V and the tank's 0.618 V, the first TSPC stage
   divides 6.4 GHz by 2 (q1 3.200, D4 1.600 and D8 0.800 GHz over a 20 ns
-  run), but the D2 tap swings only from 0.66 to 1.19 V, so the tspc bench
-  fails 6.4 GHz and 6.0 GHz and prints no range. At 0.647 V the D2 tap
-  falls to 0.33 V, still above 20 % of the supply. The earlier statement
-  that the first stage divides by 3 came from the weaker source of the
-  earlier benches (``tspc_slow_cold``).
-- At slow, with the tank's 0.716 V, D2 falls below 20 % of the supply on
-  11 of 12 edges at 6.4 GHz (9 of 12 with the earlier source). The chain
-  divides with every edge at 6.0 and 5.8 GHz, and fails again at 5.4 GHz,
-  so the tspc bench prints no range there. divbuf gets 2 of 16 CLKOUT
-  rises on D2 at slow and none on any tap at ss, -40 C, 1.14 V. With bcs
-  passives the select cannot leave D2 once chosen, because the slot needs
-  D2 low. These cases wait for the retimed D2 tap of the divider chain.
+  run), but the D2 tap swings only from 0.66 to 1.19 V. The tspc bench
+  fails 6.4 GHz (no D2 fall below 20 % of the supply) while every point
+  from 6.0 GHz down divides, so it prints no range. At 0.647 V the D2 tap
+  falls to 0.33 V, still above 20 % of the supply. The earlier benches put
+  0.602 V on tp-tn there, and the first stage then divided by 3 (D8 at
+  0.533 GHz), so the first stage has little margin at this crossing
+  (``tspc_slow_cold``).
+- At slow, with the tank's 0.716 V, the chain divides with every edge from
+  1.0 to 6.4 GHz, but at 6.6 GHz D2 never falls below 20 % of the supply,
+  so the range ends at 6.4 GHz against 7.0. divbuf gets no CLKOUT rise on
+  D2 at slow and none on any tap at ss, -40 C, 1.14 V. With bcs passives
+  the select cannot leave D2 once chosen, because the slot needs D2 low.
+  These cases wait for the retimed D2 tap of the divider chain.
 - At ff with wcs passives the bands near 6.4 GHz tune at 184 to
   1321 MHz/V, and the model gives a bandwidth of 1.3 to 7.4 MHz and a phase
   margin of 50.1 deg (``model`` bench). At ss with bcs passives the phase
