@@ -47,7 +47,7 @@ set num_threads=1
 let per     = 1/6.4e9
 let tstep   = per/100
 let tstop   = 152*per
-let gain    = 1.085
+let gain    = 1.075
 let tries   = 0
 let matched = 0
 
