@@ -177,11 +177,11 @@ after its last change.
      - n.r.
      - n.r.
    * - divbuf, tank_amp_v
-     - 0.698
-     - 0.716
-     - 0.657
-     - 0.618
+     - 0.691
+     - 0.718
      - 0.650
+     - 0.624
+     - 0.655
      - n.r.
      - n.r.
    * - outmux_runt, outmux_runt_ps
@@ -235,14 +235,14 @@ five conditions did not move. The ss bcs and ff wcs columns of the vco
 rows are from the bench before that change.
 
 The tspc rows are from runs at commit 877db04 and the divbuf rows from runs
-at commit e7f4ba7, in which both benches drive tp and tn from ``benches/tank_drive.spice``. That source
-holds the least tank amplitude that the vco bench gives between 6.24 and
-6.56 GHz at the run's corner, supply and temperature, and each bench sets
-its gain until the amplitude it measures at tp-tn lies from 1.5 % below to
-0.5 % above it. The table of the include has no rows for the passive
-crossings, so the benches print no figure there. The earlier benches drove
-the chain through 400 ohm a side from 0.82 V peak differential, which left
-0.588 V at tp-tn at slow.
+at commit f13a74f, in which both benches drive tp and tn from
+``benches/tank_drive.spice``. That source holds the least tank amplitude
+that the vco bench gives between 6.24 and 6.56 GHz at the run's corner,
+supply and temperature, and each bench sets its gain until the amplitude it
+measures at tp-tn lies from 1.5 % below to 0.5 % above it. The table of the
+include has no rows for the passive crossings, so the benches print no
+figure there. The earlier benches drove the chain through 400 ohm a side
+from 0.82 V peak differential, which left 0.587 V at tp-tn at slow.
 
 A tspc range that reaches the end of the grid (1.0 or 12 GHz) is printed
 as that end. It is a bound on the safe side, not an edge of the divider.
