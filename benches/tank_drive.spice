@@ -60,7 +60,8 @@ rtabk  tank_known  0  1meg
 * Source
 * ----------------------------------------------------------------------------
 * 100 ohm a side keeps the buffer's nonlinear input current from bending the
-* sine much. The 400 ohm used before lost 28 % of the amplitude at 6.4 GHz.
+* sine much. The 400 ohm used before lost 28 % of the amplitude at 6.4 GHz
+* at slow.
 .param tank_vcm  = 0.72
 .param tank_r    = 100
 .param tank_gain = 1
