@@ -6,8 +6,8 @@
 * ----------------------------------------------------------------------------
 * Slot clock
 * ----------------------------------------------------------------------------
-* The capture latches follow SEL while D8 is high. The apply latches are
-* written only while D2, D4 and D8 are all low, which is the last D2 low
+* The capture latches follow SEL and OE while D8 is high. The apply latches
+* are written only while D2, D4 and D8 are all low, which is the last D2 low
 * phase before D8 rises, so a tap changes over only while the old and new tap
 * are low. The slot is decoded active low through an NMOS stack, so the new
 * tap is enabled one inverter before the old one is disabled, both still low.
@@ -40,8 +40,8 @@ XK22  slot  slotb VSS   VSS  sg13_lv_nmos  w=2.0u  l=0.13u  ng=1
 * ----------------------------------------------------------------------------
 * Capture latches
 * ----------------------------------------------------------------------------
-* The capture gates open on D8 two inverters late, so a new SEL cannot reach
-* the apply latches before the slot has closed on the D2 rising edge.
+* The capture gates open on D8 two inverters late, so a new SEL or OE cannot
+* reach the apply latches before the slot has closed on the D2 rising edge.
 XA1   c0    d8d   SEL0  VSS  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
 XA2   c0    d8e   SEL0  VDD  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
 XA3   c0b   c0    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
@@ -55,6 +55,13 @@ XB3   c1b   c1    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 XB4   c1b   c1    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XB5   c1    c1b   VDD   VDD  sg13_lv_pmos  w=0.15u l=0.5u   ng=1   ; keeper
 XB6   c1    c1b   VSS   VSS  sg13_lv_nmos  w=0.15u l=0.5u   ng=1   ; keeper
+
+XO1   co    d8d   OE    VSS  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
+XO2   co    d8e   OE    VDD  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
+XO3   cob   co    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XO4   cob   co    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XO5   co    cob   VDD   VDD  sg13_lv_pmos  w=0.15u l=0.5u   ng=1   ; keeper
+XO6   co    cob   VSS   VSS  sg13_lv_nmos  w=0.15u l=0.5u   ng=1   ; keeper
 
 * ----------------------------------------------------------------------------
 * Tap decode, low for the tap to enable
@@ -110,6 +117,18 @@ XG8   e8    slot  y8    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 XG9   e8    slotb z8    VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XG10  z8    e8b   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
+* output enable
+XH1   uo    cob   VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XH2   eo    slotb uo    VDD  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XH3   eo    slot  vo    VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XH4   vo    cob   VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XH5   eob   eo    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1   ; drives the keeper only
+XH6   eob   eo    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XH7   yo    eob   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XH8   eo    slot  yo    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XH9   eo    slotb zo    VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XH10  zo    eob   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
 * ----------------------------------------------------------------------------
 * Tap mux
 * ----------------------------------------------------------------------------
@@ -121,14 +140,16 @@ XT5   n     e8    D8    VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=2
 XT6   n     e8b   D8    VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
 
 * ----------------------------------------------------------------------------
-* Output enable and driver
+* Output gate and driver
 * ----------------------------------------------------------------------------
-* OE acts directly, so OUT is held low even when the taps stand still. The
-* gate on n is kept small because n is driven through a pass gate.
+* The enable changes only in the slot, while n is low, so CLKOUT starts and
+* stops on whole pulses. OE therefore acts only while the taps run, and
+* until the first slot after the chain starts CLKOUT may toggle whatever OE
+* is. The gate on n is kept small because n is driven through a pass gate.
 XN1   nb    n     VDD   VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
-XN2   nb    OE    VDD   VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
+XN2   nb    eo    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1   ; holds nb only, eo moves with n low
 XN3   nb    n     nn    VSS  sg13_lv_nmos  w=2.0u  l=0.13u  ng=1
-XN4   nn    OE    VSS   VSS  sg13_lv_nmos  w=2.0u  l=0.13u  ng=1
+XN4   nn    eo    VSS   VSS  sg13_lv_nmos  w=2.0u  l=0.13u  ng=1   ; in every rising edge, kept wide
 
 * taper into 100 fF at 3.2 GHz
 XD1   o1    nb    VDD   VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1
