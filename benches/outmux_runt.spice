@@ -7,20 +7,14 @@ outmux_runt: narrowest CLKOUT pulse while OE and SEL step across a D8 period
 * tank period apart. SEL then steps every 24.5 tank periods (3 1/16 D8
 * periods), so 16 steps land at 16 phases of D8, and the taps cycle D2, D4,
 * D8, D2, D8, D4, which takes every change of tap. Each step comes from a
-* logic flop, 50 ps edges through 1 kohm. The tank source is as in the
-* divbuf bench.
+* logic flop, 50 ps edges through 1 kohm.
 .param fin  = 6.4g
-.param amp  = 0.41
-.param vcm  = 0.72
 .param per  = {1/fin}
 
 vdd    vdd    0  {vdd}
 
-* tank source
-vtp    tankp  0  sin({vcm} {amp} {fin} 0 0 0)
-vtn    tankn  0  sin({vcm} {amp} {fin} 0 0 180)
-rtp    tankp  tp 400
-rtn    tankn  tn 400
+* tank drive
+.include $ROOT/benches/tank_drive.spice
 cwtp   tp     0  6f
 cwtn   tn     0  6f
 
@@ -78,13 +72,61 @@ cout   clkout 0  100f
 set num_threads=1
 
 * ----------------------------------------------------------------------------
+* Drive gain
+* ----------------------------------------------------------------------------
+* Short runs rescale the tank drive until tp-tn holds from 1.5 % below to
+* 0.5 % above the table's amplitude from 24 tank periods on, three at most.
+let per     = 1/6.4e9
+let tstep   = per/50
+let tcal    = 40*per
+let tstop   = 880*per
+let gain    = 1.085
+let tries   = 0
+let matched = 0
+while tries lt 3
+  set gainstr = "$&const.gain"
+  alterparam tank_gain = $gainstr
+  reset
+  setplot const
+  let tries = tries + 1
+  tran $&tstep $&tcal 0 $&tstep uic
+  linearize v(tp) v(tn) v(tank_target) v(tank_known)
+  let vd     = v(tp)[24*50,40*50-1] - v(tn)[24*50,40*50-1]
+  let amp    = (vecmax(vd) - vecmin(vd))/2
+  let target = v(tank_target)[0]
+  if v(tank_known)[0] lt 0.5
+    echo "the tank table holds no amplitude for this process, supply and temperature"
+    setplot const
+    break
+  end
+  let ratio = amp/target
+  echo "drive gain $gainstr: $&amp V at tp-tn for $&target V"
+  if (ratio ge 0.985) & (ratio le 1.005)
+    let const.matched = 1
+    setplot const
+    break
+  end
+  set ratiostr = "$&ratio"
+  setplot const
+  let gain = gain*0.995/$ratiostr
+  destroy all
+end
+if const.matched eq 0
+  echo "the drive amplitude was not matched, no figures"
+end
+if const.matched gt 0
+
+* ----------------------------------------------------------------------------
 * Run, 50 steps a tank period, cold start
 * ----------------------------------------------------------------------------
-let per   = 1/6.4e9
-let tstep = per/50
-let tstop = 880*per
+destroy all
 tran $&tstep $&tstop 0 $&tstep uic
-linearize v(clkout) v(vdd)
+linearize v(clkout) v(vdd) v(tp) v(tn) v(tank_target)
+
+let vd     = v(tp)[24*50,880*50-1] - v(tn)[24*50,880*50-1]
+let amp    = (vecmax(vd) - vecmin(vd))/2
+let ampok  = (amp ge 0.985*v(tank_target)[0]) & (amp le 1.005*v(tank_target)[0])
+echo "tp-tn $&amp V over the run"
 
 let vcc = v(vdd)[0]
 let vh  = 0.5*vcc
@@ -176,7 +218,7 @@ if tstop - tprev gt widest
 end
 echo "rises $&nrise, full swing steady $&fullst OE $&fulloe SEL $&fullse, widest SEL gap $&widest s"
 echo "narrowest pulse steady $&narst s, OE part $&naroe s, SEL part $&narse s"
-let okst = fullst & (nrise gt 0) & (nrise le 1000)
+let okst = fullst & (nrise gt 0) & (nrise le 1000) & ampok
 let okoe = fulloe & okst
 let okse = fullse & okst & (widest lt 6*per)
 
@@ -250,6 +292,12 @@ end
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
+if ampok
+  let tank_amp_v = amp
+  echo "tank_amp_v = $&tank_amp_v"
+else
+  echo "tp-tn left the table's amplitude during the run, no figures"
+end
 if okst
   let outmux_steady_ps = narst*1e12
   echo "outmux_steady_ps = $&outmux_steady_ps"
@@ -274,6 +322,7 @@ if okoe & okse
     let outmux_runt_ps = naroe*1e12
   end
   echo "outmux_runt_ps = $&outmux_runt_ps"
+end
 end
 .endc
 .end
