@@ -2,12 +2,13 @@ outmux_runt: narrowest CLKOUT pulse while OE and SEL step across a D8 period
 * ============================================================================
 * outmux_runt.spice   narrowest CLKOUT pulse under OE and SEL steps
 * ============================================================================
-* With D2 selected, OE steps every 14.0625 tank periods, so its 16 falls
-* and 16 rises land at 32 phases of D8 and at 32 phases of D2, 1/16 of a
-* tank period apart. SEL then steps every 24.5 tank periods (3 1/16 D8
-* periods), so 16 steps land at 16 phases of D8, and the taps cycle D2, D4,
-* D8, D2, D8, D4, which takes every change of tap. Each step comes from a
-* logic flop, 50 ps edges through 1 kohm.
+* D2 is selected and enabled from the start, and 24 to 32 tank periods give
+* the steady pulse width. OE then steps every 14.0625 tank periods, so its 16
+* falls and 16 rises land at 32 phases of D8, and at 32 phases of D2 that
+* are 1/16 of a tank period apart. SEL then steps every 24.5 tank periods
+* (3 1/16 D8 periods), so 16 steps land at 16 phases of D8, and the taps
+* cycle D2, D4, D8, D2, D8, D4, which takes every change of tap. Each step
+* comes from a logic flop, 50 ps edges through 1 kohm.
 .param fin  = 6.4g
 .param per  = {1/fin}
 

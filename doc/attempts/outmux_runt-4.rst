@@ -1,0 +1,88 @@
+=============================================================
+outmux_runt, attempt 4: OE through the slot latch, OE steps
+=============================================================
+
+Change
+======
+
+OE had gated the output NAND directly, so a change of OE cut or started a
+CLKOUT pulse wherever it fell. OE now passes a capture latch that follows
+it while D8 is high and an apply latch written in the slot, both as for
+SEL, and the latched enable drives the NAND. The enable therefore changes
+only while every tap is low. The NAND's enable PMOS was cut to 0.6 um,
+since it only holds nb high while CLKOUT is off. The bench steps OE at 32
+phases of D8 with D2 selected, ahead of the 16 SEL steps, and prints the
+narrowest pulse of each part and of a steady stretch before the first
+step. The chain is driven through the shared tank drive at the vco bench's
+least amplitude near 6.4 GHz.
+
+Run
+===
+
+``signoff sim signoff/anchorclock.toml outmux_runt --corner C -j 1 --out
+build/outmux/drv_C`` with C in tt, slow and fast, and the crossings
+``--corner slow --at temp=-40`` and ``--corner fast --at temp=125 --at
+vdd=1.14``. Schematic.
+
+Figure
+======
+
+The table gives the figures in picoseconds, with the tank amplitude at
+tp-tn in volts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Tank (V)
+     - Steady
+     - OE steps
+     - SEL steps
+     - outmux_runt_ps
+   * - tt
+     - 0.698
+     - 143.06
+     - 143.83
+     - 135.89
+     - 135.89
+   * - fast
+     - 0.657
+     - 150.22
+     - 150.34
+     - 150.29
+     - 150.29
+   * - ff, 125 C, 1.14 V
+     - 0.651
+     - 143.22
+     - 143.87
+     - 141.89
+     - 141.89
+   * - slow
+     - 0.717
+     - none
+     - none
+     - none
+     - none
+   * - ss, -40 C, 1.14 V
+     - 0.619
+     - none
+     - none
+     - none
+     - none
+
+The OE figure is never narrower than the steady pulse, so OE cuts no
+pulse. The same bench on the outmux of fc11502, with the 400 ohm drive of
+the bench at 0b72349, gave an OE part whose narrowest pulse was 83.6 ps at
+tt and no OE figure. The row stays out of reach because the steady pulse
+itself is below 156 ps. A waveform dump of the tt run with the 400 ohm
+drive (``build/outmux/dump_tt``) showed steady CLKOUT high pulses
+alternating near 144 and 150 ps, following high pulses of 137 and 142 ps
+at the D2 tap. The SEL figure at tt is the first D2 high pulse after a
+change to D2, 7 ps below the steady pulse.
+
+Two dumps of 40 and 60 tank periods with the matched drive show why slow
+and ss, -40 C, print no pulse width (``build/outmux/slowdump``,
+``build/outmux/ss40dump``). At slow the D2 tap's high level reaches only
+0.85 to 1.03 V of 1.14 V. At ss, -40 C, the D2 tap divides irregularly and
+its low level stays above 0.3 V, so the slot never opens and CLKOUT stays
+low for the whole run.
