@@ -80,9 +80,14 @@ alternating near 144 and 150 ps, following high pulses of 137 and 142 ps
 at the D2 tap. The SEL figure at tt is the first D2 high pulse after a
 change to D2, 7 ps below the steady pulse.
 
-Two dumps of 40 and 60 tank periods with the matched drive show why slow
-and ss, -40 C, print no pulse width (``build/outmux/slowdump``,
-``build/outmux/ss40dump``). At slow the D2 tap's high level reaches only
-0.85 to 1.03 V of 1.14 V. At ss, -40 C, the D2 tap divides irregularly and
-its low level stays above 0.3 V, so the slot never opens and CLKOUT stays
-low for the whole run.
+Short dumps of the same decks with the matched drive show why slow and
+ss, -40 C, print no pulse width (``build/outmux/slowdump2``,
+``build/outmux/ss40dump``). At slow, from 100 to 120 tank periods, the D2
+tap swings from 0.18 to 1.10 V with slow edges, the mux node n follows it
+only from 0.29 to 0.96 V, and CLKOUT toggles twice in 20 periods. The
+previous outmux does the same in the same deck
+(``build/outmux/slowdump_old``). The slot there opens about 0.4 tank period
+late, when D2 is already rising, because the D2 inverter of the slot decode
+follows the weak D2 low level slowly. At ss, -40 C, the D2 tap divides
+irregularly and its low level stays above 0.3 V, so the slot never opens
+and CLKOUT stays low for the whole run.
