@@ -84,7 +84,7 @@ Short dumps of the same decks with the matched drive show why slow and
 ss, -40 C, print no pulse width (``build/outmux/slowdump2``,
 ``build/outmux/ss40dump``). At slow, from 100 to 120 tank periods, the D2
 tap swings from 0.18 to 1.10 V with slow edges, the mux node n follows it
-only from 0.29 to 0.96 V, and CLKOUT toggles twice in 20 periods. The
+but never falls below 0.29 V, and CLKOUT toggles twice in 20 periods. The
 previous outmux does the same in the same deck
 (``build/outmux/slowdump_old``). The slot there opens about 0.4 tank period
 late, when D2 is already rising, because the D2 inverter of the slot decode
