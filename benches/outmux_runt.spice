@@ -2,13 +2,13 @@ outmux_runt: narrowest CLKOUT pulse while OE and SEL step across a D8 period
 * ============================================================================
 * outmux_runt.spice   narrowest CLKOUT pulse under OE and SEL steps
 * ============================================================================
-* D2 is selected and enabled from the start, and 24 to 32 tank periods give
-* the steady pulse width. OE then steps every 14.0625 tank periods, so its 16
-* falls and 16 rises land at 32 phases of D8, and at 32 phases of D2 that
-* are 1/16 of a tank period apart. SEL then steps every 24.5 tank periods
-* (3 1/16 D8 periods), so 16 steps land at 16 phases of D8, and the taps
-* cycle D2, D4, D8, D2, D8, D4, which takes every change of tap. Each step
-* comes from a logic flop, 50 ps edges through 1 kohm.
+* D2 is selected and enabled from the start. From 64 tank periods OE steps
+* every 14.0625 tank periods, so its 16 falls and 16 rises land at 32 phases
+* of D8, and at 32 phases of D2 that are 1/16 of a tank period apart. SEL
+* then steps every 24.5 tank periods (3 1/16 D8 periods), so 16 steps land
+* at 16 phases of D8, and the taps cycle D2, D4, D8, D2, D8, D4, which takes
+* every change of tap. Each step comes from a logic flop, 50 ps edges
+* through 1 kohm.
 .param fin  = 6.4g
 .param per  = {1/fin}
 
@@ -21,39 +21,39 @@ cwtn   tn     0  6f
 
 * output enable steps, off at the even steps
 voes   oes    0  pwl(0 {vdd}
-+ {32.0000*per}   {vdd}  {32.0000*per+50p}   0       {46.0625*per}   0       {46.0625*per+50p}   {vdd}
-+ {60.1250*per}   {vdd}  {60.1250*per+50p}   0       {74.1875*per}   0       {74.1875*per+50p}   {vdd}
-+ {88.2500*per}   {vdd}  {88.2500*per+50p}   0       {102.3125*per}  0       {102.3125*per+50p}  {vdd}
-+ {116.3750*per}  {vdd}  {116.3750*per+50p}  0       {130.4375*per}  0       {130.4375*per+50p}  {vdd}
-+ {144.5000*per}  {vdd}  {144.5000*per+50p}  0       {158.5625*per}  0       {158.5625*per+50p}  {vdd}
-+ {172.6250*per}  {vdd}  {172.6250*per+50p}  0       {186.6875*per}  0       {186.6875*per+50p}  {vdd}
-+ {200.7500*per}  {vdd}  {200.7500*per+50p}  0       {214.8125*per}  0       {214.8125*per+50p}  {vdd}
-+ {228.8750*per}  {vdd}  {228.8750*per+50p}  0       {242.9375*per}  0       {242.9375*per+50p}  {vdd}
-+ {257.0000*per}  {vdd}  {257.0000*per+50p}  0       {271.0625*per}  0       {271.0625*per+50p}  {vdd}
-+ {285.1250*per}  {vdd}  {285.1250*per+50p}  0       {299.1875*per}  0       {299.1875*per+50p}  {vdd}
-+ {313.2500*per}  {vdd}  {313.2500*per+50p}  0       {327.3125*per}  0       {327.3125*per+50p}  {vdd}
-+ {341.3750*per}  {vdd}  {341.3750*per+50p}  0       {355.4375*per}  0       {355.4375*per+50p}  {vdd}
-+ {369.5000*per}  {vdd}  {369.5000*per+50p}  0       {383.5625*per}  0       {383.5625*per+50p}  {vdd}
-+ {397.6250*per}  {vdd}  {397.6250*per+50p}  0       {411.6875*per}  0       {411.6875*per+50p}  {vdd}
-+ {425.7500*per}  {vdd}  {425.7500*per+50p}  0       {439.8125*per}  0       {439.8125*per+50p}  {vdd}
-+ {453.8750*per}  {vdd}  {453.8750*per+50p}  0       {467.9375*per}  0       {467.9375*per+50p}  {vdd})
++ {64.0000*per}   {vdd}  {64.0000*per+50p}   0       {78.0625*per}   0       {78.0625*per+50p}   {vdd}
++ {92.1250*per}   {vdd}  {92.1250*per+50p}   0       {106.1875*per}  0       {106.1875*per+50p}  {vdd}
++ {120.2500*per}  {vdd}  {120.2500*per+50p}  0       {134.3125*per}  0       {134.3125*per+50p}  {vdd}
++ {148.3750*per}  {vdd}  {148.3750*per+50p}  0       {162.4375*per}  0       {162.4375*per+50p}  {vdd}
++ {176.5000*per}  {vdd}  {176.5000*per+50p}  0       {190.5625*per}  0       {190.5625*per+50p}  {vdd}
++ {204.6250*per}  {vdd}  {204.6250*per+50p}  0       {218.6875*per}  0       {218.6875*per+50p}  {vdd}
++ {232.7500*per}  {vdd}  {232.7500*per+50p}  0       {246.8125*per}  0       {246.8125*per+50p}  {vdd}
++ {260.8750*per}  {vdd}  {260.8750*per+50p}  0       {274.9375*per}  0       {274.9375*per+50p}  {vdd}
++ {289.0000*per}  {vdd}  {289.0000*per+50p}  0       {303.0625*per}  0       {303.0625*per+50p}  {vdd}
++ {317.1250*per}  {vdd}  {317.1250*per+50p}  0       {331.1875*per}  0       {331.1875*per+50p}  {vdd}
++ {345.2500*per}  {vdd}  {345.2500*per+50p}  0       {359.3125*per}  0       {359.3125*per+50p}  {vdd}
++ {373.3750*per}  {vdd}  {373.3750*per+50p}  0       {387.4375*per}  0       {387.4375*per+50p}  {vdd}
++ {401.5000*per}  {vdd}  {401.5000*per+50p}  0       {415.5625*per}  0       {415.5625*per+50p}  {vdd}
++ {429.6250*per}  {vdd}  {429.6250*per+50p}  0       {443.6875*per}  0       {443.6875*per+50p}  {vdd}
++ {457.7500*per}  {vdd}  {457.7500*per+50p}  0       {471.8125*per}  0       {471.8125*per+50p}  {vdd}
++ {485.8750*per}  {vdd}  {485.8750*per+50p}  0       {499.9375*per}  0       {499.9375*per+50p}  {vdd})
 roe    oes    oe    1k
 cwoe   oe     0  2f
 
-* select steps from 488 periods, taps D4 D8 D2 D8 D4 D2 D4 D8 D2 D8 D4 D2 D4 D8 D2 D8
+* select steps from 520 periods, taps D4 D8 D2 D8 D4 D2 D4 D8 D2 D8 D4 D2 D4 D8 D2 D8
 vsel0  sel0s  0  pwl(0 0
-+ {488.0*per}  0      {488.0*per+50p}  {vdd}  {512.5*per}  {vdd}  {512.5*per+50p}  0
-+ {586.0*per}  0      {586.0*per+50p}  {vdd}  {610.5*per}  {vdd}  {610.5*per+50p}  0
-+ {635.0*per}  0      {635.0*per+50p}  {vdd}  {659.5*per}  {vdd}  {659.5*per+50p}  0
-+ {733.0*per}  0      {733.0*per+50p}  {vdd}  {757.5*per}  {vdd}  {757.5*per+50p}  0
-+ {782.0*per}  0      {782.0*per+50p}  {vdd}  {806.5*per}  {vdd}  {806.5*per+50p}  0)
++ {520.0*per}  0      {520.0*per+50p}  {vdd}  {544.5*per}  {vdd}  {544.5*per+50p}  0
++ {618.0*per}  0      {618.0*per+50p}  {vdd}  {642.5*per}  {vdd}  {642.5*per+50p}  0
++ {667.0*per}  0      {667.0*per+50p}  {vdd}  {691.5*per}  {vdd}  {691.5*per+50p}  0
++ {765.0*per}  0      {765.0*per+50p}  {vdd}  {789.5*per}  {vdd}  {789.5*per+50p}  0
++ {814.0*per}  0      {814.0*per+50p}  {vdd}  {838.5*per}  {vdd}  {838.5*per+50p}  0)
 vsel1  sel1s  0  pwl(0 0
-+ {512.5*per}  0      {512.5*per+50p}  {vdd}  {537.0*per}  {vdd}  {537.0*per+50p}  0
-+ {561.5*per}  0      {561.5*per+50p}  {vdd}  {586.0*per}  {vdd}  {586.0*per+50p}  0
-+ {659.5*per}  0      {659.5*per+50p}  {vdd}  {684.0*per}  {vdd}  {684.0*per+50p}  0
-+ {708.5*per}  0      {708.5*per+50p}  {vdd}  {733.0*per}  {vdd}  {733.0*per+50p}  0
-+ {806.5*per}  0      {806.5*per+50p}  {vdd}  {831.0*per}  {vdd}  {831.0*per+50p}  0
-+ {855.5*per}  0      {855.5*per+50p}  {vdd})
++ {544.5*per}  0      {544.5*per+50p}  {vdd}  {569.0*per}  {vdd}  {569.0*per+50p}  0
++ {593.5*per}  0      {593.5*per+50p}  {vdd}  {618.0*per}  {vdd}  {618.0*per+50p}  0
++ {691.5*per}  0      {691.5*per+50p}  {vdd}  {716.0*per}  {vdd}  {716.0*per+50p}  0
++ {740.5*per}  0      {740.5*per+50p}  {vdd}  {765.0*per}  {vdd}  {765.0*per+50p}  0
++ {838.5*per}  0      {838.5*per+50p}  {vdd}  {863.0*per}  {vdd}  {863.0*per+50p}  0
++ {887.5*per}  0      {887.5*per+50p}  {vdd})
 rsel0  sel0s  sel0  1k
 rsel1  sel1s  sel1  1k
 cwsel0 sel0   0  2f
@@ -80,7 +80,7 @@ set num_threads=1
 let per     = 1/6.4e9
 let tstep   = per/50
 let tcal    = 40*per
-let tstop   = 880*per
+let tstop   = 912*per
 let gain    = 1.085
 let tries   = 0
 let matched = 0
@@ -124,7 +124,7 @@ destroy all
 tran $&tstep $&tstop 0 $&tstep uic
 linearize v(clkout) v(vdd) v(tp) v(tn) v(tank_target)
 
-let vd     = v(tp)[24*50,880*50-1] - v(tn)[24*50,880*50-1]
+let vd     = v(tp)[56*50,912*50-1] - v(tn)[56*50,912*50-1]
 let amp    = (vecmax(vd) - vecmin(vd))/2
 let ampok  = (amp ge 0.985*v(tank_target)[0]) & (amp le 1.005*v(tank_target)[0])
 echo "tp-tn $&amp V over the run"
@@ -134,29 +134,35 @@ let vh  = 0.5*vcc
 let v20 = 0.2*vcc
 let v80 = 0.8*vcc
 
-* steady D2 from 24 periods, OE steps from 32, SEL steps from 488
-let toe  = 32*per
-let tsel = 488*per
+* D2 alone from 56 periods, OE steps from 64, SEL steps from 520. Nothing
+* is judged before 8.75 ns, because at slow the D2 duty cycle drifts for
+* about 9 ns after a cold start while the tank buffer's self-bias settles.
+let tsel = 520*per
 
 * ----------------------------------------------------------------------------
 * Pulses between successive mid-level crossings
 * ----------------------------------------------------------------------------
 * Crossings are interpolated on the linearized run. Every pulse after the
 * first crossing must reach 0.8 VDD (high) or 0.2 VDD (low), and is counted
-* in the part of the run where it ends. A gap longer than 1.5 D8 half
+* in the part of the run where it ends. Before the SEL steps, a high pulse
+* next to a low one longer than 3 tank periods (OE off) borders an OE step,
+* and the others give the steady width. A gap longer than 1.5 D8 half
 * periods in the SEL part, also at the end of the run, means CLKOUT stopped.
-let w      = v(clkout)[24*50,880*50-1]
-let tw     = time[24*50,880*50-1]
+let w      = v(clkout)[56*50,912*50-1]
+let tw     = time[56*50,912*50-1]
 let nw     = length(w)
 let rises  = vector(1000)*0 - 1
 let nrise  = 0
-let fullst = 1
 let fulloe = 1
 let fullse = 1
 let narst  = 1
+let naredg = 1
 let naroe  = 1
 let narse  = 1
 let widest = 0
+let held   = 0
+let heldlong = 0
+let lowlong  = 0
 let tprev  = 0
 let ext    = w[0]
 let i = 1
@@ -172,25 +178,39 @@ while i lt nw
         let swing = ext lt v20
       end
       let width = tc - tprev
-      if tc lt toe
-        let fullst = fullst & swing
-        if width lt narst
-          let narst = width
+      if tc lt tsel
+        let fulloe = fulloe & swing
+        if width lt naroe
+          let naroe = width
+        end
+        if last
+          let held     = width
+          let heldlong = lowlong
+        else
+          let lowlong = width gt 3*per
+          if held gt 0
+            if heldlong | lowlong
+              if held lt naredg
+                let naredg = held
+              end
+            else
+              if held lt narst
+                let narst = held
+              end
+            end
+          end
+          if (lowlong eq 0) & (width lt narst)
+            let narst = width
+          end
+          let held = 0
         end
       else
-        if tc lt tsel
-          let fulloe = fulloe & swing
-          if width lt naroe
-            let naroe = width
-          end
-        else
-          let fullse = fullse & swing
-          if width lt narse
-            let narse = width
-          end
-          if width gt widest
-            let widest = width
-          end
+        let fullse = fullse & swing
+        if width lt narse
+          let narse = width
+        end
+        if width gt widest
+          let widest = width
         end
       end
     end
@@ -217,11 +237,11 @@ end
 if tstop - tprev gt widest
   let widest = tstop - tprev
 end
-echo "rises $&nrise, full swing steady $&fullst OE $&fulloe SEL $&fullse, widest SEL gap $&widest s"
-echo "narrowest pulse steady $&narst s, OE part $&naroe s, SEL part $&narse s"
-let okst = fullst & (nrise gt 0) & (nrise le 1000) & ampok
-let okoe = fulloe & okst
-let okse = fullse & okst & (widest lt 6*per)
+echo "rises $&nrise, full swing OE part $&fulloe SEL part $&fullse, widest SEL gap $&widest s"
+echo "narrowest pulse steady $&narst s, next to OE steps $&naredg s, SEL part $&narse s"
+let okrun = (nrise gt 0) & (nrise le 1000) & ampok
+let okoe  = fulloe & okrun & (narst lt 1) & (naredg lt 1)
+let okse  = fullse & okrun & (widest lt 6*per)
 
 * ----------------------------------------------------------------------------
 * OE steps
@@ -233,7 +253,7 @@ let okse = fullse & okst & (widest lt 6*per)
 let vclk = v(clkout)
 let k = 0
 while k lt 32
-  let te = (32 + k*14.0625)*per
+  let te = (64 + k*14.0625)*per
   let ws = te + 13*per
   if k - 2*floor(k/2)
     let we = ws + 4*per
@@ -279,7 +299,7 @@ let expect[14] = 4
 let expect[15] = 1
 let k = 0
 while k lt 16
-  let ws  = (488 + k*24.5 + 14)*per
+  let ws  = (520 + k*24.5 + 14)*per
   let we  = ws + 8*per
   let cnt = floor(mean((rises ge ws) & (rises lt we))*length(rises) + 0.5)
   let ex  = expect[k]
@@ -299,17 +319,15 @@ if ampok
 else
   echo "tp-tn left the table's amplitude during the run, no figures"
 end
-if okst
-  let outmux_steady_ps = narst*1e12
-  echo "outmux_steady_ps = $&outmux_steady_ps"
-else
-  echo "CLKOUT missed a full swing before the first step, no steady pulse width"
-end
 if okoe
-  let outmux_oe_ps = naroe*1e12
+  let outmux_steady_ps  = narst*1e12
+  let outmux_oe_edge_ps = naredg*1e12
+  let outmux_oe_ps      = naroe*1e12
+  echo "outmux_steady_ps = $&outmux_steady_ps"
+  echo "outmux_oe_edge_ps = $&outmux_oe_edge_ps"
   echo "outmux_oe_ps = $&outmux_oe_ps"
 else
-  echo "OE steps missed a rate, a stop or a full swing, no OE pulse width"
+  echo "OE steps missed a rate, a stop or a full swing, no OE or steady pulse width"
 end
 if okse
   let outmux_sel_ps = narse*1e12
