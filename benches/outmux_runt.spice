@@ -1,40 +1,59 @@
-outmux_runt: narrowest CLKOUT pulse while SEL steps across a D8 period
+outmux_runt: narrowest CLKOUT pulse while OE and SEL step across a D8 period
 * ============================================================================
-* outmux_runt.spice   narrowest CLKOUT pulse under SEL steps
+* outmux_runt.spice   narrowest CLKOUT pulse under OE and SEL steps
 * ============================================================================
-* SEL steps every 24.5 tank periods (3 1/16 D8 periods), so 16 steps land at
-* 16 phases of D8, and the taps cycle D2, D4, D8, D2, D8, D4, which takes
+* D2 is selected and enabled from the start. From 64 tank periods OE steps
+* every 14.0625 tank periods, so its 16 falls and 16 rises land at 32 phases
+* of D8, and at 32 phases of D2 that are 1/16 of a tank period apart. SEL
+* then steps every 24.5 tank periods (3 1/16 D8 periods), so 16 steps land
+* at 16 phases of D8, and the taps cycle D2, D4, D8, D2, D8, D4, which takes
 * every change of tap. Each step comes from a logic flop, 50 ps edges
-* through 1 kohm. The tank source is as in the divbuf bench.
+* through 1 kohm.
 .param fin  = 6.4g
-.param amp  = 0.41
-.param vcm  = 0.72
 .param per  = {1/fin}
 
 vdd    vdd    0  {vdd}
 
-* tank source
-vtp    tankp  0  sin({vcm} {amp} {fin} 0 0 0)
-vtn    tankn  0  sin({vcm} {amp} {fin} 0 0 180)
-rtp    tankp  tp 400
-rtn    tankn  tn 400
+* tank drive
+.include $ROOT/benches/tank_drive.spice
 cwtp   tp     0  6f
 cwtn   tn     0  6f
 
-* select steps, taps D4 D8 D2 D8 D4 D2 D4 D8 D2 D8 D4 D2 D4 D8 D2 D8
+* output enable steps, off at the even steps
+voes   oes    0  pwl(0 {vdd}
++ {64.0000*per}   {vdd}  {64.0000*per+50p}   0       {78.0625*per}   0       {78.0625*per+50p}   {vdd}
++ {92.1250*per}   {vdd}  {92.1250*per+50p}   0       {106.1875*per}  0       {106.1875*per+50p}  {vdd}
++ {120.2500*per}  {vdd}  {120.2500*per+50p}  0       {134.3125*per}  0       {134.3125*per+50p}  {vdd}
++ {148.3750*per}  {vdd}  {148.3750*per+50p}  0       {162.4375*per}  0       {162.4375*per+50p}  {vdd}
++ {176.5000*per}  {vdd}  {176.5000*per+50p}  0       {190.5625*per}  0       {190.5625*per+50p}  {vdd}
++ {204.6250*per}  {vdd}  {204.6250*per+50p}  0       {218.6875*per}  0       {218.6875*per+50p}  {vdd}
++ {232.7500*per}  {vdd}  {232.7500*per+50p}  0       {246.8125*per}  0       {246.8125*per+50p}  {vdd}
++ {260.8750*per}  {vdd}  {260.8750*per+50p}  0       {274.9375*per}  0       {274.9375*per+50p}  {vdd}
++ {289.0000*per}  {vdd}  {289.0000*per+50p}  0       {303.0625*per}  0       {303.0625*per+50p}  {vdd}
++ {317.1250*per}  {vdd}  {317.1250*per+50p}  0       {331.1875*per}  0       {331.1875*per+50p}  {vdd}
++ {345.2500*per}  {vdd}  {345.2500*per+50p}  0       {359.3125*per}  0       {359.3125*per+50p}  {vdd}
++ {373.3750*per}  {vdd}  {373.3750*per+50p}  0       {387.4375*per}  0       {387.4375*per+50p}  {vdd}
++ {401.5000*per}  {vdd}  {401.5000*per+50p}  0       {415.5625*per}  0       {415.5625*per+50p}  {vdd}
++ {429.6250*per}  {vdd}  {429.6250*per+50p}  0       {443.6875*per}  0       {443.6875*per+50p}  {vdd}
++ {457.7500*per}  {vdd}  {457.7500*per+50p}  0       {471.8125*per}  0       {471.8125*per+50p}  {vdd}
++ {485.8750*per}  {vdd}  {485.8750*per+50p}  0       {499.9375*per}  0       {499.9375*per+50p}  {vdd})
+roe    oes    oe    1k
+cwoe   oe     0  2f
+
+* select steps from 520 periods, taps D4 D8 D2 D8 D4 D2 D4 D8 D2 D8 D4 D2 D4 D8 D2 D8
 vsel0  sel0s  0  pwl(0 0
-+ {24.0*per}  0      {24.0*per+50p}  {vdd}  {48.5*per}  {vdd}  {48.5*per+50p}  0
-+ {122.0*per} 0      {122.0*per+50p} {vdd}  {146.5*per} {vdd}  {146.5*per+50p} 0
-+ {171.0*per} 0      {171.0*per+50p} {vdd}  {195.5*per} {vdd}  {195.5*per+50p} 0
-+ {269.0*per} 0      {269.0*per+50p} {vdd}  {293.5*per} {vdd}  {293.5*per+50p} 0
-+ {318.0*per} 0      {318.0*per+50p} {vdd}  {342.5*per} {vdd}  {342.5*per+50p} 0)
++ {520.0*per}  0      {520.0*per+50p}  {vdd}  {544.5*per}  {vdd}  {544.5*per+50p}  0
++ {618.0*per}  0      {618.0*per+50p}  {vdd}  {642.5*per}  {vdd}  {642.5*per+50p}  0
++ {667.0*per}  0      {667.0*per+50p}  {vdd}  {691.5*per}  {vdd}  {691.5*per+50p}  0
++ {765.0*per}  0      {765.0*per+50p}  {vdd}  {789.5*per}  {vdd}  {789.5*per+50p}  0
++ {814.0*per}  0      {814.0*per+50p}  {vdd}  {838.5*per}  {vdd}  {838.5*per+50p}  0)
 vsel1  sel1s  0  pwl(0 0
-+ {48.5*per}  0      {48.5*per+50p}  {vdd}  {73.0*per}  {vdd}  {73.0*per+50p}  0
-+ {97.5*per}  0      {97.5*per+50p}  {vdd}  {122.0*per} {vdd}  {122.0*per+50p} 0
-+ {195.5*per} 0      {195.5*per+50p} {vdd}  {220.0*per} {vdd}  {220.0*per+50p} 0
-+ {244.5*per} 0      {244.5*per+50p} {vdd}  {269.0*per} {vdd}  {269.0*per+50p} 0
-+ {342.5*per} 0      {342.5*per+50p} {vdd}  {367.0*per} {vdd}  {367.0*per+50p} 0
-+ {391.5*per} 0      {391.5*per+50p} {vdd})
++ {544.5*per}  0      {544.5*per+50p}  {vdd}  {569.0*per}  {vdd}  {569.0*per+50p}  0
++ {593.5*per}  0      {593.5*per+50p}  {vdd}  {618.0*per}  {vdd}  {618.0*per+50p}  0
++ {691.5*per}  0      {691.5*per+50p}  {vdd}  {716.0*per}  {vdd}  {716.0*per+50p}  0
++ {740.5*per}  0      {740.5*per+50p}  {vdd}  {765.0*per}  {vdd}  {765.0*per+50p}  0
++ {838.5*per}  0      {838.5*per+50p}  {vdd}  {863.0*per}  {vdd}  {863.0*per+50p}  0
++ {887.5*per}  0      {887.5*per+50p}  {vdd})
 rsel0  sel0s  sel0  1k
 rsel1  sel1s  sel1  1k
 cwsel0 sel0   0  2f
@@ -49,39 +68,101 @@ cwd4   d4     0  4f
 cwd8   d8     0  6f
 cwfb   fb     0  6f
 cout   clkout 0  100f
-voe    oe     0  {vdd}
 
 .control
 set num_threads=1
 
 * ----------------------------------------------------------------------------
+* Drive gain
+* ----------------------------------------------------------------------------
+* Short runs rescale the tank drive until tp-tn holds from 1.5 % below to
+* 0.5 % above the table's amplitude from 24 tank periods on, three at most.
+let per     = 1/6.4e9
+let tstep   = per/50
+let tcal    = 40*per
+let tstop   = 912*per
+let gain    = 1.085
+let tries   = 0
+let matched = 0
+while tries lt 3
+  set gainstr = "$&const.gain"
+  alterparam tank_gain = $gainstr
+  reset
+  setplot const
+  let tries = tries + 1
+  tran $&tstep $&tcal 0 $&tstep uic
+  linearize v(tp) v(tn) v(tank_target) v(tank_known)
+  let vd     = v(tp)[24*50,40*50-1] - v(tn)[24*50,40*50-1]
+  let amp    = (vecmax(vd) - vecmin(vd))/2
+  let target = v(tank_target)[0]
+  if v(tank_known)[0] lt 0.5
+    echo "the tank table holds no amplitude for this process, supply and temperature"
+    setplot const
+    break
+  end
+  let ratio = amp/target
+  echo "drive gain $gainstr: $&amp V at tp-tn for $&target V"
+  if (ratio ge 0.985) & (ratio le 1.005)
+    let const.matched = 1
+    setplot const
+    break
+  end
+  set ratiostr = "$&ratio"
+  setplot const
+  let gain = gain*0.995/$ratiostr
+  destroy all
+end
+if const.matched eq 0
+  echo "the drive amplitude was not matched, no figures"
+end
+if const.matched gt 0
+
+* ----------------------------------------------------------------------------
 * Run, 50 steps a tank period, cold start
 * ----------------------------------------------------------------------------
-let per   = 1/6.4e9
-let tstep = per/50
-let tstop = 416*per
+destroy all
 tran $&tstep $&tstop 0 $&tstep uic
-linearize v(clkout) v(vdd)
+linearize v(clkout) v(vdd) v(tp) v(tn) v(tank_target)
+
+let vd     = v(tp)[56*50,912*50-1] - v(tn)[56*50,912*50-1]
+let amp    = (vecmax(vd) - vecmin(vd))/2
+let ampok  = (amp ge 0.985*v(tank_target)[0]) & (amp le 1.005*v(tank_target)[0])
+echo "tp-tn $&amp V over the run"
 
 let vcc = v(vdd)[0]
 let vh  = 0.5*vcc
 let v20 = 0.2*vcc
 let v80 = 0.8*vcc
 
+* D2 alone from 56 periods, OE steps from 64, SEL steps from 520. Nothing
+* is judged before 8.75 ns, because at slow the D2 duty cycle drifts for
+* about 9 ns after a cold start while the tank buffer's self-bias settles.
+let tsel = 520*per
+
 * ----------------------------------------------------------------------------
 * Pulses between successive mid-level crossings
 * ----------------------------------------------------------------------------
 * Crossings are interpolated on the linearized run. Every pulse after the
-* first crossing must reach 0.8 VDD (high) or 0.2 VDD (low). A gap longer
-* than 1.5 D8 half periods, also at the end of the run, means CLKOUT stopped.
-let w      = v(clkout)[24*50,416*50-1]
-let tw     = time[24*50,416*50-1]
+* first crossing must reach 0.8 VDD (high) or 0.2 VDD (low), and is counted
+* in the part of the run where it ends. Before the SEL steps, a high pulse
+* next to a low one longer than 3 tank periods (OE off) borders an OE step,
+* and the others give the steady width. A gap longer than 1.5 D8 half
+* periods in the SEL part, also at the end of the run, means CLKOUT stopped.
+let w      = v(clkout)[56*50,912*50-1]
+let tw     = time[56*50,912*50-1]
 let nw     = length(w)
-let rises  = vector(500)*0 - 1
+let rises  = vector(1000)*0 - 1
 let nrise  = 0
-let full   = 1
-let narrow = 1
+let fulloe = 1
+let fullse = 1
+let narst  = 1
+let naredg = 1
+let naroe  = 1
+let narse  = 1
 let widest = 0
+let held   = 0
+let heldlong = 0
+let lowlong  = 0
 let tprev  = 0
 let ext    = w[0]
 let i = 1
@@ -92,20 +173,49 @@ while i lt nw
     let tc = tw[i-1] + (vh - w[i-1])/(w[i] - w[i-1])*tstep
     if tprev gt 0
       if last
-        let full = full & (ext gt v80)
+        let swing = ext gt v80
       else
-        let full = full & (ext lt v20)
+        let swing = ext lt v20
       end
       let width = tc - tprev
-      if width lt narrow
-        let narrow = width
-      end
-      if width gt widest
-        let widest = width
+      if tc lt tsel
+        let fulloe = fulloe & swing
+        if width lt naroe
+          let naroe = width
+        end
+        if last
+          let held     = width
+          let heldlong = lowlong
+        else
+          let lowlong = width gt 3*per
+          if held gt 0
+            if heldlong | lowlong
+              if held lt naredg
+                let naredg = held
+              end
+            else
+              if held lt narst
+                let narst = held
+              end
+            end
+          end
+          if (lowlong eq 0) & (width lt narst)
+            let narst = width
+          end
+          let held = 0
+        end
+      else
+        let fullse = fullse & swing
+        if width lt narse
+          let narse = width
+        end
+        if width gt widest
+          let widest = width
+        end
       end
     end
     if up
-      if nrise lt 500
+      if nrise lt 1000
         let rises[nrise] = tc
       end
       let nrise = nrise + 1
@@ -127,9 +237,47 @@ end
 if tstop - tprev gt widest
   let widest = tstop - tprev
 end
-echo "rises $&nrise, full swing $&full, widest gap $&widest s"
-let ok = full & (nrise gt 0) & (nrise le 500) & (widest lt 6*per)
+echo "rises $&nrise, full swing OE part $&fulloe SEL part $&fullse, widest SEL gap $&widest s"
+echo "narrowest pulse steady $&narst s, next to OE steps $&naredg s, SEL part $&narse s"
+let okrun = (nrise gt 0) & (nrise le 1000) & ampok
+let okoe  = fulloe & okrun & (narst lt 1) & (naredg lt 1)
+let okse  = fullse & okrun & (widest lt 6*per)
 
+* ----------------------------------------------------------------------------
+* OE steps
+* ----------------------------------------------------------------------------
+* OE is applied between 3 and 12 tank periods after its edge, and the next
+* step acts no sooner than 3 periods after its own edge. So 13 to 17 periods
+* after a rise hold exactly two D2 rises, and 13 periods after a fall to 3
+* periods after the next rise hold no rise, with CLKOUT below 0.2 VDD.
+let vclk = v(clkout)
+let k = 0
+while k lt 32
+  let te = (64 + k*14.0625)*per
+  let ws = te + 13*per
+  if k - 2*floor(k/2)
+    let we = ws + 4*per
+    let ex = 2
+  else
+    let we = te + 17.0625*per
+    let ex = 0
+    let top = vecmax(vclk[floor(ws/tstep),floor(we/tstep)])
+    if top ge v20
+      echo "OE step $&k: CLKOUT reaches $&top V while off"
+      let okoe = 0
+    end
+  end
+  let cnt = floor(mean((rises ge ws) & (rises lt we))*length(rises) + 0.5)
+  if cnt ne ex
+    echo "OE step $&k: $&cnt rises in its window, expected $&ex"
+    let okoe = 0
+  end
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* SEL steps
+* ----------------------------------------------------------------------------
 * Each tap is applied within 1.5 D8 periods of its SEL edge, so one D8
 * period from 14 tank periods after the edge must show the tap's rate.
 let expect = vector(16)
@@ -151,22 +299,49 @@ let expect[14] = 4
 let expect[15] = 1
 let k = 0
 while k lt 16
-  let ws  = (24 + k*24.5 + 14)*per
+  let ws  = (520 + k*24.5 + 14)*per
   let we  = ws + 8*per
   let cnt = floor(mean((rises ge ws) & (rises lt we))*length(rises) + 0.5)
   let ex  = expect[k]
   if cnt ne ex
-    echo "step $&k: $&cnt rises in its window, expected $&ex"
-    let ok = 0
+    echo "SEL step $&k: $&cnt rises in its window, expected $&ex"
+    let okse = 0
   end
   let k = k + 1
 end
 
-if ok
-  let outmux_runt_ps = narrow*1e12
-  echo "outmux_runt_ps = $&outmux_runt_ps"
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+if ampok
+  let tank_amp_v = amp
+  echo "tank_amp_v = $&tank_amp_v"
 else
-  echo "CLKOUT stopped, missed a rate or a full swing, no pulse width"
+  echo "tp-tn left the table's amplitude during the run, no figures"
+end
+if okoe
+  let outmux_steady_ps  = narst*1e12
+  let outmux_oe_edge_ps = naredg*1e12
+  let outmux_oe_ps      = naroe*1e12
+  echo "outmux_steady_ps = $&outmux_steady_ps"
+  echo "outmux_oe_edge_ps = $&outmux_oe_edge_ps"
+  echo "outmux_oe_ps = $&outmux_oe_ps"
+else
+  echo "OE steps missed a rate, a stop or a full swing, no OE or steady pulse width"
+end
+if okse
+  let outmux_sel_ps = narse*1e12
+  echo "outmux_sel_ps = $&outmux_sel_ps"
+else
+  echo "SEL steps missed a rate or a full swing or CLKOUT stopped, no SEL pulse width"
+end
+if okoe & okse
+  let outmux_runt_ps = narse*1e12
+  if naroe lt narse
+    let outmux_runt_ps = naroe*1e12
+  end
+  echo "outmux_runt_ps = $&outmux_runt_ps"
+end
 end
 .endc
 .end
