@@ -113,11 +113,11 @@ def main():
     for band, vctrl, kvco, fc, margin in rows:
         print(f"band {band} at {vctrl:.3f} V: kvco {kvco / 1e6:.1f} MHz/V, "
               f"fc {fc / 1e6:.3f} MHz, pm {margin:.2f} deg", file=sys.stderr)
-    band, vctrl, fc, margin = lock_point_figures(measured)
+    band, vctrl, fc, lock_margin = lock_point_figures(measured)
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"bw_lock_mhz = {fc / 1e6:.4f}")
-    print(f"pm_lock_deg = {margin:.3f}")
+    print(f"pm_lock_deg = {lock_margin:.3f}")
     kvcos = [kvco for _, _, kvco, _, _ in rows]
     print(f"kvco_min_mhz_v = {min(kvcos) / 1e6:.2f}")
     print(f"kvco_max_mhz_v = {max(kvcos) / 1e6:.2f}")
@@ -142,11 +142,19 @@ def main():
         print(f"f_band{band}_ghz_low = {frequency[inside][0] / 1e9:.4f}")
         print(f"f_band{band}_ghz_high = {frequency[inside][-1] / 1e9:.4f}")
 
-    lock = lock_time_us(table_path, params_path)
-    if lock is None:
-        print(f"note: {LOCK_ENTRY.relative_to(ROOT)} is not there, so no lock_us is printed",
-              file=sys.stderr)
+    # The logic's lock detector counts FB periods, so it asserts LOCKED on a
+    # loop that swings about the target as readily as on one that settles.
+    # No lock time is taken where the margin at the lock point is not positive.
+    if lock_margin <= 0:
+        print(f"note: phase margin {lock_margin:.2f} deg at the lock point, the loop does not "
+              f"settle, so no lock_us is printed", file=sys.stderr)
+        lock = None
     else:
+        lock = lock_time_us(table_path, params_path)
+        if lock is None:
+            print(f"note: {LOCK_ENTRY.relative_to(ROOT)} is not there, so no lock_us is printed",
+                  file=sys.stderr)
+    if lock is not None:
         print(f"lock_us = {lock:.3f}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 

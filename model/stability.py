@@ -55,10 +55,15 @@ def unity_gain_hz(icp_a, r_ohm, c1_f, c2_f, kvco_hz_v, n, f_ref_hz):
     return 10 ** optimize.brentq(excess, low, high, xtol=1e-9)
 
 
+# arg G is returned in (-180, 180], so once the loop's phase passes -180 deg
+# the sum 180 + arg G lands near 360. It is folded back into (-180, 180] to
+# give the negative margin of an unstable loop. Below f_ref / 2 the phase of
+# G stays between -360 and -90 deg, so the fold is never ambiguous.
 def phase_margin_deg(fc_hz, icp_a, r_ohm, c1_f, c2_f, kvco_hz_v, n, f_ref_hz):
-    """PM = 180 + arg G(j 2 pi fc), in degrees"""
+    """PM = 180 + arg G(j 2 pi fc), in degrees, folded into (-180, 180]"""
     gain = open_loop_gain(fc_hz, icp_a, r_ohm, c1_f, c2_f, kvco_hz_v, n, f_ref_hz)
-    return 180.0 + math.degrees(np.angle(gain))
+    margin = 180.0 + math.degrees(np.angle(gain))
+    return margin - 360.0 if margin > 180.0 else margin
 
 
 # -----------------------------------------------------------------------------

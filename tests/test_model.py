@@ -67,6 +67,19 @@ def test_margin_without_hold():
         pytest.approx(61.928, abs=0.01)
 
 
+# With R near zero the filter is C1 + C2 alone, so the loop is a double
+# integrator and the only phase left at fc is the hold's lag of 180 fc / f_ref.
+# The margin is that lag with a minus sign, not 360 deg less it.
+def test_margin_of_unstable_loop_is_negative():
+    r, c1, c2, icp = 1e-3, 15e-12, 1e-12, 100e-6
+    kvco = N * (2 * math.pi * 3e6) ** 2 * (c1 + c2) / icp
+    fc = stability.unity_gain_hz(icp, r, c1, c2, kvco, N, F_REF)
+    pm = stability.phase_margin_deg(fc, icp, r, c1, c2, kvco, N, F_REF)
+    assert fc == pytest.approx(3e6, rel=0.01)
+    assert pm == pytest.approx(-180 * fc / F_REF, abs=0.01)
+    assert -3.0 < pm < -2.5
+
+
 # -----------------------------------------------------------------------------
 # Worst pick
 # -----------------------------------------------------------------------------
@@ -81,7 +94,8 @@ def test_worst_bandwidth(values, expected):
 
 
 @pytest.mark.parametrize("values, expected", [([56.0, 70.0], 56.0), ([70.0, 56.0], 56.0),
-                                              ([54.0, 53.0], 53.0), ([53.0, 54.0], 53.0)])
+                                              ([54.0, 53.0], 53.0), ([53.0, 54.0], 53.0),
+                                              ([-2.5, 43.4], -2.5), ([43.4, -2.5], -2.5)])
 def test_worst_phase_margin(values, expected):
     assert stability.worst(values, 55.0) == expected
 
