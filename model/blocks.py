@@ -29,16 +29,18 @@ WINDOW       = (0.35, 0.80)
 WINDOW_MID   = 0.575
 TABLE_POINTS = np.round(np.arange(0.30, 0.851, 0.05), 3)
 FIT_HALF     = 0.03                      # VCTRL either side of a table point
-RAMP_FROM    = 0.25
-RAMP_TO      = 0.90
-RAMP_START   = 15e-9                     # tank and varactor gates settled
-RAMP_TIME    = 36e-9                     # each way, up then down
+RAMP_FROM    = 0.15
+RAMP_TO      = 1.00
+RAMP_START   = 5e-9                      # tank amplitude settled
+RAMP_TIME    = 13e-9                     # each way, up then down
+RAMP_TAIL    = 1e-9                      # VCTRL catching up after the ramp
 RAMP_SOURCE  = 1e3                       # VCTRL drive, keeps the filter's ripple
 TUNE_GROUPS  = 4                         # tuning runs side by side
 LEAST_SWING  = 0.3                       # tank amplitude, differential peak
 PUMP_POINTS  = np.round(np.arange(0.35, 0.801, 0.05), 3)
 LOAD_POINTS  = (0.35, WINDOW_MID, 0.80)
 LOAD_STEP    = 0.02
+LOAD_WAIT    = 50e-9                     # start-up charge drift under 0.3 %
 KICK         = 2e-3
 C_LOAD       = 100e-15                   # CLKOUT load
 HOLD_OFFSET  = 0.05                      # VCTRL pulled this far off the hold tap
@@ -211,19 +213,21 @@ def latch_conditions(vdd):
     return f".ic {' '.join(present)}\n" if present else ""
 
 
-# VCTRL is held at the bottom of the table until the tank and the varactor
-# gates have settled after start-up (time constant near 7 ns), then ramped up
-# across the window and back down. The ramp drags the AC-coupled varactor
-# gates along, one way on the way up and the other way on the way down, so
-# each table point is the mean of the two. The filter hangs between VCTRL and
-# the ramp source, and the source drives VCTRL through 1 kohm, so VCTRL
-# carries the varactors' ripple as it does on the filter in the pll. With
-# VCTRL held stiff the tank ran 4 to 8 MHz faster.
+# VCTRL is held below the table until the tank amplitude has settled, then
+# ramped up past the table and back down. The ramp drags the AC-coupled
+# varactor gates along (about 1 ns times the ramp rate), and the start-up
+# pulls them down for some 20 ns. Each cycle's VCTRL is therefore referred
+# to the gates, less the gates' shift from their operating point, which is
+# their settled bias because no DC flows in the gate resistors. Each table
+# point is still the mean of the up and down fits. The filter hangs between
+# VCTRL and the ramp source, and the source drives VCTRL through 1 kohm, so
+# VCTRL carries the varactors' ripple as it does on the filter in the pll.
+# With VCTRL held stiff the tank ran 4 to 8 MHz faster.
 def ramp_corners():
     """(time, VCTRL) corners of the tuning ramp, and its stop time."""
     top = RAMP_START + RAMP_TIME
     bottom = top + RAMP_TIME
-    stop = bottom + 0.3e-9
+    stop = bottom + RAMP_TAIL
     return [(0.0, RAMP_FROM), (RAMP_START, RAMP_FROM), (top, RAMP_TO),
             (bottom, RAMP_FROM), (stop, RAMP_FROM)], stop
 
@@ -250,8 +254,17 @@ ikick 0 tp pulse(0 {KICK} 0.2n 10p 10p 20p)
 """
 
 
+def gate_nodes():
+    """The varactor gate nodes inside the vco, which the tuning runs read."""
+    nodes = {"gp", "gn"}
+    if not nodes <= subckt_nodes("vco"):
+        raise BenchError("the vco has no varactor gate nodes gp and gn")
+    return "(v(xvco.gp)+v(xvco.gn))/2"
+
+
 def tune_deck(vdd, bands):
     corners, stop = ramp_corners()
+    gate = gate_nodes()
     ramp = " ".join(f"{t:.4e} {v}" for t, v in corners)
     deck = preamble("tuning curves at the loop's step and loads") + f"""
 .param band=0
@@ -267,14 +280,22 @@ rsrc src vctrl {RAMP_SOURCE}
     for band in bands:
         deck += (f"alterparam band={band}\nreset\n"
                  f"tran {MAX_STEP} {stop:.4e} 0 {MAX_STEP}\n"
-                 f"wrdata tune_{band}.data v(tp)-v(tn) v(vctrl) v(fb)\n")
+                 f"wrdata tune_{band}.data v(tp)-v(tn) v(vctrl) v(fb) {gate}\n")
     deck += "rusage all\n.endc\n.end\n"
     return deck
 
 
-def tuning_curve(t, vd, vctrl):
+def cycle_means(t, y, rises):
+    """Mean of y over each tank cycle between successive rises."""
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    return np.diff(np.interp(rises, t, area)) / np.diff(rises)
+
+
+def tuning_curve(t, vd, vctrl, gate):
     """f at each table point, the mean of local linear fits of cycle
-    frequency on the cycle's mean VCTRL over the up and the down ramp.
+    frequency on the cycle's gate-referred VCTRL over the up and the down
+    ramp. gate is the mean of the two varactor gates, its first sample being
+    the operating point.
 
     Returns (frequencies, least differential peak over the ramp).
     """
@@ -283,8 +304,7 @@ def tuning_curve(t, vd, vctrl):
     if rises.size < 20:
         raise BenchError(f"tank made {rises.size} cycles in the ramp")
     f_cycle = 1.0 / np.diff(rises)
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (vctrl[1:] + vctrl[:-1]) * np.diff(t))))
-    v_cycle = np.diff(np.interp(rises, t, charge)) * f_cycle
+    v_cycle = cycle_means(t, vctrl - (gate - gate[0]), rises)
     peaks = [np.max(np.abs(vd[(t >= a) & (t < b)])) for a, b in zip(rises[:-1], rises[1:])]
     swing = float(min(peaks))
     if swing < LEAST_SWING:
@@ -342,8 +362,8 @@ def band_table(folder, vdd, bands=range(8)):
                               for k, group in enumerate(groups)})
     rows, swings, counts, middles = [], {}, {}, {}
     for band in bands:
-        t, (vd, vctrl, fb) = read_columns(folder / f"tune_{band}.data", 3)
-        frequencies, swings[band] = tuning_curve(t, vd, vctrl)
+        t, (vd, vctrl, fb, gate) = read_columns(folder / f"tune_{band}.data", 4)
+        frequencies, swings[band] = tuning_curve(t, vd, vctrl, gate)
         rows += [(band, float(v), float(f)) for v, f in zip(TABLE_POINTS, frequencies)]
         try:
             counts[band] = divide_counts(t, vd, fb, vdd)
@@ -385,7 +405,7 @@ xtspc ck d2 vdd 0 tspc_div2
 cwvctrl vctrl 0 8f
 cwtp    tp    0 6f
 cwtn    tn    0 6f
-vramp src  0 pwl(0 {{vstart}} 60n {{vstart}} 62n {{vstart+vstep}})
+vramp src  0 pwl(0 {{vstart}} {LOAD_WAIT:.4e} {{vstart}} {LOAD_WAIT + 2e-9:.4e} {{vstart+vstep}})
 vam   src  vctrl 0
 .ic v(tp)={vdd / 2 + 0.1} v(tn)={vdd / 2 - 0.1}
 .control
@@ -396,7 +416,7 @@ vam   src  vctrl 0
         deck += f"""alterparam vstart={start:.4f}
 alterparam vstep={step:.4f}
 reset
-tran {MAX_STEP} 64n 0 {MAX_STEP}
+tran {MAX_STEP} {LOAD_WAIT + 4e-9:.4e} 0 {MAX_STEP}
 let q = integ(i(vam))
 let vd = v(tp) - v(tn)
 wrdata load_{index}.data q vd
@@ -413,8 +433,8 @@ def vctrl_load(folder, vdd):
         step = LOAD_STEP if point < 0.7 else -LOAD_STEP
         t, (q, vd) = read_columns(folder / f"load_{index}.data", 2)
         rises = measure.crossings(t, vd, 0.0, "rise")
-        before = rises[(rises >= 58.5e-9) & (rises <= 60e-9)]
-        after = rises[(rises >= 62.5e-9) & (rises <= 64e-9)]
+        before = rises[(rises >= LOAD_WAIT - 1.5e-9) & (rises <= LOAD_WAIT)]
+        after = rises[(rises >= LOAD_WAIT + 2.5e-9) & (rises <= LOAD_WAIT + 4e-9)]
         if before.size == 0 or after.size == 0:
             raise BenchError(f"tank not running in the load run at {point} V")
         charge = np.interp(after[-1], t, q) - np.interp(before[-1], t, q)

@@ -259,24 +259,27 @@ def test_hold_pulls_to_vhold():
 from model import blocks  # noqa: E402
 
 
-def ramp_tank(f_of_v, amplitude=0.8, step=1e-12, drag=0.0, ripple=0.0):
+def ramp_tank(f_of_v, amplitude=0.8, step=1e-12, drag=0.0, ripple=0.0, gate_sign=1.0):
     """Tank difference voltage under the bench's VCTRL ramp, phase integrated.
 
-    drag moves the VCTRL that the tank sees behind the ramp, as the varactor
-    gates do, and ripple adds a second-harmonic ripple to the VCTRL returned.
+    drag lifts the varactor gates with the ramp's direction, so the tank sees
+    VCTRL less the drag, and the gate vector returned carries the drag times
+    gate_sign. ripple adds a second-harmonic ripple to the VCTRL returned.
     """
     corners, stop = blocks.ramp_corners()
     t = np.arange(0, stop, step)
     vctrl = np.interp(t, *zip(*corners))
-    seen = vctrl - drag * np.sign(np.gradient(vctrl, t))
+    lift = drag * np.sign(np.gradient(vctrl, t))
+    seen = vctrl - lift
     phase = np.concatenate(([0.0], np.cumsum(0.5 * (f_of_v(seen[1:]) + f_of_v(seen[:-1])) * step)))
     vctrl = vctrl + ripple * np.cos(4 * np.pi * phase)
-    return t, amplitude * np.sin(2 * np.pi * phase), vctrl, phase
+    gate = 1.05 + gate_sign * lift
+    return t, amplitude * np.sin(2 * np.pi * phase), vctrl, gate, phase
 
 
 def test_tuning_curve_known_slope():
-    t, vd, vctrl, _ = ramp_tank(lambda v: 6.4e9 + 800e6 * (v - 0.575))
-    frequencies, swing = blocks.tuning_curve(t, vd, vctrl)
+    t, vd, vctrl, gate, _ = ramp_tank(lambda v: 6.4e9 + 800e6 * (v - 0.575))
+    frequencies, swing = blocks.tuning_curve(t, vd, vctrl, gate)
     expected = 6.4e9 + 800e6 * (blocks.TABLE_POINTS - 0.575)
     assert np.max(np.abs(frequencies - expected)) < 1e6
     assert swing == pytest.approx(0.8, rel=0.01)
@@ -286,26 +289,51 @@ def test_tuning_curve_known_slope():
 def test_tuning_curve_cancels_drag_and_ripple(drag, ripple):
     def f_of_v(v):
         return 6.4e9 + 800e6 * (v - 0.575)
-    t, vd, vctrl, _ = ramp_tank(f_of_v, drag=drag, ripple=ripple)
-    frequencies, _ = blocks.tuning_curve(t, vd, vctrl)
+    t, vd, vctrl, gate, _ = ramp_tank(f_of_v, drag=drag, ripple=ripple)
+    frequencies, _ = blocks.tuning_curve(t, vd, vctrl, gate)
     assert np.max(np.abs(frequencies - f_of_v(blocks.TABLE_POINTS))) < 1e6
 
 
+# On a curved tuning curve the mean of the up and down fits keeps an error of
+# f'' drag^2 / 2 (29 MHz here), which only the gate reference removes. A gate
+# read with the wrong sign doubles the drag instead. The straight-line fit
+# over +-FIT_HALF itself reads f'' FIT_HALF^2 / 6 (2.4 MHz) low.
+def curved(v):
+    return 6.4e9 + 800e6 * (v - 0.575) - 8e9 * (v - 0.575) ** 2
+
+
+def curved_fit():
+    return curved(blocks.TABLE_POINTS) - 8e9 * blocks.FIT_HALF ** 2 / 3
+
+
+def test_tuning_curve_refers_to_the_gates():
+    t, vd, vctrl, gate, _ = ramp_tank(curved, drag=0.06)
+    frequencies, _ = blocks.tuning_curve(t, vd, vctrl, gate)
+    assert np.max(np.abs(frequencies - curved_fit())) < 0.5e6
+
+
+@pytest.mark.parametrize("gate_sign", [0.0, -1.0])
+def test_tuning_curve_without_gate_reference_is_off(gate_sign):
+    t, vd, vctrl, gate, _ = ramp_tank(curved, drag=0.06, gate_sign=gate_sign)
+    frequencies, _ = blocks.tuning_curve(t, vd, vctrl, gate)
+    assert np.max(np.abs(frequencies - curved_fit())) > 10e6
+
+
 def test_tuning_curve_dead_tank_fails():
-    t, vd, vctrl, _ = ramp_tank(lambda v: 6.4e9 + 0 * v, amplitude=0.1)
+    t, vd, vctrl, gate, _ = ramp_tank(lambda v: 6.4e9 + 0 * v, amplitude=0.1)
     with pytest.raises(blocks.BenchError):
-        blocks.tuning_curve(t, vd, vctrl)
+        blocks.tuning_curve(t, vd, vctrl, gate)
 
 
 @pytest.mark.parametrize("ratio", [32, 16])
 def test_divide_counts(ratio):
-    t, vd, _, phase = ramp_tank(lambda v: 6.4e9 + 800e6 * (v - 0.575))
+    t, vd, _, _, phase = ramp_tank(lambda v: 6.4e9 + 800e6 * (v - 0.575))
     fb = np.where(np.mod(phase - 0.3, ratio) < ratio / 2, 1.2, 0.0)
     assert set(blocks.divide_counts(t, vd, fb, 1.2)) == {ratio}
 
 
 def test_divide_counts_half_cycle_fails():
-    t, vd, _, phase = ramp_tank(lambda v: 6.4e9 + 0 * v)
+    t, vd, _, _, phase = ramp_tank(lambda v: 6.4e9 + 0 * v)
     edges = 0.3 + np.array([0.0, 32.0, 64.5, 96.5])
     fb = np.zeros_like(t)
     for edge in edges:
