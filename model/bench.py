@@ -106,10 +106,18 @@ def main():
 
     # loop figures
     rows = window_figures(measured)
-    bw = stability.worst([fc / 1e6 for *_, fc, _ in rows], *BW_LIMITS)
-    pm = stability.worst([pm for *_, pm in rows], PM_LEAST)
-    print(f"bw_mhz = {bw:.4f}")
-    print(f"pm_deg = {pm:.3f}")
+    fz = 1 / (2 * np.pi * p.r_ohm * p.c1_f)
+    bw_row = rows[stability.worst_index([fc / 1e6 for *_, fc, _ in rows], *BW_LIMITS)]
+    pm_row = rows[stability.worst_index([pm for *_, pm in rows], PM_LEAST)]
+    print(f"bw_mhz = {bw_row[3] / 1e6:.4f}")
+    print(f"pm_deg = {pm_row[4]:.3f}")
+    print(f"fz_mhz = {fz / 1e6:.4f}")
+    for name, (band, vctrl, kvco, fc, margin) in (("bw", bw_row), ("pm", pm_row)):
+        print(f"{name}_worst_band = {band}")
+        print(f"{name}_worst_vctrl_v = {vctrl:.3f}")
+        print(f"{name}_worst_kvco_mhz_v = {kvco / 1e6:.1f}")
+        print(f"{name}_worst_fc_mhz = {fc / 1e6:.4f}")
+        print(f"{name}_worst_pm_deg = {margin:.3f}")
     for band, vctrl, kvco, fc, margin in rows:
         print(f"band {band} at {vctrl:.3f} V: kvco {kvco / 1e6:.1f} MHz/V, "
               f"fc {fc / 1e6:.3f} MHz, pm {margin:.2f} deg", file=sys.stderr)

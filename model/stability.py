@@ -82,12 +82,18 @@ def limit_margin(value, low=None, high=None):
     return min(margins)
 
 
-def worst(values, low=None, high=None):
-    """Value furthest outside its limit, or nearest to it where all pass."""
+def worst_index(values, low=None, high=None):
+    """Index of the value furthest outside its limit, or nearest to it where all pass."""
     values = [float(value) for value in values]
     if not values or not all(math.isfinite(value) for value in values):
         raise ModelError(f"no finite values to pick from: {values}")
-    return min(values, key=lambda value: limit_margin(value, low, high))
+    return min(range(len(values)), key=lambda k: limit_margin(values[k], low, high))
+
+
+def worst(values, low=None, high=None):
+    """Value furthest outside its limit, or nearest to it where all pass."""
+    values = [float(value) for value in values]
+    return values[worst_index(values, low, high)]
 
 
 def loaded_c2(c2_drawn_f, load_points, vctrl):

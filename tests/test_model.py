@@ -100,6 +100,13 @@ def test_worst_phase_margin(values, expected):
     assert stability.worst(values, 55.0) == expected
 
 
+@pytest.mark.parametrize("values, expected", [([60.0, 43.4, 55.2], 1), ([55.2, 60.0, 43.4], 2),
+                                              ([3.0, 5.9, 2.3], 1), ([2.3, 3.0, 5.9], 2)])
+def test_worst_index(values, expected):
+    low, high = (55.0, None) if max(values) > 10 else (2.4, 5.6)
+    assert stability.worst_index(values, low, high) == expected
+
+
 def test_worst_needs_values():
     with pytest.raises(ModelError):
         stability.worst([], 2.4, 5.6)
