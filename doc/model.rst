@@ -42,13 +42,13 @@ header, and ``set num_threads=1``.
        switch pair held on
      - bias, cp, cpamp
    * - f(VCTRL), bands 0 to 7
-     - VCTRL held at 0.25 V for 15 ns, then ramped to 0.90 V and back
-       over 36 ns each way by a source through 1 kohm, with the filter
+     - VCTRL held at 0.15 V for 5 ns, then ramped to 1.00 V and back
+       over 13 ns each way by a source through 1 kohm, with the filter
        returned to the source, trap at 3.125 ps (50 steps of a 6.4 GHz
        cycle). Each table point (0.30 to 0.85 V in 50 mV steps) is the
        mean of two straight-line fits of cycle frequency on the cycle's
-       mean VCTRL within 30 mV, one on the way up and one on the way down.
-       Four runs of two bands go side by side.
+       gate-referred VCTRL within 30 mV, one on the way up and one on the
+       way down. Four runs of two bands go side by side.
      - bias, vco, coil, lpf, divchain, div4, outmux, the loop's wire loads
    * - N
      - FB period over the mean tank period, in the same runs, on the band
@@ -66,6 +66,51 @@ header, and ``set num_threads=1``.
      - operating point of vhold open and loaded 50 mV low
      - vhold
 
+The ramp drags the AC-coupled varactor gates along, by about 1 ns times the
+ramp rate, and the start-up pulls them down for some 20 ns. The tuning runs
+therefore write the mean of the two varactor gates, and each cycle's VCTRL
+is taken less the gates' shift from their operating point. The gate
+resistors carry no DC, so the operating point is the settled gate bias, and
+the table is the curve that the loop sees at its own speed. At tt the up and
+down fits then differ by at most 10 to 15 MHz instead of 77 to 105 MHz, and
+their mean removes the rest. Runs of 50 ns at a fixed VCTRL on band 4 at tt,
+settled within 0.03 MHz, are compared with the table below. The earlier
+table, from 36 ns ramps referred to VCTRL alone, is given beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - VCTRL (V)
+     - KVCO, fixed VCTRL (MHz/V)
+     - Table
+     - Earlier table
+   * - 0.35
+     - 418.5
+     - 426.9 (+2.0 %)
+     - 410.6 (−1.9 %)
+   * - 0.45
+     - 910.2
+     - 914.4 (+0.5 %)
+     - 867.7 (−4.7 %)
+   * - 0.50
+     - 1055.0
+     - 1059.7 (+0.4 %)
+     - 1025.4 (−2.8 %)
+   * - 0.575
+     - 1085.8
+     - 1090.2 (+0.4 %)
+     - 1078.0 (−0.7 %)
+   * - 0.80
+     - 590.4
+     - 579.6 (−1.8 %)
+     - 588.2 (−0.4 %)
+
+The frequencies of the table lie within 2.0 MHz of the fixed-VCTRL runs at
+the nine points run (0.30 to 0.85 V), against 4.5 MHz for the earlier table.
+The fixed-VCTRL runs are ``build/held50_tt`` and the table is from
+``build/final_tt``, both on the schematic at tt.
+
 The operating point of the tuning runs holds the outmux select and apply
 latches at their SEL = 0 state, because from a cold guess it does not
 converge at ff with divchain, div4 and outmux together. The latches are free
@@ -75,10 +120,15 @@ The C2 of the loop is the drawn C2 plus the measured VCTRL load,
 interpolated at the VCTRL in question. ``loop_params`` files carry the load
 at 0.575 V. A tank whose differential peak falls below 0.3 V in the ramp,
 an FB period that is not a whole number of tank cycles within 0.4, or a
-filter that does not fit stops the bench with no figure. The model bench
-took 33 CPU minutes at tt (``bench_cpu_s`` 1956), most of them in the
-tuning runs, and 14 to 16 minutes of wall time at each corner on a machine
-running other benches beside it. The loop bench measures only its own band.
+filter that does not fit stops the bench with no figure. The load runs
+step VCTRL 50 ns after the start, where the start-up drift of the charge
+over the 4 ns read is worth 2.5 fF (8.7 fF at 40 ns).
+
+The model bench takes 10 to 11 CPU minutes a corner (``bench_cpu_s`` 622 at
+tt, 607 at slow and 658 at fast), of which the tuning runs take about
+490 s and the load runs about 110 s. With 36 ns ramps after a 15 ns wait it
+took 1760 s at tt (``build/before_tt``). The loop bench measures only its
+own band.
 
 2 Bandwidth and phase margin
 ============================
@@ -94,7 +144,9 @@ The open-loop gain of the type-II third-order loop is
 with KVCO in Hz/V, C\ :sub:`t` = C1 + C2, Icp the mean of the up and down
 currents, and T the reference period. H(s) is the detector's zero-order
 hold. The bandwidth (``bw_mhz``) is the unity-gain frequency of G, and the
-phase margin (``pm_deg``) is 180° plus the phase of G there. The divider's
+phase margin (``pm_deg``) is 180° plus the phase of G there, folded into
+(−180°, 180°]. The phase of G lies between −360° and −90° below f\ :sub:`ref`/2,
+so an unstable loop reads as a negative margin and never near 360°. The divider's
 latency is not measured and not in G. A latency of 0.5 ns would take 0.7°
 off the margin at 4 MHz.
 
@@ -104,7 +156,9 @@ local KVCO, Icp and VCTRL load, at ICP code 1 (the logic's reset value). A
 die whose tank is shifted by process is thereby covered wherever in the
 window it locks. The bench prints the value furthest outside its limit, or
 the one nearest to it where every point passes, and lists every point in its
-log. It also prints both figures at the corner's own lock point
+log. The point that gives each figure is printed with it, as band
+(``bw_worst_band``, ``pm_worst_band``), VCTRL, KVCO, fc and phase margin,
+beside the filter zero 1/(2π R C1) (``fz_mhz``). It also prints both figures at the corner's own lock point
 (``bw_lock_mhz``, ``pm_lock_deg``), on the band that runs nearest 6.4 GHz at
 0.575 V, as the band search would choose it. These two are reported only.
 
@@ -117,13 +171,19 @@ runs the RTL and the bring-up code in Icarus with this model as the loop
 and prints ``lock_us`` from reset release to LOCKED. A failed entry stops
 the bench.
 
+The logic's lock detector counts FB periods, so it asserts LOCKED on a loop
+that swings about 6.4 GHz as readily as on one that settles. The entry is
+therefore not called, and no ``lock_us`` is printed, when the phase margin
+at the lock point is not positive. With the fast corner's parameters and R
+cut to 7.9 Ω (margin −2.5°) the entry still printed 16.15 µs.
+
 4 Results
 =========
 
 The figures below come from the model with parameters measured on the
 schematic, one run a corner of
-``signoff sim signoff/anchorclock.toml model --corner C -j 1 --out build/coord/model2_C``
-(``build/coord/model_tt2`` at tt), with the tuning runs of section 1.
+``signoff sim signoff/anchorclock.toml model --corner C -j 1 --out build/final_C``,
+with the tuning runs of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -134,29 +194,41 @@ schematic, one run a corner of
      - slow
      - fast
    * - Bandwidth over the window (MHz)
-     - 2.34 to 5.87
-     - 2.39 to 5.01
-     - 1.50 to 7.07
+     - 2.42 to 5.95
+     - 2.32 to 5.12
+     - 1.53 to 7.12
    * - Phase margin, worst over the window (deg)
-     - 55.23
-     - 57.40
-     - 43.37
+     - 54.85
+     - 56.85
+     - 43.77
+   * - Worst phase margin at band, VCTRL (V)
+     - 3, 0.50
+     - 3, 0.45
+     - 4, 0.35
+   * - KVCO and fc there (MHz/V, MHz)
+     - 1121, 5.72
+     - 1022, 4.90
+     - 212, 1.53
+   * - Filter zero 1/(2π R C1) (MHz)
+     - 1.00
+     - 0.81
+     - 1.24
    * - Lock point, band and VCTRL (V)
-     - 4, 0.648
-     - 4, 0.650
-     - 3, 0.566
+     - 4, 0.643
+     - 4, 0.644
+     - 3, 0.561
    * - Bandwidth and phase margin at the lock point
-     - 5.32 MHz, 58.2°
-     - 4.25 MHz, 61.2°
-     - 6.44 MHz, 53.0°
+     - 5.37 MHz, 58.0°
+     - 4.33 MHz, 61.0°
+     - 6.54 MHz, 52.7°
    * - Lock time (µs)
      - 16.15
      - 16.15
      - 16.15
    * - KVCO over the window (MHz/V)
-     - 411 to 1144
-     - 448 to 1032
-     - 206 to 1318
+     - 427 to 1162
+     - 433 to 1064
+     - 212 to 1329
    * - Icp code 1, up / down (µA)
      - 130.6 / 129.7
      - 108.1 / 108.1
@@ -166,26 +238,33 @@ schematic, one run a corner of
      - 9.918, 19.81, 0.168
      - 7.900, 16.21, 0.138
    * - VCTRL load at 0.35 / 0.575 / 0.80 V (fF)
-     - 1227 / 998 / 689
-     - 1160 / 909 / 678
-     - 1291 / 1099 / 723
+     - 1230 / 999 / 689
+     - 1165 / 914 / 676
+     - 1290 / 1100 / 722
    * - Bench CPU time, lock-time run included (s)
-     - 1956
-     - 1733
-     - 1786
+     - 622
+     - 607
+     - 658
 
 The specification's limits are 2.4 to 5.6 MHz for the bandwidth, 55° for
 the phase margin and 20 µs for the lock time.
 
-Bandwidth misses at every corner and the phase margin at fast. The local
-KVCO of the bands that reach 6.4 GHz is lowest at 0.35 V (411, 448 and
-206 MHz/V) and highest near 0.55 to 0.60 V (1144, 1032 and 1318 MHz/V).
-Bandwidth follows KVCO almost in proportion, and the limit spans 2.33 to 1,
-so no choice of R, C1, C2 or Icp meets the row at every point of the window
-with these tuning curves. At fast the crossover reaches 7.07 MHz, where the
-loop delay and the filter pole cost the phase margin. Before the tuning
-runs waited for the varactor gates (a 12 ns ramp from 2.5 ns), the same
-corners gave 2.08, 2.68 and 1.37 MHz at the low end and hid the high end.
+Bandwidth misses at every corner, and the phase margin misses at tt and
+fast. The local KVCO of the bands that reach 6.4 GHz is lowest at 0.35 V
+(tt and fast) or 0.80 V (slow) and highest near 0.50 to 0.60 V. Bandwidth
+follows KVCO almost in proportion, and the limit spans 2.33 to 1, so no
+choice of R, C1, C2 or Icp meets the row at every point of the window with
+these tuning curves. The phase margin is worst at two kinds of point. Where
+KVCO peaks, fc climbs towards the filter pole and the detector's hold (tt,
+slow). Where KVCO is lowest, fc falls to within a few tenths of a megahertz
+of the filter zero, and the zero gives little lead. The fast miss is of the
+second kind, at band 4 and 0.35 V, where fc is 1.53 MHz against a zero at
+1.24 MHz. The highest bandwidth at fast (7.12 MHz, band 2 at 0.60 V) keeps
+52.2°.
+
+The tt phase margin read 55.23° with the earlier tuning runs, which read
+KVCO 3 to 5 % low at 0.45 to 0.50 V (section 1). With the table corrected it
+reads 54.85°, so the row misses at tt as well.
 
 The tuning curves of every band at the three corners are shown below. They
 are drawn by ``doc/plot_tuning.py`` from the band tables in
@@ -197,14 +276,10 @@ are drawn by ``doc/plot_tuning.py`` from the band tables in
 ===========
 
 The bench was run once at each crossing of the specification's ranges, on
-the schematic, with the earlier tuning runs (a 12 ns ramp from 2.5 ns), with
-the results below. They have not been run again with the runs of section 1. The runs were
-``signoff sim build/cfg/model.toml model --corner slow --at temp=-40``,
-``--corner fast --at temp=125 --at vdd=1.14``, ``--corner ss_bcs`` and
-``--corner ff_wcs``, each with ``-j 1`` and its own ``--out`` folder under
-``build/model``. The passive corners against the transistors are private
-corners (``ss_bcs``: ss, 125 °C, 1.14 V, bcs passives, and ``ff_wcs``: ff,
-−40 °C, 1.26 V, wcs passives).
+the schematic, with the tuning runs of section 1. The runs were
+``signoff sim signoff/anchorclock.toml model --corner slow --at temp=-40
+-j 1 --out build/final_xslow`` and ``--corner fast --at temp=125 --at
+vdd=1.14 -j 1 --out build/final_xfast``.
 
 .. list-table::
    :header-rows: 1
@@ -213,27 +288,20 @@ corners (``ss_bcs``: ss, 125 °C, 1.14 V, bcs passives, and ``ff_wcs``: ff,
    * - Crossing
      - Result
    * - ss, −40 °C, 1.14 V
-     - No figure. FB rose once in most tuning runs, with half periods of
-       3.6 ns to over 8.7 ns where 2.5 ns is expected, so the divider chain
-       does not divide there and N cannot be measured.
+     - No figure. On band 4, the band nearest 6.4 GHz, the FB periods held
+       66, 38 and 34 tank cycles, so the divider chain does not divide by 32
+       there and N cannot be measured. The bench stops.
    * - ff, 125 °C, 1.14 V
-     - No figure. With the outmux latch condition the operating point
-       converges, but the VCTRL load at 0.80 V reads −359 fF and the bench
-       stops. The tank amplitude falls from 0.83 to 0.78 V between the two
-       charge readings, so the varactors' charge moves with the amplitude
-       as well as with VCTRL. A longer settling time before the step is
-       needed there and was not tried.
-   * - ss_bcs
-     - Bandwidth 2.571 MHz, met. Phase margin 54.90°, missed by 0.1° at
-       band 5 and 0.35 V (KVCO 481 MHz/V, VCTRL load 950 fF). Lock time
-       16.15 µs. The lock point (band 5, 0.612 V) gives 3.55 MHz and
-       58.1°.
-   * - ff_wcs
-     - Bandwidth 1.305 to 7.368 MHz over the window (prints 7.368, band 1
-       at 0.60 V), missed at both ends. Phase margin 50.12° at band 1 and
-       0.80 V, missed. KVCO spans 184 to 1321 MHz/V and the VCTRL load 295
-       to 1373 fF. The lock point (band 2, 0.628 V) gives 6.99 MHz and
-       60.1°, so the bandwidth misses there too. Lock time 16.15 µs.
+     - Bandwidth 2.35 to 5.73 MHz over the window (bands 3 to 5), missed
+       at the top (band 3 at 0.55 V, KVCO 1147 MHz/V). Phase margin 52.19°
+       at band 5 and 0.35 V (KVCO 419 MHz/V, fc 2.35 MHz, filter zero
+       1.21 MHz), missed. The lock point (band 4, 0.611 V) gives 5.22 MHz
+       and 57.3°. Lock time 16.15 µs. VCTRL load 1213 / 978 / 682 fF.
+       The bench took 545 CPU seconds.
+
+The passive corners against the transistors (``ss_bcs`` and ``ff_wcs``)
+were run only with the tuning runs before those of section 1 and are not
+repeated here.
 
 6 Tests
 =======
@@ -242,17 +310,25 @@ corners (``ss_bcs``: ss, 125 °C, 1.14 V, bcs passives, and ``ff_wcs``: ff,
 loop whose pole sits 16 times above its zero with the gain set on the phase
 peak, so fc is 4 f\ :sub:`z` (4.2441 MHz) and the phase margin
 atan 4 − atan ¼ = 61.93° less the hold's 180 fc / f\ :sub:`ref` (3.82°).
-A start 5 MHz fast must move FB 3.906 ps early on the first edge and follow
+With R near zero the loop is a double integrator and the margin must read
+−180 fc / f\ :sub:`ref` (about −2.7° at 3 MHz), not 360° less that. A start 5 MHz fast must move FB 3.906 ps early on the first edge and follow
 a pump-averaged continuous loop within 2 % of its 28.4 ps peak. Missing and
 garbled tables and parameter files must raise an error, and the worst pick
 is tried with unequal values in both orders. The measurement functions are
 tried on made-up tank waveforms with a known tuning slope and divide ratio,
-a dying tank, an FB period half a cycle off, and a known filter.
+a dying tank, an FB period half a cycle off, and a known filter. A curved
+tuning curve under 60 mV of gate drag must come back within 0.5 MHz with
+the gate reference, and more than 10 MHz off without it or with its sign
+swapped.
 
 7 Planted fault
 ===============
 
 ``tests/faults/lpf_half_r.patch`` draws the filter resistor at half its
-length (4.43 kΩ). On a patched copy the model bench at slow printed a
-bandwidth of 1.763 MHz and a phase margin of 43.26°, against 2.677 MHz and
-61.83° on the design, so both rows turn from met to missed there.
+length (4.43 kΩ). On a patched copy the model bench at slow
+(``build/fault_copy/build/fault_slow``) fitted R at 4.992 kΩ and printed a
+bandwidth of 1.580 MHz (1.58 to 3.04 MHz over the window) and a phase margin
+of 40.76°, both at band 4 and 0.80 V, against 2.318 MHz and 56.85° on the
+design (section 4). The bandwidth row misses at slow without the fault as
+well, so only the phase margin turns from met to missed there. The run took
+539 CPU seconds (``bench_cpu_s``).
