@@ -145,10 +145,10 @@ with KVCO in Hz/V, C\ :sub:`t` = C1 + C2, Icp the mean of the up and down
 currents, and T the reference period. H(s) is the detector's zero-order
 hold. The bandwidth (``bw_mhz``) is the unity-gain frequency of G, and the
 phase margin (``pm_deg``) is 180° plus the phase of G there, folded into
-(−180°, 180°]. The phase of G lies between −360° and −90° below f\ :sub:`ref`/2,
-so an unstable loop reads as a negative margin and never near 360°. The divider's
-latency is not measured and not in G. A latency of 0.5 ns would take 0.7°
-off the margin at 4 MHz.
+(−180°, 180°]. The phase of G lies between −360° and −90° below
+f\ :sub:`ref`/2, so an unstable loop reads as a negative margin and never
+near 360°. The divider's latency is not measured and not in G. A latency of
+0.5 ns would take 0.7° off the margin at 4 MHz.
 
 Both are computed at every table point of the window (0.35 to 0.80 V), on
 every band that reaches 6.4 GHz somewhere in the window, with that point's
@@ -158,9 +158,10 @@ window it locks. The bench prints the value furthest outside its limit, or
 the one nearest to it where every point passes, and lists every point in its
 log. The point that gives each figure is printed with it, as band
 (``bw_worst_band``, ``pm_worst_band``), VCTRL, KVCO, fc and phase margin,
-beside the filter zero 1/(2π R C1) (``fz_mhz``). It also prints both figures at the corner's own lock point
-(``bw_lock_mhz``, ``pm_lock_deg``), on the band that runs nearest 6.4 GHz at
-0.575 V, as the band search would choose it. These two are reported only.
+beside the filter zero 1/(2π R C1) (``fz_mhz``). The bench also prints both
+figures at the corner's own lock point (``bw_lock_mhz``, ``pm_lock_deg``),
+on the band that runs nearest 6.4 GHz at 0.575 V, as the band search would
+choose it. These two are reported only.
 
 3 Lock time
 ===========
