@@ -124,11 +124,32 @@ filter that does not fit stops the bench with no figure. The load runs
 step VCTRL 50 ns after the start, where the start-up drift of the charge
 over the 4 ns read is worth 2.5 fF (8.7 fF at 40 ns).
 
-The model bench takes 10 to 11 CPU minutes a corner (``bench_cpu_s`` 622 at
-tt, 607 at slow and 658 at fast), of which the tuning runs take about
-490 s and the load runs about 110 s. With 36 ns ramps after a 15 ns wait it
-took 1760 s at tt (``build/before_tt``). The loop bench measures only its
-own band.
+The model bench takes 9 to 11 CPU minutes a corner. The tuning runs need
+36 % of the Newton iterations that the earlier runs (36 ns ramps after a
+15 ns wait) needed, at every corner. The CPU time of one run varies by up to
+1.6 times with the load on the machine, so the table gives the runs made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - ``bench_cpu_s`` (s)
+     - tt
+     - slow
+     - fast
+   * - Earlier tuning runs
+     - 1760
+     - 1112
+     - 1153
+   * - Tuning runs of this section
+     - 622, 641
+     - 607, 537
+     - 658, 566
+
+The earlier runs are ``build/before_tt`` and ``build/before_copy/build/before_C``,
+and the present ones ``build/final_C``, ``build/after_tt`` and
+``build/again_C``. Of the present figure the tuning runs take about 80 % and
+the load runs most of the rest. The loop bench measures only its own band.
 
 2 Bandwidth and phase margin
 ============================
