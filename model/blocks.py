@@ -203,11 +203,12 @@ def subckt_nodes(name):
 
 # The operating point with divchain, div4 and outmux together does not
 # converge at ff from a cold guess. The outmux select and apply latches are
-# held at their SEL = 0 state for the operating point only, where the
-# netlist has those nodes. They are free from the first time step on.
+# held at their SEL = 0 and OE = 1 state for the operating point only, where
+# the netlist has those nodes. They are free from the first time step on.
 def latch_conditions(vdd):
     states = {"c0": 0.0, "c1": 0.0, "c0b": vdd, "c1b": vdd,
-              "e2": 0.0, "e2b": vdd, "e4": 0.0, "e4b": vdd, "e8": 0.0, "e8b": vdd}
+              "e2": 0.0, "e2b": vdd, "e4": 0.0, "e4b": vdd, "e8": 0.0, "e8b": vdd,
+              "co": vdd, "cob": 0.0, "eo": vdd, "eob": 0.0}
     nodes = subckt_nodes("outmux")
     present = [f"v(xmux.{node})={value}" for node, value in states.items() if node in nodes]
     return f".ic {' '.join(present)}\n" if present else ""
