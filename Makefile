@@ -5,7 +5,7 @@ CONFIG  := signoff/anchorclock.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all deps sw rtl loop model logic test signoff bench behavioural clean
+.PHONY: all deps sw rtl loop loop-corners model logic test signoff bench behavioural clean
 
 all: test
 
@@ -25,6 +25,10 @@ rtl:
 # closed loop on transistors at one corner
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
+
+# whole-pll lock and step runs at slow and fast, kept out of CI
+loop-corners: deps
+	signoff sim $(CONFIG) loop --corner slow,fast -D loop_mode=whole -j 2 --out build/loop-corners
 
 # phase-domain model at one corner
 model: deps

@@ -10,6 +10,7 @@ import re
 import resource
 import sys
 import threading
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -31,24 +32,28 @@ N_DIV        = 32
 F_VCO        = F_REF * N_DIV
 T_REF        = 1 / F_REF
 MAX_STEP     = 1 / (F_VCO * 50)   # trap at 50 steps a VCO cycle
-START_LAG    = 110e-12            # lock run, FB behind REF at the first comparison
-NEAR_LAG     = 5e-12              # step run, FB behind by about the static error
+START_LAG    = 110e-12            # lock and settling runs, FB behind REF at the first comparison
 PHASE_STEP   = 300e-12            # one reference period stretched by this
-LOCK_CYCLES  = 112                # reference edges in the lock run
-STEP_CYCLE   = 60                 # step run, first reference edge moved
-STEP_CYCLES  = 112                # reference edges in the step run
+LOCK_CYCLES  = 76                 # reference edges in the lock and settling runs
+STEP_CYCLE   = 28                 # step run, first reference edge moved
+STEP_AFTER   = 52                 # reference edges from the moved one on
+INLOCK_CYCLE = 14                 # transistor run started in lock, first edge moved
 WINDOW       = 20                 # cycles judged for lock
+BASELINE     = {"whole": 20, "two": 12}   # cycles before the step, baseline and drift gate
 DRIFT_LIMIT  = 1e-12              # half-window mean change that counts as locked
 STEP_DRIFT   = 2e-12              # the same before the step, under 1 % of the step
-STEP_BUDGET  = 220000             # accepted steps a whole-pll run may take
+CORRECTION   = 5                  # cycles after the step at which the correction is read
+STEP_BUDGET  = 220000             # accepted steps a transistor loop run may take
 EDGE         = 30e-12             # REF source edge, 0 to 100 %
-R_SOURCE     = 200.0              # REF source impedance
+R_SOURCE     = 200.0              # REF and behavioural FB source impedance
 C_LOAD       = 100e-15            # CLKOUT load
 ICP_CODE     = (1, 0)             # ICP0, ICP1: nominal 130 uA
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.35, 0.575, 0.80
 SHORT_TUNE   = (6e-9, 16, 32)     # stop, first and last timed tank cycles
-SETTLED_TUNE = (42e-9, 192, 224)  # timed from about 30 ns, the gate bias settled
-SETTLED_SPAN = 0.06               # second point of the settled secant, V above
+SETTLED_TUNE = (64e-9, 352, 384)  # timed from about 55 ns, VCTRL relaxed into C1
+SETTLED_SPAN = (0.0, 0.045, 0.09) # settled runs, V above the short-run root
+ROOT_REACH   = 0.02               # a settled root may lie this far outside its points
+LOAD_GUESS   = 0.9e-12            # varactor load on C2 for the start offset only
 KICK         = 2e-3               # tank start, a short current pulse
 KICK_AT      = 0.2e-9
 HOLD_RELEASE = 0.1e-9             # detector reset at the operating point
@@ -80,12 +85,12 @@ def analysis_stats(log):
 def tune_deck(vdd, bands, vctrl_points, timing, guesses=None):
     """vco, coil, filter and divchain loaded as in the pll, band fixed.
 
-    VCTRL floats on the loop filter from its preset, as it does in the pll.
-    The varactors lift it by tens of millivolts while the tank amplitude
-    builds up, and it relaxes into C1 over tens of nanoseconds, but the
-    frequency follows the preset on C1, so the preset is what is fitted. The
-    100 Mohm path only fixes the operating point. timing is the run's stop
-    time and the first and last tank cycles it is timed over.
+    VCTRL and C1 start at the preset and float on the loop filter, as they
+    do in the pll. The varactors lift VCTRL by tens of millivolts while the
+    tank amplitude builds up, and it relaxes into C1 within about 50 ns, so
+    a settled run is timed after that and reports the frequency with the
+    mean VCTRL and C1 over the timed cycles. The 100 Mohm path only fixes
+    the operating point.
     """
     stop, first, last = timing
     deck = preamble("loop tuning runs")
@@ -114,23 +119,68 @@ let vd = v(tp) - v(tn)
 meas tran ta when vd=0 rise={first}
 meas tran tb when vd=0 rise={last}
 meas tran vavg avg v(vctrl) from=$&ta to=$&tb
+meas tran cavg avg v(xlpf.nc1) from=$&ta to=$&tb
 let tunef = {last - first}/(tb - ta)
 let tunev = vavg
-print tunef tunev
+let tunec = cavg
+print tunef tunev tunec
 """
     deck += ".endc\n.end\n"
     return deck, runs
 
 
-def tune(folder, vdd):
-    """Band nearest 6.4 GHz at mid-window, the VCTRL preset that gives
-    6.4 GHz once the tank and the varactor gate bias have settled, the
-    oscillator's operating point, and the frequency reached at that preset.
+@dataclass
+class Tuning:
+    band: int
+    preset: float          # C1 and VCTRL start that settles at 6.4 GHz
+    mids: list             # band frequencies at mid-window, short runs
+    settled: list          # (preset, f, mean VCTRL, mean C1) of the settled runs
+    start: dict            # oscillator and detector operating points, pll-level names
+    core: dict = field(default_factory=dict)   # detector group operating point
 
-    Short runs pick the band and a first preset. The varactor gates take
-    about 7 ns to recover from the start-up dip in the tank common mode, and
-    a band timed before that runs about 35 MHz fast, so the preset is then
-    found again from runs timed after 30 ns, against the VCTRL they settle at.
+    def curve(self):
+        """Quadratic f(mean VCTRL) through the settled runs."""
+        return np.polyfit([v for _, _, v, _ in self.settled],
+                          [f for _, f, _, _ in self.settled], 2)
+
+    def kvco(self):
+        """df/dVCTRL at the settled VCTRL that gives 6.4 GHz."""
+        fit = self.curve()
+        return float(np.polyval(np.polyder(fit), settled_root(fit, self.vctrl_span())))
+
+    def vctrl_span(self):
+        values = [v for _, _, v, _ in self.settled]
+        return min(values), max(values)
+
+    def shift(self):
+        """Mean VCTRL less the preset over the settled runs' timed cycles."""
+        return float(np.mean([v - p for p, _, v, _ in self.settled]))
+
+
+def settled_root(fit, span):
+    """Where the quadratic fit gives F_VCO, within ROOT_REACH of span."""
+    low, high = span
+    roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
+             if abs(r.imag) < 1e-9 and low - ROOT_REACH <= r.real <= high + ROOT_REACH]
+    if not roots:
+        raise BenchError(f"settled runs over {low:.3f} to {high:.3f} V do not reach "
+                         f"{F_VCO / 1e9} GHz")
+    root = min(roots, key=lambda r: abs(r - 0.5 * (low + high)))
+    if not np.polyval(np.polyder(fit), root) > 0:
+        raise BenchError(f"the band tunes the wrong way near {root:.3f} V")
+    return float(root)
+
+
+def tune(folder, vdd):
+    """Band nearest 6.4 GHz at mid-window, the preset on C1 and VCTRL that
+    settles at 6.4 GHz, and the oscillator's operating point.
+
+    Short runs pick the band and a first guess. They time the tank before
+    the varactor gates have recovered from the start-up dip (time constant
+    near 7 ns) and read about 35 MHz fast, so three settled runs above the
+    guess, side by side, give the preset as the root of a quadratic in the
+    preset itself. The preset therefore carries the start-up lift of VCTRL
+    into C1 as the pll will see it.
     """
     # The transient operating point of some bands fails at fast unless it
     # starts from band 0's, so every tuning run gets that as a node guess.
@@ -140,39 +190,37 @@ def tune(folder, vdd):
     guesses = {node: value for node, value in operating_point(log, TUNE_NETS).items()
                if node not in ("vctrl", "xlpf.nc1")}
 
-    # band and first preset from short runs
-    deck, runs = tune_deck(vdd, range(8), [WINDOW_MID], SHORT_TUNE, guesses)
-    mids = parse_tune(run_ngspice(folder, "tune_bands", deck), len(runs))
-    band = int(np.argmin(np.abs(np.array([f for f, _ in mids]) - F_VCO)))
+    # band from short runs, two groups side by side
+    groups = {f"tune_bands_{k}": tune_deck(vdd, range(4 * k, 4 * k + 4), [WINDOW_MID],
+                                           SHORT_TUNE, guesses)[0] for k in range(2)}
+    logs = run_side_by_side(folder, groups)
+    mids = [f for name in sorted(groups) for f, _, _ in parse_tune(logs[name], 4)]
+    band = int(np.argmin(np.abs(np.array(mids) - F_VCO)))
+
+    # first guess from the short-run curve
     deck, runs = tune_deck(vdd, [band], [WINDOW_LOW, WINDOW_HIGH], SHORT_TUNE, guesses)
-    low, high = parse_tune(run_ngspice(folder, "tune_curve", deck), len(runs))
+    (low, _, _), (high, _, _) = parse_tune(run_ngspice(folder, "tune_curve", deck), len(runs))
     presets = [WINDOW_LOW, WINDOW_MID, WINDOW_HIGH]
-    curve = [low, mids[band], high]
-    fit = np.polyfit(presets, [f for f, _ in curve], 2)
+    fit = np.polyfit(presets, [low, mids[band], high], 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
              if abs(r.imag) < 1e-9 and WINDOW_LOW - 0.1 <= r.real <= WINDOW_HIGH + 0.1]
     if not roots:
-        raise BenchError(f"band {band} does not reach {F_VCO / 1e9} GHz: {curve}")
+        raise BenchError(f"band {band} does not reach {F_VCO / 1e9} GHz: "
+                         f"{[low, mids[band], high]}")
     first = min(roots, key=lambda r: abs(r - WINDOW_MID))
 
-    # settled secant across the first preset, then one more step
-    pair = {}
-    for name, point in (("tune_settled_a", first), ("tune_settled_b", first + SETTLED_SPAN)):
-        deck, _ = tune_deck(vdd, [band], [point], SETTLED_TUNE, guesses)
-        pair[name] = deck
-    logs = run_side_by_side(folder, pair)
-    (fa, va), = parse_tune(logs["tune_settled_a"], 1)
-    (fb, vb), = parse_tune(logs["tune_settled_b"], 1)
-    slope = (fb - fa) / (vb - va)
-    if not slope > 0:
-        raise BenchError(f"band {band} tunes the wrong way near {first:.3f} V")
-    target = va + (F_VCO - fa) / slope
-    deck, _ = tune_deck(vdd, [band], [target], SETTLED_TUNE, guesses)
-    (reached, vreached), = parse_tune(run_ngspice(folder, "tune_preset", deck), 1)
-    refined = vreached + (F_VCO - reached) / slope
-    if not WINDOW_LOW - 0.1 <= refined <= WINDOW_HIGH + 0.1:
-        raise BenchError(f"refined preset {refined:.3f} V is outside the window")
-    return band, refined, [f for f, _ in mids], curve, start, reached
+    # settled runs side by side
+    points = [first + span for span in SETTLED_SPAN]
+    decks = {f"tune_settled_{k}": tune_deck(vdd, [band], [point], SETTLED_TUNE, guesses)[0]
+             for k, point in enumerate(points)}
+    logs = run_side_by_side(folder, decks)
+    settled = [(point,) + parse_tune(logs[f"tune_settled_{k}"], 1)[0]
+               for k, point in enumerate(points)]
+    fit = np.polyfit(points, [f for _, f, _, _ in settled], 2)
+    preset = settled_root(fit, (points[0], points[-1]))
+    if not WINDOW_LOW - 0.1 <= preset <= WINDOW_HIGH + 0.1:
+        raise BenchError(f"preset {preset:.3f} V is outside the window")
+    return Tuning(band, preset, mids, settled, start)
 
 
 def operating_point(log, nets):
@@ -217,10 +265,49 @@ print all
 
 
 def parse_tune(log, count):
-    pairs = re.findall(r"^tunef\s*=\s*([0-9.eE+-]+)\s*\ntunev\s*=\s*([0-9.eE+-]+)", log, re.M)
-    if len(pairs) != count:
-        raise BenchError(f"tuning runs gave {len(pairs)} results, expected {count}")
-    return [(float(f), float(v)) for f, v in pairs]
+    """(frequency, mean VCTRL, mean C1) of each tuning run, in order."""
+    found = re.findall(r"^tunef\s*=\s*([0-9.eE+-]+)\s*\ntunev\s*=\s*([0-9.eE+-]+)"
+                       r"\s*\ntunec\s*=\s*([0-9.eE+-]+)", log, re.M)
+    if len(found) != count:
+        raise BenchError(f"tuning runs gave {len(found)} results, expected {count}")
+    return [tuple(float(value) for value in row) for row in found]
+
+
+# -----------------------------------------------------------------------------
+# Start offset
+# -----------------------------------------------------------------------------
+
+def lock_offset(up, dn, r, c1, c2, kvco, cycles):
+    """C1 and VCTRL offset from the preset that leaves a run started
+    START_LAG behind no slow tail at its end, from the phase-domain model.
+
+    Correcting the start lag charges C1, and without an offset that charge
+    drains away with the filter zero's time constant, so the run would need
+    well over 100 cycles to meet the drift gate. up and dn are the pump
+    currents of the four codes at the preset, kvco the settled tuning slope.
+    """
+    icp = ICP_CODE[0] + 2 * ICP_CODE[1]
+    params = model_loop.LoopParams(icp_up_a=list(up), icp_dn_a=list(dn), r_ohm=r, c1_f=c1,
+                                   c2_f=c2 + LOAD_GUESS, n=N_DIV, f_ref_hz=F_REF)
+    centre = WINDOW_MID
+    table = model_loop.BandTable([(0, v, F_VCO + kvco * (v - centre))
+                                  for v in np.arange(0.0, 1.3, 0.1)])
+    best = None
+    for offset in np.arange(-0.025, 0.0101, 0.0005):
+        phase = model_loop.PhaseLoop(params, table)
+        phase.reset(centre + offset)
+        phase.advance(0, icp, False, f_ref_hz=1 / (T_REF - START_LAG))
+        ref, fb = [], list(phase.fb_edges)
+        for _ in range(cycles + 1):
+            ref.append(phase.time)
+            phase.advance(0, icp, False)
+            fb += phase.fb_edges
+        errors = model_loop.phase_errors(ref, fb)[:cycles]
+        score = max(abs(measure.half_drift(errors[end - WINDOW:end]))
+                    for end in (cycles - WINDOW // 2, cycles))
+        if best is None or score < best[0]:
+            best = (score, float(offset))
+    return best[1]
 
 
 # -----------------------------------------------------------------------------
@@ -238,7 +325,18 @@ def ref_source(vdd, first_edge, cycles, step_cycle, step):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def pll_deck(vdd, band, preset, start, ref_pwl, stop, data):
+def transient(vectors, stop, data):
+    return f""".control
+save {' '.join(vectors)}
+tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}
+wrdata {data} {' '.join(vectors)}
+rusage all
+.endc
+.end
+"""
+
+
+def pll_deck(vdd, band, preset, start, ref_pwl, stop, data, vectors):
     """preset is the pair (VCTRL, C1) of starting voltages."""
     bits = [vdd * ((band >> k) & 1) for k in range(3)]
     icp0, icp1 = (vdd * bit for bit in ICP_CODE)
@@ -261,15 +359,8 @@ voe   oe    0 {vdd}
 cout  clkout 0 {C_LOAD}
 ikick 0 xpll.tp pulse(0 {KICK} {KICK_AT} 10p 10p 20p)
 {initial_conditions(start, preset)}
-.control
-save {' '.join(VECTORS)}
-tran {MAX_STEP} {stop} 0 {MAX_STEP}
-wrdata {data} {' '.join(VECTORS)}
-rusage all
-.endc
-.end
 """
-    return deck
+    return deck + transient(vectors, stop, data)
 
 
 def initial_conditions(start, preset):
@@ -288,26 +379,39 @@ def initial_conditions(start, preset):
             f"\n.ic v(xpll.vctrl)={vctrl:.6g} v(xpll.xlpf.nc1)={c1:.6g}")
 
 
-VECTORS = ["v(ref)", "v(xpll.fb)", "i(vdd)", "v(xpll.vctrl)"]
-NAMES   = ["ref", "fb", "ivdd", "vctrl"]
+PLL_VECTORS  = ["v(ref)", "v(xpll.fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.xlpf.nc1)"]
+TANK_VECTORS = PLL_VECTORS + ["v(xpll.tp)", "v(xpll.tn)"]
+LOOP_NAMES   = ["ref", "fb", "ivdd", "vctrl", "c1"]
+TANK_NAMES   = LOOP_NAMES + ["tp", "tn"]
 
 
-def first_fb_edge(folder, vdd, band, preset, start):
-    """First FB rising edge with REF held low, which fixes the start lag."""
-    deck = pll_deck(vdd, band, preset, start, "0 0 1e-6 0", 12e-9, "start.data")
-    run_ngspice(folder, "start", deck)
-    waves = measure.read_wrdata(folder / "start.data", NAMES)
+def budget_stop(stop):
+    """A transistor loop run's stop time, held to the step budget at 50 steps a VCO cycle."""
+    if stop * F_VCO * 50 > STEP_BUDGET:
+        raise BenchError(f"a {stop * 1e9:.1f} ns run exceeds {STEP_BUDGET} steps at 50 a VCO cycle")
+    return stop
+
+
+def start_run(folder, name, vdd, band, preset, start):
+    """First FB rising edge with REF held low, and the run's waves."""
+    deck = pll_deck(vdd, band, preset, start, "0 0 1e-6 0", 12e-9, f"{name}.data", TANK_VECTORS)
+    run_ngspice(folder, name, deck)
+    waves = measure.read_wrdata(folder / f"{name}.data", TANK_NAMES)
+    return first_rise(waves, vdd, name), waves
+
+
+def first_rise(waves, vdd, name):
     edges = measure.crossings(waves["t"], waves["fb"], vdd / 2, "rise")
     edges = edges[edges > 1e-9]
     if edges.size == 0:
-        raise BenchError("FB never rose in the start run")
+        raise BenchError(f"FB never rose in the {name} run")
     return float(edges[0])
 
 
-def run_deck(vdd, band, preset, start, first_ref, cycles, step_cycle, step, data):
-    stop = first_ref + (cycles - 0.5) * T_REF + step
+def run_deck(vdd, band, preset, start, first_ref, cycles, step_cycle, step, data, vectors):
+    stop = budget_stop(first_ref + (cycles - 0.5) * T_REF + step)
     pwl = ref_source(vdd, first_ref, cycles, step_cycle, step)
-    return pll_deck(vdd, band, preset, start, pwl, stop, data)
+    return pll_deck(vdd, band, preset, start, pwl, stop, data, vectors)
 
 
 def detector_errors(waves, vdd):
@@ -317,11 +421,92 @@ def detector_errors(waves, vdd):
 
 
 # -----------------------------------------------------------------------------
+# Settling run: behavioural oscillator and dividers
+# -----------------------------------------------------------------------------
+
+def fb_edge(waves, vdd):
+    """10 to 90 % rise time of the last FB edge, and its delay after the
+    tank's last rising zero crossing before it (within one tank cycle)."""
+    t, fb = waves["t"], waves["fb"]
+    low = measure.crossings(t, fb, 0.1 * vdd, "rise")
+    high = measure.crossings(t, fb, 0.9 * vdd, "rise")
+    mid = measure.crossings(t, fb, 0.5 * vdd, "rise")
+    if high.size == 0 or low.size == 0:
+        raise BenchError("FB made no full rising edge")
+    top = high[-1]
+    before = low[low < top]
+    middle = mid[(mid < top)]
+    if before.size == 0 or middle.size == 0 or middle[-1] < before[-1]:
+        raise BenchError("FB's last rising edge is not whole")
+    rise = top - before[-1]
+    tank = measure.crossings(t, waves["tp"] - waves["tn"], 0.0, "rise")
+    tank = tank[tank <= middle[-1]]
+    if tank.size < 2:
+        raise BenchError("no tank cycle before FB's last edge")
+    return float(rise), float(middle[-1] - tank[-1])
+
+
+def settling_deck(vdd, curve, span, load, edge, preset, phase, ref_pwl, stop, data, guesses):
+    """Detector, pump, filter, hold, bias and the REF and FB div2 on
+    transistors. The oscillator and its dividers are a phase integrator at
+    f(VCTRL)/32 whose FB edge has the measured rise time and delay and
+    drives the detector's FB through R_SOURCE. VCTRL carries the measured
+    varactor load beside the filter's own C2."""
+    icp0, icp1 = (vdd * bit for bit in ICP_CODE)
+    a2, a1, a0 = curve
+    low, high = span[0] - 0.05, span[1] + 0.05
+    rise, delay = edge
+    sharpness = 2.197 / (2 * np.pi * F_REF * rise)   # tanh argument over 10 to 90 %
+    x = f"min(max(v(vctrl), {low:.4f}), {high:.4f})"
+    rate = f"(({a2:.8e})*{x}*{x} + ({a1:.8e})*{x} + ({a0:.8e}))/{N_DIV}"
+    vctrl, c1 = preset
+    deck = preamble("anchorclock settling run, behavioural oscillator and dividers")
+    deck += f"""
+vdd    vdd  0 {vdd}
+ven    en   0 {vdd}
+vhold  hold 0 pwl(0 {vdd} {HOLD_RELEASE:.4e} {vdd} {HOLD_RELEASE + EDGE:.4e} 0)
+vicp0  icp0 0 {icp0}
+vicp1  icp1 0 {icp1}
+vsrc   src  0 pwl({ref_pwl})
+rsrc   src  ref {R_SOURCE}
+xbias   en ibcp ibamp ibvco ibbuf vdd 0 bias
+xpfd    ref fb hold up upb dn dnb vdd 0 pfd
+xcp     up upb dn dnb vctrl icp0 icp1 ibcp ibamp vdd 0 cp
+xlpf    vctrl 0 lpf
+xvhold  vctrl hold vdd 0 vhold
+xdivref ref clk100 vdd 0 div2
+xdivfb  fb fbh vdd 0 div2
+cwvctrl vctrl 0 8f
+cwup    up    0 2f
+cwupb   upb   0 2f
+cwdn    dn    0 2f
+cwdnb   dnb   0 2f
+cwfb    fb    0 6f
+cwibcp  ibcp  0 4f
+cwibamp ibamp 0 4f
+cvar    vctrl 0 {load:.6e}
+bfreq   0 phase i = {rate}
+cphase  phase 0 1
+rphase  phase 0 1e15
+bfb     fbs 0 v = {vdd / 2} * (1 + tanh({sharpness:.5g} * sin(6.283185307 * (v(phase) - {delay:.6e} * {rate}))))
+rfb     fbs fb {R_SOURCE}
+"""
+    deck += ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}"
+                                      for node, value in sorted(guesses.items())
+                                      if node not in ("vctrl", "xlpf.nc1")) + "\n"
+    deck += f".ic v(vctrl)={vctrl:.6g} v(xlpf.nc1)={c1:.6g} v(phase)={phase:.6g}\n"
+    return deck + transient(SETTLING_VECTORS, stop, data)
+
+
+SETTLING_VECTORS = ["v(ref)", "v(fb)", "i(vdd)", "v(vctrl)", "v(xlpf.nc1)"]
+
+
+# -----------------------------------------------------------------------------
 # Judgement
 # -----------------------------------------------------------------------------
 
-def judge_lock(waves, vdd, cycles):
-    """Lock run figures; the three lock figures only once the run has settled."""
+def judge_lock(waves, vdd, cycles, power=True):
+    """Lock run figures; the lock figures only once the run has settled."""
     ref, errors = detector_errors(waves, vdd)
     if errors.size != cycles:
         raise BenchError(f"lock run gave {errors.size} reference cycles, expected {cycles}")
@@ -332,22 +517,25 @@ def judge_lock(waves, vdd, cycles):
         "step_ps": errors[0] * 1e12,
         "lock_drift_ps": drift * 1e12,
         "alternation_ps": abs(measure.alternation(last)) * 1e12,
-        "vctrl_end_v": float(waves["vctrl"][-1]),
     }
     if settled:
         figures["lock_error_ps"] = measure.spread(last) * 1e12
         figures["static_error_ps"] = float(last.mean()) * 1e12
-        power = measure.mean_power(waves["t"], waves["ivdd"], vdd, ref[-WINDOW], ref[-1])
-        figures["power_mw"] = power * 1e3
+        if power:
+            watts = measure.mean_power(waves["t"], waves["ivdd"], vdd, ref[-WINDOW], ref[-1])
+            figures["power_mw"] = watts * 1e3
     return figures, errors, settled
 
 
-def judge_step(waves, vdd, cycles, step_cycle):
-    """Step figures and the errors after the step, less the lock baseline."""
+def judge_step(waves, vdd, cycles, step_cycle, baseline):
+    """Step figures and the errors after the step, less the lock baseline
+    of the `baseline` cycles before it."""
     ref, errors = detector_errors(waves, vdd)
     if errors.size != cycles:
         raise BenchError(f"step run gave {errors.size} reference cycles, expected {cycles}")
-    before = errors[step_cycle - WINDOW:step_cycle]
+    if not 2 <= baseline <= step_cycle or cycles - step_cycle <= CORRECTION:
+        raise BenchError("the step run leaves no room for its baseline and correction")
+    before = errors[step_cycle - baseline:step_cycle]
     drift = measure.half_drift(before)
     settled = abs(drift) <= STEP_DRIFT
     response = errors[step_cycle:] - before.mean()
@@ -357,11 +545,27 @@ def judge_step(waves, vdd, cycles, step_cycle):
         "pre_step_spread_ps": measure.spread(before) * 1e12,
         "step_response_ps": response[0] * 1e12,
         "vctrl_lock_v": measure.mean_level(waves["t"], waves["vctrl"],
-                                           ref[step_cycle - WINDOW], ref[step_cycle]),
+                                           ref[step_cycle - baseline], ref[step_cycle]),
     }
+    if settled:
+        figures["correction_pct"] = 100 * (response[0] - response[CORRECTION]) / response[0]
     if after is not None:
         figures["step_settle_ns"] = after * T_REF * 1e9
     return figures, errors, response, settled
+
+
+def fb_count(waves, vdd, start):
+    """Tank cycles in every FB period from start on, or the reason there is no single count."""
+    keep = waves["t"] >= start
+    t = waves["t"][keep]
+    try:
+        counts = model_blocks.divide_counts(t - start + 2e-9, (waves["tp"] - waves["tn"])[keep],
+                                            waves["fb"][keep], vdd)
+    except BenchError as error:
+        return None, str(error)
+    if len(set(counts)) != 1:
+        return None, f"FB periods hold {sorted(set(counts))} tank cycles"
+    return counts[0], f"{len(counts)} FB periods"
 
 
 class Background(threading.Thread):
@@ -390,96 +594,184 @@ def report(figures):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def save_errors(folder, name, errors):
+    np.savetxt(folder / f"{name}_errors.txt", errors * 1e12, fmt="%.3f")
+
+
+# -----------------------------------------------------------------------------
+# Runs of each mode
+# -----------------------------------------------------------------------------
+
+def whole_runs(folder, vdd, tuning, offset):
+    """Lock run from START_LAG and step run from lock, whole pll, side by side."""
+    preset = (tuning.preset, tuning.preset)
+    lead, _ = start_run(folder, "start", vdd, tuning.band, preset, tuning.start)
+    locked = (tuning.preset + offset,) * 2
+    step_cycles = STEP_CYCLE + STEP_AFTER
+    decks = {
+        "lock": run_deck(vdd, tuning.band, locked, tuning.start, lead - START_LAG,
+                         LOCK_CYCLES, LOCK_CYCLES, 0.0, "lock.data", PLL_VECTORS),
+        "step": run_deck(vdd, tuning.band, preset, tuning.start, lead, step_cycles,
+                         STEP_CYCLE, PHASE_STEP, "step.data", TANK_VECTORS),
+    }
+    logs = run_side_by_side(folder, decks)
+
+    waves = measure.read_wrdata(folder / "lock.data", LOOP_NAMES)
+    figures, errors, locked = judge_lock(waves, vdd, LOCK_CYCLES)
+    save_errors(folder, "lock", errors)
+    report(figures)
+    print("note: step_ps, lock_error_ps, static_error_ps and power_mw are from the lock run"
+          " (whole pll on transistors)")
+    if not locked:
+        print(f"note: lock run still drifting by {figures['lock_drift_ps']:.2f} ps over its"
+              f" last {WINDOW} cycles, so no lock figure is printed")
+    stats = {"lock": analysis_stats(logs["lock"]), "step": analysis_stats(logs["step"])}
+    return stats, STEP_CYCLE, step_cycles, BASELINE["whole"]
+
+
+def two_runs(folder, vdd, tuning, offset, blocks):
+    """Settling run on the behavioural oscillator, then the whole pll
+    started from its end in lock."""
+    preset = (tuning.preset, tuning.preset)
+    _, waves = start_run(folder, "start", vdd, tuning.band, preset, tuning.start)
+    edge = fb_edge(waves, vdd)
+    load = float(np.interp(tuning.preset, *zip(*blocks.load_f)))
+    curve, span = tuning.curve(), tuning.vctrl_span()
+    settle_at = tuning.preset + tuning.shift() + offset
+    guesses = tuning.core
+    print(f"fb_rise_ps = {edge[0] * 1e12:.2f}")
+    print(f"fb_delay_ps = {edge[1] * 1e12:.2f}")
+    print(f"vctrl_load_pf = {load * 1e12:.4f}")
+
+    # settling run, its start edge first
+    phase = 0.7
+    deck = settling_deck(vdd, curve, span, load, edge, (settle_at, settle_at), phase,
+                         "0 0 1e-6 0", 4e-9, "settling_start.data", guesses)
+    run_ngspice(folder, "settling_start", deck)
+    lead = first_rise(measure.read_wrdata(folder / "settling_start.data", LOOP_NAMES),
+                      vdd, "settling start")
+    stop = lead - START_LAG + (LOCK_CYCLES - 0.5) * T_REF
+    pwl = ref_source(vdd, lead - START_LAG, LOCK_CYCLES, LOCK_CYCLES, 0.0)
+    deck = settling_deck(vdd, curve, span, load, edge, (settle_at, settle_at), phase,
+                         pwl, stop, "settling.data", guesses)
+    log = run_ngspice(folder, "settling", deck)
+    stats = {"settling": analysis_stats(log)}
+
+    waves = measure.read_wrdata(folder / "settling.data", LOOP_NAMES)
+    figures, errors, locked = judge_lock(waves, vdd, LOCK_CYCLES, power=False)
+    save_errors(folder, "settling", errors)
+    report(figures)
+    print("note: step_ps, lock_error_ps and static_error_ps are from the settling run"
+          " (behavioural oscillator and dividers, every other block on transistors)")
+    if not locked:
+        print(f"note: settling run still drifting by {figures['lock_drift_ps']:.2f} ps over its"
+              f" last {WINDOW} cycles, so no lock figure and no transistor run")
+        return stats, None, None, None
+
+    # whole pll from the settling run's end
+    c1 = float(waves["c1"][-1]) - tuning.shift()
+    static = figures["static_error_ps"] * 1e-12
+    print(f"inlock_c1_v = {c1:.5f}")
+    lead, _ = start_run(folder, "inlock_start", vdd, tuning.band, (c1, c1), tuning.start)
+    cycles = INLOCK_CYCLE + STEP_AFTER
+    deck = run_deck(vdd, tuning.band, (c1, c1), tuning.start, lead - static, cycles,
+                    INLOCK_CYCLE, PHASE_STEP, "step.data", TANK_VECTORS)
+    stats["step"] = analysis_stats(run_ngspice(folder, "step", deck))
+    return stats, INLOCK_CYCLE, cycles, BASELINE["two"]
+
+
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--lock-cycles", type=int, default=LOCK_CYCLES)
-    parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES)
-    parser.add_argument("--step-cycle", type=int, default=STEP_CYCLE)
+    parser.add_argument("--mode", choices=("auto", "whole"), default="auto",
+                        help="whole: the whole pll's lock and step runs at every corner")
     args = parser.parse_args()
-    if not (WINDOW <= args.step_cycle <= args.step_cycles - WINDOW and args.lock_cycles >= WINDOW):
-        raise BenchError("run lengths leave no room for the judged windows")
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    mode = "whole" if args.mode == "whole" or corner == "tt" else "two"
     spiceinit(folder)
+    print(f"note: {mode} mode at {corner}")
 
     # band, preset and operating points
-    band, target, mids, _, start, reached = tune(folder, vdd)
-
-    # model parameters of this band beside the transistor runs
+    tuning = tune(folder, vdd)
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
-    model_run = Background(model_blocks.measure_blocks, model_folder, vdd, [band])
+    model_run = Background(model_blocks.measure_all, model_folder, vdd, [tuning.band])
     model_run.start()
-
-    start.update(operating_point(run_ngspice(folder, "core", core_deck(vdd)), CORE_NETS))
-    preset = (target, target)
-    print(f"band = {band}")
-    print(f"preset_vctrl_v = {target:.4f}")
-    print(f"fit_error_mhz = {(reached - F_VCO) / 1e6:.3f}")
-    for k, f in enumerate(mids):
+    tuning.core = operating_point(run_ngspice(folder, "core", core_deck(vdd)), CORE_NETS)
+    tuning.start.update(tuning.core)
+    kvco = tuning.kvco()
+    print(f"band = {tuning.band}")
+    print(f"preset_vctrl_v = {tuning.preset:.5f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    for k, f in enumerate(tuning.mids):
         print(f"f_mid_band{k}_ghz = {f / 1e9:.4f}")
 
-    # lock and step runs side by side
-    lead = first_fb_edge(folder, vdd, band, preset, start)
-    decks = {
-        "lock": run_deck(vdd, band, preset, start, lead - START_LAG, args.lock_cycles,
-                         args.lock_cycles, 0.0, "lock.data"),
-        "step": run_deck(vdd, band, preset, start, lead - NEAR_LAG, args.step_cycles,
-                         args.step_cycle, PHASE_STEP, "step.data"),
-    }
-    logs = run_side_by_side(folder, decks)
-    stats = {name: analysis_stats(log) for name, log in logs.items()}
+    # start offset from the model on this corner's pump and filter
+    up, dn = model_blocks.pump_currents(folder, vdd)
+    r, c1, c2 = model_blocks.filter_values(folder, vdd)
+    at = lambda currents: [float(np.interp(tuning.preset, model_blocks.PUMP_POINTS, currents[k]))
+                           for k in range(4)]
+    offset = lock_offset(at(up), at(dn), r, c1, c2, kvco, LOCK_CYCLES)
+    print(f"start_offset_mv = {offset * 1e3:.2f}")
+
+    # lock and step runs
+    blocks = None
+    if mode == "whole":
+        stats, step_cycle, step_cycles, baseline = whole_runs(folder, vdd, tuning, offset)
+    else:
+        blocks = model_run.join()
+        stats, step_cycle, step_cycles, baseline = two_runs(folder, vdd, tuning, offset, blocks)
 
     # A failed model measurement leaves agreement_pct unprinted, so its row
     # fails, while the lock figures still stand on their own runs.
-    try:
-        params, table = model_run.join()
-    except (BenchError, model_loop.ModelError, measure.MeasureError) as error:
-        params = table = None
-        print(f"note: model block measurement failed ({error}); no agreement_pct")
-
-    # lock run
-    waves = measure.read_wrdata(folder / "lock.data", NAMES)
-    figures, errors, locked = judge_lock(waves, vdd, args.lock_cycles)
-    np.savetxt(folder / "lock_errors.txt", errors * 1e12, fmt="%.3f")
-    report(figures)
-    if not locked:
-        print(f"note: lock run still drifting by {figures['lock_drift_ps']:.2f} ps over its"
-              f" last {WINDOW} cycles, so no lock figure is printed")
+    if blocks is None:
+        try:
+            blocks = model_run.join()
+        except (BenchError, model_loop.ModelError, measure.MeasureError) as error:
+            print(f"note: model block measurement failed ({error}); no agreement_pct")
 
     # step run
-    waves = measure.read_wrdata(folder / "step.data", NAMES)
-    figures, errors, response, settled = judge_step(waves, vdd, args.step_cycles,
-                                                    args.step_cycle)
-    np.savetxt(folder / "step_errors.txt", errors * 1e12, fmt="%.3f")
-    report(figures)
-    if not settled:
-        print(f"note: step run still drifting by {figures['pre_step_drift_ps']:.2f} ps"
-              " before the step, so no agreement is printed")
+    if step_cycle is not None:
+        waves = measure.read_wrdata(folder / "step.data", TANK_NAMES)
+        figures, errors, response, settled = judge_step(waves, vdd, step_cycles, step_cycle,
+                                                        baseline)
+        save_errors(folder, "step", errors)
+        report(figures)
+        ref = measure.crossings(waves["t"], waves["ref"], vdd / 2, "rise")
+        count, why = fb_count(waves, vdd, ref[0])
+        if count is None:
+            print(f"note: no fb_count, {why}")
+        else:
+            print(f"fb_count = {count}")
+        print("note: fb_count, correction_pct and agreement_pct are from the step run"
+              " (whole pll on transistors" + (")" if mode == "whole" else ", started in lock)"))
+        if not settled:
+            print(f"note: step run still drifting by {figures['pre_step_drift_ps']:.2f} ps"
+                  " before the step, so no correction or agreement is printed")
 
-    # model against the step run
-    if params is not None:
-        icp_code = ICP_CODE[0] + 2 * ICP_CODE[1]
-        model_errors = model_loop.step_response(params, table, band, figures["vctrl_lock_v"],
-                                                icp_code, PHASE_STEP, response.size)
-        np.savetxt(folder / "step_compare.txt",
-                   np.column_stack((response, model_errors)) * 1e12, fmt="%.3f",
-                   header="transistor_ps model_ps, from the stretched REF edge on")
-        if settled:
-            agreement = model_loop.agreement_pct(model_errors, response, PHASE_STEP)
-            print(f"agreement_pct = {agreement:.4f}")
+        # model against the step run
+        if blocks is not None:
+            icp_code = ICP_CODE[0] + 2 * ICP_CODE[1]
+            model_errors = model_loop.step_response(blocks.params, blocks.table, tuning.band,
+                                                    figures["vctrl_lock_v"], icp_code,
+                                                    PHASE_STEP, response.size)
+            np.savetxt(folder / "step_compare.txt",
+                       np.column_stack((response, model_errors)) * 1e12, fmt="%.3f",
+                       header="transistor_ps model_ps, from the stretched REF edge on")
+            if settled:
+                agreement = model_loop.agreement_pct(model_errors, response, PHASE_STEP)
+                print(f"agreement_pct = {agreement:.4f}")
 
     # run cost
     for name, (steps, seconds) in stats.items():
         print(f"{name}_accepted_steps = {steps}")
         print(f"{name}_analysis_cpu_s = {seconds:.1f}")
-        if steps > STEP_BUDGET:
-            print(f"note: the {name} run took more than {STEP_BUDGET} accepted steps")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

@@ -253,15 +253,148 @@ def test_step_judgement_subtracts_baseline():
     before = np.tile([-26.9e-12, -28.9e-12], 20)
     after = -27.9e-12 - 300e-12 * np.exp(-np.arange(72) / 10.0)
     errors = np.concatenate((before, after))
-    figures, _, response, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 40)
+    figures, _, response, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 40, 20)
     assert settled
     assert response[0] == pytest.approx(-300e-12, abs=0.05e-12)
     assert figures["step_response_ps"] == pytest.approx(-300, abs=0.05)
     assert figures["pre_step_spread_ps"] == pytest.approx(2.0, abs=0.05)
     assert figures["vctrl_lock_v"] == pytest.approx(0.6)
+    assert figures["correction_pct"] == pytest.approx(100 * (1 - np.exp(-0.5)), abs=0.05)
 
 
 def test_step_judgement_flags_drift_before_step():
     errors = np.concatenate((np.linspace(60e-12, 0, 40), np.full(72, -300e-12)))
-    _, _, _, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 40)
+    figures, _, _, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 40, 20)
     assert not settled
+    assert "correction_pct" not in figures
+
+
+def test_step_judgement_short_baseline():
+    # twelve cycles in lock; the drift of the earlier start-up is outside the baseline
+    errors = np.concatenate((np.linspace(40e-12, 5e-12, 4), np.tile([4e-12, 6e-12], 6),
+                             5e-12 - 300e-12 * np.exp(-np.arange(52) / 10.0)))
+    figures, _, response, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 16, 12)
+    assert settled
+    assert response[0] == pytest.approx(-300e-12, abs=0.05e-12)
+    assert figures["pre_step_drift_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_correction_sign_both_ways():
+    before = np.zeros(20)
+    right = -300e-12 * np.exp(-np.arange(60) / 10.0)
+    wrong = -300e-12 * (1 + np.arange(60) / 20.0)
+    for after, sign in ((right, 1), (wrong, -1)):
+        errors = np.concatenate((before, after))
+        figures, *_ = loop.judge_step(loop_waves(errors), 1.2, errors.size, 20, 20)
+        assert np.sign(figures["correction_pct"]) == sign
+    figures, *_ = loop.judge_step(loop_waves(np.concatenate((before, wrong))), 1.2, 80, 20, 20)
+    assert figures["correction_pct"] == pytest.approx(-25.0, abs=0.05)
+
+
+def test_step_judgement_without_room_fails():
+    errors = np.zeros(30)
+    with pytest.raises(loop.BenchError):
+        loop.judge_step(loop_waves(errors), 1.2, errors.size, 26, 10)
+    with pytest.raises(loop.BenchError):
+        loop.judge_step(loop_waves(errors), 1.2, errors.size, 8, 10)
+
+
+def test_lock_judgement_without_power():
+    errors = np.concatenate((np.linspace(110e-12, -20e-12, 60), np.full(20, -3e-12)))
+    figures, _, locked = loop.judge_lock(loop_waves(errors), 1.2, errors.size, power=False)
+    assert locked
+    assert "power_mw" not in figures
+    assert figures["static_error_ps"] == pytest.approx(-3.0, abs=0.05)
+
+
+# loop bench: tank, FB edge and count
+
+def tank_and_fb(count, stop=40e-9, step=2e-12, f_tank=6.4e9, delay=40e-12, rise=50e-12):
+    """Tank sine and an FB ramp clock that rises `delay` after every
+    count-th tank rising zero crossing."""
+    t = np.arange(0.0, stop, step)
+    tp = 0.6 + 0.4 * np.sin(2 * np.pi * f_tank * t)
+    tn = 1.2 - tp
+    edges = np.arange(1, 10000) * count / f_tank + delay
+    edges = edges[edges < stop]
+    fb = np.zeros_like(t)
+    period = count / f_tank
+    for edge in edges:
+        up = np.clip((t - edge) / rise + 0.5, 0, 1)
+        down = np.clip((t - edge - period / 2) / rise + 0.5, 0, 1)
+        fb = np.maximum(fb, up - down)
+    return {"t": t, "tp": tp, "tn": tn, "fb": 1.2 * fb}
+
+
+def test_fb_edge_known_answer():
+    waves = tank_and_fb(32, delay=40e-12, rise=50e-12)
+    rise, delay = loop.fb_edge(waves, 1.2)
+    assert rise == pytest.approx(40e-12, abs=1e-12)
+    assert delay == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_fb_edge_delay_within_one_tank_cycle():
+    waves = tank_and_fb(32, delay=200e-12, rise=50e-12)
+    _, delay = loop.fb_edge(waves, 1.2)
+    assert delay == pytest.approx(200e-12 - 1 / 6.4e9, abs=1e-12)
+
+
+def test_fb_edge_without_edge_fails():
+    waves = tank_and_fb(32)
+    waves["fb"] = np.zeros_like(waves["t"])
+    with pytest.raises(loop.BenchError):
+        loop.fb_edge(waves, 1.2)
+
+
+def test_fb_count_known_answers():
+    assert loop.fb_count(tank_and_fb(32), 1.2, 0.0)[0] == 32
+    assert loop.fb_count(tank_and_fb(33), 1.2, 0.0)[0] == 33
+    assert loop.fb_count(tank_and_fb(31), 1.2, 0.0)[0] == 31
+
+
+def test_fb_count_mixed_periods_give_no_count():
+    first, second = tank_and_fb(32, stop=20e-9), tank_and_fb(33, stop=40e-9)
+    late = second["t"] >= 20e-9
+    waves = {name: np.where(late, second[name], np.interp(second["t"], first["t"], first[name]))
+             for name in ("tp", "tn", "fb")}
+    waves["t"] = second["t"]
+    count, why = loop.fb_count(waves, 1.2, 0.0)
+    assert count is None and why
+
+
+def test_fb_count_without_fb_fails():
+    waves = tank_and_fb(32)
+    waves["fb"] = np.zeros_like(waves["t"])
+    count, why = loop.fb_count(waves, 1.2, 0.0)
+    assert count is None and "FB" in why
+
+
+# loop bench: preset root and step budget
+
+def test_settled_root_known_answer():
+    fit = np.polyfit([0.60, 0.645, 0.69], [6.35e9, 6.40e9, 6.44e9], 2)
+    assert loop.settled_root(fit, (0.60, 0.69)) == pytest.approx(0.645, abs=1e-6)
+
+
+def test_settled_root_out_of_reach_fails():
+    fit = np.polyfit([0.60, 0.645, 0.69], [6.20e9, 6.25e9, 6.30e9], 2)
+    with pytest.raises(loop.BenchError):
+        loop.settled_root(fit, (0.60, 0.69))
+
+
+def test_settled_root_wrong_way_fails():
+    fit = np.polyfit([0.60, 0.645, 0.69], [6.45e9, 6.40e9, 6.35e9], 2)
+    with pytest.raises(loop.BenchError):
+        loop.settled_root(fit, (0.60, 0.69))
+
+
+def test_step_budget_stop_time():
+    assert loop.budget_stop(600e-9) == 600e-9
+    with pytest.raises(loop.BenchError):
+        loop.budget_stop(700e-9)
+
+
+def test_lock_offset_leaves_smaller_tail():
+    up = dn = [65e-6, 130e-6, 195e-6, 260e-6]
+    offset = loop.lock_offset(up, dn, 8.85e3, 18e-12, 0.15e-12, 800e6, 76)
+    assert -0.025 <= offset < 0
