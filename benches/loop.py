@@ -52,6 +52,7 @@ WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.35, 0.575, 0.80
 SHORT_TUNE   = (6e-9, 16, 32)     # stop, first and last timed tank cycles
 SETTLED_TUNE = (64e-9, 352, 384)  # timed from about 55 ns, VCTRL relaxed into C1
 SETTLED_SPAN = (0.0, 0.045, 0.09) # settled runs, V above the short-run root
+PROFILE_STEP = 16                 # tank cycles between start-up profile points
 ROOT_REACH   = 0.02               # a settled root may lie this far outside its points
 LOAD_GUESS   = 0.9e-12            # varactor load on C2 for the start offset only
 KICK         = 2e-3               # tank start, a short current pulse
@@ -82,14 +83,15 @@ def analysis_stats(log):
 # Band and preset
 # -----------------------------------------------------------------------------
 
-def tune_deck(vdd, bands, vctrl_points, timing, guesses=None):
+def tune_deck(vdd, bands, vctrl_points, timing, guesses=None, profile=False):
     """vco, coil, filter and divchain loaded as in the pll, band fixed.
 
     VCTRL and C1 start at the preset and float on the loop filter, as they
     do in the pll. The varactors lift VCTRL by tens of millivolts while the
     tank amplitude builds up, and it relaxes into C1 within about 50 ns, so
     a settled run is timed after that and reports the frequency with the
-    mean VCTRL and C1 over the timed cycles. The 100 Mohm path only fixes
+    mean VCTRL and C1 over the timed cycles. With profile, it also reports
+    every PROFILE_STEP-th rising tank crossing. The 100 Mohm path only fixes
     the operating point.
     """
     stop, first, last = timing
@@ -125,6 +127,9 @@ let tunev = vavg
 let tunec = cavg
 print tunef tunev tunec
 """
+        if profile:
+            for count in range(PROFILE_STEP, last + 1, PROFILE_STEP):
+                deck += f"meas tran rise{count} when vd=0 rise={count}\n"
     deck += ".endc\n.end\n"
     return deck, runs
 
@@ -136,7 +141,8 @@ class Tuning:
     mids: list             # band frequencies at mid-window, short runs
     settled: list          # (preset, f, mean VCTRL, mean C1) of the settled runs
     start: dict            # oscillator and detector operating points, pll-level names
-    core: dict = field(default_factory=dict)   # detector group operating point
+    startup: list = field(default_factory=list)  # (time, tank cycles) from the kick on
+    core: dict = field(default_factory=dict)     # detector group operating point
 
     def curve(self):
         """Quadratic f(mean VCTRL) through the settled runs."""
@@ -151,6 +157,14 @@ class Tuning:
     def vctrl_span(self):
         values = [v for _, _, v, _ in self.settled]
         return min(values), max(values)
+
+    def advance(self, times):
+        """How far the tank's start-up has moved FB edges ahead of a tank
+        at its settled frequency, s, at each of times (held at the ends)."""
+        t, cycles = np.array(self.startup).T
+        f = self.settled[len(self.settled) // 2][1]
+        ahead = cycles / f - t
+        return np.interp(times, t, ahead - ahead[0])
 
     def shift(self):
         """Mean VCTRL less the preset over the settled runs' timed cycles."""
@@ -211,16 +225,18 @@ def tune(folder, vdd):
 
     # settled runs side by side
     points = [first + span for span in SETTLED_SPAN]
-    decks = {f"tune_settled_{k}": tune_deck(vdd, [band], [point], SETTLED_TUNE, guesses)[0]
+    decks = {f"tune_settled_{k}": tune_deck(vdd, [band], [point], SETTLED_TUNE, guesses,
+                                            profile=k == 1)[0]
              for k, point in enumerate(points)}
     logs = run_side_by_side(folder, decks)
     settled = [(point,) + parse_tune(logs[f"tune_settled_{k}"], 1)[0]
                for k, point in enumerate(points)]
+    startup = parse_profile(logs["tune_settled_1"], SETTLED_TUNE[2])
     fit = np.polyfit(points, [f for _, f, _, _ in settled], 2)
     preset = settled_root(fit, (points[0], points[-1]))
     if not WINDOW_LOW - 0.1 <= preset <= WINDOW_HIGH + 0.1:
         raise BenchError(f"preset {preset:.3f} V is outside the window")
-    return Tuning(band, preset, mids, settled, start)
+    return Tuning(band, preset, mids, settled, start, startup)
 
 
 def operating_point(log, nets):
@@ -264,6 +280,19 @@ print all
 """
 
 
+def parse_profile(log, last):
+    """(time, tank cycles) of the start-up profile points, in order."""
+    found = {int(count): float(t) for count, t in
+             re.findall(r"^rise(\d+)\s*=\s*([0-9.eE+-]+)", log, re.M)}
+    counts = list(range(PROFILE_STEP, last + 1, PROFILE_STEP))
+    if sorted(found) != counts:
+        raise BenchError(f"start-up profile has {len(found)} points, expected {len(counts)}")
+    points = [(found[count], float(count)) for count in counts]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise BenchError("start-up profile times do not increase")
+    return points
+
+
 def parse_tune(log, count):
     """(frequency, mean VCTRL, mean C1) of each tuning run, in order."""
     found = re.findall(r"^tunef\s*=\s*([0-9.eE+-]+)\s*\ntunev\s*=\s*([0-9.eE+-]+)"
@@ -277,34 +306,43 @@ def parse_tune(log, count):
 # Start offset
 # -----------------------------------------------------------------------------
 
-def lock_offset(up, dn, r, c1, c2, kvco, cycles):
-    """C1 and VCTRL offset from the preset that leaves a run started
-    START_LAG behind no slow tail at its end, from the phase-domain model.
+def start_offset(loop_params, kvco, tuning, lead, lag, end, window, startup=True):
+    """C1 and VCTRL offset from the preset that leaves a run started with
+    FB lag behind REF no slow tail over the `window` cycles before `end`,
+    from the phase-domain model.
 
-    Correcting the start lag charges C1, and without an offset that charge
-    drains away with the filter zero's time constant, so the run would need
-    well over 100 cycles to meet the drift gate. up and dn are the pump
-    currents of the four codes at the preset, kvco the settled tuning slope.
+    Correcting a start lag charges C1, and the tank's own start-up runs FB
+    tens of picoseconds ahead over the first 50 ns. Without an offset the
+    charge from both drains away with the filter zero's time constant, so a
+    run would need well over 100 cycles to meet its drift gate. The model
+    takes the start-up as the measured advance of the tank, period by
+    period, from the first FB edge (lead) on, or none for the behavioural
+    oscillator.
     """
+    up, dn, r, c1, c2 = loop_params
     icp = ICP_CODE[0] + 2 * ICP_CODE[1]
     params = model_loop.LoopParams(icp_up_a=list(up), icp_dn_a=list(dn), r_ohm=r, c1_f=c1,
                                    c2_f=c2 + LOAD_GUESS, n=N_DIV, f_ref_hz=F_REF)
     centre = WINDOW_MID
     table = model_loop.BandTable([(0, v, F_VCO + kvco * (v - centre))
                                   for v in np.arange(0.0, 1.3, 0.1)])
+    periods = [T_REF - lag] + [T_REF] * end
+    edges = lead - T_REF + np.concatenate(([0.0], np.cumsum(periods)))
+    ahead = tuning.advance(np.maximum(edges, lead)) if startup else np.zeros(edges.size)
+    scales = 1 + np.diff(ahead) / np.array(periods)
+    ends = sorted({max(window, end - window // 2), end})
     best = None
-    for offset in np.arange(-0.025, 0.0101, 0.0005):
+    for offset in np.arange(-0.03, 0.0151, 0.0005):
         phase = model_loop.PhaseLoop(params, table)
         phase.reset(centre + offset)
-        phase.advance(0, icp, False, f_ref_hz=1 / (T_REF - START_LAG))
+        phase.advance(0, icp, False, f_ref_hz=1 / periods[0], freq_scale=scales[0])
         ref, fb = [], list(phase.fb_edges)
-        for _ in range(cycles + 1):
+        for k in range(end + 1):
             ref.append(phase.time)
-            phase.advance(0, icp, False)
+            phase.advance(0, icp, False, freq_scale=scales[min(k + 1, end)])
             fb += phase.fb_edges
-        errors = model_loop.phase_errors(ref, fb)[:cycles]
-        score = max(abs(measure.half_drift(errors[end - WINDOW:end]))
-                    for end in (cycles - WINDOW // 2, cycles))
+        errors = model_loop.phase_errors(ref, fb)[:end]
+        score = max(abs(measure.half_drift(errors[stop - window:stop])) for stop in ends)
         if best is None or score < best[0]:
             best = (score, float(offset))
     return best[1]
@@ -602,17 +640,22 @@ def save_errors(folder, name, errors):
 # Runs of each mode
 # -----------------------------------------------------------------------------
 
-def whole_runs(folder, vdd, tuning, offset):
+def whole_runs(folder, vdd, tuning, loop_params, kvco):
     """Lock run from START_LAG and step run from lock, whole pll, side by side."""
     preset = (tuning.preset, tuning.preset)
     lead, _ = start_run(folder, "start", vdd, tuning.band, preset, tuning.start)
-    locked = (tuning.preset + offset,) * 2
+    lock_offset = start_offset(loop_params, kvco, tuning, lead, START_LAG, LOCK_CYCLES, WINDOW)
+    step_offset = start_offset(loop_params, kvco, tuning, lead, 0.0, STEP_CYCLE,
+                               BASELINE["whole"])
+    print(f"lock_offset_mv = {lock_offset * 1e3:.2f}")
+    print(f"step_offset_mv = {step_offset * 1e3:.2f}")
     step_cycles = STEP_CYCLE + STEP_AFTER
     decks = {
-        "lock": run_deck(vdd, tuning.band, locked, tuning.start, lead - START_LAG,
-                         LOCK_CYCLES, LOCK_CYCLES, 0.0, "lock.data", PLL_VECTORS),
-        "step": run_deck(vdd, tuning.band, preset, tuning.start, lead, step_cycles,
-                         STEP_CYCLE, PHASE_STEP, "step.data", TANK_VECTORS),
+        "lock": run_deck(vdd, tuning.band, (tuning.preset + lock_offset,) * 2, tuning.start,
+                         lead - START_LAG, LOCK_CYCLES, LOCK_CYCLES, 0.0, "lock.data",
+                         PLL_VECTORS),
+        "step": run_deck(vdd, tuning.band, (tuning.preset + step_offset,) * 2, tuning.start,
+                         lead, step_cycles, STEP_CYCLE, PHASE_STEP, "step.data", TANK_VECTORS),
     }
     logs = run_side_by_side(folder, decks)
 
@@ -629,31 +672,33 @@ def whole_runs(folder, vdd, tuning, offset):
     return stats, STEP_CYCLE, step_cycles, BASELINE["whole"]
 
 
-def two_runs(folder, vdd, tuning, offset, blocks):
+def two_runs(folder, vdd, tuning, loop_params, kvco, blocks):
     """Settling run on the behavioural oscillator, then the whole pll
     started from its end in lock."""
     preset = (tuning.preset, tuning.preset)
-    _, waves = start_run(folder, "start", vdd, tuning.band, preset, tuning.start)
+    lead, waves = start_run(folder, "start", vdd, tuning.band, preset, tuning.start)
     edge = fb_edge(waves, vdd)
     load = float(np.interp(tuning.preset, *zip(*blocks.load_f)))
     curve, span = tuning.curve(), tuning.vctrl_span()
+    offset = start_offset(loop_params, kvco, tuning, lead, START_LAG, LOCK_CYCLES, WINDOW,
+                          startup=False)
     settle_at = tuning.preset + tuning.shift() + offset
-    guesses = tuning.core
     print(f"fb_rise_ps = {edge[0] * 1e12:.2f}")
     print(f"fb_delay_ps = {edge[1] * 1e12:.2f}")
     print(f"vctrl_load_pf = {load * 1e12:.4f}")
+    print(f"settling_offset_mv = {offset * 1e3:.2f}")
 
     # settling run, its start edge first
     phase = 0.7
     deck = settling_deck(vdd, curve, span, load, edge, (settle_at, settle_at), phase,
-                         "0 0 1e-6 0", 4e-9, "settling_start.data", guesses)
+                         "0 0 1e-6 0", 4e-9, "settling_start.data", tuning.core)
     run_ngspice(folder, "settling_start", deck)
-    lead = first_rise(measure.read_wrdata(folder / "settling_start.data", LOOP_NAMES),
-                      vdd, "settling start")
-    stop = lead - START_LAG + (LOCK_CYCLES - 0.5) * T_REF
-    pwl = ref_source(vdd, lead - START_LAG, LOCK_CYCLES, LOCK_CYCLES, 0.0)
+    first = first_rise(measure.read_wrdata(folder / "settling_start.data", LOOP_NAMES),
+                       vdd, "settling start")
+    stop = first - START_LAG + (LOCK_CYCLES - 0.5) * T_REF
+    pwl = ref_source(vdd, first - START_LAG, LOCK_CYCLES, LOCK_CYCLES, 0.0)
     deck = settling_deck(vdd, curve, span, load, edge, (settle_at, settle_at), phase,
-                         pwl, stop, "settling.data", guesses)
+                         pwl, stop, "settling.data", tuning.core)
     log = run_ngspice(folder, "settling", deck)
     stats = {"settling": analysis_stats(log)}
 
@@ -668,13 +713,15 @@ def two_runs(folder, vdd, tuning, offset, blocks):
               f" last {WINDOW} cycles, so no lock figure and no transistor run")
         return stats, None, None, None
 
-    # whole pll from the settling run's end
-    c1 = float(waves["c1"][-1]) - tuning.shift()
+    # whole pll from the settling run's end, FB behind REF by its static error
     static = figures["static_error_ps"] * 1e-12
+    offset = start_offset(loop_params, kvco, tuning, lead, static, INLOCK_CYCLE,
+                          BASELINE["two"])
+    c1 = float(waves["c1"][-1]) - tuning.shift()
     print(f"inlock_c1_v = {c1:.5f}")
-    lead, _ = start_run(folder, "inlock_start", vdd, tuning.band, (c1, c1), tuning.start)
+    print(f"inlock_offset_mv = {offset * 1e3:.2f}")
     cycles = INLOCK_CYCLE + STEP_AFTER
-    deck = run_deck(vdd, tuning.band, (c1, c1), tuning.start, lead - static, cycles,
+    deck = run_deck(vdd, tuning.band, (c1 + offset,) * 2, tuning.start, lead - static, cycles,
                     INLOCK_CYCLE, PHASE_STEP, "step.data", TANK_VECTORS)
     stats["step"] = analysis_stats(run_ngspice(folder, "step", deck))
     return stats, INLOCK_CYCLE, cycles, BASELINE["two"]
@@ -712,21 +759,21 @@ def main():
     for k, f in enumerate(tuning.mids):
         print(f"f_mid_band{k}_ghz = {f / 1e9:.4f}")
 
-    # start offset from the model on this corner's pump and filter
+    # pump and filter for the start offsets
     up, dn = model_blocks.pump_currents(folder, vdd)
     r, c1, c2 = model_blocks.filter_values(folder, vdd)
-    at = lambda currents: [float(np.interp(tuning.preset, model_blocks.PUMP_POINTS, currents[k]))
-                           for k in range(4)]
-    offset = lock_offset(at(up), at(dn), r, c1, c2, kvco, LOCK_CYCLES)
-    print(f"start_offset_mv = {offset * 1e3:.2f}")
+    loop_params = tuple([float(np.interp(tuning.preset, model_blocks.PUMP_POINTS, side[k]))
+                         for k in range(4)] for side in (up, dn)) + (r, c1, c2)
 
     # lock and step runs
     blocks = None
     if mode == "whole":
-        stats, step_cycle, step_cycles, baseline = whole_runs(folder, vdd, tuning, offset)
+        stats, step_cycle, step_cycles, baseline = whole_runs(folder, vdd, tuning,
+                                                              loop_params, kvco)
     else:
         blocks = model_run.join()
-        stats, step_cycle, step_cycles, baseline = two_runs(folder, vdd, tuning, offset, blocks)
+        stats, step_cycle, step_cycles, baseline = two_runs(folder, vdd, tuning,
+                                                            loop_params, kvco, blocks)
 
     # A failed model measurement leaves agreement_pct unprinted, so its row
     # fails, while the lock figures still stand on their own runs.

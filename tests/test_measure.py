@@ -394,7 +394,31 @@ def test_step_budget_stop_time():
         loop.budget_stop(700e-9)
 
 
-def test_lock_offset_leaves_smaller_tail():
-    up = dn = [65e-6, 130e-6, 195e-6, 260e-6]
-    offset = loop.lock_offset(up, dn, 8.85e3, 18e-12, 0.15e-12, 800e6, 76)
-    assert -0.025 <= offset < 0
+def profile_tuning(advance_ps):
+    """Tuning whose tank runs advance_ps ahead over its first 50 ns, or never."""
+    t = np.linspace(2.5e-9, 60e-9, 24)
+    f = 6.4e9
+    ahead = advance_ps * 1e-12 * (1 - np.exp(-t / 10e-9))
+    settled = [(0.60, 6.35e9, 0.601, 0.600), (0.645, f, 0.646, 0.645), (0.69, 6.44e9, 0.691, 0.69)]
+    return loop.Tuning(4, 0.645, [f] * 8, settled, {}, list(zip(t, (t + ahead) * f)))
+
+
+def test_startup_advance_known_answer():
+    tuning = profile_tuning(75.0)
+    ahead = tuning.advance([2.5e-9, 60e-9, 1e-6])
+    assert ahead[0] == pytest.approx(0.0, abs=1e-15)
+    assert ahead[1] == pytest.approx(75e-12 * (np.exp(-0.25) - np.exp(-6.0)), rel=1e-6)
+    assert ahead[2] == ahead[1]
+
+
+def test_start_offset_sign_follows_lag_and_start_up():
+    pump = [65e-6, 130e-6, 195e-6, 260e-6]
+    loop_params = (pump, pump, 8.85e3, 18e-12, 0.15e-12)
+    still = profile_tuning(0.0)
+    lag = loop.start_offset(loop_params, 800e6, still, 3e-9, 110e-12, 76, 20)
+    lead = loop.start_offset(loop_params, 800e6, still, 3e-9, -110e-12, 76, 20)
+    assert -0.02 <= lag < -0.002
+    assert lead == pytest.approx(-lag, abs=0.0015)
+    # a tank that starts fast puts FB ahead, as a lead does
+    fast = loop.start_offset(loop_params, 800e6, profile_tuning(75.0), 3e-9, 0.0, 28, 20)
+    assert fast > 0.001
