@@ -34,12 +34,13 @@ T_REF        = 1 / F_REF
 MAX_STEP     = 1 / (F_VCO * 50)   # trap at 50 steps a VCO cycle
 START_LAG    = 110e-12            # lock and settling runs, FB behind REF at the first comparison
 PHASE_STEP   = 300e-12            # one reference period stretched by this
-LOCK_CYCLES  = 76                 # reference edges in the lock and settling runs
-STEP_CYCLE   = 28                 # step run, first reference edge moved
+LOCK_CYCLES  = 76                 # reference edges in the settling run
+STEP_CYCLE   = 40                 # whole pll from START_LAG, first reference edge moved
 STEP_AFTER   = 52                 # reference edges from the moved one on
-INLOCK_CYCLE = 14                 # transistor run started in lock, first edge moved
+INLOCK_CYCLE = 30                 # whole pll from the settling run's end, first edge moved
 WINDOW       = 20                 # cycles judged for lock
 BASELINE     = {"whole": 20, "two": 12}   # cycles before the step, baseline and drift gate
+EXTRA_LAGS   = np.arange(-20e-12, 121e-12, 10e-12)  # start lags tried ahead of the tank's start-up
 DRIFT_LIMIT  = 1e-12              # half-window mean change that counts as locked
 STEP_DRIFT   = 2e-12              # the same before the step, under 1 % of the step
 CORRECTION   = 5                  # cycles after the step at which the correction is read
@@ -306,10 +307,10 @@ def parse_tune(log, count):
 # Start offset
 # -----------------------------------------------------------------------------
 
-def start_offset(loop_params, kvco, tuning, lead, lag, end, window, startup=True):
-    """C1 and VCTRL offset from the preset that leaves a run started with
-    FB lag behind REF no slow tail over the `window` cycles before `end`,
-    from the phase-domain model.
+def start_state(loop_params, kvco, tuning, lead, lags, end, window, startup=True):
+    """Start lag and C1 and VCTRL offset from the preset, from lags, that
+    leave the `window` cycles before `end` closest to lock without drift,
+    from the phase-domain model. Returns (lag, offset).
 
     Correcting a start lag charges C1, and the tank's own start-up runs FB
     tens of picoseconds ahead over the first 50 ns. Without an offset the
@@ -317,7 +318,8 @@ def start_offset(loop_params, kvco, tuning, lead, lag, end, window, startup=True
     run would need well over 100 cycles to meet its drift gate. The model
     takes the start-up as the measured advance of the tank, period by
     period, from the first FB edge (lead) on, or none for the behavioural
-    oscillator.
+    oscillator. A window's score is twice its worst half-window drift (at
+    its end and half a window earlier) plus its largest phase error.
     """
     up, dn, r, c1, c2 = loop_params
     icp = ICP_CODE[0] + 2 * ICP_CODE[1]
@@ -326,13 +328,13 @@ def start_offset(loop_params, kvco, tuning, lead, lag, end, window, startup=True
     centre = WINDOW_MID
     table = model_loop.BandTable([(0, v, F_VCO + kvco * (v - centre))
                                   for v in np.arange(0.0, 1.3, 0.1)])
-    periods = [T_REF - lag] + [T_REF] * end
-    edges = lead - T_REF + np.concatenate(([0.0], np.cumsum(periods)))
-    ahead = tuning.advance(np.maximum(edges, lead)) if startup else np.zeros(edges.size)
-    scales = 1 + np.diff(ahead) / np.array(periods)
     ends = sorted({max(window, end - window // 2), end})
-    best = None
-    for offset in np.arange(-0.03, 0.0151, 0.0005):
+
+    def score(lag, offset):
+        periods = [T_REF - lag] + [T_REF] * end
+        edges = lead - T_REF + np.concatenate(([0.0], np.cumsum(periods)))
+        ahead = tuning.advance(np.maximum(edges, lead)) if startup else np.zeros(edges.size)
+        scales = 1 + np.diff(ahead) / np.array(periods)
         phase = model_loop.PhaseLoop(params, table)
         phase.reset(centre + offset)
         phase.advance(0, icp, False, f_ref_hz=1 / periods[0], freq_scale=scales[0])
@@ -342,10 +344,21 @@ def start_offset(loop_params, kvco, tuning, lead, lag, end, window, startup=True
             phase.advance(0, icp, False, freq_scale=scales[min(k + 1, end)])
             fb += phase.fb_edges
         errors = model_loop.phase_errors(ref, fb)[:end]
-        score = max(abs(measure.half_drift(errors[stop - window:stop])) for stop in ends)
-        if best is None or score < best[0]:
-            best = (score, float(offset))
-    return best[1]
+        drift = max(abs(measure.half_drift(errors[stop - window:stop])) for stop in ends)
+        return 2 * drift + np.abs(errors[end - window:end]).max()
+
+    best = None
+    for lag in lags:
+        for offset in np.arange(-0.03, 0.0201, 0.001):
+            value = score(lag, offset)
+            if best is None or value < best[0]:
+                best = (value, float(lag), float(offset))
+    _, lag, coarse = best
+    for offset in np.arange(coarse - 0.00075, coarse + 0.0008, 0.00025):
+        value = score(lag, offset)
+        if value < best[0]:
+            best = (value, lag, float(offset))
+    return best[1], best[2]
 
 
 # -----------------------------------------------------------------------------
@@ -543,12 +556,16 @@ SETTLING_VECTORS = ["v(ref)", "v(fb)", "i(vdd)", "v(vctrl)", "v(xlpf.nc1)"]
 # Judgement
 # -----------------------------------------------------------------------------
 
-def judge_lock(waves, vdd, cycles, power=True):
-    """Lock run figures; the lock figures only once the run has settled."""
+def judge_lock(waves, vdd, cycles, power=True, upto=None):
+    """Lock run figures over the WINDOW cycles before upto (default the
+    end); the lock figures only once the run has settled there."""
     ref, errors = detector_errors(waves, vdd)
     if errors.size != cycles:
         raise BenchError(f"lock run gave {errors.size} reference cycles, expected {cycles}")
-    last = errors[-WINDOW:]
+    upto = cycles if upto is None else upto
+    if not WINDOW <= upto <= cycles:
+        raise BenchError(f"no {WINDOW}-cycle lock window before cycle {upto}")
+    last = errors[upto - WINDOW:upto]
     drift = measure.half_drift(last)
     settled = abs(drift) <= DRIFT_LIMIT
     figures = {
@@ -560,7 +577,8 @@ def judge_lock(waves, vdd, cycles, power=True):
         figures["lock_error_ps"] = measure.spread(last) * 1e12
         figures["static_error_ps"] = float(last.mean()) * 1e12
         if power:
-            watts = measure.mean_power(waves["t"], waves["ivdd"], vdd, ref[-WINDOW], ref[-1])
+            watts = measure.mean_power(waves["t"], waves["ivdd"], vdd, ref[upto - WINDOW],
+                                       ref[upto - 1])
             figures["power_mw"] = watts * 1e3
     return figures, errors, settled
 
@@ -641,47 +659,40 @@ def save_errors(folder, name, errors):
 # -----------------------------------------------------------------------------
 
 def whole_runs(folder, vdd, tuning, loop_params, kvco):
-    """Lock run from START_LAG and step run from lock, whole pll, side by side."""
+    """One whole-pll run: lock from START_LAG, then the step in lock."""
     preset = (tuning.preset, tuning.preset)
     lead, _ = start_run(folder, "start", vdd, tuning.band, preset, tuning.start)
-    lock_offset = start_offset(loop_params, kvco, tuning, lead, START_LAG, LOCK_CYCLES, WINDOW)
-    step_offset = start_offset(loop_params, kvco, tuning, lead, 0.0, STEP_CYCLE,
-                               BASELINE["whole"])
-    print(f"lock_offset_mv = {lock_offset * 1e3:.2f}")
-    print(f"step_offset_mv = {step_offset * 1e3:.2f}")
-    step_cycles = STEP_CYCLE + STEP_AFTER
-    decks = {
-        "lock": run_deck(vdd, tuning.band, (tuning.preset + lock_offset,) * 2, tuning.start,
-                         lead - START_LAG, LOCK_CYCLES, LOCK_CYCLES, 0.0, "lock.data",
-                         PLL_VECTORS),
-        "step": run_deck(vdd, tuning.band, (tuning.preset + step_offset,) * 2, tuning.start,
-                         lead, step_cycles, STEP_CYCLE, PHASE_STEP, "step.data", TANK_VECTORS),
-    }
-    logs = run_side_by_side(folder, decks)
+    _, offset = start_state(loop_params, kvco, tuning, lead, [START_LAG], STEP_CYCLE, WINDOW)
+    print(f"lock_offset_mv = {offset * 1e3:.2f}")
+    cycles = STEP_CYCLE + STEP_AFTER
+    deck = run_deck(vdd, tuning.band, (tuning.preset + offset,) * 2, tuning.start,
+                    lead - START_LAG, cycles, STEP_CYCLE, PHASE_STEP, "lock.data", TANK_VECTORS)
+    stats = {"pll": analysis_stats(run_ngspice(folder, "lock", deck))}
 
-    waves = measure.read_wrdata(folder / "lock.data", LOOP_NAMES)
-    figures, errors, locked = judge_lock(waves, vdd, LOCK_CYCLES)
+    waves = measure.read_wrdata(folder / "lock.data", TANK_NAMES)
+    figures, errors, locked = judge_lock(waves, vdd, cycles, upto=STEP_CYCLE)
     save_errors(folder, "lock", errors)
     report(figures)
-    print("note: step_ps, lock_error_ps, static_error_ps and power_mw are from the lock run"
-          " (whole pll on transistors)")
+    print("note: step_ps, lock_error_ps, static_error_ps and power_mw are from the whole pll's"
+          f" run (transistors), over its {WINDOW} cycles before the step")
     if not locked:
-        print(f"note: lock run still drifting by {figures['lock_drift_ps']:.2f} ps over its"
-              f" last {WINDOW} cycles, so no lock figure is printed")
-    stats = {"lock": analysis_stats(logs["lock"]), "step": analysis_stats(logs["step"])}
-    return stats, STEP_CYCLE, step_cycles, BASELINE["whole"]
+        print(f"note: the run still drifts by {figures['lock_drift_ps']:.2f} ps over the"
+              f" {WINDOW} cycles before the step, so no lock figure is printed")
+    return stats, "lock", STEP_CYCLE, cycles, BASELINE["whole"]
 
 
-def two_runs(folder, vdd, tuning, loop_params, kvco, blocks):
+def two_runs(folder, vdd, tuning, loop_params, kvco, model_run):
     """Settling run on the behavioural oscillator, then the whole pll
-    started from its end in lock."""
+    started from its end in lock. The settling run waits for the model's
+    block measurement, which holds the VCTRL load."""
     preset = (tuning.preset, tuning.preset)
     lead, waves = start_run(folder, "start", vdd, tuning.band, preset, tuning.start)
     edge = fb_edge(waves, vdd)
+    blocks = model_run.join()
     load = float(np.interp(tuning.preset, *zip(*blocks.load_f)))
     curve, span = tuning.curve(), tuning.vctrl_span()
-    offset = start_offset(loop_params, kvco, tuning, lead, START_LAG, LOCK_CYCLES, WINDOW,
-                          startup=False)
+    _, offset = start_state(loop_params, kvco, tuning, lead, [START_LAG], LOCK_CYCLES, WINDOW,
+                            startup=False)
     settle_at = tuning.preset + tuning.shift() + offset
     print(f"fb_rise_ps = {edge[0] * 1e12:.2f}")
     print(f"fb_delay_ps = {edge[1] * 1e12:.2f}")
@@ -711,20 +722,24 @@ def two_runs(folder, vdd, tuning, loop_params, kvco, blocks):
     if not locked:
         print(f"note: settling run still drifting by {figures['lock_drift_ps']:.2f} ps over its"
               f" last {WINDOW} cycles, so no lock figure and no transistor run")
-        return stats, None, None, None
+        return stats, None, None, None, None, blocks
 
-    # whole pll from the settling run's end, FB behind REF by its static error
+    # Whole pll from the settling run's end: C1 less the tuning runs' VCTRL
+    # shift, FB behind REF by its static error. The tank's start-up then runs
+    # FB tens of picoseconds ahead, so the model adds a start lag and a C1
+    # offset that leave the baseline before the step in lock.
     static = figures["static_error_ps"] * 1e-12
-    offset = start_offset(loop_params, kvco, tuning, lead, static, INLOCK_CYCLE,
-                          BASELINE["two"])
+    extra, offset = start_state(loop_params, kvco, tuning, lead, EXTRA_LAGS, INLOCK_CYCLE,
+                                BASELINE["two"])
     c1 = float(waves["c1"][-1]) - tuning.shift()
     print(f"inlock_c1_v = {c1:.5f}")
     print(f"inlock_offset_mv = {offset * 1e3:.2f}")
+    print(f"inlock_extra_lag_ps = {extra * 1e12:.1f}")
     cycles = INLOCK_CYCLE + STEP_AFTER
-    deck = run_deck(vdd, tuning.band, (c1 + offset,) * 2, tuning.start, lead - static, cycles,
-                    INLOCK_CYCLE, PHASE_STEP, "step.data", TANK_VECTORS)
-    stats["step"] = analysis_stats(run_ngspice(folder, "step", deck))
-    return stats, INLOCK_CYCLE, cycles, BASELINE["two"]
+    deck = run_deck(vdd, tuning.band, (c1 + offset,) * 2, tuning.start, lead - static - extra,
+                    cycles, INLOCK_CYCLE, PHASE_STEP, "inlock.data", TANK_VECTORS)
+    stats["pll"] = analysis_stats(run_ngspice(folder, "inlock", deck))
+    return stats, "inlock", INLOCK_CYCLE, cycles, BASELINE["two"], blocks
 
 
 # -----------------------------------------------------------------------------
@@ -768,12 +783,11 @@ def main():
     # lock and step runs
     blocks = None
     if mode == "whole":
-        stats, step_cycle, step_cycles, baseline = whole_runs(folder, vdd, tuning,
-                                                              loop_params, kvco)
+        stats, run, step_cycle, step_cycles, baseline = whole_runs(folder, vdd, tuning,
+                                                                   loop_params, kvco)
     else:
-        blocks = model_run.join()
-        stats, step_cycle, step_cycles, baseline = two_runs(folder, vdd, tuning,
-                                                            loop_params, kvco, blocks)
+        stats, run, step_cycle, step_cycles, baseline, blocks = two_runs(
+            folder, vdd, tuning, loop_params, kvco, model_run)
 
     # A failed model measurement leaves agreement_pct unprinted, so its row
     # fails, while the lock figures still stand on their own runs.
@@ -783,12 +797,13 @@ def main():
         except (BenchError, model_loop.ModelError, measure.MeasureError) as error:
             print(f"note: model block measurement failed ({error}); no agreement_pct")
 
-    # step run
+    # step in lock
     if step_cycle is not None:
-        waves = measure.read_wrdata(folder / "step.data", TANK_NAMES)
+        waves = measure.read_wrdata(folder / f"{run}.data", TANK_NAMES)
         figures, errors, response, settled = judge_step(waves, vdd, step_cycles, step_cycle,
                                                         baseline)
-        save_errors(folder, "step", errors)
+        if run != "lock":
+            save_errors(folder, run, errors)
         report(figures)
         ref = measure.crossings(waves["t"], waves["ref"], vdd / 2, "rise")
         count, why = fb_count(waves, vdd, ref[0])
@@ -796,10 +811,11 @@ def main():
             print(f"note: no fb_count, {why}")
         else:
             print(f"fb_count = {count}")
-        print("note: fb_count, correction_pct and agreement_pct are from the step run"
-              " (whole pll on transistors" + (")" if mode == "whole" else ", started in lock)"))
+        print("note: fb_count, correction_pct and agreement_pct are from the whole pll's run"
+              " (transistors" + (")" if mode == "whole" else
+                                 ", started from the settling run's end)"))
         if not settled:
-            print(f"note: step run still drifting by {figures['pre_step_drift_ps']:.2f} ps"
+            print(f"note: the run still drifts by {figures['pre_step_drift_ps']:.2f} ps"
                   " before the step, so no correction or agreement is printed")
 
         # model against the step run

@@ -10,6 +10,9 @@ from the sign-off run of .ci/run on a clean clone at commit 05f5987:
 
     signoff run signoff/anchorclock.toml
     python3 doc/plot_lock.py build/signoff/anchorclock/spec/loop/tt
+
+At slow and fast the bench's lock figures come from its settling run, which
+is drawn with a third argument: plot_lock.py RUN_FOLDER OUT.png settling.
 """
 
 import sys
@@ -25,7 +28,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 T_REF = 5e-9
-NAMES = ["ref", "fb", "ivdd", "vctrl"]
+NAMES = ["ref", "fb", "ivdd", "vctrl", "c1"]
+TITLES = {"lock": "Lock run on transistors",
+          "settling": "Settling run, behavioural oscillator and dividers"}
 
 
 def cycle_means(t, v, edges):
@@ -35,12 +40,13 @@ def cycle_means(t, v, edges):
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
-        sys.exit("usage: plot_lock.py RUN_FOLDER [OUT.png]")
+    if len(sys.argv) not in (2, 3, 4) or (len(sys.argv) == 4 and sys.argv[3] not in TITLES):
+        sys.exit("usage: plot_lock.py RUN_FOLDER [OUT.png [lock|settling]]")
     folder = Path(sys.argv[1])
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(__file__).parent / "lock_transient.png"
-    errors = np.loadtxt(folder / "lock_errors.txt", ndmin=1)
-    waves = measure.read_wrdata(folder / "lock.data", NAMES)
+    run = sys.argv[3] if len(sys.argv) > 3 else "lock"
+    errors = np.loadtxt(folder / f"{run}_errors.txt", ndmin=1)
+    waves = measure.read_wrdata(folder / f"{run}.data", NAMES)
     half = 0.5 * (waves["ref"].max() + waves["ref"].min())
     edges = measure.crossings(waves["t"], waves["ref"], half, "rise")
     if edges.size != errors.size:
@@ -54,7 +60,7 @@ def main():
     top.plot(edges * 1e6, errors, ".-", markersize=3)
     top.set_ylabel("FB - REF (ps)")
     top.grid(True, alpha=0.3)
-    top.set_title(f"Lock run on transistors, {folder.name} corner (schematic)")
+    top.set_title(f"{TITLES[run]}, {folder.name} corner (schematic)")
 
     bottom.plot(middles * 1e6, averages, ".-", markersize=3)
     bottom.set_ylabel("VCTRL, cycle mean (V)")

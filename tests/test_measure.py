@@ -411,14 +411,28 @@ def test_startup_advance_known_answer():
     assert ahead[2] == ahead[1]
 
 
-def test_start_offset_sign_follows_lag_and_start_up():
+def test_start_state_sign_follows_lag_and_start_up():
     pump = [65e-6, 130e-6, 195e-6, 260e-6]
     loop_params = (pump, pump, 8.85e3, 18e-12, 0.15e-12)
     still = profile_tuning(0.0)
-    lag = loop.start_offset(loop_params, 800e6, still, 3e-9, 110e-12, 76, 20)
-    lead = loop.start_offset(loop_params, 800e6, still, 3e-9, -110e-12, 76, 20)
-    assert -0.02 <= lag < -0.002
-    assert lead == pytest.approx(-lag, abs=0.0015)
-    # a tank that starts fast puts FB ahead, as a lead does
-    fast = loop.start_offset(loop_params, 800e6, profile_tuning(75.0), 3e-9, 0.0, 28, 20)
-    assert fast > 0.001
+    lag, behind = loop.start_state(loop_params, 800e6, still, 3e-9, [110e-12], 76, 20)
+    assert lag == 110e-12
+    assert -0.02 <= behind < -0.002
+    _, ahead = loop.start_state(loop_params, 800e6, still, 3e-9, [-110e-12], 76, 20)
+    assert ahead == pytest.approx(-behind, abs=0.0015)
+    # a tank that starts fast puts FB ahead, so a start lag is taken against it
+    lag, _ = loop.start_state(loop_params, 800e6, profile_tuning(75.0), 3e-9,
+                              [0.0, 40e-12, 80e-12], 30, 12)
+    assert lag > 0
+
+
+def test_lock_judgement_window_before_step():
+    errors = np.concatenate((np.linspace(110e-12, 0, 20), np.full(20, -2e-12),
+                             -300e-12 * np.exp(-np.arange(52) / 10.0)))
+    figures, _, locked = loop.judge_lock(loop_waves(errors), 1.2, errors.size, upto=40)
+    assert locked
+    assert figures["step_ps"] == pytest.approx(110, abs=0.05)
+    assert figures["lock_error_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["static_error_ps"] == pytest.approx(-2.0, abs=0.05)
+    with pytest.raises(loop.BenchError):
+        loop.judge_lock(loop_waves(errors), 1.2, errors.size, upto=10)
