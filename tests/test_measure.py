@@ -436,3 +436,23 @@ def test_lock_judgement_window_before_step():
     assert figures["static_error_ps"] == pytest.approx(-2.0, abs=0.05)
     with pytest.raises(loop.BenchError):
         loop.judge_lock(loop_waves(errors), 1.2, errors.size, upto=10)
+
+
+def test_profile_parse_known_answer_and_gaps():
+    log = "".join(f"rise{count} = {count / 6.4e9 + 1e-9:.6e}\n" for count in range(16, 65, 16))
+    points = loop.parse_profile(log, 64)
+    assert [c for _, c in points] == [16.0, 32.0, 48.0, 64.0]
+    assert points[0][0] == pytest.approx(16 / 6.4e9 + 1e-9, rel=1e-6)
+    with pytest.raises(loop.BenchError):
+        loop.parse_profile(log.replace("rise48", "rose48"), 64)
+    with pytest.raises(loop.BenchError):
+        loop.parse_profile(log.replace("rise48 = 8.5", "rise48 = 1.5"), 64)
+
+
+def test_tune_parse_needs_every_value():
+    log = "tunef = 6.4e9\ntunev = 0.61\ntunec = 0.60\n"
+    assert loop.parse_tune(log, 1) == [(6.4e9, 0.61, 0.60)]
+    with pytest.raises(loop.BenchError):
+        loop.parse_tune(log.replace("tunec", "tunex"), 1)
+    with pytest.raises(loop.BenchError):
+        loop.parse_tune(log, 2)
