@@ -40,7 +40,8 @@ STEP_AFTER   = 52                 # reference edges from the moved one on
 INLOCK_CYCLE = 30                 # whole pll from the settling run's end, first edge moved
 WINDOW       = 20                 # cycles judged for lock
 BASELINE     = {"whole": 20, "two": 12}   # cycles before the step, baseline and drift gate
-EXTRA_LAGS   = np.arange(-20e-12, 121e-12, 10e-12)  # start lags tried ahead of the tank's start-up
+EXTRA_LAGS   = np.arange(-20e-12, 201e-12, 10e-12)  # start lags tried ahead of the tank's start-up
+OFFSETS      = (-0.03, 0.02)      # C1 and VCTRL start offsets tried, V
 DRIFT_LIMIT  = 1e-12              # half-window mean change that counts as locked
 STEP_DRIFT   = 2e-12              # the same before the step, under 1 % of the step
 CORRECTION   = 5                  # cycles after the step at which the correction is read
@@ -349,7 +350,7 @@ def start_state(loop_params, kvco, tuning, lead, lags, end, window, startup=True
 
     best = None
     for lag in lags:
-        for offset in np.arange(-0.03, 0.0201, 0.001):
+        for offset in np.arange(OFFSETS[0], OFFSETS[1] + 0.0001, 0.001):
             value = score(lag, offset)
             if best is None or value < best[0]:
                 best = (value, float(lag), float(offset))
@@ -650,6 +651,19 @@ def report(figures):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def report_start(name, lag, offset):
+    """A start found at the end of its search range is used but not printed."""
+    for label, value, scale, low, high, step in (
+            ("offset_mv", offset, 1e3, *OFFSETS, 0.001),
+            ("extra_lag_ps", lag, 1e12, EXTRA_LAGS[0], EXTRA_LAGS[-1], 1e-12)):
+        if value is None:
+            continue
+        if low + step <= value <= high - step:
+            print(f"{name}_{label} = {value * scale:.2f}")
+        else:
+            print(f"note: the {name} run's start {label} sits at its search bound")
+
+
 def save_errors(folder, name, errors):
     np.savetxt(folder / f"{name}_errors.txt", errors * 1e12, fmt="%.3f")
 
@@ -663,7 +677,7 @@ def whole_runs(folder, vdd, tuning, loop_params, kvco):
     preset = (tuning.preset, tuning.preset)
     lead, _ = start_run(folder, "start", vdd, tuning.band, preset, tuning.start)
     _, offset = start_state(loop_params, kvco, tuning, lead, [START_LAG], STEP_CYCLE, WINDOW)
-    print(f"lock_offset_mv = {offset * 1e3:.2f}")
+    report_start("lock", None, offset)
     cycles = STEP_CYCLE + STEP_AFTER
     deck = run_deck(vdd, tuning.band, (tuning.preset + offset,) * 2, tuning.start,
                     lead - START_LAG, cycles, STEP_CYCLE, PHASE_STEP, "lock.data", TANK_VECTORS)
@@ -697,7 +711,7 @@ def two_runs(folder, vdd, tuning, loop_params, kvco, model_run):
     print(f"fb_rise_ps = {edge[0] * 1e12:.2f}")
     print(f"fb_delay_ps = {edge[1] * 1e12:.2f}")
     print(f"vctrl_load_pf = {load * 1e12:.4f}")
-    print(f"settling_offset_mv = {offset * 1e3:.2f}")
+    report_start("settling", None, offset)
 
     # settling run, its start edge first
     phase = 0.7
@@ -733,8 +747,7 @@ def two_runs(folder, vdd, tuning, loop_params, kvco, model_run):
                                 BASELINE["two"])
     c1 = float(waves["c1"][-1]) - tuning.shift()
     print(f"inlock_c1_v = {c1:.5f}")
-    print(f"inlock_offset_mv = {offset * 1e3:.2f}")
-    print(f"inlock_extra_lag_ps = {extra * 1e12:.1f}")
+    report_start("inlock", extra, offset)
     cycles = INLOCK_CYCLE + STEP_AFTER
     deck = run_deck(vdd, tuning.band, (c1 + offset,) * 2, tuning.start, lead - static - extra,
                     cycles, INLOCK_CYCLE, PHASE_STEP, "inlock.data", TANK_VECTORS)

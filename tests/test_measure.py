@@ -456,3 +456,11 @@ def test_tune_parse_needs_every_value():
         loop.parse_tune(log.replace("tunec", "tunex"), 1)
     with pytest.raises(loop.BenchError):
         loop.parse_tune(log, 2)
+
+
+def test_start_at_search_bound_is_not_printed(capsys):
+    loop.report_start("inlock", 60e-12, -0.00125)
+    loop.report_start("inlock", loop.EXTRA_LAGS[-1], loop.OFFSETS[0] + 0.0005)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["inlock_offset_mv = -1.25", "inlock_extra_lag_ps = 60.00"]
+    assert all(line.startswith("note:") for line in lines[2:]) and len(lines) == 4
