@@ -762,7 +762,7 @@ def two_runs(folder, vdd, tuning, loop_params, kvco, model_run):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mode", choices=("auto", "whole"), default="auto",
-                        help="whole: the whole pll's lock and step runs at every corner")
+                        help="whole: the whole pll from its start lag at every corner")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
