@@ -22,7 +22,7 @@ rtl:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv; synth -top anchorclock_logic; select -assert-none t:\$$_DLATCH* t:\$$_SR_* t:\$$dlatch* t:\$$sr"
 
-# closed loop on transistors at one corner
+# loop bench at one corner: whole pll at tt, settling and in-lock runs at slow and fast
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
 
