@@ -5,7 +5,7 @@ CONFIG  := signoff/anchorclock.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all deps sw rtl loop model logic test signoff bench behavioural clean
+.PHONY: all deps sw rtl loop loop-corners model logic test signoff bench behavioural clean
 
 all: test
 
@@ -22,9 +22,13 @@ rtl:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv; synth -top anchorclock_logic; select -assert-none t:\$$_DLATCH* t:\$$_SR_* t:\$$dlatch* t:\$$sr"
 
-# closed loop on transistors at one corner
+# loop bench at one corner: whole pll at tt, settling and in-lock runs at slow and fast
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
+
+# whole-pll lock and step runs at slow and fast, kept out of CI
+loop-corners: deps
+	signoff sim $(CONFIG) loop --corner slow,fast -D loop_mode=whole -j 2 --out build/loop-corners
 
 # phase-domain model at one corner
 model: deps

@@ -333,15 +333,214 @@ def test_step_judgement_subtracts_baseline():
     before = np.tile([-26.9e-12, -28.9e-12], 20)
     after = -27.9e-12 - 300e-12 * np.exp(-np.arange(72) / 10.0)
     errors = np.concatenate((before, after))
-    figures, _, response, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 40)
+    figures, _, response, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 40, 20)
     assert settled
     assert response[0] == pytest.approx(-300e-12, abs=0.05e-12)
     assert figures["step_response_ps"] == pytest.approx(-300, abs=0.05)
     assert figures["pre_step_spread_ps"] == pytest.approx(2.0, abs=0.05)
     assert figures["vctrl_lock_v"] == pytest.approx(0.6)
+    assert figures["correction_pct"] == pytest.approx(100 * (1 - np.exp(-0.5)), abs=0.05)
 
 
 def test_step_judgement_flags_drift_before_step():
     errors = np.concatenate((np.linspace(60e-12, 0, 40), np.full(72, -300e-12)))
-    _, _, _, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 40)
+    figures, _, _, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 40, 20)
     assert not settled
+    assert "correction_pct" not in figures
+
+
+def test_step_judgement_short_baseline():
+    # twelve cycles in lock; the drift of the earlier start-up is outside the baseline
+    errors = np.concatenate((np.linspace(40e-12, 5e-12, 4), np.tile([4e-12, 6e-12], 6),
+                             5e-12 - 300e-12 * np.exp(-np.arange(52) / 10.0)))
+    figures, _, response, settled = loop.judge_step(loop_waves(errors), 1.2, errors.size, 16, 12)
+    assert settled
+    assert response[0] == pytest.approx(-300e-12, abs=0.05e-12)
+    assert figures["pre_step_drift_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_correction_sign_both_ways():
+    before = np.zeros(20)
+    right = -300e-12 * np.exp(-np.arange(60) / 10.0)
+    wrong = -300e-12 * (1 + np.arange(60) / 20.0)
+    for after, sign in ((right, 1), (wrong, -1)):
+        errors = np.concatenate((before, after))
+        figures, *_ = loop.judge_step(loop_waves(errors), 1.2, errors.size, 20, 20)
+        assert np.sign(figures["correction_pct"]) == sign
+    figures, *_ = loop.judge_step(loop_waves(np.concatenate((before, wrong))), 1.2, 80, 20, 20)
+    assert figures["correction_pct"] == pytest.approx(-25.0, abs=0.05)
+
+
+def test_step_judgement_without_room_fails():
+    errors = np.zeros(30)
+    with pytest.raises(loop.BenchError):
+        loop.judge_step(loop_waves(errors), 1.2, errors.size, 26, 10)
+    with pytest.raises(loop.BenchError):
+        loop.judge_step(loop_waves(errors), 1.2, errors.size, 8, 10)
+
+
+def test_lock_judgement_without_power():
+    errors = np.concatenate((np.linspace(110e-12, -20e-12, 60), np.full(20, -3e-12)))
+    figures, _, locked = loop.judge_lock(loop_waves(errors), 1.2, errors.size, power=False)
+    assert locked
+    assert "power_mw" not in figures
+    assert figures["static_error_ps"] == pytest.approx(-3.0, abs=0.05)
+
+
+# loop bench: tank, FB edge and count
+
+def tank_and_fb(count, stop=40e-9, step=2e-12, f_tank=6.4e9, delay=40e-12, rise=50e-12):
+    """Tank sine and an FB ramp clock that rises `delay` after every
+    count-th tank rising zero crossing."""
+    t = np.arange(0.0, stop, step)
+    tp = 0.6 + 0.4 * np.sin(2 * np.pi * f_tank * t)
+    tn = 1.2 - tp
+    edges = np.arange(1, 10000) * count / f_tank + delay
+    edges = edges[edges < stop]
+    fb = np.zeros_like(t)
+    period = count / f_tank
+    for edge in edges:
+        up = np.clip((t - edge) / rise + 0.5, 0, 1)
+        down = np.clip((t - edge - period / 2) / rise + 0.5, 0, 1)
+        fb = np.maximum(fb, up - down)
+    return {"t": t, "tp": tp, "tn": tn, "fb": 1.2 * fb}
+
+
+def test_fb_edge_known_answer():
+    waves = tank_and_fb(32, delay=40e-12, rise=50e-12)
+    rise, delay = loop.fb_edge(waves, 1.2)
+    assert rise == pytest.approx(40e-12, abs=1e-12)
+    assert delay == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_fb_edge_delay_within_one_tank_cycle():
+    waves = tank_and_fb(32, delay=200e-12, rise=50e-12)
+    _, delay = loop.fb_edge(waves, 1.2)
+    assert delay == pytest.approx(200e-12 - 1 / 6.4e9, abs=1e-12)
+
+
+def test_fb_edge_without_edge_fails():
+    waves = tank_and_fb(32)
+    waves["fb"] = np.zeros_like(waves["t"])
+    with pytest.raises(loop.BenchError):
+        loop.fb_edge(waves, 1.2)
+
+
+def test_fb_count_known_answers():
+    assert loop.fb_count(tank_and_fb(32), 1.2, 0.0)[0] == 32
+    assert loop.fb_count(tank_and_fb(33), 1.2, 0.0)[0] == 33
+    assert loop.fb_count(tank_and_fb(31), 1.2, 0.0)[0] == 31
+
+
+def test_fb_count_mixed_periods_give_no_count():
+    first, second = tank_and_fb(32, stop=20e-9), tank_and_fb(33, stop=40e-9)
+    late = second["t"] >= 20e-9
+    waves = {name: np.where(late, second[name], np.interp(second["t"], first["t"], first[name]))
+             for name in ("tp", "tn", "fb")}
+    waves["t"] = second["t"]
+    count, why = loop.fb_count(waves, 1.2, 0.0)
+    assert count is None and why
+
+
+def test_fb_count_without_fb_fails():
+    waves = tank_and_fb(32)
+    waves["fb"] = np.zeros_like(waves["t"])
+    count, why = loop.fb_count(waves, 1.2, 0.0)
+    assert count is None and "FB" in why
+
+
+# loop bench: preset root and step budget
+
+def test_settled_root_known_answer():
+    fit = np.polyfit([0.60, 0.645, 0.69], [6.35e9, 6.40e9, 6.44e9], 2)
+    assert loop.settled_root(fit, (0.60, 0.69)) == pytest.approx(0.645, abs=1e-6)
+
+
+def test_settled_root_out_of_reach_fails():
+    fit = np.polyfit([0.60, 0.645, 0.69], [6.20e9, 6.25e9, 6.30e9], 2)
+    with pytest.raises(loop.BenchError):
+        loop.settled_root(fit, (0.60, 0.69))
+
+
+def test_settled_root_wrong_way_fails():
+    fit = np.polyfit([0.60, 0.645, 0.69], [6.45e9, 6.40e9, 6.35e9], 2)
+    with pytest.raises(loop.BenchError):
+        loop.settled_root(fit, (0.60, 0.69))
+
+
+def test_step_budget_stop_time():
+    assert loop.budget_stop(600e-9) == 600e-9
+    with pytest.raises(loop.BenchError):
+        loop.budget_stop(700e-9)
+
+
+def profile_tuning(advance_ps):
+    """Tuning whose tank runs advance_ps ahead over its first 50 ns, or never."""
+    t = np.linspace(2.5e-9, 60e-9, 24)
+    f = 6.4e9
+    ahead = advance_ps * 1e-12 * (1 - np.exp(-t / 10e-9))
+    settled = [(0.60, 6.35e9, 0.601, 0.600), (0.645, f, 0.646, 0.645), (0.69, 6.44e9, 0.691, 0.69)]
+    return loop.Tuning(4, 0.645, [f] * 8, settled, {}, list(zip(t, (t + ahead) * f)))
+
+
+def test_startup_advance_known_answer():
+    tuning = profile_tuning(75.0)
+    ahead = tuning.advance([2.5e-9, 60e-9, 1e-6])
+    assert ahead[0] == pytest.approx(0.0, abs=1e-15)
+    assert ahead[1] == pytest.approx(75e-12 * (np.exp(-0.25) - np.exp(-6.0)), rel=1e-6)
+    assert ahead[2] == ahead[1]
+
+
+def test_start_state_sign_follows_lag_and_start_up():
+    pump = [65e-6, 130e-6, 195e-6, 260e-6]
+    loop_params = (pump, pump, 8.85e3, 18e-12, 0.15e-12)
+    still = profile_tuning(0.0)
+    lag, behind = loop.start_state(loop_params, 800e6, still, 3e-9, [110e-12], 76, 20)
+    assert lag == 110e-12
+    assert -0.02 <= behind < -0.002
+    _, ahead = loop.start_state(loop_params, 800e6, still, 3e-9, [-110e-12], 76, 20)
+    assert ahead == pytest.approx(-behind, abs=0.0015)
+    # a tank that starts fast puts FB ahead, so a start lag is taken against it
+    lag, _ = loop.start_state(loop_params, 800e6, profile_tuning(75.0), 3e-9,
+                              [0.0, 40e-12, 80e-12], 30, 12)
+    assert lag > 0
+
+
+def test_lock_judgement_window_before_step():
+    errors = np.concatenate((np.linspace(110e-12, 0, 20), np.full(20, -2e-12),
+                             -300e-12 * np.exp(-np.arange(52) / 10.0)))
+    figures, _, locked = loop.judge_lock(loop_waves(errors), 1.2, errors.size, upto=40)
+    assert locked
+    assert figures["step_ps"] == pytest.approx(110, abs=0.05)
+    assert figures["lock_error_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["static_error_ps"] == pytest.approx(-2.0, abs=0.05)
+    with pytest.raises(loop.BenchError):
+        loop.judge_lock(loop_waves(errors), 1.2, errors.size, upto=10)
+
+
+def test_profile_parse_known_answer_and_gaps():
+    log = "".join(f"rise{count} = {count / 6.4e9 + 1e-9:.6e}\n" for count in range(16, 65, 16))
+    points = loop.parse_profile(log, 64)
+    assert [c for _, c in points] == [16.0, 32.0, 48.0, 64.0]
+    assert points[0][0] == pytest.approx(16 / 6.4e9 + 1e-9, rel=1e-6)
+    with pytest.raises(loop.BenchError):
+        loop.parse_profile(log.replace("rise48", "rose48"), 64)
+    with pytest.raises(loop.BenchError):
+        loop.parse_profile(log.replace("rise48 = 8.5", "rise48 = 1.5"), 64)
+
+
+def test_tune_parse_needs_every_value():
+    log = "tunef = 6.4e9\ntunev = 0.61\ntunec = 0.60\n"
+    assert loop.parse_tune(log, 1) == [(6.4e9, 0.61, 0.60)]
+    with pytest.raises(loop.BenchError):
+        loop.parse_tune(log.replace("tunec", "tunex"), 1)
+    with pytest.raises(loop.BenchError):
+        loop.parse_tune(log, 2)
+
+
+def test_start_at_search_bound_is_not_printed(capsys):
+    loop.report_start("inlock", 60e-12, -0.00125)
+    loop.report_start("inlock", loop.EXTRA_LAGS[-1], loop.OFFSETS[0] + 0.0005)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["inlock_offset_mv = -1.25", "inlock_extra_lag_ps = 60.00"]
+    assert all(line.startswith("note:") for line in lines[2:]) and len(lines) == 4
