@@ -185,13 +185,13 @@ after its last change.
      - n.r.
      - n.r.
    * - outmux_runt, outmux_runt_ps
-     - 136.8
+     - 135.9
      - --
      - 150.3
      - --
-     - 141.8
-     - --
-     - 150.4
+     - 141.9
+     - n.r.
+     - n.r.
    * - pfdcp, phase_error_ps (nominal)
      - 18.8
      - 17.7
@@ -259,6 +259,18 @@ measures at tp-tn lies from 1.5 % below to 0.5 % above it. The table of the
 include has no rows for the passive crossings, so the benches print no
 figure there. The earlier benches drove the chain through 400 ohm a side
 from 0.82 V peak differential, which left 0.587 V at tp-tn at slow.
+
+The outmux_runt row is from runs at commit 349bd3b, in which the bench
+steps OE at 32 phases and SEL at 16 through the shared tank drive
+(``build/outmux/fin2_C``). Next to an OE step the narrowest pulse is no
+narrower than the steady one at any condition that prints a width.
+
+The model bench was run at the two supply and temperature crossings after
+its tuning runs were referred to the varactor gates. At ff hot low it gives
+a bandwidth of 2.35 to 5.73 MHz and a worst phase margin of 52.2 deg (band
+5 at 0.35 V). At ss cold it prints nothing, because on band 4 the FB
+periods hold 66, 38 and 34 tank cycles, so the divider chain does not
+divide there. The loop bench was not run at the crossings.
 
 A tspc range that reaches the end of the grid (1.0 or 12 GHz) is printed
 as that end. It is a bound on the safe side, not an edge of the divider.

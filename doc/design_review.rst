@@ -396,3 +396,226 @@ the open findings stay with it.
      - Coverage is quoted at the easier temperature at each end.
      - low
      - Open.
+
+7 Review of the landed loop, logic and model
+============================================
+
+The loop, the logic and the model as they first landed together were read
+against the specification, with runs at the corners and crossings. The
+table gives each failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Findings whose fix belongs to the
+oscillator redesign or to the lock-on-phase cell are marked open and stand
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - CI took 115 and 118 of its 120 minutes (694 and 716 CPU minutes on 8
+       cores), so any addition or a machine 1.7 times slower stops every
+       landing.
+     - high
+     - In CI the whole transistor loop runs at tt only, as one run of 120
+       reference cycles that locks from a 110 ps lag for 68 cycles and then
+       takes the 300 ps step. At slow and fast the specification's two runs serve. The
+       preset comes from 64 ns settled runs, and the start offsets on C1 and
+       VCTRL from the model, so no run waits out a slow tail. The model's
+       tuning runs are referred to the varactor gates (32 ns a band, from
+       87 ns), and the pump bench reads two cycles from a set divider state.
+       The loop and model benches start first.
+     - The clean-clone CI run with its bench table (README, section 5),
+       and ``make loop-corners`` recorded there.
+   * - T2
+     - The phase margin was 180 + arg G with arg G in (-180, 180], so
+       R = 7.9 ohm at fast printed 357.5 deg for a margin near -2.5 deg, and
+       the lock-time entry still printed 16.15 us.
+     - high
+     - The margin is folded into (-180, 180], the worst-case pick takes the
+       folded figure, and the model bench calls no lock-time entry where the
+       margin at the lock point is not positive.
+     - ``tests/test_model.py``: a loop with R near zero must give a negative
+       margin, and worst picks with a negative margin in both orders.
+   * - T3
+     - START written while LOCKED is set left the time-out disarmed, so a
+       band that cannot lock never ended in CAL_FAIL, and START on the
+       window that sets LOCKED gave a one-cycle LOCKED and OE pulse with
+       HOLD high.
+     - high
+     - START re-arms the time-out from any state, and the lock detector is
+       cleared in the same cycle that the sequencer leaves tracking.
+     - Logic bench cases ``start_while_locked`` and
+       ``start_on_lock_window`` (row logic_bench). Both fail on the old
+       logic.
+   * - T4
+     - The reset test began with reset asserted, so no reset edge occurred
+       and a register without reset gave ``reset_unknowns = 0``.
+     - medium
+     - Reset starts released and is asserted before the first clock, and
+       46 internal registers of the sequencer, lock detector and register
+       block are checked as well as the outputs.
+     - ``tests/test_logic_reset_fault.py`` applies
+       ``tests/faults/logic_state_no_reset.patch`` to a copy and expects 3
+       unknowns, and 0 on a clean copy (row logic_reset).
+   * - T5
+     - LOCKED is a frequency lock, so a dead pump 5 to 12 MHz from the
+       target reports lock at every corner, and ``lock_us`` does not move
+       when the loop does.
+     - medium
+     - Open. A phase-lock flag from a transistor cell is the next
+       oscillator and lock work.
+     - Pending row ``phase_lock_flag``.
+   * - T6
+     - The lock detector compared the count sum with its value at lock, so
+       three two-edge REF gaps or one four-edge gap cleared LOCKED and
+       CLKOUT while the loop's phase came back.
+     - medium-low
+     - Loss of lock compares the sum with its value six windows back and
+       needs a move of four counts, one count of sampling margin above a
+       four-edge gap.
+     - Logic bench cases ``ref_gaps_two_edges``, ``ref_gap_four_edges``
+       and ``slip_after_lock``.
+   * - T7
+     - TARGET was read live during the search, so a rewrite ended in
+       CAL_FAIL for a reachable target.
+     - low
+     - The sequencer takes TARGET when a search starts.
+     - Logic bench case ``target_rewrite_in_search``.
+   * - T8
+     - OE gated the output driver directly, so turning CLKOUT on or off
+       made pulses of 50 ps against 137.5 ps steady at tt, and runts.
+     - high
+     - OE passes its own capture latch and the slot latch of the static
+       select, so CLKOUT starts and stops on whole pulses.
+     - ``outmux_runt`` steps OE at 32 phases and SEL at 16 at every corner
+       and prints the narrowest pulse of both (row outmux_runt).
+   * - T9
+     - ``tspc``, ``divbuf`` and ``outmux_runt`` fed the tank through
+       400 ohm a side, which left 0.588 V peak differential at slow where
+       the benches stated 0.82 V.
+     - high
+     - The benches drive the chain through ``benches/tank_drive.spice``,
+       whose amplitude is the ``vco`` bench's least tank amplitude near
+       6.4 GHz at each corner and crossing. Each bench checks the amplitude
+       at tp and tn with the buffer's input load, prints it, and judges
+       nothing before the D2 duty cycle has settled (8 ns).
+     - ``tspc``, ``divbuf`` and ``outmux_runt`` print ``tank_amp_v`` (rows
+       tspc_drive_amplitude and divbuf_drive_amplitude, reported). At ss,
+       -40 C, 1.14 V the first stage divides 6.4 GHz by 2 and the D2 tap
+       fails, so the pending item ``tspc_slow_cold`` was corrected.
+   * - T10
+     - The CK drive has a few femtofarads of margin at slow at the real
+       amplitude.
+     - high
+     - Open, with the buffer's margin in the oscillator work.
+     - Pending row ``ck_margin``.
+   * - T11
+     - The oscillator pushes about -1.0 GHz/V on VDD at tt.
+     - high
+     - Open, with the oscillator redesign.
+     - Pending row ``vco_pushing``.
+   * - T12
+     - ``reference_spur`` and ``area_estimate`` printed nothing and were
+       not listed, the jitter line said the model was built, and the fast
+       phase margin miss was put at the wrong window point.
+     - medium
+     - The pending list names every row that prints nothing, and the model
+       bench prints the worst window point of each loop figure.
+     - ``signoff/pending`` as read against the sign-off run in the README,
+       and the model bench's ``bw_worst_*`` and ``pm_worst_*`` figures.
+   * - T13
+     - ``tspc_low_edge`` failed only because no ``f_min_ghz`` was printed
+       when the chain divided at every grid point down to 1.0 GHz.
+     - medium
+     - The bench prints the ends of the unbroken run of dividing grid
+       points that holds 6.4 GHz, the grid's end (1 or 12 GHz) where the run
+       reaches it, and nothing where 6.4 GHz fails.
+     - ``tests/test_measure.py``: divide_range cases with a hole at
+       6.4 GHz (no figure), a range to both grid ends, an undecided side and
+       garbled maps. Row tspc_low_edge is met at every corner at the grid's
+       end of 1.0 GHz.
+   * - T14
+     - A loop run over 220,000 accepted steps printed a note and its
+       figures, and the bench passed.
+     - low-medium
+     - Each transistor run's accepted steps are a figure with its own row
+       (at most 220,000).
+     - Rows of the ``loop`` bench's step counts.
+   * - T15
+     - ``pfdcp`` handled codes 0, 1 and 3 only and loaded VCTRL with
+       stand-ins that rose with VCTRL, and the ``vco`` bench accepted a CK
+       count one edge short.
+     - low
+     - ``pfdcp`` runs codes 0, 1 and 3 from one list and fails on any
+       other, and loads VCTRL with the ``vctrl`` bench's load at the case's
+       VCTRL and corner (1227, 996 and 689 fF at tt). The ``vco`` bench
+       counts exactly one CK rise and fall a tank cycle. The slow reset
+       pulse of 232 ps moves no static error.
+     - Rows static_phase_error, pump_lead_recovery and vctrl_load_mid;
+       scratch runs at tt with code 4 in the list, and at 0 C outside the
+       load table, printed no figure. No unit test covers the deck's
+       table lookup.
+   * - T16
+     - KVCO spans 206 to 1318 MHz/V over the window, so bandwidth and phase
+       margin miss.
+     - medium
+     - Open, with the oscillator redesign.
+     - Rows bandwidth and phase_margin (pending).
+
+8 Review of the plan for the run cost and the lock work
+=======================================================
+
+The plan for this work and for the oscillator work after it was read in the
+same way. The table gives the cases found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - Q1
+     - At 14 to 16 ms a step, one 220,000-step run costs 51 to 57 CPU
+       minutes, so whole transistor runs at three corners cannot fit a
+       60-minute CI beside everything else.
+     - high
+     - At slow and fast the specification's two runs serve in CI, and the
+       whole transistor lock at those corners is ``make loop-corners``,
+       recorded in the README.
+     - ``loop`` bench at slow and fast, and ``make loop-corners``.
+   * - Q2
+     - A phase flag set below a quarter of a VCO period would never lock a
+       die at the 73 ps static error measured at slow, a lock time judged
+       at 5 ps absolute would fail at fast, and loss of lock on the flag
+       alone would undo the REF-gap fix.
+     - high
+     - Open, with the phase-lock flag.
+     - Pending row ``phase_lock_flag``.
+   * - Q3
+     - Moving the varactor's replica divider to a fixed reference gave
+       -0.31 GHz/V, so a pushing limit needs a budget and more levers.
+     - medium
+     - Open, with the oscillator redesign.
+     - Pending row ``vco_pushing``.
+   * - Q4
+     - A settling figure taken between 20 and 60 ns misses a tail of about
+       100 ns that moved a candidate's preset by 4.2 MHz.
+     - high
+     - Open, with the oscillator redesign. The ``vco`` bench is to compare
+       its timing point with the frequency at 200 ns.
+     - Pending row ``vco_bench_settling``.
+   * - Q5
+     - Printing the lowest dividing grid point would pass
+       ``tspc_low_edge`` with a hole at 6.4 GHz.
+     - high
+     - The bench prints the ends of the unbroken range through 6.4 GHz
+       only.
+     - The same ``divide_range`` tests as T13.

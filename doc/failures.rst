@@ -397,3 +397,105 @@ to the crossings of the specified ranges (ss at -40 C and 1.14 V, ff at
        the second.
      - The ramp waits 60 ns, the figures are kept as strings, and a load
        outside 0.1 to 5 pF prints nothing.
+
+6 Run cost, benches and logic
+=============================
+
+The notes below were met while the sign-off was cut to an hour and the
+benches and the logic were mended. They are grouped as in the sections
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A step run started in lock at lag 0 drifted 21 ps before its step,
+       so it printed no agreement.
+     - The tank's start-up (varactor gate recovery and the VCTRL lift)
+       moves FB 63 to 68 ps ahead over the first 50 ns at tt, and the
+       model's offset for a lag-0 start made it worse.
+     - At tt one whole-pll run locks from a 110 ps lag and takes the step
+       after its lock window.
+   * - The lock run's slow tail was taken for a preset error.
+     - Correcting the start lag charges C1, which drains through the
+       filter zero (about 1.5 ps of drift left at 80 cycles in the model).
+     - The model picks a C1 and VCTRL start offset on the corner's own
+       pump, filter and start-up advance.
+   * - The preset from 42 ns runs left C1 about 2.7 mV (3 MHz) high at tt.
+     - VCTRL still relaxes into C1 at 30 to 35 ns, and the frequency was
+       fitted against the mean VCTRL.
+     - Three settled runs of 64 ns timed at 55 to 60 ns, fitted against the
+       preset itself.
+   * - A 10-cycle baseline showed the cycle-to-cycle alternation as drift.
+     - The half-window drift needs as many even as odd cycles in each half.
+     - A 12-cycle baseline in the in-lock run.
+   * - The in-lock run's start-lag search ended at its bound at fast.
+     - FB first rises at 1.39 ns, before the first point of the start-up
+       profile, so the model sees less of the early advance.
+     - None. The lag is not printed, and the 2 ps pre-step gate judges the
+       run (1.10 ps in the helper run at fast).
+   * - The whole-pll run with 40 cycles before its step drifted 2.72 ps
+       over its lock window at tt in the first CI run at commit 13b4993,
+       and 2.62 ps at fast in a ``make loop-corners`` run, so neither
+       printed lock figures.
+     - The model's start offset leaves a C1 tail of 5 to 10 ps, which
+       decays with the filter zero over about 20 cycles, and its size
+       moves with small changes of the tuning runs.
+     - The whole-pll run locks for 68 cycles before the step (120 cycles,
+       about 209,000 steps at tt).
+   * - The phase margin printed 357.5 deg for a loop with R = 7.9 ohm.
+     - 180 + arg G wraps once arg G passes -180 deg.
+     - The margin is folded into (-180, 180] deg.
+   * - The model's tuning runs read KVCO 3 to 5 % low at 0.45 to 0.50 V and
+       up to 4.5 MHz off against 50 ns held-VCTRL runs.
+     - The mean of the up and down ramps cancels the varactor gate drag
+       only to first order.
+     - Each cycle's VCTRL is referred to the varactor gates. The tt phase
+       margin then reads 54.85 deg and is missed.
+   * - Held-VCTRL reference runs with 20 ns levels drifted 0.6 to 1.6 MHz
+       in 4 ns.
+     - VCTRL relaxes into C1 for tens of nanoseconds.
+     - Reference runs of 50 ns.
+   * - The pfdcp bench printed no value in any signoff run.
+     - ngspice's compose read a list with -40 as arithmetic.
+     - Negative entries written as (-40).
+   * - A vector was missing after the next transient in pfdcp.
+     - A let vector lives in the plot that was current.
+     - Values carried between runs in set strings.
+   * - FB glitched at 10 ps and first rose at 3.8 ns in pfdcp.
+     - The initial conditions set only part of div4's latches.
+     - Every latch node of div4 set.
+   * - The first compared cycle's charge moved by 0.18 fC in pfdcp.
+     - The detector flops precharge for about 1 ns after HOLD falls.
+     - The first quiet window starts 1 ns after HOLD falls.
+   * - A rescaled tspc grid point was skipped.
+     - In ngspice, continue inside a while nested in a foreach goes on with
+       the foreach.
+     - The rerun goes through an else branch.
+   * - tspc failed 6.4 GHz on one D2 edge at slow when judged from 2.5 ns.
+     - The buffer's self-bias settles with a time constant near 1.3 ns and
+       the D2 duty cycle drifts until about 9 ns at slow.
+     - tspc judges each point after 8 ns and divbuf from 8.75 ns.
+   * - The first tank drive gain was 6 % low.
+     - The buffer's input load takes about 8 % of the source at 6.4 GHz.
+     - The drive gain starts at 1.075 and is corrected from the amplitude
+       measured at tp and tn.
+   * - A steady CLKOUT width from four pulses read 0.01 ps above the width
+       next to an OE step.
+     - Too few pulses in the steady sample.
+     - The steady width is taken from every pulse away from an OE step.
+   * - Loss of lock was set for almost any drift in the first RTL cut.
+     - An unsigned cast in the compare.
+     - A signed constant. Synthesis had kept 1 of 96 history flops, which
+       showed it before any simulation.
+   * - The first START cases passed on the old logic.
+     - They stopped at the LOCKED read, which hid the missing time-out.
+     - They go on polling for CAL_FAIL.
+   * - A four-edge REF gap could clear LOCKED with a slip limit of three
+       counts.
+     - Either end of the six-window span can read one count low when FBH
+       lands on the sampling edge.
+     - Loss of lock needs a move of four counts over six windows.

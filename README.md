@@ -37,11 +37,14 @@ failures (`failures.rst`).
 ## 2 Results
 
 Every figure below comes from one run, the sign-off of `.ci/run` on a clean
-clone at commit 05f5987 (`signoff run signoff/anchorclock.toml`), and says
-whether it comes from the schematic (transistor netlists with the kit's
-junction areas and estimated wire loads) or the model. Nothing is drawn or
-extracted yet. Mismatch rows use 12 samples with signoff's seeds and give
-mean ±3σ. The table lists the locked rows and the project's own rows.
+clone at commit d72cfad (`signoff run signoff/anchorclock.toml`), unless a row
+names another, and says whether it comes from the schematic (transistor
+netlists with the kit's junction areas and estimated wire loads) or the
+model. Nothing is drawn or extracted yet. Mismatch rows use 12 samples with
+signoff's seeds and give mean ±3σ. The table lists every locked row and the
+project's own rows with a limit. The project's reported rows (KVCO, FB
+rise, drive amplitudes, VCTRL load) are in signoff's own table of the same
+run.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -50,45 +53,60 @@ mean ±3σ. The table lists the locked rows and the project's own rows.
 | Least band overlap | ≥ 20 % | 63.5 | 54.7 | 69.0 | schematic | met |
 | Dead band points at −40 °C, 1.14 V | 0 | 0 | 0 | 0 | schematic | met |
 | Reach past 6.4 GHz after −40 ↔ 125 °C, at 1.14 V | ≥ 0 MHz | 86.9 | 101.9 | 83.3 | schematic | met |
-| First TSPC highest input | ≥ 7.0 GHz | 8.0 | no range | 10 | schematic | missed at slow |
-| First TSPC lowest input | ≤ 5.8 GHz | below 1.0 (bound) | no range | below 1.0 (bound) | schematic | no edge found |
-| 3.2 GHz duty, mean ±3σ | 45 to 55 % | 35.7 to 56.1 | no output | 43.5 to 53.2 | schematic | missed |
+| First TSPC highest input | ≥ 7.0 GHz | 8.5 | 6.4 | 10 | schematic | missed at slow |
+| First TSPC self-oscillation (reported) | none | 1.96 | 1.38 | 3.14 | schematic | reported |
+| First TSPC lowest input | ≤ 5.8 GHz | 1.0 (grid end) | 1.0 (grid end) | 1.0 (grid end) | schematic | met |
+| 3.2 GHz duty, mean ±3σ | 45 to 55 % | 36.7 to 55.9 | no output | 44.2 to 52.7 | schematic | missed |
 | div4, div2 and FBH rates, also at 1.14 V, −40 and 125 °C | 200, 100, 100 MHz | exact | exact | exact | schematic | met |
-| Narrowest CLKOUT pulse while SEL steps | ≥ 156 ps | 136.8 | none | 150.3 | schematic | missed |
-| Static phase error, mean ±3σ | ±80 ps | −28.4 to 59.4 | −61.9 to 73.1 | 9.9 to 33.7 | schematic | met |
-| Static phase error, stretch | ±40 ps | 59.4 | 73.1 | 33.7 | schematic | missed at tt, slow |
-| Cycle after FB leads by 300 ps or 1 ns, mean ±3σ | ±80 ps | −25.3 to 12.4 | −25.7 to 12.0 | −24.0 to 27.2 | schematic | met |
+| Narrowest CLKOUT pulse while OE or SEL steps | ≥ 156 ps | 135.9 | none | 150.3 | schematic | missed |
+| Static phase error, mean ±3σ | ±80 ps | −34.3 to 62.6 | −52.7 to 75.2 | 8.6 to 34.3 | schematic | met |
+| Static phase error, stretch | ±40 ps | 62.6 | 75.2 | 34.3 | schematic | missed at tt, slow |
+| Cycle after FB leads by 300 ps or 1 ns, mean ±3σ | ±80 ps | −26.8 to 17.9 | −32.5 to 21.0 | −15.6 to 24.8 | schematic | met |
 | VCTRL drift under HOLD | ±5 mV | 0.31 | 0.37 | −0.26 | schematic | met |
 | Bias, tank, held VCTRL settled after EN | ≤ 1706 ns | 32, 14, 766 | 49, 40, 953 | 32, 22, 611 | schematic | met |
-| Bandwidth over the window | 2.4 to 5.6 MHz | 2.34 to 5.87 | 2.39 to 5.01 | 1.50 to 7.07 | model | missed |
-| Phase margin, worst window point | ≥ 55° | 55.2 | 57.4 | 43.4 | model | missed at fast |
+| Bandwidth over the window | 2.4 to 5.6 MHz | 2.42 to 5.94 | 2.32 to 5.12 | 1.53 to 7.12 | model | missed |
+| Phase margin, worst window point | ≥ 55° | 54.8 | 56.8 | 43.8 | model | missed at tt, fast |
 | Lock from reset, search included | ≤ 20 µs | 16.15 | 16.15 | 16.15 | model and RTL | met |
-| Phase error at the start of the loop run | ≥ 100 ps | 107.8 | 107.9 | 107.6 | schematic | met |
-| Lock, spread over the last 20 cycles | ≤ 5 ps | 0.28 | 0.65 | 0.11 | schematic | met |
-| Loop's own static phase error | ±80 ps | −1.44 | −4.60 | 7.95 | schematic | met |
-| Supply power in lock | ≤ 36 mW | 8.65 | 6.92 | 10.10 | schematic | met |
-| Model against transistors after a 300 ps step | ≤ 20 % | 8.73 | 8.24 | 7.72 | both | met |
-| Logic bench failures (63 cases) | 0 | 0 | | | RTL, C and model | met |
-| Unknown outputs after reset | 0 | 0 | | | RTL | met |
+| Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | none | | | model | not built |
+| Reference spur (stretch) | ≤ −45 dBc | none | none | none | model | not built |
+| Area estimate (reported) | none | none | none | none | model | not built |
+| Phase error at the start of the loop run | ≥ 100 ps | 108.2 | 107.9 | 107.7 | schematic | met |
+| Lock, spread over the last 20 cycles (rows lock_typical and lock_corners) | ≤ 5 ps | 0.81 | 0.01 | 0.17 | schematic | met |
+| Loop's own static phase error | ±80 ps | −1.76 | −3.48 | 7.73 | schematic | met |
+| Supply power in lock | ≤ 36 mW | 8.66 | | | schematic | met |
+| Model against transistors after a 300 ps step | ≤ 20 % | 8.65 | 8.45 | 8.45 | both | met |
+| Tank cycles in every FB period of the whole-pll run | 32 | 32 | 32 | 32 | schematic | met |
+| Correction 5 cycles after the step | ≥ 10 % | 49.6 | 39.2 | 59.3 | schematic | met |
+| Accepted steps of the whole-pll run | ≤ 220,000 | 208,756 | 139,960 | 132,908 | schematic | met |
+| Logic bench failures (70 cases) | 0 | 0 | | | RTL, C and model | met |
+| Unknown outputs and registers after reset | 0 | 0 | | | RTL | met |
+| Logic flow: setup slack, hold slack, routing violations | ≥ 0 ns, ≥ 0 ns, 0 | none | | | flow | not built |
 
-The loop locks at every corner from a VCTRL preset that tuning runs find
-after the varactor gates have settled (42 ns runs timed from 30 ns), and
-the model follows the transistors within 9 % of a 300 ps step applied in
-lock. Bandwidth and phase margin miss because the local KVCO of the bands
-that reach 6.4 GHz spans 411 to 1144 MHz/V at tt and 206 to 1318 MHz/V at
-fast over the window, more than the 2.33 to 1 that the bandwidth limit
-allows. It is low at VCTRL 0.35 V and high near 0.55 to 0.60 V. At each
-corner's own lock point the bandwidth is 5.32, 4.25 and 6.44 MHz and the
-phase margin 58.2, 61.2 and 53.0°. The band plan (`doc/band_plan.rst`)
-gives the varactor change that both need. A varactor in three parts on
-replica taps, with an 80:1 tail and C1 of 24 pF, meets both rows in the
-model bench at every corner (one model bench run a corner with parameters
-from the schematic, bandwidth attempt 7). The transistor loop on it locks
-at tt only once its preset comes from tuning runs timed after about
-190 ns, its runs exceed the 220,000-step budget, and slow and fast are not
-run with that change, so it is not in the design (`doc/attempts/`,
-bandwidth attempts 3 to 7). `signoff/pending` lists every missed row with
-its figure.
+The loop bench makes its figures in two ways. At tt one run of the whole
+pll on transistors starts 110 ps behind, locks for 68 reference cycles, and
+then takes a 300 ps step; the lock figures come from the 20 cycles before
+the step, and the agreement, correction and FB count from the 52 cycles
+after it. At slow and fast the specification's two runs serve. A settling
+run, with the oscillator and dividers behavioural and fitted to the
+corner's own settled tuning runs, FB edge and VCTRL load, and every other
+block on transistors, gives the start step, the lock spread and the static
+error. A run of the whole pll on transistors, started in lock from the
+settling run's end, gives the FB count, the correction and the agreement on
+the 300 ps step. The bench prints a note that names the run of each figure.
+The preset comes from three 64 ns tuning runs timed after VCTRL has relaxed
+into C1, and the phase-domain model picks a small C1 and VCTRL start offset
+so that neither run waits out the filter zero's slow tail.
+
+Bandwidth and phase margin miss because the local KVCO of the bands that
+reach 6.4 GHz spans 427 to 1162 MHz/V at tt and 212 to 1329 MHz/V at fast
+over the window, more than the 2.33 to 1 that the bandwidth limit allows.
+The worst phase margin at fast is band 4 at 0.35 V, where fc (1.53 MHz)
+sits near the filter zero (1.24 MHz), and at tt band 3 at 0.50 V. The
+model's tuning runs are now referred to the varactor gates, which reads
+KVCO 3 to 5 % higher near 0.45 to 0.50 V than the earlier ramps, so the tt
+margin (54.85°) is missed too. The band plan (`doc/band_plan.rst`) gives the
+varactor change that both rows need. A three-part varactor meets both in
+the model bench (bandwidth attempt 7) but is not in the design.
 
 The logic bench runs the RTL in Icarus with the C bring-up code through
 ctypes and the model as the loop, on band tables written by
@@ -97,7 +115,7 @@ every block bench at the crossings of the specified ranges.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock plot is drawn by `doc/plot_lock.py` from the tt lock run of the
+The lock plot is drawn by `doc/plot_lock.py` from the tt loop run of the
 sign-off run above.
 
 ## 3 Use
@@ -107,13 +125,17 @@ installs the Python packages it needs first.
 
 ```
 make test      # builds the bring-up library, synthesises the logic, runs the code tests
-make loop      # closed loop on transistors at the typical corner
+make loop      # loop bench at one corner (CORNER=tt by default)
+make loop-corners  # whole-pll lock and step runs on transistors at slow and fast
 make model     # phase-domain model with its block measurements at one corner
 make logic     # logic bench and reset test
 ```
 
 `make bench BENCH=vco CORNER=slow` runs one block bench, and `make signoff`
-runs the whole sign-off. `make behavioural` closes the loop on the
+runs the whole sign-off. `make loop-corners` is not part of CI. It runs the
+loop bench at slow and fast with `-D loop_mode=whole`, so that both corners
+take the whole pll on transistors as tt does, and it is run and recorded in
+section 5 before every landing that changes a block in the loop. `make behavioural` closes the loop on the
 behavioural stand-ins in `benches/behavioural/`, which no sign-off bench
 includes.
 
@@ -132,22 +154,74 @@ logic, runs the tests, runs the sign-off and prints `signoff/pending`.
 
 ## 5 Run times
 
-Each closed-loop transistor run is held by count to 220,000 accepted steps.
-In the sign-off run above the lock and step runs took 196,304 and 195,946
-steps at tt, 190,901 and 190,759 at slow and 181,051 and 181,097 at fast,
-with 2,500 to 3,040 CPU seconds of analysis each. The loop bench runs its
-two runs side by side and took 59 to 64 minutes of wall time a corner there,
-with its tuning runs and the model's measurement of its own band. The model
-bench took 23 to 24 minutes a corner, most of it in its tuning runs. The
-time-outs (110 minutes for the loop bench, 42 for the model bench) leave
-room for a machine 1.7 times slower.
+CI must stay within 60 minutes of wall time and 320 CPU minutes on this
+machine's 8 cores, so that a machine 1.7 times slower still lands within
+CI's 120 minutes. The table below gives the CPU minutes of each bench at
+each corner in the CI run of section 2, largest first, with the planted
+faults on their own lines. The CPU was read from every simulator and script
+process of the run, grouped by its run folder, every 3 seconds.
+
+| Bench | tt | slow | fast | Total |
+|---|---|---|---|---|
+| loop | 27.9 | 23.0 | 22.8 | 73.7 |
+| divbuf (12 samples and a nominal run a corner) | 11.0 | 9.9 | 10.1 | 31.1 |
+| model | 8.9 | 8.2 | 9.3 | 26.3 |
+| pfdcp (12 samples a corner) | 6.2 | 6.4 | 6.0 | 18.6 |
+| model with fault lpf_half_r | 5.9 | 5.4 | 6.2 | 17.4 |
+| tspc | 4.6 | 2.8 | 4.8 | 12.1 |
+| vco (with its −40 and 125 °C runs at 1.14 V) | 3.5 | 3.4 | 3.3 | 10.1 |
+| outmux_runt | 2.7 | 2.6 | 2.8 | 8.1 |
+| startup | 1.7 | 1.6 | 1.7 | 5.0 |
+| vctrl | 1.7 | 1.7 | 1.6 | 4.9 |
+| starthold | 0.9 | 0.8 | 0.7 | 2.4 |
+| divs (with its −40 and 125 °C runs at 1.14 V) | 0.6 | 0.6 | 0.6 | 1.9 |
+| logic (no corner) | 1.8 | | | 1.8 |
+| logic with fault logic_no_neighbour | 1.3 | | | 1.3 |
+| divs with fault div2_slave_phase | 0.2 | 0.2 | 0.2 | 0.6 |
+| hold | 0.2 | 0.2 | 0.2 | 0.5 |
 
 The whole CI run (`bash .ci/run` on a clean clone with no HOME, at commit
-05f5987) took 118 minutes of wall time and 694 CPU minutes on this
-machine's 8 cores, against an aim of 30 minutes. For its first 33 minutes
-three other simulations shared the machine, and at a low priority after
-that. It ended in SIGNOFF OPEN: every failing item stands in
-`signoff/pending`. The pfdcp bench took 1 to 4 minutes a mismatch sample.
-A second CI run at commit fe54fb9, whose circuits, benches and code are
-those of f490bdc, gave the same figures and ended in SIGNOFF OPEN after 115
-minutes of wall time and 716 CPU minutes.
+d72cfad, beside a `make loop-corners` run at the lowest priority) took 38.9
+minutes of wall time and 221.3 CPU minutes (13,136 s user and 143 s
+system), and ended in SIGNOFF OPEN: every failing item stands in
+`signoff/pending`. Its critical path is the tt loop bench, which signoff
+starts about 15 minutes in and which then takes about 24 minutes. The loop
+bench at slow and fast takes about 23 CPU minutes a corner in its two
+runs, against about 110 a corner for the whole transistor runs before. An
+earlier CI run at commit 13b4993, alone on the machine, took 43 minutes and
+250 CPU minutes. It ended in SIGNOFF FAIL, because its tt whole-pll run,
+with 40 cycles before the step, still drifted 2.72 ps over its lock window,
+and because signoff takes no pending row under a stretch row that prints
+nothing. Both were mended in d72cfad.
+
+Each transistor loop run is held by count to 220,000 accepted steps: its
+stop time is checked against that budget at 50 steps a VCO cycle before it
+runs, and its accepted steps are a figure with its own row. The bench
+time-outs are 55 minutes for the loop bench and 25 for the model bench.
+
+### 5.1 Whole transistor loop at slow and fast
+
+`make loop-corners` was run at commit d72cfad, the commit of the CI run
+above, on a clean clone (`build/loop-corners`, 40 minutes of wall time and
+46.8 CPU minutes, mostly beside that CI run at the lowest priority). Both
+corners take the tt method: one whole-pll run on transistors that locks
+from a 110 ps lag for 68 cycles and then takes the 300 ps step. Every loop
+row is met at both corners.
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Phase error at the start (ps) | 110.03 | 108.16 | ≥ 100 |
+| Lock spread over the last 20 cycles (ps) | 0.93 | 0.42 | ≤ 5 |
+| Static phase error (ps) | −2.23 | 8.48 | ±80 |
+| Supply power in lock (mW) | 6.93 | 10.11 | (limit at tt only) |
+| Model agreement on the 300 ps step (%) | 8.77 | 8.77 | ≤ 20 |
+| Correction 5 cycles after the step (%) | 39.0 | 59.1 | ≥ 10 |
+| Tank cycles in every FB period | 32 | 32 | 32 |
+| Accepted steps | 204,362 | 194,459 | ≤ 220,000 |
+
+An earlier `make loop-corners` run, on the blocks of this landing with the
+loop bench at 40 cycles before the step, met every row at slow (lock spread
+1.21 ps, static error −2.34 ps, agreement 8.64 %) and failed at fast: its
+run still drifted 2.62 ps over the lock window, so it printed no lock
+figure, agreement or correction. That failure and the tt one above led to
+the 68-cycle window.
