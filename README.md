@@ -185,7 +185,8 @@ d72cfad, beside a `make loop-corners` run at the lowest priority) took 38.9
 minutes of wall time and 221.3 CPU minutes (13,136 s user and 143 s
 system), and ended in SIGNOFF OPEN: every failing item stands in
 `signoff/pending`. Its critical path is the tt loop bench, which signoff
-starts about 15 minutes in and which then takes about 24 minutes. The loop
+started 8 minutes in and which took 26 minutes (7 minutes of tuning runs
+beside the other benches, then 18 minutes for its whole-pll run). The loop
 bench at slow and fast takes about 23 CPU minutes a corner in its two
 runs, against about 110 a corner for the whole transistor runs before. An
 earlier CI run at commit 13b4993, alone on the machine, took 43 minutes and
