@@ -5,7 +5,7 @@
 import math
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, signal
 
 from model.loop import ModelError
 
@@ -117,3 +117,37 @@ def window_points(table, f_target_hz, window):
     if not pairs:
         raise ModelError(f"no band reaches {f_target_hz / 1e9:.4f} GHz inside the window")
     return pairs
+
+
+# -----------------------------------------------------------------------------
+# Supply step
+# -----------------------------------------------------------------------------
+
+# A supply step moves the oscillator by pushing x step at once, and the loop
+# pulls the phase back. The output phase is that frequency step through
+# E(s) / s^2, E = 1 / (1 + G), with the detector's hold as a first-order Pade
+# delay of half a reference period. Peak phase over 2 pi f_vco is the edge
+# shift in seconds.
+def supply_step_edge_s(pushing_hz_v, step_v, icp_a, r_ohm, c1_f, c2_f, kvco_hz_v, n,
+                       f_ref_hz, f_vco_hz):
+    """Largest output edge shift after a supply step, in seconds."""
+    values = (icp_a, r_ohm, c1_f, kvco_hz_v, n, f_ref_hz, f_vco_hz)
+    if not all(math.isfinite(v) and v > 0 for v in values) or not c2_f >= 0:
+        raise ModelError(f"supply step needs positive loop values, got {values + (c2_f,)}")
+    if not (math.isfinite(pushing_hz_v) and math.isfinite(step_v)):
+        raise ModelError(f"pushing {pushing_hz_v} Hz/V and step {step_v} V must be finite")
+    ct = c1_f + c2_f
+    gain = icp_a * kvco_hz_v / n
+    tau_z = r_ohm * c1_f
+    tau_p = r_ohm * c1_f * c2_f / ct
+    delay = 1 / (4 * f_ref_hz)
+    lag = np.polymul([tau_p, 1.0], [delay, 1.0])
+    numerator = ct * lag
+    denominator = np.polyadd(np.polymul([ct, 0.0, 0.0], lag),
+                             gain * np.polymul([tau_z, 1.0], [-delay, 1.0]))
+    if np.any(np.real(np.roots(denominator)) >= 0):
+        raise ModelError("the loop does not settle after a supply step")
+    fc = unity_gain_hz(icp_a, r_ohm, c1_f, c2_f, kvco_hz_v, n, f_ref_hz)
+    time = np.linspace(0.0, 20 / fc, 40001)
+    _, response = signal.impulse((numerator, denominator), T=time)
+    return abs(pushing_hz_v * step_v) * float(np.max(np.abs(response))) / f_vco_hz

@@ -371,3 +371,44 @@ def test_garbled_wrdata(tmp_path):
         blocks.read_columns(path, 2)
     with pytest.raises(blocks.BenchError):
         blocks.read_columns(tmp_path / "none.data", 1)
+
+
+# -----------------------------------------------------------------------------
+# Supply step
+# -----------------------------------------------------------------------------
+
+# With C2 = 0 and no hold, E(s) / s^2 = 1 / (s^2 + 2 zeta wn s + wn^2), whose
+# impulse response peaks at exp(-zeta acos(zeta) / sqrt(1 - zeta^2)) / wn.
+def test_supply_step_known_answer():
+    icp, r, c1, kvco = 100e-6, 10e3, 15e-12, 700e6
+    wn = math.sqrt(icp * kvco / N / c1)
+    zeta = r * c1 * wn / 2
+    peak = math.exp(-zeta * math.acos(zeta) / math.sqrt(1 - zeta ** 2)) / wn
+    expected = 100e6 * 0.01 * peak / 6.4e9
+    edge = stability.supply_step_edge_s(100e6, 0.01, icp, r, c1, 0.0, kvco, N, 1e15, 6.4e9)
+    assert zeta == pytest.approx(0.906, abs=0.001)
+    assert edge == pytest.approx(expected, rel=0.005)
+
+
+def test_supply_step_scales_with_pushing_not_its_sign():
+    args = (0.01, 130e-6, 8.85e3, 18e-12, 1.2e-12, 700e6, N, F_REF, 6.4e9)
+    one = stability.supply_step_edge_s(-150e6, *args)
+    two = stability.supply_step_edge_s(300e6, *args)
+    assert two == pytest.approx(2 * one, rel=1e-6)
+    assert 5e-12 < one < 12e-12
+
+
+@pytest.mark.parametrize("bad", [dict(icp_a=0.0), dict(r_ohm=float("nan")), dict(c2_f=-1e-12),
+                                 dict(pushing_hz_v=float("inf"))])
+def test_supply_step_bad_inputs_fail(bad):
+    values = dict(pushing_hz_v=100e6, step_v=0.01, icp_a=130e-6, r_ohm=8.85e3, c1_f=18e-12,
+                  c2_f=1.2e-12, kvco_hz_v=700e6, n=N, f_ref_hz=F_REF, f_vco_hz=6.4e9)
+    values.update(bad)
+    with pytest.raises(ModelError):
+        stability.supply_step_edge_s(**values)
+
+
+def test_supply_step_unstable_loop_fails():
+    with pytest.raises(ModelError):
+        stability.supply_step_edge_s(100e6, 0.01, 130e-6, 1e-3, 18e-12, 1.2e-12, 700e6, N,
+                                     F_REF, 6.4e9)
