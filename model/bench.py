@@ -150,9 +150,8 @@ def main():
         print(f"f_band{band}_ghz_low = {frequency[inside][0] / 1e9:.4f}")
         print(f"f_band{band}_ghz_high = {frequency[inside][-1] / 1e9:.4f}")
 
-    # The logic's lock detector counts FB periods, so it asserts LOCKED on a
-    # loop that swings about the target as readily as on one that settles.
-    # No lock time is taken where the margin at the lock point is not positive.
+    # A loop without margin never settles, so its lock-time run would fail
+    # and with it the whole bench. No lock time is taken for it.
     if lock_margin <= 0:
         print(f"note: phase margin {lock_margin:.2f} deg at the lock point, the loop does not "
               f"settle, so no lock_us is printed", file=sys.stderr)

@@ -49,6 +49,10 @@ class LoopParams:
     rhold_ohm: float = 3e3
     vdd_v: float = 1.2
 
+    # Phase flag threshold of spice/phflag.spice. 140 ps is the middle of the
+    # cell's 120 to 160 ps design range and stands until the cell is measured.
+    phase_flag_s: float = 140e-12
+
     def __post_init__(self):
         for name in ("icp_up_a", "icp_dn_a"):
             currents = getattr(self, name)
@@ -58,7 +62,8 @@ class LoopParams:
             if not all(math.isfinite(value) and value > 0 for value in currents):
                 raise ModelError(f"{name} must be positive: {currents}")
             setattr(self, name, currents)
-        for name in ("r_ohm", "c1_f", "c2_f", "f_ref_hz", "vhold_v", "rhold_ohm", "vdd_v"):
+        for name in ("r_ohm", "c1_f", "c2_f", "f_ref_hz", "vhold_v", "rhold_ohm", "vdd_v",
+                     "phase_flag_s"):
             value = float(getattr(self, name))
             if not math.isfinite(value) or value <= 0:
                 raise ModelError(f"{name} must be positive and finite, not {value}")
@@ -247,10 +252,23 @@ GRID = 65      # samples of f(VCTRL) along each segment between events
 
 
 class PhaseLoop:
-    def __init__(self, params, table):
+    """The loop one reference period at a time.
+
+    After each period, error holds the detector's phase error of that period
+    (the widest UP or DN pulse that closed in it or was still open at its end,
+    UP positive) and phok whether it lies under the phase flag threshold. Both
+    keep their last values under HOLD, as the flag cell does. A non-zero
+    offset_s adds a constant pump current that the loop balances with
+    detector pulses of about that width, a static phase error.
+    """
+
+    def __init__(self, params, table, offset_s=0.0):
         self.params = params
         self.table = table
         self.filter = Filter(params)
+        self.offset_s = float(offset_s)
+        self.error = None
+        self.phok = False
         self.reset()
 
     # FB is taken to have risen at time 0, so the first REF edge finds DN
@@ -262,6 +280,7 @@ class PhaseLoop:
         self.vc1 = start
         self.up = False
         self.dn = True
+        self.pulse_start = 0.0
         self.cycles_to_fb = float(self.params.n)
         self.time = 0.0
         self.fb_edges = []
@@ -299,16 +318,27 @@ class PhaseLoop:
         p = self.params
         period = 1.0 / (f_ref_hz if f_ref_hz else p.f_ref_hz)
         i_up, i_dn = p.icp_up_a[icp_code], p.icp_dn_a[icp_code]
+        i_offset = p.icp_a(icp_code) * self.offset_s / period
         start = self.time
         self.fb_edges = []
+        widest = [0.0]
+
+        def pulse(width):
+            if abs(width) > abs(widest[0]):
+                widest[0] = width
 
         # REF edge
         if hold:
             self.up = self.dn = False
+            self.pulse_start = None
         elif ref_present:
-            self.up = True
             if self.dn:
+                pulse(self.pulse_start - start)
                 self.up = self.dn = False
+                self.pulse_start = None
+            elif not self.up:
+                self.up = True
+                self.pulse_start = start
 
         # segments between FB edges
         elapsed = 0.0
@@ -316,7 +346,7 @@ class PhaseLoop:
         while elapsed < period:
             current = 0.0
             if pump_on and not hold:
-                current = i_up * self.up - i_dn * self.dn
+                current = i_up * self.up - i_dn * self.dn - i_offset
             span, cycles, edge = self._segment(band, current, hold, period - elapsed, freq_scale)
             elapsed += span
             total += cycles
@@ -326,11 +356,23 @@ class PhaseLoop:
             self.cycles_to_fb = float(p.n)
             self.fb_edges.append(start + elapsed)
             if not hold:
-                self.dn = True
                 if self.up:
-                    self.up = self.dn = False
+                    pulse(start + elapsed - self.pulse_start)
+                    self.up = False
+                    self.pulse_start = None
+                elif not self.dn:
+                    self.dn = True
+                    self.pulse_start = start + elapsed
 
         self.time = start + period
+
+        # phase flag, held under HOLD
+        if not hold:
+            if self.pulse_start is not None:
+                age = self.time - self.pulse_start
+                pulse(age if self.up else -age)
+            self.error = widest[0]
+            self.phok = abs(self.error) < p.phase_flag_s
         return total
 
 

@@ -7,6 +7,7 @@ module anchorclock_logic
   input  logic       clk_i,          // CLK100
   input  logic       rst_ni,
   input  logic       clk_fbh_i,      // FBH, VCO / 64
+  input  logic       phok_i,         // PHOK, asynchronous
 
   // register port
   input  logic [3:0] reg_addr_i,
@@ -47,6 +48,7 @@ module anchorclock_logic
   logic [FBH_WIDTH-1:0] fbh_gray, fbh_gray_sync, fbh_count;
   logic [1:0]           heartbeat_q;
   logic                 lost, lost_sync, ack_q, ref_lost;
+  logic                 phok_sync;
 
   anchorclock_fbh_counter u_fbh_counter (
     .clk_fbh_i (clk_fbh_i),
@@ -79,6 +81,13 @@ module anchorclock_logic
     .rst_ni (rst_n),
     .d_i    (lost),
     .q_o    (lost_sync)
+  );
+
+  anchorclock_sync u_sync_phok (
+    .clk_i  (clk_i),
+    .rst_ni (rst_n),
+    .d_i    (phok_i),
+    .q_o    (phok_sync)
   );
 
   // heartbeat toggles every other cycle, acknowledge follows the lost flag
@@ -114,6 +123,7 @@ module anchorclock_logic
     .cal_fail_i   (cal_fail),
     .lol_i        (lol || lost_sync),
     .band_i       (band_o),
+    .phok_i       (phok_sync),
     .count_i      (count),
     .start_o      (start),
     .soft_reset_o (soft_reset),
@@ -139,6 +149,7 @@ module anchorclock_logic
     .lol_clear_i   (lol_clear),
     .ref_lost_i    (ref_lost),
     .fbh_count_i   (fbh_count),
+    .phok_i        (phok_sync),
     .en_o          (en_o),
     .hold_o        (hold_o),
     .band_o        (band_o),

@@ -51,6 +51,7 @@ package anchorclock_pkg;
   parameter int unsigned STATUS_CAL_FAIL = 2;
   parameter int unsigned STATUS_LOL      = 3;
   parameter int unsigned STATUS_BAND_LSB = 4;
+  parameter int unsigned STATUS_PHOK     = 7;
 
   // reset values
   parameter logic [7:0] ID_VALUE     = 8'hAC;

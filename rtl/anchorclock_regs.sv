@@ -19,6 +19,7 @@ module anchorclock_regs
   input  logic       cal_fail_i,
   input  logic       lol_i,
   input  logic [2:0] band_i,
+  input  logic       phok_i,
   input  logic [7:0] count_i,
 
   // control
@@ -102,6 +103,7 @@ module anchorclock_regs
     status[STATUS_CAL_FAIL]      = cal_fail_i;
     status[STATUS_LOL]           = lol_i;
     status[STATUS_BAND_LSB +: 3] = band_i;
+    status[STATUS_PHOK]          = phok_i;
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -17,8 +17,9 @@ module anchorclock_seq
   input  logic                 lol_clear_i,
   input  logic                 ref_lost_i,
 
-  // FBH count, already in the CLK100 domain
+  // FBH count and PHOK, already in the CLK100 domain
   input  logic [FBH_WIDTH-1:0] fbh_count_i,
+  input  logic                 phok_i,
 
   // outputs and status
   output logic                 en_o,
@@ -111,6 +112,7 @@ module anchorclock_seq
     .rst_ni   (rst_ni),
     .clear_i  (soft_reset_i || state_d != StTrack || ref_lost_i),
     .window_i (state_q == StTrack && window_end),
+    .phok_i   (phok_i),
     .count_i  (window_count),
     .target_i (target_q),
     .locked_o (locked),

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_model.py        loop equations, worst pick, inputs, start offset
+# test_model.py        loop equations, worst pick, inputs, phase flag
 # =============================================================================
 
 import math
@@ -163,6 +163,8 @@ def test_missing_params(tmp_path):
     '"r_ohm": -9e3, "c1_f": 1.8e-11, "c2_f": 1.2e-12}',
     '{"icp_up_a": [1e-4, 1e-4, 1e-4, 1e-4], "icp_dn_a": [1e-4, 1e-4, 1e-4, 1e-4], '
     '"r_ohm": 9e3, "c1_f": 1.8e-11, "c2_f": 1.2e-12, "c3_f": 1e-12}',
+    '{"icp_up_a": [1e-4, 1e-4, 1e-4, 1e-4], "icp_dn_a": [1e-4, 1e-4, 1e-4, 1e-4], '
+    '"r_ohm": 9e3, "c1_f": 1.8e-11, "c2_f": 1.2e-12, "phase_flag_s": 0}',
 ])
 def test_garbled_params(tmp_path, text):
     path = tmp_path / "params.json"
@@ -257,6 +259,79 @@ def test_hold_pulls_to_vhold():
     for _ in range(400):
         run.advance(3, 1, True)
     assert run.vctrl == pytest.approx(p.vhold_v, abs=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Phase error and flag
+# -----------------------------------------------------------------------------
+
+def free_run(p, ratio, cycles):
+    """Pump off, VCO at ratio times N F_REF from FB at time 0; (errors, flags)."""
+    table = linear_table()
+    run = PhaseLoop(p, table)
+    run.reset(table.lock_voltage(3, ratio * N * F_REF))
+    errors, flags = [], []
+    for _ in range(cycles):
+        run.advance(3, 1, False, pump_on=False)
+        errors.append(run.error)
+        flags.append(run.phok)
+    return np.array(errors), np.array(flags), run
+
+
+# 0.1 % slow puts FB edge k at k T / 0.999, closing an UP pulse of k T / 999
+def test_slow_vco_gives_growing_up_pulses():
+    errors, _, _ = free_run(params(), 0.999, 12)
+    period = 1 / F_REF
+    assert errors[0] == 0.0
+    assert errors[1:] == pytest.approx(np.arange(1, 12) * period / 999, rel=1e-6)
+
+
+# 0.1 % fast opens DN k T / 1001 before REF edge k + 1, still open at the period's end
+def test_fast_vco_gives_growing_dn_pulses():
+    errors, _, _ = free_run(params(), 1.001, 12)
+    period = 1 / F_REF
+    assert errors == pytest.approx(-np.arange(1, 13) * period / 1001, rel=1e-6)
+
+
+@pytest.mark.parametrize("threshold, first_clear", [(140e-12, 28), (50e-12, 10)])
+def test_flag_clears_at_threshold(threshold, first_clear):
+    p = params()
+    p.phase_flag_s = threshold
+    _, flags, _ = free_run(p, 0.999, 40)
+    assert flags[:first_clear].all()
+    assert not flags[first_clear:].any()
+
+
+def test_flag_held_under_hold():
+    _, flags, run = free_run(params(), 0.999, 40)
+    error = run.error
+    for _ in range(5):
+        run.advance(3, 1, True)
+    assert run.error == error
+    assert not run.phok
+    run.reset()
+    run.phok = True
+    run.advance(3, 1, True)
+    assert run.phok and run.error == error
+
+
+def locked_error(offset_s, cycles=1500, threshold=140e-12):
+    p = params()
+    p.phase_flag_s = threshold
+    table = linear_table()
+    run = PhaseLoop(p, table, offset_s)
+    run.reset(table.lock_voltage(3, N * F_REF))
+    for _ in range(cycles):
+        run.advance(3, 1, False)
+    return run.error, run.phok
+
+
+@pytest.mark.parametrize("offset", [73e-12, -73e-12])
+def test_offset_sets_static_phase_error(offset):
+    error, flag = locked_error(offset)
+    assert error == pytest.approx(offset, abs=1e-12)
+    assert flag
+    assert not locked_error(offset, threshold=60e-12)[1]
 
 
 # -----------------------------------------------------------------------------

@@ -1,6 +1,7 @@
 # =============================================================================
 # cases.py        self-checking cases of the logic bench
 # =============================================================================
+import dataclasses
 import json
 import math
 import os
@@ -12,8 +13,9 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, Timer, with_timeout
 
+from benches import measure
 from harness import (AUTO, BAND, CAL_FAIL, CODE_CAL_FAILED, CODE_LOCKED, COUNT, CTRL, ICP, ID,
-                     LOCKED, LOL, MANUAL, OE, SOFT_RESET, START, STATUS, TARGET,
+                     LOCKED, LOL, MANUAL, OE, PHOK, SOFT_RESET, START, STATUS, TARGET,
                      WINDOW_HIGH_V, WINDOW_LOW_V, Bench, load_library)
 from model import loop
 
@@ -33,6 +35,16 @@ GAP_SPACING_US    = 5.0
 TWO_EDGE_GAPS     = 5
 SLIP_RATE         = 1.0      # counts a window short of TARGET, band at its top
 SLIP_LIMIT        = 16       # windows from the tank change to LOL
+BLIND_BAND        = 3
+BLIND_OFFSET_HZ   = 8e6      # held VCO to target, inside one count over six windows
+UNSTABLE_R_SCALE  = 1e-3
+STATIC_ERROR_S    = 73e-12
+STATIC_TOLERANCE  = 5e-12
+SETTLE_CYCLES_REF = 20       # reference cycles judged for a settled phase
+SETTLE_SPREAD_S   = 5e-12
+SHORT_CLEAR       = 120      # CLK100 cycles, under one window
+LONG_CLEAR        = 264      # CLK100 cycles, a whole window at any alignment
+CLEAR_SLACK       = 4        # CLK100 cycles of synchronizer and register delay
 
 
 def package_value(name):
@@ -113,6 +125,23 @@ def lock_window(record, bench, what="lock"):
 
 def lock_us(bench):
     return (bench.lock_ps - bench.release_ps) * 1e-6
+
+
+def settle_ps(bench):
+    """REF edge from which the phase error stays settled, None if it never does."""
+    if len(bench.errors) < SETTLE_CYCLES_REF:
+        return None
+    first = measure.settled_from([error for _, error in bench.errors], SETTLE_CYCLES_REF,
+                                 SETTLE_SPREAD_S)
+    return None if first is None else bench.errors[first][0]
+
+
+def flag_share(bench):
+    """Share of reference cycles since HOLD release with PHOK high in the model."""
+    if not bench.errors:
+        return 0.0
+    high = sum(abs(error) < bench.params.phase_flag_s for _, error in bench.errors)
+    return high / len(bench.errors)
 
 
 async def hold_lock(record, bench, cycles=2 * WINDOW_CYCLES):
@@ -541,6 +570,94 @@ async def case_target_rewrite(bench, corner, rng):
     return record
 
 
+async def case_dead_pump_blind(bench, corner, rng):
+    record = Record()
+    f_vco_hz = corner.held_hz[BLIND_BAND] + BLIND_OFFSET_HZ
+    bench.configure(corner.params, corner.table, f_vco_hz / corner.params.n, rng)
+    bench.pump_on = False
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    band = int(bench.dut.band_o.value)
+    drift = BLIND_OFFSET_HZ * WINDOW_CYCLES / (32.0 * bench.f_ref_hz)
+    record.note(f"code {code}, band {band}, target {f_vco_hz / 1e9:.4f} GHz, "
+                f"{drift:.2f} counts a window, PHOK high {100 * flag_share(bench):.1f} %")
+    record.check(band == BLIND_BAND, f"search chose band {band}, not {BLIND_BAND}")
+    record.check(code != CODE_LOCKED, "bring-up reported lock")
+    record.check(bench.lock_ps is None, "LOCKED was set")
+    return record
+
+
+async def case_unstable_loop(bench, corner, rng):
+    record = Record()
+    params = dataclasses.replace(corner.params, r_ohm=corner.params.r_ohm * UNSTABLE_R_SCALE)
+    bench.configure(params, corner.table, params.f_ref_hz, rng)
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    peak = max((abs(error) for _, error in bench.errors), default=0.0)
+    record.note(f"code {code}, R {params.r_ohm:.2f} ohm, peak phase error {peak * 1e12:.0f} ps, "
+                f"PHOK high {100 * flag_share(bench):.1f} %")
+    record.check(code != CODE_LOCKED, "bring-up reported lock")
+    record.check(bench.lock_ps is None, "LOCKED was set")
+    return record
+
+
+async def case_static_error(bench, corner, rng):
+    record = Record()
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng, STATIC_ERROR_S)
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    lock_window(record, bench)
+    if code != CODE_LOCKED:
+        return record
+    await hold_lock(record, bench)
+    last = [error for _, error in bench.errors[-SETTLE_CYCLES_REF:]]
+    mean = sum(last) / len(last)
+    record.note(f"static phase error {mean * 1e12:.1f} ps")
+    record.check(abs(mean - STATIC_ERROR_S) <= STATIC_TOLERANCE,
+                 f"static phase error {mean * 1e12:.1f} ps, not {STATIC_ERROR_S * 1e12:.0f} ps")
+    return record
+
+
+async def case_phase_flag_clear(bench, corner, rng, cycles, loses):
+    record = Record()
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    code = await bench.bringup(corner.target)
+    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    if code != CODE_LOCKED:
+        return record
+    await bench.cycles(WINDOW_CYCLES)
+    status = await bench.read(STATUS)
+    record.check(status & PHOK, f"PHOK clear in lock (STATUS {status:#04x})")
+
+    # PHOK held low, then back to the model
+    bench.locked_fall_ps = None
+    bench.phok_force = 0
+    clear_ps = bench.sim_ps
+    await bench.cycles(cycles - 2)
+    status = await bench.read(STATUS)
+    record.check(not status & PHOK, f"PHOK set while held low (STATUS {status:#04x})")
+    bench.phok_force = None
+    await bench.cycles(2 * WINDOW_CYCLES)
+
+    status = await bench.read(STATUS)
+    fall = bench.locked_fall_ps
+    if fall is not None:
+        record.note(f"LOCKED fell {(fall - clear_ps) / bench.period_ps / 2:.0f} cycles "
+                    f"after PHOK went low for {cycles} cycles")
+    if loses:
+        record.check(fall is not None, f"LOCKED held through {cycles} cycles of PHOK low")
+        record.check(fall is None or fall - clear_ps <= (2 * WINDOW_CYCLES + CLEAR_SLACK)
+                     * 2 * bench.period_ps, "LOCKED fell more than two windows after PHOK")
+        record.check(status & LOL, f"LOL clear after PHOK low for a window (STATUS {status:#04x})")
+    else:
+        record.check(fall is None, f"LOCKED fell with PHOK low for {cycles} cycles")
+        record.check(status & LOCKED and not status & LOL,
+                     f"lock lost after PHOK low for {cycles} cycles (STATUS {status:#04x})")
+    return record
+
+
 # -----------------------------------------------------------------------------
 # Plans
 # -----------------------------------------------------------------------------
@@ -577,12 +694,31 @@ def bench_plan(corners):
         ("slip_after_lock", case_slip_after_lock, (typical,)),
         ("target_rewrite_in_search", case_target_rewrite, (typical,)),
     ]
+    for name, corner in corners.items():
+        plan.append((f"dead_pump_blind_{name}", case_dead_pump_blind, (corner,)))
+    plan += [
+        ("unstable_loop", case_unstable_loop, (typical,)),
+        ("static_error_73ps", case_static_error, (typical,)),
+        ("phase_flag_short_clear", case_phase_flag_clear, (typical, SHORT_CLEAR, False)),
+        ("phase_flag_window_clear", case_phase_flag_clear, (typical, LONG_CLEAR, True)),
+    ]
     return plan
 
 
 # -----------------------------------------------------------------------------
 # Runner
 # -----------------------------------------------------------------------------
+
+def lock_time_entry(bench, record, entry):
+    """Reset release to the later of LOCKED and a settled phase error."""
+    settled = settle_ps(bench)
+    record.check(settled is not None, "the phase error never settled")
+    if settled is None or bench.lock_ps is None:
+        return
+    record.note(f"LOCKED {lock_us(bench):.3f} us, phase settled "
+                f"{(settled - bench.release_ps) * 1e-6:.3f} us after reset release")
+    entry["lock_us"] = (max(bench.lock_ps, settled) - bench.release_ps) * 1e-6
+
 
 def emit(handle, entry):
     handle.write(json.dumps(entry) + "\n")
@@ -613,9 +749,9 @@ async def logic_bench(dut):
             try:
                 record = await with_timeout(function(bench, *arguments[:1], rng, *arguments[1:]),
                                             CASE_LIMIT_US, "us")
+                if name == "lock_time":
+                    lock_time_entry(bench, record, entry)
                 entry.update(passed=not record.faults, faults=record.faults, notes=record.notes)
-                if name == "lock_time" and bench.lock_ps is not None:
-                    entry["lock_us"] = lock_us(bench)
             except Exception as error:
                 entry.update(passed=False, faults=[f"error: {error!r}"],
                              notes=[traceback.format_exc(limit=3)])

@@ -16,13 +16,16 @@ WRITE_FN = ctypes.CFUNCTYPE(None, ctypes.c_void_p, ctypes.c_uint8, ctypes.c_uint
 # register map and bits
 CTRL, STATUS, BAND, ICP, TARGET, COUNT, ID = range(7)
 START, AUTO, MANUAL, OE, SOFT_RESET = 0x01, 0x02, 0x10, 0x20, 0x80
-LOCKED, CAL_DONE, CAL_FAIL, LOL = 0x01, 0x02, 0x04, 0x08
+LOCKED, CAL_DONE, CAL_FAIL, LOL, PHOK = 0x01, 0x02, 0x04, 0x08, 0x80
 
 # results of anchorclock_bringup
 CODE_LOCKED, CODE_CAL_FAILED, CODE_TIMEOUT = 0, 1, 2
 
 WINDOW_LOW_V  = 0.35
 WINDOW_HIGH_V = 0.80
+
+# PHOK changes this far into the reference period, away from both clocks
+PHOK_DELAY    = 0.37
 
 
 class BenchError(RuntimeError):
@@ -60,10 +63,10 @@ class Bench:
     # -------------------------------------------------------------------------
     # Case set-up
     # -------------------------------------------------------------------------
-    def configure(self, params, table, f_ref_hz, rng):
+    def configure(self, params, table, f_ref_hz, rng, offset_s=0.0):
         self.params = params
         self.table = table
-        self.loop = loop.PhaseLoop(params, table)
+        self.loop = loop.PhaseLoop(params, table, offset_s)
         self.f_ref_hz = f_ref_hz
         self.period_ps = 1e12 / f_ref_hz
         self.ref_present = True
@@ -71,6 +74,10 @@ class Bench:
         self.pump_on = True
         self.freq_scale = 1.0
         self.on_hold_release = None
+        self.phok_force = None
+        self.phok_level = 0
+        self.dut.phok_i.value = 0
+        self.errors = []
 
         # random FBH phase from a divider delay and the FB edge FBH rises on
         self.fbh_delay_ps = rng.uniform(0.0, 2.0 * self.period_ps)
@@ -95,6 +102,7 @@ class Bench:
     def start(self):
         self.dut.clk_i.value = 0
         self.dut.clk_fbh_i.value = 0
+        self.dut.phok_i.value = 0
         self.dut.rst_ni.value = 0
         self.dut.reg_addr_i.value = 0
         self.dut.reg_wdata_i.value = 0
@@ -116,9 +124,9 @@ class Bench:
         while True:
             edge = self.next_edge_ps
             while self.events and self.events[0][0] <= edge:
-                time_ps, _, level = heapq.heappop(self.events)
+                time_ps, _, signal, level = heapq.heappop(self.events)
                 await self._wait_until(time_ps)
-                dut.clk_fbh_i.value = level
+                signal.value = level
             await self._wait_until(edge)
             present = self.ref_present and not self.ref_skip
             if self.ref_skip:
@@ -167,6 +175,7 @@ class Bench:
             if self.vco_on:
                 self.events.clear()
                 dut.clk_fbh_i.value = 0
+                dut.phok_i.value = self.phok_level
             self.vco_on = False
             return
         if not self.vco_on:
@@ -177,8 +186,10 @@ class Bench:
 
         if hold and not self.hold_level:
             self.hold_rise_ps.append(self.sim_ps)
-        if self.hold_level and not hold and self.on_hold_release is not None:
-            self.on_hold_release(band)
+        if self.hold_level and not hold:
+            self.errors = []
+            if self.on_hold_release is not None:
+                self.on_hold_release(band)
         self.hold_level = hold
 
         self.loop.advance(band, icp, bool(hold), ref_present=ref_present,
@@ -188,7 +199,17 @@ class Bench:
             self.fbh_level ^= 1
             self.sequence += 1
             time_ps = self.origin_ps + fb_s * 1e12 + self.fbh_delay_ps
-            heapq.heappush(self.events, (time_ps, self.sequence, self.fbh_level))
+            heapq.heappush(self.events, (time_ps, self.sequence, dut.clk_fbh_i, self.fbh_level))
+
+        # PHOK from this period's phase error
+        if not hold:
+            self.errors.append((edge_ps, self.loop.error))
+        level = int(self.loop.phok) if self.phok_force is None else self.phok_force
+        if level != self.phok_level:
+            self.phok_level = level
+            self.sequence += 1
+            heapq.heappush(self.events, (edge_ps + PHOK_DELAY * self.period_ps, self.sequence,
+                                         dut.phok_i, level))
 
     # -------------------------------------------------------------------------
     # Reset and register port

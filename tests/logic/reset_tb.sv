@@ -9,6 +9,7 @@ module reset_tb;
 
   logic       clk = 1'b0;
   logic       clk_fbh = 1'b0;
+  logic       phok = 1'b0;
   logic       rst_n = 1'b1;
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
@@ -28,6 +29,7 @@ module reset_tb;
     .clk_i       (clk),
     .rst_ni      (rst_n),
     .clk_fbh_i   (clk_fbh),
+    .phok_i      (phok),
     .reg_addr_i  (reg_addr),
     .reg_wdata_i (reg_wdata),
     .reg_we_i    (reg_we),
@@ -44,6 +46,9 @@ module reset_tb;
   // CLK100 and an FBH slightly off it, first rising edges at 5 ns and 5.2 ns
   always #5.0 clk = ~clk;
   always #5.2 clk_fbh = ~clk_fbh;
+
+  // PHOK changes away from both clocks
+  always #37.3 phok = ~phok;
 
   // ---------------------------------------------------------------------------
   // One count for each signal that is ever unknown
@@ -86,6 +91,8 @@ module reset_tb;
     `PROBE(dut.u_sync_count.sync_q)
     `PROBE(dut.u_sync_lost.meta_q)
     `PROBE(dut.u_sync_lost.sync_q)
+    `PROBE(dut.u_sync_phok.meta_q)
+    `PROBE(dut.u_sync_phok.sync_q)
     `PROBE(dut.heartbeat_q)
     `PROBE(dut.ack_q)
 
@@ -125,6 +132,8 @@ module reset_tb;
     `PROBE(dut.u_seq.u_lock_detect.run_q)
     `PROBE(dut.u_seq.u_lock_detect.locked_q)
     `PROBE(dut.u_seq.u_lock_detect.slip_q)
+    `PROBE(dut.u_seq.u_lock_detect.phase_high_q)
+    `PROBE(dut.u_seq.u_lock_detect.phase_low_q)
 `endif
   endtask
 

@@ -2,6 +2,9 @@
 # test_logic_bench.py        known answers for the logic bench's own code
 # =============================================================================
 import json
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +18,7 @@ import logic  # noqa: E402
 STUB = """
 `timescale 1ns / 1ps
 module anchorclock_logic (
-  input  logic       clk_i, rst_ni, clk_fbh_i,
+  input  logic       clk_i, rst_ni, clk_fbh_i, phok_i,
   input  logic [3:0] reg_addr_i,
   input  logic [7:0] reg_wdata_i,
   input  logic       reg_we_i,
@@ -110,3 +113,37 @@ def test_results_missing_empty_or_garbled(tmp_path):
     (tmp_path / "t.jsonl").write_text('{"plan": ["a"]}\n{"case": "a", "pass')
     with pytest.raises(logic.BenchFailure):
         logic.collect_results(tmp_path / "t.jsonl")
+
+
+# -----------------------------------------------------------------------------
+# Lock-time entry
+# -----------------------------------------------------------------------------
+
+CASES = ROOT / "tests" / "cases"
+
+
+def lock_time(tmp_path, name, icp_scale=1.0, r_scale=1.0):
+    data = json.loads((CASES / "loop_params_tt.json").read_text())
+    for key in ("icp_up_a", "icp_dn_a"):
+        data[key] = [value * icp_scale for value in data[key]]
+    data["r_ohm"] *= r_scale
+    params = tmp_path / f"{name}.json"
+    params.write_text(json.dumps(data))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "lock-time",
+                             "--table", str(CASES / "band_table_tt.csv"), "--params", str(params)],
+                            capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / name)))
+    found = re.findall(r"^lock_us = ([0-9.]+)$", result.stdout, re.MULTILINE)
+    return result.returncode, float(found[0]) if len(found) == 1 else None
+
+
+def test_slower_loop_locks_later(tmp_path):
+    code, nominal = lock_time(tmp_path, "nominal")
+    assert code == 0 and nominal is not None
+    code, slower = lock_time(tmp_path, "slower", icp_scale=0.1)
+    assert code == 0 and slower is not None
+    assert slower > nominal + 1.0
+
+
+def test_unstable_loop_gives_no_lock_time(tmp_path):
+    assert lock_time(tmp_path, "unstable", r_scale=1e-3) == (1, None)
