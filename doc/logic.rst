@@ -10,7 +10,11 @@ divider, and holds the start-up sequencer, the band search, the lock and
 loss-of-lock detectors, the reference watchdog and the register block. The
 reset (``rst_ni``) is active low, asserted asynchronously and released
 synchronously in each clock domain. FBH, the VCO divided by 64 (100 MHz in
-lock), clocks a free-running 10-bit counter in its own domain. The counter
+lock), clocks a free-running 10-bit counter in its own domain. PHOK comes
+from the transistor phase flag cell (``spice/phflag.spice``). It is high
+while the detector's phase error of each reference cycle stays under the
+cell's threshold and keeps its last value while HOLD is asserted. It enters
+the CLK100 domain through two flops. The counter
 crosses into CLK100 in Gray code through two flops, so a sample taken at any
 phase is off by at most one count. Every count below is the difference of two
 such samples over a window of CLK100 cycles.
@@ -35,6 +39,9 @@ ports are listed below.
    * - ``clk_fbh_i``
      - in
      - FBH
+   * - ``phok_i``
+     - in
+     - PHOK from the phase flag cell, asynchronous to CLK100
    * - ``reg_addr_i[3:0]``, ``reg_wdata_i[7:0]``, ``reg_we_i``
      - in
      - register port, sampled on the rising edge of CLK100
@@ -115,40 +122,53 @@ detector is cleared and TARGET is copied for the search.
 3 Lock and loss of lock
 =======================
 
-The detector accumulates the difference FBH count less TARGET over successive
-128-cycle windows and never clears the sum while the loop runs. LOCKED is set
-only after the sum has stayed within one count over several windows in a row.
-LOCKED is cleared and the sticky LOL flag is set once the sum has moved by
-``SLIP_COUNTS`` (four) or more over the last ``LOCK_WINDOWS`` windows. A VCO
-that sits at a band's edge and slips cycles therefore reads as unlocked, even
-where each window misses the target by less than one count.
+Lock is judged on two measures, the FBH count and the phase flag. The count
+alone is a frequency lock. It cannot tell a dead pump with the VCO a few MHz
+from the target, or a loop that swings about the target, from a settled
+loop. The phase flag alone would accept a loop that is momentarily aligned.
 
-As built, the windows follow one another without a gap once HOLD is released,
-so the sum is the FBH phase in whole cycles against CLK100. The sum starts at
-zero, which is the first anchor. A window whose sum lies more than one count
-from the anchor becomes the new anchor, and LOCKED is set when
-``LOCK_WINDOWS`` windows in a row stay within one count of it. A frequency
-error of a third of a count a window (17 MHz at the VCO) or more moves the sum
-by two counts within any six windows, so it never sets LOCKED. Six windows
-were needed by the dead-pump case of section 8 on earlier band tables, where
-the held VCO sat 17.7 MHz from the target. On the present tables it sits
-51.5 MHz from it.
+The detector accumulates the difference FBH count less TARGET over successive
+128-cycle windows and never clears the sum while the loop runs. The windows
+follow one another without a gap once HOLD is released, so the sum is the FBH
+phase in whole cycles against CLK100. In each window the detector also
+records whether the synchronized PHOK was high at every CLK100 sample and
+whether it was low at every sample. The sum starts at zero, which is the
+first anchor. A window is counted towards lock when its sum lies within one
+count of the anchor and PHOK was high at every sample. Any other window
+becomes the new anchor. LOCKED is set when ``LOCK_WINDOWS`` windows in a row
+are counted. The first window after HOLD is released holds the acquisition,
+in which PHOK is low, so lock normally comes at the end of the seventh
+window.
+
+A frequency error of a third of a count a window (17 MHz at the VCO) or more
+moves the sum by two counts within any six windows, so the count never sets
+LOCKED there. Below that, the phase error of a loop that is not settled
+sweeps through the flag's threshold within each window. With the pump off
+and the VCO 8 MHz from the target, the phase error moves by 6.25 ps a
+reference cycle, and the model holds PHOK high for at most 22 consecutive
+reference cycles against the 256 of a window.
 
 Once LOCKED is set, each window compares the sum with its value six windows
 back. Either end of that span may read one count low where the FBH edge falls
 close to the CLK100 edge, so the change read is within one count of the true
-one. An error of five sixths of a count a window (42 MHz at the VCO) or more
-therefore clears LOCKED within six windows, and a loop that jumps out of lock
-clears it on the first window.
+one. LOCKED is cleared and the sticky LOL flag is set when that change
+reaches ``SLIP_COUNTS`` (four), or when PHOK was low at every sample of a
+window. An error of five sixths of a count a window (42 MHz at the VCO) or
+more therefore clears LOCKED within six windows, a loop that jumps out of
+lock clears it on the first window, and a loop whose phase error stays over
+the threshold clears it within two windows.
 
-The reference for this check slides because CLK100 comes from REF. A REF gap
-of n edges removes n/2 CLK100 cycles while FBH runs on, so the sum steps by
-n/2 counts and keeps the step after the loop's phase has returned to zero.
+The reference for the count check slides because CLK100 comes from REF. A REF
+gap of n edges removes n/2 CLK100 cycles while FBH runs on, so the sum steps
+by n/2 counts and keeps the step after the loop's phase has returned to zero.
 Compared with the sum at lock, every such step would add up into a false LOL.
 With the sliding span, gaps that total up to four REF edges within six
 windows (7.68 µs) step the sum by two counts, read as three at most, and hold
-LOCKED and CLKOUT. A slower drift that starts after lock may hold LOCKED,
-because the count alone cannot tell it from a run of REF gaps.
+LOCKED and CLKOUT. A gap also opens a long DN pulse and drops PHOK for the
+tens of reference cycles in which the loop recovers. Loss of lock therefore
+takes a whole window of PHOK low, and a PHOK low for part of a window never
+clears LOCKED. A slower drift that starts after lock may hold LOCKED, because
+neither measure can tell it from a run of REF gaps.
 
 The detector is cleared in the cycle in which the sequencer leaves tracking,
 whether by START, by an AUTO restart, by SOFT_RESET or by the time-out. LOCKED
@@ -218,7 +238,7 @@ high and read one cycle after the address is presented. Unused addresses read
      - STATUS
      - 0x40
      - 0 LOCKED, 1 CAL_DONE, 2 CAL_FAIL, 3 LOL (sticky, write 1 to clear),
-       6:4 band in use, read-only apart from LOL
+       6:4 band in use, 7 PHOK (synchronized), read-only apart from LOL
    * - 2
      - BAND
      - 0x00
@@ -290,7 +310,13 @@ no figure.
 The second part is a cocotb testbench on Icarus. The bench drives REF and
 CLK100, runs the phase-domain model (``model/loop.py``) as the loop one
 reference period at a time, and places FBH edges from the model's feedback
-edges with a random divider delay (fixed seed). The C code runs in a bridge
+edges with a random divider delay (fixed seed). It drives PHOK from the
+model's phase error of each reference cycle, taken as the widest UP or DN
+pulse that closed in that cycle or was still open at its end, against the
+threshold ``phase_flag_s`` of the loop parameters. The threshold is 140 ps,
+the middle of the flag cell's 120 to 160 ps design range, until the cell is
+measured. PHOK changes 0.37 of a reference period after the REF edge, away
+from both clocks, and keeps its value under HOLD. The C code runs in a bridge
 thread through ctypes, and each register callback resumes the simulator. The
 band tables and loop parameters are ``tests/cases/band_table_CORNER.csv`` and
 ``tests/cases/loop_params_CORNER.json``. Each case is bounded by 400 µs of
@@ -354,12 +380,32 @@ failed. The cases are listed below.
      - TARGET rewritten to an unreachable value in the second search window,
        lock on the band of an undisturbed search with VCTRL within 0.35 to
        0.80 V, LOCKED held for two more windows, TARGET reading the new value
+   * - ``dead_pump_blind_CORNER``
+     - pump off, target 8 MHz above the held frequency of band 3 (0.16 counts
+       a window), the search choosing band 3, code not 0 and LOCKED never set
+   * - ``unstable_loop``
+     - R of the tt parameters divided by 1000, code not 0 and LOCKED never set
+   * - ``static_error_73ps``
+     - a constant pump current that the loop balances with 73 ps detector
+       pulses, code 0, VCTRL at LOCKED within 0.35 to 0.80 V, LOCKED held for
+       two more windows and the settled phase error within 5 ps of 73 ps
+   * - ``phase_flag_short_clear``
+     - in lock, PHOK forced low for 120 CLK100 cycles, STATUS.PHOK read set
+       before and clear during it, LOCKED held and no LOL over two more
+       windows
+   * - ``phase_flag_window_clear``
+     - in lock, PHOK forced low for 264 CLK100 cycles, LOCKED cleared within
+       260 cycles of the start and LOL set
 
 The bench prints one line a case, the names of the failed cases,
 ``reset_unknowns``, ``failures`` and ``cases``. A failed case stays in the
 list. The model bench takes its lock time from the entry below, which runs
-``lock_CORNER`` on the given table and parameters and prints ``lock_us``
-(reset release to LOCKED) or exits non-zero.
+``lock_CORNER`` on the given table and parameters. It prints ``lock_us``, the
+time from reset release to the later of LOCKED and the settling of the
+model's phase error, or exits non-zero. The phase error has settled from the
+first reference cycle after which every run of 20 cycles spreads by 5 ps or
+less, as the loop bench judges lock. A loop that never settles, or never sets
+LOCKED, gives no figure.
 
 ::
 
@@ -373,15 +419,19 @@ state register without its asynchronous reset. The pytest
 expects the reset test to give ``reset_unknowns = 3`` (the state register,
 EN and HOLD before the first clock), with 0 from an unpatched copy.
 
+``tests/logic/test_logic_bench.py`` runs the lock-time entry on the tt files
+and on a copy with every pump current divided by 10, which must give a later
+``lock_us``, and on a copy with R divided by 1000, which must give none.
+
 9 Results
 =========
 
 The figures below come from the RTL in Icarus with the model as the loop, on
 the band tables and loop parameters that ``model/write_cases.py`` wrote from
-schematic runs at each corner. They come from ``signoff sim
-signoff/anchorclock.toml logic -j 1 --out build/logic`` at commit f974633,
-which took 2 minutes 7 seconds of wall time on one core. The results are
-listed below.
+schematic runs at each corner, and with the 140 ps flag threshold. They come
+from ``signoff sim signoff/anchorclock.toml logic -j 1 --out build/logic`` at
+commit afdbb7c, which took 1 minute 45 seconds of wall time on one core. The
+results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -393,20 +443,20 @@ listed below.
    * - ``reset_unknowns``
      - 0
      - 0
-   * - ``failures`` (of 69 cases)
+   * - ``failures`` (of 77 cases)
      - 0
      - 0
    * - VCTRL at LOCKED over the sweep, tt (16 cases)
-     - 0.494 to 0.629 V
+     - 0.500 to 0.653 V
      - 0.35 to 0.80 V
-   * - VCTRL at LOCKED over the sweep, slow (17 cases)
-     - 0.442 to 0.606 V
+   * - VCTRL at LOCKED over the sweep, slow (18 cases)
+     - 0.461 to 0.644 V
      - 0.35 to 0.80 V
    * - VCTRL at LOCKED over the sweep, fast (14 cases)
-     - 0.540 to 0.650 V
+     - 0.536 to 0.645 V
      - 0.35 to 0.80 V
    * - reset release to LOCKED over the sweep
-     - 15.95 to 16.38 µs
+     - 17.21 to 17.68 µs
      -
    * - failure code for a target out of reach, after the call
      - 8.44 µs
@@ -423,34 +473,73 @@ listed below.
    * - LOL after the tank moves one count a window short
      - 4.0 windows
      - 16 windows
+   * - PHOK high in the model, dead pump in band 3 at tt, slow, fast
+     - 2.8 %, 2.8 %, 2.8 %
+     -
+   * - PHOK high in the model, R divided by 1000 (peak error 4,872 ps)
+     - 1.9 %
+     -
+   * - settled phase error with the 73 ps offset
+     - 72.7 ps
+     - 68 to 78 ps
+   * - LOCKED low after PHOK is held low
+     - 253 cycles
+     - 260 cycles
    * - CPU time of the run (user and system)
-     - 126 s
+     - 103 s
      -
 
-The lock-time entry gives ``lock_us = 16.150`` at tt, slow and fast, from
-``python3 benches/logic.py lock-time --table
-tests/cases/band_table_CORNER.csv --params tests/cases/loop_params_CORNER.json``
-(about 4 s of CPU time each, at commit b29baac).
-The loop settles within the first window after HOLD is released at each
-corner, so the lock time is set by the start-up wait, the search and the lock
-windows.
+The lock-time entry gives the figures below from ``python3 benches/logic.py
+lock-time --table tests/cases/band_table_CORNER.csv --params
+tests/cases/loop_params_CORNER.json`` at commit afdbb7c, about 2.6 s of CPU
+time each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - LOCKED after reset release (µs)
+     - 17.430
+     - 17.430
+     - 17.430
+   * - phase error settled after reset release (µs)
+     - 9.285
+     - 9.145
+     - 9.015
+   * - ``lock_us``
+     - 17.430
+     - 17.430
+     - 17.430
+
+HOLD is released about 8.3 µs after reset release, and the phase error
+settles within 1 µs of it at each corner. PHOK is low in part of the first
+window, so LOCKED comes at the end of the seventh window and sets
+``lock_us``, 1.28 µs later than the count alone (16.15 µs). With the tt pump
+currents divided by 2 and by 4 the entry still gives 17.430 µs (settled at
+9.115 and 9.895 µs). Divided by 10, the phase error settles at 11.935 µs,
+PHOK is low in part of the second window as well and ``lock_us`` is
+18.710 µs.
 
 With ``tests/faults/logic_no_neighbour.patch`` applied to a copy of commit
-b29baac, the bench (``python3 benches/logic.py`` in that copy) gives
-``failures = 4`` of 69. The
-three ``target_above_band0`` cases return the failure code only after
-40.12 µs, and one slow sweep point (6.33 GHz) locks at 0.803 V.
+afdbb7c, the bench (``python3 benches/logic.py`` in that copy, 100 s of CPU
+time) gives ``failures = 4`` of 77. The three ``target_above_band0`` cases
+return the failure code only after 40.12 µs, and the slow sweep point at
+6.35 GHz ends in CAL_FAIL. With ``tests/faults/logic_state_no_reset.patch``
+applied to a copy, the reset test gives ``reset_unknowns = 3``.
 
-The six cases added with this revision were also run on the RTL before it,
-with the same bench. The two START cases read LOCKED four cycles after START
-and never see CAL_FAIL, and each shows LOCKED and OE high for one cycle under
-HOLD. Both gap cases drop LOCKED and OE and set LOL, and the TARGET rewrite
-ends in CAL_FAIL on band 0. The slip case passes there as well, with LOL after
-2.0 windows. The reset testbench of the earlier revision gives
-``reset_unknowns = 0`` on a copy with ``logic_state_no_reset.patch`` applied,
-where the present one gives 3.
+The new cases were also run on the RTL of commit 49223fe, before the phase
+flag, with the same bench less the PHOK drive. All three
+``dead_pump_blind`` cases and ``unstable_loop`` report lock,
+``phase_flag_window_clear`` keeps LOCKED through 264 cycles of PHOK low, and
+``static_error_73ps`` passes. ``phase_flag_short_clear`` keeps LOCKED there
+as well and fails only on the STATUS.PHOK bit that the earlier RTL lacks.
 
 The RTL synthesizes with ``make rtl`` (``yosys -p "read_slang rtl/*.sv; synth
--top anchorclock_logic"``) to 1,482 generic cells and 283 flip-flops with no
-latch, against 1,343 cells and 211 flip-flops before the sliding loss-of-lock
-check and the sequencer's copy of TARGET were added. The RTL passes ``verilator --lint-only -Wall`` with the file-name check off.
+-top anchorclock_logic"``) to 1,501 generic cells and 287 flip-flops with no
+latch, against 1,482 cells and 283 flip-flops before the phase flag was
+added. The RTL passes ``verilator --lint-only -Wall`` with the file-name
+check off.

@@ -26,6 +26,17 @@ the detector sees FB alone and DN stays on. The detector's reset pulse is
 not modelled, so a mismatch of the up and down currents gives no static
 phase error in the model.
 
+After each period the model gives the detector's phase error of that period,
+the widest UP or DN pulse that closed in it or was still open at its end (UP,
+FB late, positive). The phase flag PHOK is high while that error lies under
+``phase_flag_s`` of the loop parameters. This threshold is 140 ps, the
+middle of the 120 to 160 ps design range of ``spice/phflag.spice``, until the
+cell is measured, and a parameter file may set its own. Under HOLD the error
+and the flag keep their last values, as the cell does. A static phase error
+can be given to a run (``offset_s``) as a constant pump current of Icp times
+the offset over the period, which the loop balances with detector pulses of
+that width.
+
 The parameters and the runs that measure them are listed below. Every run
 uses the corner's models, supply and temperature through the sign-off
 header, and ``set num_threads=1``.
@@ -190,14 +201,13 @@ choose it. These two are reported only.
 The bench writes its band table and parameters into its run folder and
 calls the logic's lock-time entry (``benches/logic.py lock-time``), which
 runs the RTL and the bring-up code in Icarus with this model as the loop
-and prints ``lock_us`` from reset release to LOCKED. A failed entry stops
-the bench.
-
-The logic's lock detector counts FB periods, so it asserts LOCKED on a loop
-that swings about 6.4 GHz as readily as on one that settles. The entry is
-therefore not called, and no ``lock_us`` is printed, when the phase margin
-at the lock point is not positive. With the fast corner's parameters and R
-cut to 7.9 Ω (margin −2.5°) the entry still printed 16.15 µs.
+and prints ``lock_us``. This is the time from reset release to the later
+of LOCKED and the settling of the model's phase error, judged as the loop
+bench judges lock (every run of 20 reference cycles from then on spreads by
+5 ps or less). LOCKED itself needs the phase flag high over six windows, so a
+loop that swings about 6.4 GHz never sets it and the entry fails. A failed
+entry stops the bench, so the entry is not called, and no ``lock_us`` is
+printed, when the phase margin at the lock point is not positive.
 
 4 Results
 =========
@@ -244,9 +254,9 @@ with the tuning runs of section 1.
      - 4.33 MHz, 61.0°
      - 6.54 MHz, 52.7°
    * - Lock time (µs)
-     - 16.15
-     - 16.15
-     - 16.15
+     - 17.43
+     - 17.43
+     - 17.43
    * - KVCO over the window (MHz/V)
      - 427 to 1162
      - 433 to 1064
@@ -269,7 +279,11 @@ with the tuning runs of section 1.
      - 658
 
 The specification's limits are 2.4 to 5.6 MHz for the bandwidth, 55° for
-the phase margin and 20 µs for the lock time.
+the phase margin and 20 µs for the lock time. The lock times were not taken
+from those runs. They come from the lock-time entry with the phase flag, run
+on the runs' own files as copied into ``tests/cases`` (the runs themselves
+gave 16.15 µs from the count alone). At each corner LOCKED sets the figure,
+and the phase error has settled about 8 µs before it.
 
 Bandwidth misses at every corner, and the phase margin misses at tt and
 fast. The local KVCO of the bands that reach 6.4 GHz is lowest at 0.35 V
@@ -318,7 +332,7 @@ vdd=1.14 -j 1 --out build/final_xfast``.
        at the top (band 3 at 0.55 V, KVCO 1147 MHz/V). Phase margin 52.19°
        at band 5 and 0.35 V (KVCO 419 MHz/V, fc 2.35 MHz, filter zero
        1.21 MHz), missed. The lock point (band 4, 0.611 V) gives 5.22 MHz
-       and 57.3°. Lock time 16.15 µs. VCTRL load 1213 / 978 / 682 fF.
+       and 57.3°. Lock time 16.15 µs (count detector). VCTRL load 1213 / 978 / 682 fF.
        The bench took 545 CPU seconds.
 
 The passive corners against the transistors (``ss_bcs`` and ``ff_wcs``)
@@ -342,6 +356,14 @@ a dying tank, an FB period half a cycle off, and a known filter. A curved
 tuning curve under 60 mV of gate drag must come back within 0.5 MHz with
 the gate reference, and more than 10 MHz off without it or with its sign
 swapped.
+
+The phase error is tried on a free-running VCO 0.1 % slow and 0.1 % fast,
+whose UP and DN pulses must grow by exactly T/999 and T/1001 a cycle. The
+flag must be clear from cycle 28 on with a 140 ps threshold and from cycle
+10 on with 50 ps (the first cycle is cycle 0), and must keep its value under
+HOLD. An offset of +73 ps and of
+−73 ps must settle to that phase error within 1 ps, with the flag set at
+140 ps and clear at 60 ps.
 
 7 Planted fault
 ===============
