@@ -50,9 +50,9 @@ module anchorclock_lock_detect
   // up across windows even where each window is within one count.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      sum_q     <= '0;
-      anchor_q  <= '0;
-      history_q <= '0;
+      sum_q        <= '0;
+      anchor_q     <= '0;
+      history_q    <= '0;
       run_q        <= '0;
       locked_q     <= 1'b0;
       slip_q       <= 1'b0;
