@@ -1,18 +1,33 @@
-vco bands across the VCTRL window
+vco bands across the VCTRL window, settling and supply pushing
 * ============================================================================
-* vco.spice           oscillator bands across the VCTRL window
+* vco.spice           oscillator bands, settling and pushing
 * ============================================================================
 
 * ----------------------------------------------------------------------------
 * Sweep settings
 * ----------------------------------------------------------------------------
 .param band=0 vctl=0.575
+.param v_push=0 t_up=1 t_down=2
+
+* ----------------------------------------------------------------------------
+* Supplies of the oscillator, its bias and the buffer
+* ----------------------------------------------------------------------------
+* Each source has 0.1 ohm of its own, so a pushing step reaches the cells
+* through a real supply. The pushing run steps all three by +v_push at t_up
+* and to -v_push at t_down, with 100 ps edges.
+vddv   vsupv  0      pwl(0 {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
++                        {t_down} {vdd+v_push} {t_down+100p} {vdd-v_push})
+vdda   vsupa  0      pwl(0 {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
++                        {t_down} {vdd+v_push} {t_down+100p} {vdd-v_push})
+vddb   vsupb  0      pwl(0 {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
++                        {t_down} {vdd+v_push} {t_down+100p} {vdd-v_push})
+rsupv  vsupv  vddv   0.1
+rsupa  vsupa  vdda   0.1
+rsupb  vsupb  vddb   0.1
 
 * ----------------------------------------------------------------------------
 * Bias, control and band code
 * ----------------------------------------------------------------------------
-vddv   vddv   0      {vdd}
-vdda   vdda   0      {vdd}
 xbias  vdda ibcp ibamp ibvcos ibbuf vdda 0  bias
 vibv   ibvcos ibvco  0
 
@@ -43,7 +58,6 @@ cwtn   tn     0      8f
 * ----------------------------------------------------------------------------
 * Buffer and its loads
 * ----------------------------------------------------------------------------
-vddb   vddb   0      {vdd}
 xbuf   tp tn ck ckb vddb 0  vcobuf
 cwck   ck     0      5f
 cwckb  ckb    0      5f
@@ -58,8 +72,8 @@ xln    lckb   ckb    0      0     sg13_lv_nmos  w=1.5u  l=0.13u
 
 * start-up kick
 * A current pulse leaves the varactor coupling capacitors at their DC
-* charge. An .ic kick moves it, and it then settles with a 6 ns time
-* constant, well past the measurement window.
+* charge. An .ic kick moves it, and it then settles slowly through the
+* varactor gate bias, so every point is timed at t_point.
 ikick  tn     tp     pulse(0 2m 10p 10p 10p 20p 1)
 
 * run temperature, read back by the drift check
@@ -69,52 +83,83 @@ btemp  tsense 0      v=temper
 set num_threads=1
 
 * ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+* t_point is the one timing point of the deck. Every band, drift and
+* settling point is timed over the whole tank cycles in the t_window before
+* it, and each pushing step is timed t_point after the step. The cell at
+* commit 49223fe needs 30 ns or more.
+let t_point  = 30n
+let t_window = 2n
+let t_hold   = 200n           ; end of the held settling runs
+let v_push   = 30m            ; supply step either side of VDD
+
+* ----------------------------------------------------------------------------
 * Point acceptance
 * ----------------------------------------------------------------------------
-* A point counts only when the tank amplitude in the last window is above
-* the floor and within the settling tolerance of the window before, and CK
-* rises through 0.8 VDD and falls through 0.2 VDD exactly once a tank cycle
-* over the timed cycles. Other points keep the marker and add to
-* dead_points.
+* A timing counts only when the tank amplitude in the second half of its
+* window is above the floor and within the settling tolerance of the first
+* half, and CK rises through 0.8 VDD and falls through 0.2 VDD exactly once a
+* tank cycle over the timed cycles. Band points that fail keep the marker
+* and add to dead_points. Signed figures use the larger marker none.
 let marker    = -1
-let amp_floor = 0.4          ; V, differential peak
-let settle    = 0.05         ; last window against the one before
-let t_early   = 2.5n
-let t_late    = 3.25n
-let t_end     = 4n
-let hold_frac = 0.479        ; vhold tap, fraction of VDD
+let none      = 1e9
+let amp_floor = 0.4           ; V, differential peak
+let settle    = 0.05          ; second half against the first
+let hold_frac = 0.479         ; vhold tap, fraction of VDD
 
 * ----------------------------------------------------------------------------
-* Bands 0 to 7 at five VCTRL points, then two drift points
+* Runs
 * ----------------------------------------------------------------------------
-* Points 0 to 39 step VCTRL fastest. Points 40 and 41 run at the other
-* temperature extreme: the band just below 6.4 GHz at the hold point at
-* 0.80 V, and the band just above it at 0.35 V.
-let freq   = vector(40)*0 + marker
-let amp    = vector(40)*0 + marker
-let ivdd   = vector(40)*0 + marker
-let ibuf   = vector(40)*0 + marker
-let ibias  = vector(40)*0 + marker
-let ckhigh = vector(40)*0 + marker
-let cklow  = vector(40)*0 + marker
-let fdrift = vector(2)*0 + marker
-let fhold  = vector(8)*0 + marker
-let n = 0
+* Runs 0 to 39 are bands 0 to 7 at five VCTRL points, VCTRL fastest.
+* Runs 40 and 41 are the drift points at the other temperature extreme: the
+* band just below 6.4 GHz at 0.80 V, and the band just above it at 0.35 V.
+* Runs 42 to 44 hold the band nearest 6.4 GHz at the hold point to t_hold,
+* at 0.35 V, the hold point and 0.80 V. Run 43 then steps the supplies for
+* the pushing figure, timed at t_hold + t_point and t_hold + 2 t_point.
+let freq     = vector(40)*0 + marker
+let amp      = vector(40)*0 + marker
+let ivdd     = vector(40)*0 + marker
+let ibuf     = vector(40)*0 + marker
+let ibias    = vector(40)*0 + marker
+let ckhigh   = vector(40)*0 + marker
+let cklow    = vector(40)*0 + marker
+let fdrift   = vector(2)*0 + marker
+let fhold    = vector(8)*0 + marker
+let fsettle  = vector(3)*0 + none
+let fmark    = vector(4)*0 + marker
+let goodmark = vector(4)*0
+let ampmark  = vector(4)*0 + marker
+let icmark   = vector(4)*0 + marker
+let ibmark   = vector(4)*0 + marker
+let ivmark   = vector(4)*0 + marker
+let ckhmark  = vector(4)*0 + marker
+let cklmark  = vector(4)*0 + marker
+let supmark  = vector(4)*0 + marker
+let tmpmark  = vector(4)*0 + marker
+let f_ref    = none
+let f_up     = none
+let f_down   = none
 let dead_points = 0
-let t_run  = 27
-let supply = 1.2
-let below  = -1
-let above  = -1
+let t_run   = 27
+let t_other = 27
+let supply  = 1.2
+let hold    = 0.575
+let below   = -1
+let above   = -1
+let nearest = -1
+let cycles  = 0
 
-foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41
+foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44
+  let n = $run
 
-  * band chosen here, from the hold-point frequencies
+  * bands for the drift and settling runs, from the hold-point frequencies
   if n > 39.5 and n < 40.5
     if dead_points > 0.5
       break
     end
     let hold = hold_frac*supply
-    let seg = floor((hold - 0.35)/0.1125)
+    let seg  = floor((hold - 0.35)/0.1125)
     let frac = (hold - 0.35)/0.1125 - seg
     foreach k 0 1 2 3 4 5 6 7
       let i = 5*$k + seg
@@ -126,19 +171,36 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
       end
     end
     let above = below - 1
-    if above < -0.5
-      break
+    let error = 1000
+    foreach k 0 1 2 3 4 5 6 7
+      if abs(fhold[$k] - 6.4) < error
+        let error = abs(fhold[$k] - 6.4)
+        let nearest = $k
+      end
     end
     let t_other = 125
     if t_run > 42.5
       let t_other = -40
     end
+    print fhold
+    print hold below above nearest
   end
 
+  * drift runs need a band on either side of 6.4 GHz
+  if n > 39.5 and n < 41.5 and above < -0.5
+    continue
+  end
+
+  * band, VCTRL, timings and supply steps of this run
+  let marks  = 1
+  let push   = 0
+  let up     = 1
+  let down   = 2
   if n < 40
     let code = floor(n/5)
     let vc = 0.35 + 0.1125*(n - 5*code)
-  else
+  end
+  if n > 39.5 and n < 41.5
     let code = below
     let vc = 0.8
     if n > 40.5
@@ -146,141 +208,228 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
       let vc = 0.35
     end
   end
+  if n > 41.5
+    let code  = nearest
+    let marks = 2
+    let vc    = 0.35
+    if n > 42.5
+      let vc = 0.8
+    end
+    if n > 42.5 and n < 43.5
+      let vc    = hold
+      let marks = 4
+      let push  = v_push
+      let up    = t_hold
+      let down  = t_hold + t_point
+    end
+  end
+  let t_stop = t_point
+  if marks > 1.5
+    let t_stop = t_hold + (marks - 2)*t_point
+  end
   alterparam band = $&code
   alterparam vctl = $&vc
+  alterparam v_push = $&push
+  alterparam t_up = $&up
+  alterparam t_down = $&down
   reset
 
-  * reset restores the deck's temperature, so the drift points set theirs after it
-  if n > 39.5
+  * reset restores the deck's temperature, so the drift runs set theirs after it
+  if n > 39.5 and n < 41.5
     option temp=$&t_other
   end
-  tran 1p $&const.t_end 0 3.125p
+  tran 1p $&t_stop 0 3.125p
 
-  * amplitude in two windows
-  let vdiff = v(tp) - v(tn)
-  meas tran hi_early max vdiff from=$&const.t_early to=$&const.t_late
-  meas tran lo_early min vdiff from=$&const.t_early to=$&const.t_late
-  meas tran hi_late  max vdiff from=$&const.t_late  to=$&const.t_end
-  meas tran lo_late  min vdiff from=$&const.t_late  to=$&const.t_end
-  let a_early = (hi_early - lo_early)/2
-  let a_late  = (hi_late - lo_late)/2
-
-  * supply, temperature, currents and CK levels
-  meas tran vsup  avg v(vddv)   from=$&const.t_late to=$&const.t_end
-  meas tran tnow  avg v(tsense) from=$&const.t_late to=$&const.t_end
-  meas tran icore avg i(vddv)   from=$&const.t_early to=$&const.t_end
-  meas tran ibufs avg i(vddb)   from=$&const.t_early to=$&const.t_end
-  meas tran ibv   avg i(vibv)   from=$&const.t_early to=$&const.t_end
-  meas tran ckmax max v(ck)     from=$&const.t_late to=$&const.t_end
-  meas tran ckmin min v(ck)     from=$&const.t_late to=$&const.t_end
-
-  * tank rises from the samples
-  * Each count is the number of sample pairs where a level is first passed.
+  * sample pairs
   let np     = length(time)
-  let tpair  = time[1,np-1]
+  let t0     = time[0,np-2]
+  let t1     = time[1,np-1]
+  let dt     = t1 - t0
   let idx    = vector(np-1)
   let big    = 10*np
-  let after  = tpair ge const.t_early
-  let pos    = vdiff gt 0
-  let ckup   = v(ck) gt 0.8*vsup
-  let ckdown = v(ck) lt 0.2*vsup
-  let rises  = (pos[1,np-1] - pos[0,np-2]) gt 0.5
-  let ckrise = (ckup[1,np-1] - ckup[0,np-2]) gt 0.5
-  let ckfall = (ckdown[1,np-1] - ckdown[0,np-2]) gt 0.5
-  let n_timed = mean(rises*after)*(np-1)
+  let vdiff  = v(tp) - v(tn)
+  let v0     = vdiff[0,np-2]
+  let v1     = vdiff[1,np-1]
+  let ckv    = v(ck)
+  let supv   = v(vddv)
+  let tempv  = v(tsense)
+  let icorev = i(vddv)
+  let ibufv  = i(vddb)
+  let ibiasv = i(vibv)
+  let ck0    = ckv[0,np-2]
+  let sup0   = supv[0,np-2]
+  let temp0  = tempv[0,np-2]
+  let icore0 = icorev[0,np-2]
+  let ibuf0  = ibufv[0,np-2]
+  let ibias0 = ibiasv[0,np-2]
 
-  * settled amplitude
-  let good = 1
-  if a_late < const.amp_floor
-    let good = 0
-  end
-  if abs(a_late - a_early) > const.settle*a_early
-    let good = 0
-  end
-  if n_timed < 4.5
-    let good = 0
-  end
+  * tank rises, interpolated between samples
+  * Crossing times are taken from the sample vectors and not from meas,
+  * whose results keep about seven digits and so lose 0.1 ps near 200 ns.
+  let rise   = (v0 lt 0) & (v1 ge 0)
+  let tcross = t0 - v0*dt/(v1 - v0 + 10*(rise lt 0.5))
 
-  * frequency over whole cycles after t_early
-  * The first crossing the sample count sees may be interpolated to just
-  * before t_early, so one cycle fewer is timed than counted.
-  let fnow   = const.marker
-  let ftimed = const.marker
-  let n_up   = const.marker
-  let n_down = const.marker
-  let cycles = 0
-  if good > 0.5
-    let last = n_timed - 1
-    meas tran t_first when v(tp)=v(tn) rise=1 td=$&const.t_early
-    meas tran t_last  when v(tp)=v(tn) rise=$&last td=$&const.t_early
-    let cycles = last - 1
-    let period = (t_last - t_first)/cycles
-    let ftimed = 1/period/1e9
+  foreach mark 0 1 2 3
+    if $mark < const.marks
 
-    * CK edges over exactly the timed cycles
-    * The window is shifted to start half a cycle before a CK edge, so no
-    * edge sits on its ends where one sample decides whether it counts.
-    foreach edge rise fall
-      let mask  = ck$edge
-      let first = vecmin(idx + big*((mask & (tpair ge t_first)) lt 0.5))
-      let edges = const.marker
-      if first < np - 1.5
-        let w_start = tpair[first] - period/2
-        while w_start > t_first
-          let w_start = w_start - period
-        end
-        let w_stop = w_start + cycles*period
-        let edges  = mean(mask & (tpair ge w_start) & (tpair lt w_stop))*(np-1)
+      * window before this timing
+      let t_mark = const.t_point
+      if $mark > 0.5
+        let t_mark = const.t_hold + ($mark - 1)*const.t_point
       end
-      let ck_$edge = edges
-    end
-    let n_up   = ck_rise
-    let n_down = ck_fall
-    if abs(n_up - cycles) > 0.5
-      let good = 0
-    end
-    if abs(n_down - cycles) > 0.5
-      let good = 0
-    end
-  end
-  if good > 0.5
-    let fnow = ftimed
-  end
-  echo "point band $&const.code vctrl $&const.vc at $&tnow C: $&ftimed GHz, $&a_late V after $&a_early V, CK $&ckmin to $&ckmax V, CK rises $&n_up falls $&n_down in $&cycles cycles, counted $&good"
+      let w_begin = t_mark - const.t_window
+      let w_mid   = t_mark - const.t_window/2
+      let first_half  = (t0 ge w_begin) & (t0 lt w_mid)
+      let second_half = (t0 ge w_mid) & (t0 lt t_mark)
+      let whole = first_half + second_half
 
-  set gstr = "$&good"
-  set fstr = "$&fnow"
-  set astr = "$&a_late"
-  set istr = "$&icore"
-  set bstr = "$&ibufs"
-  set vstr = "$&ibv"
-  set hstr = "$&ckmax"
-  set lstr = "$&ckmin"
-  set sstr = "$&vsup"
-  set tstr = "$&tnow"
+      * amplitude in both halves
+      let a_early = (vecmax(v0 - 10*(first_half lt 0.5)) - vecmin(v0 + 10*(first_half lt 0.5)))/2
+      let a_late  = (vecmax(v0 - 10*(second_half lt 0.5)) - vecmin(v0 + 10*(second_half lt 0.5)))/2
+
+      * supply, temperature, currents and CK levels
+      let vsup  = mean(sup0*dt*second_half)/mean(dt*second_half)
+      let tnow  = mean(temp0*dt*second_half)/mean(dt*second_half)
+      let icore = mean(icore0*dt*whole)/mean(dt*whole)
+      let ibufs = mean(ibuf0*dt*whole)/mean(dt*whole)
+      let ibv   = mean(ibias0*dt*whole)/mean(dt*whole)
+      let ckmax = vecmax(ck0 - 10*(second_half lt 0.5))
+      let ckmin = vecmin(ck0 + 10*(second_half lt 0.5))
+
+      * tank rises in the window
+      let inside  = rise & (tcross ge w_begin) & (tcross lt t_mark)
+      let n_cross = mean(inside)*(np-1)
+      if $mark < 0.5
+        let const.cycles = n_cross - 2
+      end
+      let cycles = const.cycles
+
+      * settled amplitude
+      let good = 1
+      if a_late < const.amp_floor
+        let good = 0
+      end
+      if abs(a_late - a_early) > const.settle*a_early
+        let good = 0
+      end
+      if cycles < 3.5
+        let good = 0
+      end
+      if n_cross < cycles + 0.5
+        let good = 0
+      end
+
+      * frequency over the same number of whole cycles at every timing
+      * One cycle of the window is left spare, so a later timing at a
+      * slightly lower frequency still fits its cycles in the window.
+      let ftimed = const.marker
+      let n_up   = const.marker
+      let n_down = const.marker
+      if good > 0.5
+        let t_first = vecmin(tcross + (inside lt 0.5))
+        let rough   = (vecmax(tcross - (inside lt 0.5)) - t_first)/(n_cross - 1)
+        let timed   = rise & (tcross ge t_first) & (tcross lt (t_first + (cycles + 0.5)*rough))
+        let t_last  = vecmax(tcross - (timed lt 0.5))
+        if abs(mean(timed)*(np-1) - cycles - 1) > 0.5
+          let good = 0
+        end
+        if t_last > t_mark
+          let good = 0
+        end
+        let period = (t_last - t_first)/cycles
+        let ftimed = 1/period/1e9
+
+        * CK edges over exactly the timed cycles
+        * Each mask marks the sample pairs where a level is first passed. The
+        * count starts half a cycle before a CK edge, so no edge sits on the
+        * ends of the count, where one sample decides whether it counts.
+        let ckup   = ckv gt 0.8*vsup
+        let ckdown = ckv lt 0.2*vsup
+        let ckrise = (ckup[1,np-1] - ckup[0,np-2]) gt 0.5
+        let ckfall = (ckdown[1,np-1] - ckdown[0,np-2]) gt 0.5
+        foreach edge rise fall
+          let mask  = ck$edge
+          let first = vecmin(idx + big*((mask & (t1 ge t_first)) lt 0.5))
+          let edges = const.marker
+          if first < np - 1.5
+            let c_start = t1[first] - period/2
+            while c_start > t_first
+              let c_start = c_start - period
+            end
+            let c_stop = c_start + cycles*period
+            let edges  = mean(mask & (t1 ge c_start) & (t1 lt c_stop))*(np-1)
+          end
+          let ck_$edge = edges
+        end
+        let n_up   = ck_rise
+        let n_down = ck_fall
+        if abs(n_up - cycles) > 0.5
+          let good = 0
+        end
+        if abs(n_down - cycles) > 0.5
+          let good = 0
+        end
+      end
+      echo "run $&const.n mark $mark at $&t_mark s, band $&const.code vctrl $&const.vc at $&tnow C: $&ftimed GHz, $&a_late V after $&a_early V, CK $&ckmin to $&ckmax V, CK rises $&n_up falls $&n_down in $&cycles cycles, counted $&good"
+
+      * keep this timing
+      let const.goodmark[$mark] = good
+      let const.fmark[$mark]    = ftimed
+      let const.ampmark[$mark]  = a_late
+      let const.icmark[$mark]   = icore
+      let const.ibmark[$mark]   = ibufs
+      let const.ivmark[$mark]   = ibv
+      let const.ckhmark[$mark]  = ckmax
+      let const.cklmark[$mark]  = ckmin
+      let const.supmark[$mark]  = vsup
+      let const.tmpmark[$mark]  = tnow
+    end
+  end
 
   setplot const
+  destroy all
+
+  * band points
   if n < 40
-    let supply = $sstr
-    let t_run  = $tstr
-    if $gstr > 0.5
-      let freq[n]   = $fstr
-      let amp[n]    = $astr
-      let ivdd[n]   = -1000*$istr
-      let ibuf[n]   = -1000*$bstr
-      let ibias[n]  = 1e6*$vstr
-      let ckhigh[n] = $hstr
-      let cklow[n]  = $lstr
+    let supply = supmark[0]
+    let t_run  = tmpmark[0]
+    if goodmark[0] > 0.5
+      let freq[n]   = fmark[0]
+      let amp[n]    = ampmark[0]
+      let ivdd[n]   = -1000*icmark[0]
+      let ibuf[n]   = -1000*ibmark[0]
+      let ibias[n]  = 1e6*ivmark[0]
+      let ckhigh[n] = ckhmark[0]
+      let cklow[n]  = cklmark[0]
     else
       let dead_points = dead_points + 1
     end
-  else
-    if $gstr > 0.5
-      let fdrift[n-40] = $fstr
+  end
+
+  * drift points
+  if n > 39.5 and n < 41.5
+    if goodmark[0] > 0.5
+      let fdrift[n-40] = fmark[0]
     end
   end
-  let n = n + 1
-  destroy all
+
+  * settling runs, both ends counted
+  if n > 41.5
+    if goodmark[0] > 0.5 and goodmark[1] > 0.5
+      let fsettle[n-42] = 1000*(fmark[0] - fmark[1])
+    end
+  end
+
+  * pushing steps
+  if n > 42.5 and n < 43.5
+    if goodmark[1] > 0.5 and goodmark[2] > 0.5 and goodmark[3] > 0.5
+      let f_ref  = fmark[1]
+      let f_up   = fmark[2]
+      let f_down = fmark[3]
+    end
+  end
+  let goodmark = goodmark*0
+  let fmark    = fmark*0 + marker
 end
 
 print freq
@@ -359,17 +508,17 @@ if dead_points < 0.5
   end
 
   * band nearest 6.4 GHz at mid-window
-  let nearest = 0
+  let mid_band = 0
   let error = 1000
   foreach k 0 1 2 3 4 5 6 7
     let mid = 5*$k + 2
     if abs(freq[mid] - 6.4) < error
       let error = abs(freq[mid] - 6.4)
-      let nearest = $k
+      let mid_band = $k
     end
   end
-  let mid = 5*nearest + 2
-  let kvco_band = nearest
+  let mid = 5*mid_band + 2
+  let kvco_band = mid_band
   let kvco_mhz_v = 1000*(freq[mid+1] - freq[mid-1])/0.225
   let f_mid_ghz = freq[mid]
   let vco_ma = ivdd[mid]
@@ -398,6 +547,52 @@ if vecmin(fdrift) > 0
   end
   print below above t_other margin_below margin_above
   print drift_margin_mhz
+end
+
+* ----------------------------------------------------------------------------
+* Settling, band nearest 6.4 GHz held from the start to t_hold
+* ----------------------------------------------------------------------------
+* Each run gives f(t_point) - f(t_hold) in MHz. The figure is the largest
+* magnitude of the three, printed only when all three runs counted.
+if nearest > -0.5
+  let settle_band = nearest
+  print settle_band hold
+  let settle_mhz = 0
+  let settle_runs = 0
+  foreach k 0 1 2
+    if abs(fsettle[$k]) < none/2
+      let settle_runs = settle_runs + 1
+      if abs(fsettle[$k]) > settle_mhz
+        let settle_mhz = abs(fsettle[$k])
+      end
+    end
+  end
+  if abs(fsettle[0]) < none/2
+    let settle_low_mhz = fsettle[0]
+    print settle_low_mhz
+  end
+  if abs(fsettle[1]) < none/2
+    let settle_hold_mhz = fsettle[1]
+    print settle_hold_mhz
+  end
+  if abs(fsettle[2]) < none/2
+    let settle_high_mhz = fsettle[2]
+    print settle_high_mhz
+  end
+  if settle_runs > 2.5
+    print settle_mhz
+  end
+end
+
+* ----------------------------------------------------------------------------
+* Pushing, supplies stepped at the hold point after t_hold
+* ----------------------------------------------------------------------------
+if abs(f_ref) < none/2
+  let pushing_mhz_v      = 1000*(f_up - f_down)/(2*v_push)
+  let pushing_up_mhz_v   = 1000*(f_up - f_ref)/v_push
+  let pushing_down_mhz_v = 1000*(f_ref - f_down)/v_push
+  print f_ref f_up f_down
+  print pushing_mhz_v pushing_up_mhz_v pushing_down_mhz_v
 end
 .endc
 
