@@ -88,7 +88,8 @@ set num_threads=1
 * t_point is the one timing point of the deck. Every band, drift and
 * settling point is timed over the whole tank cycles in the t_window before
 * it, and each pushing step is timed t_point after the step. The cell at
-* commit 49223fe needs 30 ns or more.
+* commit 49223fe needs 30 ns or more, because its varactor gate bias
+* recovers over tens of ns after start-up.
 let t_point  = 30n
 let t_window = 2n
 let t_hold   = 200n           ; end of the held settling runs
@@ -556,7 +557,7 @@ end
 * magnitude of the three, printed only when all three runs counted.
 if nearest > -0.5
   let settle_band = nearest
-  print settle_band hold
+  print settle_band
   let settle_mhz = 0
   let settle_runs = 0
   foreach k 0 1 2
