@@ -12,9 +12,9 @@ vco bands across the VCTRL window, settling and supply pushing
 * ----------------------------------------------------------------------------
 * Supplies of the oscillator, its bias and the buffer
 * ----------------------------------------------------------------------------
-* Each source has 0.1 ohm of its own, so a pushing step reaches the cells
-* through a real supply. The pushing run steps all three by +v_push at t_up
-* and to -v_push at t_down, with 100 ps edges.
+* Each source has 0.1 ohm of source resistance, so a pushing step reaches
+* the cells through a real supply. The pushing run steps all three by
+* +v_push at t_up and to -v_push at t_down, with 100 ps edges.
 vddv   vsupv  0      pwl(0 {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
 +                        {t_down} {vdd+v_push} {t_down+100p} {vdd-v_push})
 vdda   vsupa  0      pwl(0 {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
