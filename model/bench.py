@@ -18,10 +18,11 @@ sys.path.insert(0, str(ROOT))
 from model import blocks, stability  # noqa: E402
 from model.loop import ModelError  # noqa: E402
 
-ICP_CODE   = 1                     # the code the loop runs at
-BW_LIMITS  = (2.4, 5.6)            # MHz
-PM_LEAST   = 55.0                  # deg
-LOCK_ENTRY = ROOT / "benches" / "logic.py"
+ICP_CODE    = 1                    # the code the loop runs at
+BW_LIMITS   = (2.4, 5.6)           # MHz
+PM_LEAST    = 55.0                 # deg
+SUPPLY_STEP = 0.01                 # V, supply step for the output edge shift
+LOCK_ENTRY  = ROOT / "benches" / "logic.py"
 
 
 class FigureError(RuntimeError):
@@ -50,8 +51,8 @@ def window_figures(measured, code=ICP_CODE):
 
 
 def lock_point_figures(measured, code=ICP_CODE):
-    """(band, VCTRL, fc, PM) at this corner's own lock point, on the band that
-    runs nearest the target at mid-window."""
+    """(band, VCTRL, fc, PM, Icp, C2, KVCO) at this corner's own lock point, on
+    the band that runs nearest the target at mid-window."""
     p = measured.params
     target = p.n * p.f_ref_hz
     table = measured.table
@@ -63,7 +64,7 @@ def lock_point_figures(measured, code=ICP_CODE):
     kvco = float(table.kvco(band, vctrl))
     fc = stability.unity_gain_hz(icp, p.r_ohm, p.c1_f, c2, kvco, p.n, p.f_ref_hz)
     pm = stability.phase_margin_deg(fc, icp, p.r_ohm, p.c1_f, c2, kvco, p.n, p.f_ref_hz)
-    return band, vctrl, fc, pm
+    return band, vctrl, fc, pm, icp, c2, kvco
 
 
 # -----------------------------------------------------------------------------
@@ -121,11 +122,18 @@ def main():
     for band, vctrl, kvco, fc, margin in rows:
         print(f"band {band} at {vctrl:.3f} V: kvco {kvco / 1e6:.1f} MHz/V, "
               f"fc {fc / 1e6:.3f} MHz, pm {margin:.2f} deg", file=sys.stderr)
-    band, vctrl, fc, lock_margin = lock_point_figures(measured)
+    band, vctrl, fc, lock_margin, icp, c2, kvco = lock_point_figures(measured)
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"bw_lock_mhz = {fc / 1e6:.4f}")
     print(f"pm_lock_deg = {lock_margin:.3f}")
+
+    # supply step at the lock point
+    push = blocks.pushing(folder, vdd, band, vctrl)
+    edge = stability.supply_step_edge_s(push, SUPPLY_STEP, icp, p.r_ohm, p.c1_f, c2, kvco,
+                                        p.n, p.f_ref_hz, p.n * p.f_ref_hz)
+    print(f"pushing_mhz_v = {push / 1e6:.2f}")
+    print(f"supply_step_ps = {edge * 1e12:.3f}")
     kvcos = [kvco for _, _, kvco, _, _ in rows]
     print(f"kvco_min_mhz_v = {min(kvcos) / 1e6:.2f}")
     print(f"kvco_max_mhz_v = {max(kvcos) / 1e6:.2f}")

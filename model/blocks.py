@@ -44,6 +44,9 @@ LOAD_WAIT    = 50e-9                     # start-up charge drift under 0.3 %
 KICK         = 2e-3
 C_LOAD       = 100e-15                   # CLKOUT load
 HOLD_OFFSET  = 0.05                      # VCTRL pulled this far off the hold tap
+PUSH_STEP    = 0.03                      # supply either side of the corner's own
+PUSH_TIME    = 30e-9                     # held run, tank and gate bias settled
+PUSH_WINDOW  = 2e-9                      # timed before the end of the run
 
 
 class BenchError(RuntimeError):
@@ -540,6 +543,55 @@ print ipull
     if not found or float(found.group(1)) <= 0:
         raise BenchError("hold run printed no pull current")
     return vopen, HOLD_OFFSET / float(found.group(1))
+
+
+# -----------------------------------------------------------------------------
+# Supply pushing
+# -----------------------------------------------------------------------------
+
+def push_deck(supply, band, vctrl, name):
+    deck = preamble("oscillator at a held VCTRL, supply off its corner") + f"""
+vdd  vdd 0 {supply}
+ven  en  0 {supply}
+vb0  b0  0 {supply * (band & 1)}
+vb1  b1  0 {supply * ((band >> 1) & 1)}
+vb2  b2  0 {supply * (band >> 2)}
+vctl src 0 {vctrl}
+rsrc src vctrl {RAMP_SOURCE}
+{oscillator_group("src")}{latch_conditions(supply)}.control
+tran {MAX_STEP} {PUSH_TIME} 0 {MAX_STEP}
+wrdata {name}.data v(tp)-v(tn)
+rusage all
+.endc
+.end
+"""
+    return deck
+
+
+def held_frequency(t, vd):
+    """Tank frequency over whole cycles in the last PUSH_WINDOW of a held run."""
+    stop = float(t[-1])
+    tail = np.abs(vd[t >= stop - PUSH_WINDOW])
+    if tail.size == 0 or float(np.max(tail)) < LEAST_SWING:
+        raise BenchError("the tank is not running at the end of the held run")
+    try:
+        return measure.frequency(t, vd, 0.0, start=stop - PUSH_WINDOW, stop=stop,
+                                 least_cycles=8)
+    except measure.MeasureError as error:
+        raise BenchError(f"held run: {error}")
+
+
+def pushing(folder, vdd, band, vctrl):
+    """df/dVDD at a held VCTRL, Hz/V, from runs PUSH_STEP either side of vdd."""
+    folder = Path(folder)
+    names = {"push_low": vdd - PUSH_STEP, "push_high": vdd + PUSH_STEP}
+    run_side_by_side(folder, {name: push_deck(supply, band, vctrl, name)
+                              for name, supply in names.items()})
+    frequencies = {}
+    for name in names:
+        t, (vd,) = read_columns(folder / f"{name}.data", 1)
+        frequencies[name] = held_frequency(t, vd)
+    return (frequencies["push_high"] - frequencies["push_low"]) / (2 * PUSH_STEP)
 
 
 # -----------------------------------------------------------------------------

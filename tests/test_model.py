@@ -12,7 +12,7 @@ from scipy.integrate import solve_ivp
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import loop, stability  # noqa: E402
+from model import blocks, loop, stability  # noqa: E402
 from model.loop import BandTable, LoopParams, ModelError, PhaseLoop  # noqa: E402
 
 F_REF = 200e6
@@ -338,9 +338,6 @@ def test_offset_sets_static_phase_error(offset):
 # Block measurements
 # -----------------------------------------------------------------------------
 
-from model import blocks  # noqa: E402
-
-
 def ramp_tank(f_of_v, amplitude=0.8, step=1e-12, drag=0.0, ripple=0.0, gate_sign=1.0):
     """Tank difference voltage under the bench's VCTRL ramp, phase integrated.
 
@@ -487,3 +484,31 @@ def test_supply_step_unstable_loop_fails():
     with pytest.raises(ModelError):
         stability.supply_step_edge_s(100e6, 0.01, 130e-6, 1e-3, 18e-12, 1.2e-12, 700e6, N,
                                      F_REF, 6.4e9)
+
+
+# -----------------------------------------------------------------------------
+# Held-run frequency for the pushing
+# -----------------------------------------------------------------------------
+
+def test_held_frequency_known_answer():
+    t = np.arange(0, 30e-9, 3.125e-12)
+    for f in (6.4e9, 6.41e9):
+        vd = 0.8 * np.sin(2 * np.pi * f * t + 0.3)
+        assert blocks.held_frequency(t, vd) == pytest.approx(f, rel=2e-5)
+
+
+def test_held_frequency_dead_tank_fails():
+    t = np.arange(0, 30e-9, 3.125e-12)
+    with pytest.raises(blocks.BenchError):
+        blocks.held_frequency(t, 0.1 * np.sin(2 * np.pi * 6.4e9 * t))
+
+
+def test_held_frequency_short_or_garbled_fails():
+    t = np.arange(0, 30e-9, 3.125e-12)
+    slow = 0.8 * np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(blocks.BenchError):
+        blocks.held_frequency(t, slow)
+    garbled = 0.8 * np.sin(2 * np.pi * 6.4e9 * t)
+    garbled[-100] = np.nan
+    with pytest.raises((blocks.BenchError, ValueError)):
+        blocks.held_frequency(t, garbled)
