@@ -397,7 +397,7 @@ def pll_deck(vdd, band, preset, start, ref_pwl, stop, data, vectors):
 vdd   vdd   0 {vdd}
 vsrc  src   0 pwl({ref_pwl})
 rsrc  src   ref {R_SOURCE}
-xpll  ref en hold b0 b1 b2 icp0 icp1 sel0 sel1 oe clkout clk100 fbh vdd 0 pll
+xpll  ref en hold b0 b1 b2 icp0 icp1 sel0 sel1 oe clkout clk100 fbh phok vdd 0 pll
 ven   en    0 {vdd}
 vhold hold  0 pwl(0 {vdd} {HOLD_RELEASE:.4e} {vdd} {HOLD_RELEASE + EDGE:.4e} 0)
 vb0   b0    0 {bits[0]}
@@ -409,6 +409,7 @@ vsel0 sel0  0 0
 vsel1 sel1  0 0
 voe   oe    0 {vdd}
 cout  clkout 0 {C_LOAD}
+cphok phok  0 10f
 ikick 0 xpll.tp pulse(0 {KICK} {KICK_AT} 10p 10p 20p)
 {initial_conditions(start, preset)}
 """
@@ -432,9 +433,9 @@ def initial_conditions(start, preset):
 
 
 PLL_VECTORS  = ["v(ref)", "v(xpll.fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.xlpf.nc1)"]
-TANK_VECTORS = PLL_VECTORS + ["v(xpll.tp)", "v(xpll.tn)"]
+TANK_VECTORS = PLL_VECTORS + ["v(xpll.tp)", "v(xpll.tn)", "v(phok)"]
 LOOP_NAMES   = ["ref", "fb", "ivdd", "vctrl", "c1"]
-TANK_NAMES   = LOOP_NAMES + ["tp", "tn"]
+TANK_NAMES   = LOOP_NAMES + ["tp", "tn", "phok"]
 
 
 def budget_stop(stop):
@@ -609,6 +610,16 @@ def judge_step(waves, vdd, cycles, step_cycle, baseline):
     if after is not None:
         figures["step_settle_ns"] = after * T_REF * 1e9
     return figures, errors, response, settled
+
+
+def phase_flag(waves, vdd, upto, cycles):
+    """1 when PHOK stays above 90 % of VDD from the reference edge `cycles`
+    before edge `upto` to edge `upto`, else 0."""
+    ref = measure.crossings(waves["t"], waves["ref"], vdd / 2, "rise")
+    if not 0 < cycles <= upto < ref.size:
+        raise BenchError(f"no {cycles} reference cycles before edge {upto} for PHOK")
+    keep = (waves["t"] >= ref[upto - cycles]) & (waves["t"] <= ref[upto])
+    return int(waves["phok"][keep].min() > 0.9 * vdd)
 
 
 def fb_count(waves, vdd, start):
@@ -818,6 +829,8 @@ def main():
         if run != "lock":
             save_errors(folder, run, errors)
         report(figures)
+        if settled:
+            print(f"phok_locked = {phase_flag(waves, vdd, step_cycle, baseline)}")
         ref = measure.crossings(waves["t"], waves["ref"], vdd / 2, "rise")
         count, why = fb_count(waves, vdd, ref[0])
         if count is None:

@@ -32,10 +32,11 @@ vref   refs   0  pulse(0 {vdd} 1n 40p 40p 2.46n 5n)
 rref   refs   ref   500
 
 * outputs to the logic and the pad
-xpll   ref en hold b0 b1 b2 icp0 icp1 sel0 sel1 oe clkout clk100 fbh vdd 0 pll
+xpll   ref en hold b0 b1 b2 icp0 icp1 sel0 sel1 oe clkout clk100 fbh phok vdd 0 pll
 cout   clkout 0  100f
 cclk   clk100 0  10f
 cfbh   fbh    0  10f
+cphok  phok   0  10f
 
 * start-up kick
 * About 0.09 fC into one side of the tank when EN rises, some 0.1 mV

@@ -1,7 +1,7 @@
 * ============================================================================
 * pll.spice        anchorclock synthesizer top level
 * ============================================================================
-.subckt pll REF EN HOLD B0 B1 B2 ICP0 ICP1 SEL0 SEL1 OE CLKOUT CLK100 FBH VDD VSS
+.subckt pll REF EN HOLD B0 B1 B2 ICP0 ICP1 SEL0 SEL1 OE CLKOUT CLK100 FBH PHOK VDD VSS
 
 * bias
 xbias   EN ibcp ibamp ibvco ibbuf VDD VSS                bias
@@ -11,6 +11,9 @@ xpfd    REF fb HOLD up upb dn dnb VDD VSS                pfd
 xcp     up upb dn dnb vctrl ICP0 ICP1 ibcp ibamp VDD VSS cp
 xlpf    vctrl VSS                                        lpf
 xvhold  vctrl HOLD VDD VSS                               vhold
+
+* phase-lock flag
+xflag   up dn HOLD PHOK VDD VSS                          phflag
 
 * oscillator
 xvco    tp tn vctrl B0 B1 B2 ibvco VDD VSS               vco
@@ -31,6 +34,7 @@ cwup    up    VSS 2f
 cwupb   upb   VSS 2f
 cwdn    dn    VSS 2f
 cwdnb   dnb   VSS 2f
+cwphok  PHOK  VSS 4f        ; flag to the logic
 cwfb    fb    VSS 6f        ; div4 back to the detector and div2
 cwtp    tp    VSS 6f        ; tank to coil and divider input
 cwtn    tn    VSS 6f
