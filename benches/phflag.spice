@@ -87,7 +87,9 @@ set ok = 1
 * ----------------------------------------------------------------------------
 * Offsets by cycle: +73 three times, -73 three times, +300, -73, -300, +73.
 * Each 300 ps cycle must clear PHOK for its whole cycle, and the 73 ps cycle
-* after it must raise PHOK again.
+* after it must raise PHOK again. These offsets sit far from the threshold,
+* so this run takes 20 ps steps. The threshold runs keep 10 ps, which read
+* within 1.3 ps of a 5 ps run at tt where 20 ps read 3 ps high.
 tran 10p 48n 0 20p
 let supply = v(vdd)[0]
 let high = 0.9*supply
