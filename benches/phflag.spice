@@ -53,8 +53,9 @@ RFB   fbs    fb     200
 Xdfb  fb     fbh    vdd    0      div2
 cwfb  fb     0      6f
 
-* HOLD from the logic, released 1.2 ns before the first REF edge
-VHOLD holds  0      PWL(0 {vdd} 0.3n {vdd} 0.34n 0)
+* HOLD from the logic, released 1.2 ns before the first REF edge and
+* asserted again after the verdict run's last cycle
+VHOLD holds  0      PWL(0 {vdd} 0.3n {vdd} 0.34n 0 48.2n 0 48.24n {vdd})
 RHOLD holds  hold   500
 
 * detector, pump, filter and hold switch as in the pll
@@ -87,10 +88,11 @@ set ok = 1
 * ----------------------------------------------------------------------------
 * Offsets by cycle: +73 three times, -73 three times, +300, -73, -300, +73.
 * Each 300 ps cycle must clear PHOK for its whole cycle, and the 73 ps cycle
-* after it must raise PHOK again. These offsets sit far from the threshold,
+* after it must raise PHOK again. HOLD then rises at 48.2 ns and must clear
+* PHOK within 1 ns. These offsets sit far from the threshold,
 * so this run takes 20 ps steps. The threshold runs keep 10 ps, which read
 * within 1.3 ps of a 5 ps run at tt where 20 ps read 3 ps high.
-tran 10p 48n 0 20p
+tran 10p 50n 0 20p
 let supply = v(vdd)[0]
 let high = 0.9*supply
 let low = 0.1*supply
@@ -116,22 +118,28 @@ end
 
 set holds = 0
 set clears = 0
+set cleared = 0
 if $ok = 1
   let keep = 0
   let sets = 0
   let clearlate = 0
   let clearearly = 0
   let endlevel = 0
+  let heldlevel = 0
   meas tran keep min v(phok) from=2.5n to=31.5n
   meas tran clearlate max v(phok) from=32.5n to=36.5n
   meas tran sets min v(phok) from=37.5n to=41.5n
   meas tran clearearly max v(phok) from=42.5n to=46.4n
-  meas tran endlevel min v(phok) from=47.5n to=48n
+  meas tran endlevel min v(phok) from=47.5n to=48.2n
+  meas tran heldlevel max v(phok) from=49.2n to=50n
   if keep > $high and sets > $high and endlevel > $high
     set holds = 1
   end
   if clearlate < $low and clearearly < $low
     set clears = 1
+  end
+  if heldlevel < $low
+    set cleared = 1
   end
   echo verdict run: PHOK lowest $&keep V over the 73 ps cycles, highest $&clearlate and $&clearearly V after 300 ps
 end
@@ -219,6 +227,7 @@ end
 if $ok = 1
   echo flag_at_73ps = $holds
   echo flag_at_300ps = $clears
+  echo flag_under_hold = $cleared
   if $late > 0 and $early > 0
     echo threshold_late_ps = $late
     echo threshold_early_ps = $early
