@@ -55,15 +55,12 @@ cwfb  fb     0      6f
 * HOLD clears both flops until before the first quiet window
 VHOLD hold   0      PWL(0 {vdd} {thold} {vdd} {thold+40p} 0)
 
-* detector, phase flag, pump, filter and hold switch
+* detector, pump, filter and hold switch
 Xpfd  ref    fb     hold   up     upb    dn     dnb    vdd  0  pfd
 cwup  up     0      2f
 cwupb upb    0      2f
 cwdn  dn     0      2f
 cwdnb dnb    0      2f
-Xflag up     dn     hold   phok   vdd    0      phflag
-cwphok phok  0      4f
-cphok phok   0      10f
 VC0   icp0   0      0
 VC1   icp1   0      0
 Xcp   up     upb    dn     dnb    pout   icp0   icp1   ibcp ibamp vdd 0 cp
@@ -72,6 +69,13 @@ Xlpf  vctrl  0      lpf
 Xvh   vctrl  0      vdd    0      vhold
 cwvctrl vctrl 0     8f
 Cvar  vctrl  0      {cvar}
+
+* phase flag on UP and DN, as in the pll
+* It is placed last, so the other devices draw the same mismatch as before
+* it was added.
+Xflag up     dn     hold   phok   vdd    0      phflag
+cwphok phok  0      4f
+cphok phok   0      10f
 
 * corner markers, read back for the load table
 Vkmos kmos   0      {sg13g2_lv_nmos_ctl}
