@@ -70,6 +70,13 @@ Xvh   vctrl  0      vdd    0      vhold
 cwvctrl vctrl 0     8f
 Cvar  vctrl  0      {cvar}
 
+* phase flag on UP and DN, as in the pll
+* It is placed last, so the other devices draw the same mismatch as before
+* it was added.
+Xflag up     dn     hold   phok   vdd    0      phflag
+cwphok phok  0      4f
+cphok phok   0      10f
+
 * corner markers, read back for the load table
 Vkmos kmos   0      {sg13g2_lv_nmos_ctl}
 Vkres kres   0      {rsh_rppd}
