@@ -14,11 +14,11 @@ xdiv3  D4  D8  VDD VSS  tspc_div2
 * ----------------------------------------------------------------------------
 * D2 tap driver
 * ----------------------------------------------------------------------------
-* q1 rises one TSPC stage sooner than it falls. The weak pull-down of the
-* first inverter delays the rising edge of D2 to win back part of that skew,
-* and the second inverter restores the edge.
-XML1  d2b   q1    VDD  VDD  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
-XML2  d2b   q1    VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1   ; weak on purpose
+* A plain inverter pair. The weak pull-down used before to even out the
+* duty cycle left D2 short of 20 % of the supply above 6.4 GHz at ss, 125 C,
+* so the first stage's output buffer now carries that skew.
+XML1  d2b   q1    VDD  VDD  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
+XML2  d2b   q1    VSS  VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
 XML3  D2    d2b   VDD  VDD  sg13_lv_pmos  w=3.0u  l=0.13u  ng=4
 XML4  D2    d2b   VSS  VSS  sg13_lv_nmos  w=1.5u  l=0.13u  ng=2
 

@@ -19,7 +19,10 @@ XM8   qb   CK   c    VSS  sg13_lv_nmos  w=2.0u  l=0.13u  ng=2
 XM9   c    n2   VSS  VSS  sg13_lv_nmos  w=2.4u  l=0.13u  ng=3
 
 * output buffer, drives the next stage clock and the D2 driver
-XM10  Q    qb   VDD  VDD  sg13_lv_pmos  w=3.1u  l=0.13u  ng=4
-XM11  Q    qb   VSS  VSS  sg13_lv_nmos  w=3.6u  l=0.13u  ng=4
+* qb rises one gate later than it falls after CK rises, so Q stays high
+* longer than low. The buffer is skewed towards a fast fall to even out Q
+* (68 to 60 % high at 7 GHz, ss, 125 C) and leave the D2 tap a plain pair.
+XM10  Q    qb   VDD  VDD  sg13_lv_pmos  w=2.4u  l=0.13u  ng=3
+XM11  Q    qb   VSS  VSS  sg13_lv_nmos  w=5.4u  l=0.13u  ng=6
 
 .ends
