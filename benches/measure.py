@@ -262,6 +262,65 @@ def divide_range(grid, points, centre):
 
 
 # -----------------------------------------------------------------------------
+# Load margin over a list of extra loads
+# -----------------------------------------------------------------------------
+
+def load_margin(loads, walks):
+    """Largest extra load at which every walk still divides.
+
+    loads is the rising list of extra loads; walks maps each frequency to
+    {load: state}, run from the first load upward and stopped at will. A
+    walk ends at its first load that fails (an edge), at an undecided load
+    or a load not run (a lower bound only), or at the list's end. Returns
+    (margin, at_end), the smallest last dividing load over the walks, or
+    None when a walk fails at the first load. A smallest value that is only
+    a lower bound is no figure either, so that is None too.
+    """
+    loads = [float(value) for value in loads]
+    if len(loads) < 2 or any(b <= a for a, b in zip(loads, loads[1:])):
+        raise MeasureError("the loads must be two or more rising values")
+    if not all(math.isfinite(value) for value in loads):
+        raise MeasureError("a load is not finite")
+    if not walks:
+        raise MeasureError("no walks")
+
+    ends = []
+    for frequency, states in walks.items():
+        known = {}
+        for load, state in states.items():
+            if state not in DIVIDE_STATES:
+                raise MeasureError(f"unknown state {state!r} at {frequency:g}, {load:g}")
+            matches = [value for value in loads if math.isclose(value, float(load), rel_tol=1e-9)]
+            if not matches:
+                raise MeasureError(f"{load:g} is not on the load list")
+            known[matches[0]] = state
+        if loads[0] not in known:
+            raise MeasureError(f"{frequency:g} was not run at the first load")
+        last, kind = None, "end"
+        for index, load in enumerate(loads):
+            state = known.get(load)
+            if state == "divides":
+                last = load
+                continue
+            kind = "edge" if state == "fails" else "bound"
+            if any(value in known for value in loads[index + 1:]):
+                raise MeasureError(f"{frequency:g} was run past its first load that did not divide")
+            break
+        if last is None:
+            if kind == "edge":
+                return None
+            kind = "bound"
+        ends.append((last, kind))
+
+    if any(last is None for last, kind in ends):
+        return None
+    margin = min(last for last, kind in ends)
+    if not any(last == margin and kind != "bound" for last, kind in ends):
+        return None
+    return margin, margin == loads[-1]
+
+
+# -----------------------------------------------------------------------------
 # Power
 # -----------------------------------------------------------------------------
 

@@ -2,8 +2,9 @@ tspc: divider chain range on a frequency grid, and self-oscillation
 * ============================================================================
 * tspc.spice          divider chain input range and self-oscillation
 * ============================================================================
-.param fin   = 6.4g
-.param level = 0
+.param fin      = 6.4g
+.param level    = 0
+.param ck_extra = 0
 
 vdd    vdd    0  {vdd}
 
@@ -27,6 +28,10 @@ vsel0  sel0   0  0
 vsel1  sel1   0  0
 voe    oe     0  {vdd}
 
+* extra load on the buffer outputs, in fF, for the margin search
+cxck   xdiv.ck  0  {ck_extra*1e-15}
+cxckb  xdiv.ckb 0  {ck_extra*1e-15}
+
 * ----------------------------------------------------------------------------
 * First stage alone with its clock held at a DC level
 * ----------------------------------------------------------------------------
@@ -37,8 +42,8 @@ rlev   levs   ckself 400
 cwlev  ckself 0  3f
 xself  ckself qself vdd 0                 tspc_div2
 xnext  qself  qnext vdd 0                 tspc_div2
-xtapp  tapb   qself vdd vdd sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
-xtapn  tapb   qself 0   0   sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xtapp  tapb   qself vdd vdd sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
+xtapn  tapb   qself 0   0   sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
 cwself qself  0  2f
 
 .control
@@ -57,32 +62,101 @@ set num_threads=1
 * Judged from 2.5 ns, slow failed 6.4 GHz on a D2 edge that a 20 ns run
 * gets right from 5 ns on. It then judges a window of three D8 periods
 * placed by the next D8 rising edge.
+* ============================================================================
+* CK margin and low drive
+* ============================================================================
+* The same loop then runs the margin search and the low drive. A negative
+* token starts a section: -1 walks the extra CK and CKB loads at 7.0 GHz,
+* -2 at 6.4 GHz, and -3 runs each listed frequency at 0.8 of the table's
+* amplitude with no extra load. Each walk stops at its first load that does
+* not divide, and 6.4 GHz skips the loads above the last one that divided at
+* 7.0 GHz because only the smaller margin is printed.
 echo "tspc grid GHz: 1 2.5 4 5 5.4 5.8 6 6.4 6.6 6.8 7 7.5 8.5 10 12"
+echo "tspc margin fF: 0 10 20 30 40 60"
 let stopped     = 0
 let unknown     = 0
 let gain        = 1.085
 let gain_centre = gain
+let gain_high   = 0
 let fprev       = 6.4
 let tank_amp    = 0
 let amp_low     = 0.985
 let amp_high    = 1.005
+let mode        = 0
+let walk_stop   = 0
+let high_margin = -1
+let drive       = 1
+let low_count   = 0
 
-foreach fpoint 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 5.0e9 4.0e9 2.5e9 1.0e9
-  if $fpoint eq 0
+foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 5.0e9 4.0e9 2.5e9 1.0e9 -1 0 10 20 30 40 60 -2 0 10 20 30 40 60 -3 6.4e9 7.0e9
+
+  * section markers
+  if $token lt 0
+    let const.mode      = abs($token)
+    let const.walk_stop = const.unknown
+    let const.drive     = 1
+    if const.mode eq 1
+      let const.gain = const.gain_centre*(0.996 + 0.0141*7.0)/(0.996 + 0.0141*6.4)
+      if const.gain_high gt 0
+        let const.gain = const.gain_high
+      end
+    end
+    if const.mode eq 2
+      let const.gain = const.gain_centre
+    end
+    if const.mode eq 3
+      let const.drive = 0.8
+    end
+    continue
+  end
+  if (const.mode eq 0) & ($token eq 0)
     let const.stopped = const.unknown
     let const.gain    = const.gain_centre
     let const.fprev   = 6.4
     continue
   end
-  if const.stopped
+  if (const.mode eq 0) & const.stopped
     continue
   end
+  if ((const.mode eq 1) | (const.mode eq 2)) & const.walk_stop
+    continue
+  end
+  if (const.mode eq 2) & ($token gt const.high_margin)
+    continue
+  end
+  if const.mode eq 3
+    if const.unknown
+      continue
+    end
+    let const.gain = 0.8*const.gain_centre
+    if $token eq 7.0e9
+      let const.gain = 0.8*const.gain_centre*(0.996 + 0.0141*7.0)/(0.996 + 0.0141*6.4)
+      if const.gain_high gt 0
+        let const.gain = 0.8*const.gain_high
+      end
+    end
+  end
+
+  * frequency and extra load of this run
+  set fpoint = $token
+  let load   = 0
+  if const.mode eq 1
+    set fpoint = 7.0e9
+    let load   = $token
+  end
+  if const.mode eq 2
+    set fpoint = 6.4e9
+    let load   = $token
+  end
+  set loadstr = "$&load"
   let fghz = $fpoint/1e9
   set fghzstr = "$&fghz"
 
   * first gain from the last point's, moved along the slope seen at tt
-  let gain  = gain*(0.996 + 0.0141*fghz)/(0.996 + 0.0141*fprev)
-  let fprev = fghz
+  if mode eq 0
+    let gain  = gain*(0.996 + 0.0141*fghz)/(0.996 + 0.0141*fprev)
+    let fprev = fghz
+  end
 
   * tank drive gain, rescaled until tp-tn holds the table's amplitude
   * The amplitude must lie from 1.5 % below to 0.5 % above it, on the side
@@ -97,6 +171,7 @@ foreach fpoint 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9
     alterparam fin = $fpoint
     alterparam tank_gain = $gainstr
     alterparam level = 0
+    alterparam ck_extra = $loadstr
     reset
     let per    = 1/$fpoint
     let settle = 8
@@ -125,7 +200,7 @@ foreach fpoint 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9
     let nx   = length(v(d8)) - 1 - n0
 
     * drive amplitude after the settling time
-    let target = v(tank_target)[0]
+    let target = const.drive*v(tank_target)[0]
     let vd     = v(tp)[n0,n0+nx] - v(tn)[n0,n0+nx]
     let amp    = (vecmax(vd) - vecmin(vd))/2
     if v(tank_known)[0] lt 0.5
@@ -189,24 +264,43 @@ foreach fpoint 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9
 
   * record, and stop this side at its first point that does not divide
   setplot const
+  set statestr = "undecided"
   if state eq 0
-    echo "tspc point $fghzstr GHz: divides"
+    set statestr = "divides"
   end
   if state eq 1
-    echo "tspc point $fghzstr GHz: fails"
+    set statestr = "fails"
   end
-  if state eq 2
-    echo "tspc point $fghzstr GHz: undecided"
-  end
-  if $fpoint eq 6.4e9
-    let gain_centre = gain
-let fprev    = 6.4
-    if state lt 2
-      let tank_amp = $ampstr
+  if mode eq 0
+    echo "tspc point $fghzstr GHz: $statestr"
+    if $fpoint eq 6.4e9
+      let gain_centre = gain
+      let fprev       = 6.4
+      if state lt 2
+        let tank_amp = $ampstr
+      end
+    end
+    if ($fpoint eq 7.0e9) & (state eq 0)
+      let gain_high = gain
+    end
+    if state gt 0
+      let stopped = 1
     end
   end
-  if state gt 0
-    let stopped = 1
+  if (mode eq 1) | (mode eq 2)
+    echo "tspc margin $fghzstr GHz $loadstr fF: $statestr"
+    if (mode eq 1) & (state eq 0)
+      let high_margin = load
+    end
+    if state gt 0
+      let walk_stop = 1
+    end
+  end
+  if mode eq 3
+    echo "tspc low drive $fghzstr GHz: $statestr"
+    if state eq 0
+      let low_count = low_count + 1
+    end
   end
 end
 
@@ -285,9 +379,15 @@ end
 * tspc_range.py prints the ends of the unbroken run of dividing points that
 * holds 6.4 GHz from the tspc point lines, and nothing where 6.4 GHz does
 * not divide. A run that reaches the end of the grid prints that end, marked
-* as the grid's end: a bound on the safe side, not an edge.
+* as the grid's end: a bound on the safe side, not an edge. It also prints
+* ck_margin_ff from the tspc margin lines, and nothing where 0 fF fails.
+* low_drive_ok is printed only when both frequencies divide at 0.8 of the
+* amplitude.
 if tank_amp gt 0
   echo "tank_amp_v = $&tank_amp"
+end
+if low_count eq 2
+  echo "low_drive_ok = 1"
 end
 if self_found
   let self_ghz = self_freq/1e9

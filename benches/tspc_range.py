@@ -6,11 +6,13 @@ import re
 import sys
 from pathlib import Path
 
-from measure import MeasureError, divide_range
+from measure import MeasureError, divide_range, load_margin
 
 CENTRE_GHZ = 6.4
 GRID = re.compile(r"tspc grid GHz:((?:\s+\S+)+)\s*$")
 POINT = re.compile(r"tspc point (\S+) GHz: (divides|fails|undecided)\s*$")
+LOADS = re.compile(r"tspc margin fF:((?:\s+\S+)+)\s*$")
+MARGIN = re.compile(r"tspc margin (\S+) GHz (\S+) fF: (divides|fails|undecided)\s*$")
 
 
 def read_map(text):
@@ -45,13 +47,59 @@ def read_map(text):
     return grid, points
 
 
+def read_margin(text):
+    """The load list and each frequency's walk, from the deck's log."""
+    loads, walks = None, {}
+    for line in text.splitlines():
+        if not line.startswith("tspc margin"):
+            continue
+        match = LOADS.match(line)
+        if match:
+            if loads is not None:
+                raise MeasureError(f"second load list: {line!r}")
+            try:
+                loads = [float(word) for word in match[1].split()]
+            except ValueError:
+                raise MeasureError(f"load list not read: {line!r}")
+            continue
+        match = MARGIN.match(line)
+        if not match:
+            raise MeasureError(f"margin line not read: {line!r}")
+        try:
+            frequency, load = float(match[1]), float(match[2])
+        except ValueError:
+            raise MeasureError(f"margin line not read: {line!r}")
+        walk = walks.setdefault(frequency, {})
+        if load in walk:
+            raise MeasureError(f"{frequency:g} GHz at {load:g} fF reported twice")
+        walk[load] = match[3]
+    if loads is None:
+        raise MeasureError("no load list in the log")
+    return loads, walks
+
+
+def margin_lines(text):
+    """ck_margin_ff, or a note where there is no figure."""
+    loads, walks = read_margin(text)
+    if not walks:
+        return ["no margin runs, so no ck_margin_ff is printed"]
+    found = load_margin(loads, walks)
+    if found is None:
+        return ["a walk fails at its first load or ends undecided, so no ck_margin_ff is printed"]
+    margin, at_end = found
+    lines = [f"ck_margin_ff = {margin:g}"]
+    if at_end:
+        lines.append("ck_margin_ff is the load list's largest value, not an edge")
+    return lines
+
+
 def figures(text):
     """Lines to print: the range ends, or only a note where there is none."""
     grid, points = read_map(text)
     found = divide_range(grid, points, CENTRE_GHZ)
     if found is None:
         state = "undecided" if points.get(CENTRE_GHZ) == "undecided" else "not divided"
-        return [f"{CENTRE_GHZ:g} GHz is {state}, so no range is printed"]
+        return [f"{CENTRE_GHZ:g} GHz is {state}, so no range is printed"] + margin_lines(text)
     low, high, low_at_end, high_at_end = found
     lines = []
     if low is None:
@@ -66,7 +114,7 @@ def figures(text):
         lines.append(f"f_max_ghz = {high:g}")
         if high_at_end:
             lines.append("f_max_ghz is the grid's highest point, not an edge")
-    return lines
+    return lines + margin_lines(text)
 
 
 def main():

@@ -192,6 +192,7 @@ def test_divide_range_hole_at_centre_gives_nothing():
     assert measure.divide_range(GRID, points, 6.4) is None
     text = "tspc grid GHz: " + " ".join(f"{value:g}" for value in GRID) + "\n"
     text += "".join(f"tspc point {value:g} GHz: {state}\n" for value, state in points.items())
+    text += margin_log({7.0: {0: "divides", 10: "fails"}, 6.4: {0: "fails"}})
     assert not [line for line in tspc_range.figures(text) if "=" in line]
 
 
@@ -205,6 +206,7 @@ def test_divide_range_to_both_grid_ends():
     assert measure.divide_range(GRID, points, 6.4) == (1.0, 12.0, True, True)
     text = "tspc grid GHz: " + " ".join(f"{value:g}" for value in GRID) + "\n"
     text += "".join(f"tspc point {value:g} GHz: divides\n" for value in reversed(GRID))
+    text += margin_log({7.0: {0: "divides", 10: "fails"}, 6.4: {0: "divides"}})
     lines = tspc_range.figures(text)
     assert "f_min_ghz = 1" in lines and "f_max_ghz = 12" in lines
     assert sum("not an edge" in line for line in lines) == 2
@@ -247,6 +249,95 @@ def test_range_script_fails_without_log(tmp_path, monkeypatch):
     assert tspc_range.main() == 1
     monkeypatch.delenv("SIGNOFF_DIR")
     assert tspc_range.main() == 1
+
+
+# extra load margin
+
+LOADS = [0, 10, 20, 30, 40, 60]
+
+
+def walk(last_dividing, then="fails"):
+    """States from the first load up to last_dividing, then one more load."""
+    states = {load: "divides" for load in LOADS if load <= last_dividing}
+    following = [load for load in LOADS if load > last_dividing]
+    if following and then:
+        states[following[0]] = then
+    return states
+
+
+def margin_log(walks):
+    text = "tspc margin fF: " + " ".join(f"{load:g}" for load in LOADS) + "\n"
+    for frequency, states in walks.items():
+        for load, state in states.items():
+            text += f"tspc margin {frequency:g} GHz {load:g} fF: {state}\n"
+    return text
+
+
+def test_load_margin_known_answer():
+    walks = {7.0: walk(20), 6.4: walk(40)}
+    assert measure.load_margin(LOADS, walks) == (20, False)
+
+
+def test_load_margin_takes_the_smaller_walk_in_both_orders():
+    assert measure.load_margin(LOADS, {7.0: walk(10), 6.4: walk(30)}) == (10, False)
+    assert measure.load_margin(LOADS, {7.0: walk(30), 6.4: walk(10)}) == (10, False)
+    assert measure.load_margin(LOADS, {6.4: walk(10), 7.0: walk(30)}) == (10, False)
+
+
+def test_load_margin_walk_cut_short_at_the_other_margin():
+    walks = {7.0: walk(20), 6.4: walk(20, then=None)}
+    assert measure.load_margin(LOADS, walks) == (20, False)
+
+
+def test_load_margin_at_list_end_is_flagged():
+    assert measure.load_margin(LOADS, {7.0: walk(60), 6.4: walk(60)}) == (60, True)
+
+
+def test_load_margin_first_load_failing_gives_nothing():
+    assert measure.load_margin(LOADS, {7.0: {0: "fails"}, 6.4: walk(60)}) is None
+    assert measure.load_margin(LOADS, {7.0: walk(60), 6.4: {0: "undecided"}}) is None
+
+
+def test_load_margin_lower_bound_only_gives_nothing():
+    assert measure.load_margin(LOADS, {7.0: walk(30, then=None), 6.4: walk(60)}) is None
+    assert measure.load_margin(LOADS, {7.0: walk(30, then="undecided"), 6.4: walk(40)}) is None
+
+
+def test_load_margin_refuses_bad_walks():
+    with pytest.raises(MeasureError):
+        measure.load_margin(LOADS, {})
+    with pytest.raises(MeasureError):
+        measure.load_margin(LOADS, {7.0: {10: "divides"}})
+    with pytest.raises(MeasureError):
+        measure.load_margin(LOADS, {7.0: {0: "maybe"}})
+    with pytest.raises(MeasureError):
+        measure.load_margin(LOADS, {7.0: {0: "divides", 15: "fails"}})
+    with pytest.raises(MeasureError):
+        measure.load_margin(LOADS, {7.0: {0: "divides", 10: "fails", 20: "divides"}})
+    with pytest.raises(MeasureError):
+        measure.load_margin([0, 20, 10], {7.0: walk(10)})
+
+
+def test_margin_lines_figure_and_notes():
+    assert tspc_range.margin_lines(margin_log({7.0: walk(20), 6.4: walk(40)})) == ["ck_margin_ff = 20"]
+    lines = tspc_range.margin_lines(margin_log({7.0: walk(60), 6.4: walk(60)}))
+    assert lines[0] == "ck_margin_ff = 60" and "not an edge" in lines[1]
+    lines = tspc_range.margin_lines(margin_log({7.0: {0: "fails"}}))
+    assert not [line for line in lines if "=" in line]
+
+
+def test_margin_log_garbled_or_missing_fails():
+    good = margin_log({7.0: walk(20)})
+    with pytest.raises(MeasureError):
+        tspc_range.margin_lines(good.replace("7 GHz 10 fF: divides", "7 GHz 10 fF divides"))
+    with pytest.raises(MeasureError):
+        tspc_range.margin_lines(good + "tspc margin 7 GHz 10 fF: fails\n")
+    with pytest.raises(MeasureError):
+        tspc_range.margin_lines(good.split("\n", 1)[1])
+    with pytest.raises(MeasureError):
+        tspc_range.margin_lines("tspc margin fF: 0 ten 20\n")
+    with pytest.raises(MeasureError):
+        tspc_range.margin_lines(good + "tspc margin fF: 0 10\n")
 
 
 # files
