@@ -62,6 +62,7 @@ set num_threads=1
 * Judged from 2.5 ns, slow failed 6.4 GHz on a D2 edge that a 20 ns run
 * gets right from 5 ns on. It then judges a window of three D8 periods
 * placed by the next D8 rising edge.
+
 * ============================================================================
 * CK margin and low drive
 * ============================================================================
@@ -70,7 +71,8 @@ set num_threads=1
 * -2 at 6.4 GHz, and -3 runs each listed frequency at 0.8 of the table's
 * amplitude with no extra load. Each walk stops at its first load that does
 * not divide, and 6.4 GHz skips the loads above the last one that divided at
-* 7.0 GHz because only the smaller margin is printed.
+* 7.0 GHz because only the smaller margin is printed. The first load of a
+* walk takes the grid's own run at that frequency where there is one.
 echo "tspc grid GHz: 1 2.5 4 5 5.4 5.8 6 6.4 6.6 6.8 7 7.5 8.5 10 12"
 echo "tspc margin fF: 0 10 20 30 40 60"
 let stopped     = 0
@@ -87,6 +89,8 @@ let walk_stop   = 0
 let high_margin = -1
 let drive       = 1
 let low_count   = 0
+let grid_low    = -1
+let grid_high   = -1
 
 foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 5.0e9 4.0e9 2.5e9 1.0e9 -1 0 10 20 30 40 60 -2 0 10 20 30 40 60 -3 6.4e9 7.0e9
 
@@ -140,13 +144,16 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
   * frequency and extra load of this run
   set fpoint = $token
   let load   = 0
+  let grid_state = -1
   if const.mode eq 1
     set fpoint = 7.0e9
     let load   = $token
+    let grid_state = const.grid_high
   end
   if const.mode eq 2
     set fpoint = 6.4e9
     let load   = $token
+    let grid_state = const.grid_low
   end
   set loadstr = "$&load"
   let fghz = $fpoint/1e9
@@ -166,6 +173,12 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
   * inside this while goes on with the next foreach point.
   let tries   = 0
   let state   = 2
+
+  * the grid's own run at this frequency stands for the first load
+  if (load eq 0) & (grid_state ge 0)
+    let state = grid_state
+    let tries = 3
+  end
   while tries lt 3
     set gainstr = "$&const.gain"
     alterparam fin = $fpoint
@@ -280,8 +293,14 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
         let tank_amp = $ampstr
       end
     end
-    if ($fpoint eq 7.0e9) & (state eq 0)
-      let gain_high = gain
+    if $fpoint eq 6.4e9
+      let grid_low = state
+    end
+    if $fpoint eq 7.0e9
+      let grid_high = state
+      if state eq 0
+        let gain_high = gain
+      end
     end
     if state gt 0
       let stopped = 1
