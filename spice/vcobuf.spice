@@ -8,7 +8,7 @@ XCP   INP   gp    cap_cmim  w=15u l=10u
 XRP   gp    op    VSS  rppd  w=0.5u  l=10u  b=3
 XMP1  op    gp    VDD  VDD  sg13_lv_pmos  w=30u  l=0.13u ng=15
 XMN1  op    gp    VSS  VSS  sg13_lv_nmos  w=15u  l=0.13u ng=8
-XMP2  CK    op    VDD  VDD  sg13_lv_pmos  w=24u  l=0.13u ng=12   ; 30 fF past the first stage at 7 GHz, ss, 125 C
+XMP2  CK    op    VDD  VDD  sg13_lv_pmos  w=24u  l=0.13u ng=12   ; first stage plus 30 fF at 7 GHz, ss, 125 C
 XMN2  CK    op    VSS  VSS  sg13_lv_nmos  w=12u  l=0.13u ng=6
 
 * complement side
