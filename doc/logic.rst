@@ -313,9 +313,9 @@ reference period at a time, and places FBH edges from the model's feedback
 edges with a random divider delay (fixed seed). It drives PHOK from the
 model's phase error of each reference cycle, taken as the widest UP or DN
 pulse that closed in that cycle or was still open at its end, against the
-threshold ``phase_flag_s`` of the loop parameters. The threshold is 140 ps,
-the middle of the flag cell's 120 to 160 ps design range, until the cell is
-measured. PHOK changes 0.37 of a reference period after the REF edge, away
+threshold ``phase_flag_s`` of the loop parameters, which the model bench sets
+to the phflag bench's mean threshold at its corner (159.3 ps at tt, 222.4 ps
+at slow, 116.7 ps at fast). PHOK changes 0.37 of a reference period after the REF edge, away
 from both clocks, and keeps its value under HOLD. The C code runs in a bridge
 thread through ctypes, and each register callback resumes the simulator. The
 band tables and loop parameters are ``tests/cases/band_table_CORNER.csv`` and
@@ -428,7 +428,7 @@ and on a copy with every pump current divided by 10, which must give a later
 
 The figures below come from the RTL in Icarus with the model as the loop, on
 the band tables and loop parameters that ``model/write_cases.py`` wrote from
-schematic runs at each corner, and with the 140 ps flag threshold. They come
+schematic runs at each corner, each with its corner's flag threshold. They come
 from ``signoff sim signoff/anchorclock.toml logic -j 1 --out build/logic`` at
 commit afdbb7c, which took 1 minute 45 seconds of wall time on one core. The
 results are listed below.

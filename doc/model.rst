@@ -29,9 +29,9 @@ phase error in the model.
 After each period the model gives the detector's phase error of that period,
 the widest UP or DN pulse that closed in it or was still open at its end (UP,
 FB late, positive). The phase flag PHOK is high while that error lies under
-``phase_flag_s`` of the loop parameters. This threshold is 140 ps, the
-middle of the 120 to 160 ps design range of ``spice/phflag.spice``, until the
-cell is measured, and a parameter file may set its own. Under HOLD the error
+``phase_flag_s`` of the loop parameters. The model bench sets it to the
+mean threshold that the phflag bench measured at the corner (159.3 ps at tt,
+222.4 ps at slow and 116.7 ps at fast, 12 mismatch samples each). Under HOLD the error
 and the flag keep their last values, as the cell does. A static phase error
 can be given to a run (``offset_s``) as a constant pump current of Icp times
 the offset over the period, which the loop balances with detector pulses of

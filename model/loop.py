@@ -49,9 +49,8 @@ class LoopParams:
     rhold_ohm: float = 3e3
     vdd_v: float = 1.2
 
-    # Phase flag threshold of spice/phflag.spice. 140 ps is the middle of the
-    # cell's 120 to 160 ps design range and stands until the cell is measured.
-    phase_flag_s: float = 140e-12
+    # phflag threshold, the phflag bench's mean over 12 samples at tt
+    phase_flag_s: float = 159.3e-12
 
     def __post_init__(self):
         for name in ("icp_up_a", "icp_dn_a"):
