@@ -499,3 +499,65 @@ above.
      - Either end of the six-window span can read one count low when FBH
        lands on the sampling edge.
      - Loss of lock needs a move of four counts over six windows.
+
+7 Oscillator, buffer and phase lock
+===================================
+
+The notes below were met while the oscillator was made settled and
+supply-quiet, the tank buffer was given its margin and lock was qualified on
+phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 200 ns held run in the vco bench toggled by 0.22 MHz.
+     - ``meas ... when`` keeps about 7 significant digits, about 0.1 ps
+       near 200 ns.
+     - Crossings are interpolated on the sample vectors.
+   * - The first pushing timings in the vco bench were rejected.
+     - A 2 ns window holds 12 or 13 crossings by phase, and later timings
+       asked for two more than the first.
+     - Later timings need the first timing's cycle count plus one.
+   * - Buffers of three to five inverters after the self-biased stage moved
+       CK duty 5 to 10 points at 7 GHz, slow, and five stuck low.
+     - Each stage adds its own skew and the odd chains have no restoring
+       pair.
+     - Two inverters after the self-biased stage, scaled up.
+   * - Cross-coupled inverters between CK and CKB latched.
+     - Too strong against the buffer's drive.
+     - Not used.
+   * - No ratioed D2 tap held full swing at slow, 6.4 and 7.0 GHz, and at
+       0.8 of the tank drive.
+     - q1 is high for 64 to 70 % of its period there, and a delayed-AND tap
+       loaded q1 until its low pulses missed 0.2 V.
+     - The first stage's output buffer skews Q to a faster fall (about 60 %
+       high) and the tap is a plain inverter pair.
+   * - The first phflag cut never cleared PHOK, even at 300 ps.
+     - The inverter after its 10 kohm, 18 fF RC rose over about 160 ps, so
+       the master latch never reached a level before the sampling edge.
+     - A 2.6 kohm RC, a skewed inverter and a second inverter.
+   * - The phflag slave sat near mid-rail for over 1 ns.
+     - Its keeper was fed from PHOK with 10 fF of logic load.
+     - The slave keeps its own loop and PHOK is a separate inverter.
+   * - PHOK never cleared at tt.
+     - A 0.3/0.13 um slave keeper held against the transmission gate
+       within the reset pulse.
+     - 0.15/0.25 um keepers.
+   * - The phflag bisection stopped at slow.
+     - A metastable point left PHOK at 0.43 V 1 ns after the comparison.
+     - PHOK under 90 % of VDD counts as cleared.
+   * - The per-sample static error moved by -11.5 to +5.9 ps with the flag
+       on UP and DN.
+     - The flag instance was placed before the pump, so the pump drew other
+       mismatch.
+     - The flag is placed last in the pfdcp deck, and the shift is -3.1 to
+       -3.7 ps, as in the nominal run.
+   * - The dead-pump and unstable-loop cases reported 0 % PHOK and a 0 ps
+       peak.
+     - The harness cleared its phase-error record when HOLD rose, and those
+       cases end in CAL_FAIL with HOLD high.
+     - The record is cleared at HOLD release.
