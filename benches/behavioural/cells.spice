@@ -62,6 +62,13 @@ c2  VCTRL VSS 0.41p
 .ends vhold
 
 * ----------------------------------------------------------------------------
+* phflag: PHOK held low, the stand-in loop is not judged on phase
+* ----------------------------------------------------------------------------
+.subckt phflag UP DN HOLD PHOK VDD VSS
+rlow  PHOK VSS 10k
+.ends phflag
+
+* ----------------------------------------------------------------------------
 * vco and coil: phase integrator driving a sine tank voltage
 * ----------------------------------------------------------------------------
 .subckt vco TP TN VCTRL B0 B1 B2 IBVCO VDD VSS
