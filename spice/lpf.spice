@@ -5,10 +5,13 @@
 
 XR1   VCTRL  nc1  VSS  rppd      w=1u    l=34.17u b=0  ; 8.85 kohm
 
-* C1, 18 pF in three plates, each under the kit's 8 pF cmim limit
+* C1, 24 pF in four plates, each under the kit's 8 pF cmim limit
+* The varactors load VCTRL with up to about 1.4 pF, so C1 of 24 pF keeps
+* C1/C2 near 15 and the zero near a fifth of fc.
 XC1a  nc1    VSS       cap_cmim  w=63.2u l=63.2u
 XC1b  nc1    VSS       cap_cmim  w=63.2u l=63.2u
 XC1c  nc1    VSS       cap_cmim  w=63.2u l=63.2u
+XC1d  nc1    VSS       cap_cmim  w=63.2u l=63.2u
 
 XC2   VCTRL  VSS       cap_cmim  w=9.95u l=9.95u       ; 0.15 pF, the varactors add 0.56 to 1.25 pF
 
