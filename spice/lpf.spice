@@ -13,6 +13,6 @@ XC1b  nc1    VSS       cap_cmim  w=63.2u l=63.2u
 XC1c  nc1    VSS       cap_cmim  w=63.2u l=63.2u
 XC1d  nc1    VSS       cap_cmim  w=63.2u l=63.2u
 
-XC2   VCTRL  VSS       cap_cmim  w=9.95u l=9.95u       ; 0.15 pF, the varactors add 0.56 to 1.25 pF
+XC2   VCTRL  VSS       cap_cmim  w=9.95u l=9.95u       ; 0.15 pF, the varactors add 0.79 to 1.36 pF
 
 .ends
