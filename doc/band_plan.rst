@@ -15,74 +15,86 @@ temperature changes, so a band chosen at -40 C must still reach 6.4 GHz
 inside the window at 125 C, and the other way round, at every process
 corner.
 
-The plan keeps eight bands, the three-bit bank, the 128-cycle count window
-and the four search windows. It makes the bank step smaller and centres the
-varactor swing on the hold point:
+The varactor is split into three parts. Each part is AC-coupled to the tank
+and its gates are biased by a diode-connected replica whose source sits on
+an rppd tap of VDD, so each C-V step follows the varactor threshold over
+process and temperature. The three taps spread the steps over the window,
+which keeps the local KVCO within a ratio of about 1.9 where a single part
+gave 3.9. The parts are listed in the table below.
 
-- The bank capacitors and their switches are scaled to 0.7 of their present
-  size, so the step at 6.4 GHz falls from 149 to 182 MHz to 102 to 127 MHz.
-- The fixed tank capacitor grows from 5.8 x 5.8 um to 7.7 x 7.7 um and takes
-  up part of the capacitance removed from the bank, so the bands around
-  6.4 GHz stay where they are.
-- The source tap of the varactor's replica bias moves from 0.479 to
-  0.521 VDD (about 50 mV up), so the varactor reaches about as far above the
-  hold point as below it. The tap stays a fixed fraction of VDD, as the hold
-  point does, so the supply moves both together.
-- The varactor cells and the VCTRL load are unchanged.
+.. list-table::
+   :header-rows: 1
 
-These changes close the drift rule with at least 57 MHz to spare. They do not
-flatten KVCO over the window, which the bandwidth and phase margin need.
-Section 4 gives that requirement, the split varactors tried so far, and the
-next step.
+   * - Part
+     - Cells a side
+     - Replica tap
+     - Coupling capacitor
+     - Gate resistor
+   * - a (gates ``gp``, ``gn``)
+     - 12
+     - 0.64 VDD
+     - 1.10 pF
+     - 750 ohm
+   * - b
+     - 4
+     - 0.40 VDD
+     - 0.37 pF
+     - 2.7 kohm
+   * - c
+     - 8
+     - 0.10 VDD
+     - 0.74 pF
+     - 1.5 kohm
 
-The table compares the present core, with its replica varactor bias, with
-the new plan. The architecture (sections 3 and 5) gives the earlier planning
-figures, a KVCO of about 650 MHz/V and lock in 11.3 us.
+A cell is an sg13_lv_nmos of 10/0.2 um in five fingers with the rf model.
+The bank units are cap_cmim squares of 5.8, 8.2 and 11.6 um with switches of
+14, 28 and 56 um, and the fixed tank capacitor is 5.7 um square. Both nodes
+of every bank switch are pulled to VDD through 50 kohm, so an off switch
+keeps its junctions reverse-biased under the tank swing. The tail mirror is
+100:1 on IBVCO, which runs the tank near its voltage limit and holds the
+least amplitude near 6.4 GHz at 0.83 V or more at every corner.
+
+The table compares the cell now in ``spice/vco.spice`` with the single-part
+core it replaced. The previous figures are from the runs of the earlier
+issue of this plan. The new figures name their runs, which are listed in
+section 9.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 33 33
 
    * - Quantity
-     - Present
-     - New
+     - Previous core
+     - Present cell
    * - Bands
      - 8, three-bit binary bank
      - 8, three-bit binary bank
-   * - Bank unit, each side
-     - cap_cmim 6.95 x 6.95 um, switch 20 um
-     - cap_cmim 5.8 x 5.8 um, switch 14 um
    * - Step at 6.4 GHz
      - 149 to 182 MHz
-     - 102 to 127 MHz
-   * - Band reach from the hold point
-     - 163 to 263 MHz
-     - 181 to 230 MHz
-   * - Drift, -40 to 125 C, bands near 6.4 GHz
-     - up to 24 MHz
-     - up to 22 MHz
-   * - Count window
-     - 128 CLK100 cycles, 50 MHz a count
-     - unchanged
-   * - Search
-     - four windows
-     - unchanged
-   * - KVCO over the window, bands that reach 6.4 GHz
+     - 91 to 129 MHz (runs V)
+   * - KVCO over the window, bands that reach 6.4 GHz, settled
      - 431 to 1672 MHz/V
-     - 364 to 1615 MHz/V, 470 to 980 MHz/V needed (section 4)
-   * - Icp x R
-     - 1.15 V (130 uA x 8.85 kOhm)
-     - unchanged
-   * - Lock time from reset
-     - 12.9 us
-     - 12.9 us
+     - 516 to 984 MHz/V (runs S)
+   * - Least tank amplitude near 6.4 GHz
+     - 0.62 to 0.72 V
+     - 0.83 to 0.99 V (runs V)
+   * - Frequency 0.5 MHz from its 200 ns value, tt
+     - 40 ns after start (run P-prev)
+     - 25 ns after start, 27.5 ns at every corner (runs H)
+   * - Supply pushing at mid-window, tt
+     - -947 MHz/V (run P-prev)
+     - -938 MHz/V (run P-tt)
+   * - VCTRL load, 0.35 / 0.575 / 0.80 V, tt
+     - 0.69 to 0.98 pF at the ends, 0.73 to 0.76 pF mid-window
+     - 1.28 / 1.08 / 0.84 pF (run L-tt)
+   * - Core supply current, tt, band 3
+     - 3.7 mA (run P-prev)
+     - 8.5 mA (run H)
+   * - Devices (MOS, rppd, cap_cmim)
+     - 15, 13, 14
+     - 21, 29, 20
 
-Every figure below comes from the schematic. The runs are listed in
-section 8 by name. The present figures are from the core with level-shifted
-pair gates and a single-cell replica varactor bias fed to the gates through
-6 kOhm. The new figures are from a trial
-copy of ``vco`` with the changes above, which is not yet the cell in
-``spice/``.
+Every figure below comes from the schematic.
 
 2 Band reach and drift
 ======================
@@ -91,100 +103,57 @@ The reach of a band is how far its frequency moves from the hold point when
 VCTRL goes to 0.80 V (up) or to 0.35 V (down). The drift is the change of
 its frequency at the hold point between -40 and 125 C at one process corner
 and supply. A band chosen at -40 C needs its upward reach at 125 C, and a
-band chosen at 125 C its downward reach at -40 C, so the tables give these
-two. Frequencies at the hold
-point are interpolated linearly between the bench's VCTRL points.
+band chosen at 125 C its downward reach at -40 C.
 
-On the earlier core, whose varactor gates were biased from VDD and the tank
-common mode, band 3 moved from 6.497 GHz at -40 C to 6.396 GHz at 125 C at
-tt and 0.575 V, about 100 MHz (``signoff sim`` of the vco bench with
-``--corner tt --at temp=-40,125``). The replica bias follows the varactor
-threshold and brings the drift to the figures below.
+The vco bench times each point 2.5 to 4 ns after the start, before the
+varactor gates have settled, so its frequencies read between 8 MHz low
+(ss, wcs, -40 C) and 41 MHz high (ff, bcs, -40 C) against the settled
+runs of section 8. The offset is nearly the same in adjacent bands, so the
+bench gives the step well. It is not the same at both temperatures, so the
+drift from the bench is checked against settled runs in section 3.
 
-The table gives the two bands nearest 6.4 GHz at each process corner for the
-present core (runs P-tt, P-slow, P-fast).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Hold point
-     - Band
-     - At -40 C
-     - At 125 C
-     - Drift
-     - Up at 125 C
-     - Down at -40 C
-   * - tt, 1.20 V
-     - 0.575 V
-     - 3 / 4
-     - 6.530 / 6.365 GHz
-     - 6.511 / 6.347 GHz
-     - 20 / 18 MHz
-     - 174 / 163 MHz
-     - 254 / 236 MHz
-   * - ss, wcs, 1.14 V
-     - 0.546 V
-     - 3 / 4
-     - 6.528 / 6.346 GHz
-     - 6.504 / 6.326 GHz
-     - 24 / 20 MHz
-     - 189 / 177 MHz
-     - 231 / 215 MHz
-   * - ff, bcs, 1.26 V
-     - 0.604 V
-     - 3 / 4
-     - 6.516 / 6.367 GHz
-     - 6.509 / 6.364 GHz
-     - 7 / 4 MHz
-     - 179 / 168 MHz
-     - 263 / 245 MHz
-
-The same figures for the trial copy with the new bank and bias (runs N-tt,
-N-slow, N-fast) are given below.
+The table gives the two or three bands nearest 6.4 GHz at each process
+corner and passive crossing, at 1.14 V and the hold point of 0.546 V
+(runs V-tt, V-slow, V-fast, V-ss_bcs, V-ff_wcs).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Hold point
      - Band
      - At -40 C
      - At 125 C
      - Drift
-     - Up at 125 C
-     - Down at -40 C
-   * - tt, 1.20 V
-     - 0.575 V
+   * - tt
+     - 3 / 4 / 5
+     - 6.536 / 6.411 / 6.309 GHz
+     - 6.513 / 6.387 / 6.285 GHz
+     - 23 / 24 / 24 MHz
+   * - ss, wcs
+     - 4 / 5
+     - 6.451 / 6.337 GHz
+     - 6.409 / 6.295 GHz
+     - 42 / 42 MHz
+   * - ff, bcs
      - 3 / 4
-     - 6.492 / 6.377 GHz
-     - 6.477 / 6.365 GHz
-     - 15 / 13 MHz
-     - 190 / 181 MHz
-     - 227 / 215 MHz
-   * - ss, wcs, 1.14 V
-     - 0.546 V
-     - 3 / 4
-     - 6.494 / 6.367 GHz
-     - 6.472 / 6.349 GHz
-     - 22 / 19 MHz
-     - 202 / 193 MHz
-     - 213 / 201 MHz
-   * - ff, bcs, 1.26 V
-     - 0.604 V
-     - 3 / 4
-     - 6.475 / 6.373 GHz
-     - 6.474 / 6.375 GHz
-     - 1 / -2 MHz
-     - 195 / 187 MHz
-     - 230 / 218 MHz
+     - 6.472 / 6.362 GHz
+     - 6.482 / 6.370 GHz
+     - -10 / -8 MHz
+   * - ss, bcs
+     - 6 / 7
+     - 6.433 / 6.343 GHz
+     - 6.418 / 6.327 GHz
+     - 15 / 16 MHz
+   * - ff, wcs
+     - 2 / 3
+     - 6.445 / 6.329 GHz
+     - 6.422 / 6.306 GHz
+     - 23 / 23 MHz
 
-The band set still covers 6.4 GHz with the passives against the
-transistors. With ss devices and bcs passives at 125 C band 7 sits at
-6.309 GHz at the hold point and the lowest frequency is 6.123 GHz (run
-N-ss_bcs). With ff devices and wcs passives at -40 C band 0 sits at
-6.593 GHz and the highest frequency is 6.899 GHz (run N-ff_wcs). Both keep
-the specification's band edges of at most 6.24 GHz and at least 6.56 GHz.
+At ss with wcs passives the drift is about twice that of the previous core
+(22 MHz in the earlier plan). The tank amplitude there rises from 0.89 to
+0.95 V between -40 and 125 C, which may account for part of it, but no run
+has separated the two.
 
 3 Search accuracy against reach
 ===============================
@@ -202,194 +171,213 @@ D. A band chosen at -40 C below 6.4 GHz must then reach up by e + D at
 hold point, f_count is 50 MHz (section 6) and D is the larger drift of the
 two.
 
-The table works this out for both designs.
+The table works the rule out on the bench's bands at 1.14 V. The step is
+the larger of the distances between adjacent bands near 6.4 GHz at either
+temperature, and the reach is the least upward reach at 125 C and downward
+reach at -40 C of those bands.
 
 .. list-table::
    :header-rows: 1
 
-   * - Design, corner
+   * - Corner
      - step / 2
      - f_count
      - D
      - e + D
      - Least reach
      - Margin
-   * - Present, tt
-     - 82.5 MHz
+   * - tt
+     - 63.0 MHz
      - 50 MHz
-     - 20 MHz
-     - 152.5 MHz
-     - 163 MHz
-     - 10.5 MHz
-   * - Present, ss
-     - 91.0 MHz
+     - 24.4 MHz
+     - 137.4 MHz
+     - 164.3 MHz
+     - 26.9 MHz
+   * - ss, wcs
+     - 56.9 MHz
      - 50 MHz
-     - 24 MHz
-     - 165.0 MHz
-     - 177 MHz
-     - 12.0 MHz
-   * - Present, ff
-     - 74.5 MHz
+     - 42.2 MHz
+     - 149.1 MHz
+     - 161.4 MHz
+     - 12.3 MHz
+   * - ff, bcs
+     - 56.1 MHz
      - 50 MHz
-     - 7 MHz
-     - 131.5 MHz
-     - 168 MHz
-     - 36.5 MHz
-   * - New, tt
-     - 57.5 MHz
+     - 10.3 MHz
+     - 116.4 MHz
+     - 169.5 MHz
+     - 53.2 MHz
+   * - ss, bcs
+     - 45.6 MHz
      - 50 MHz
-     - 15 MHz
-     - 122.5 MHz
-     - 181 MHz
-     - 58.5 MHz
-   * - New, ss
-     - 63.5 MHz
+     - 15.9 MHz
+     - 111.5 MHz
+     - 158.6 MHz
+     - 47.1 MHz
+   * - ff, wcs
+     - 58.0 MHz
      - 50 MHz
-     - 22 MHz
-     - 135.5 MHz
-     - 193 MHz
-     - 57.5 MHz
-   * - New, ff
-     - 51.0 MHz
-     - 50 MHz
-     - 2 MHz
-     - 103.0 MHz
-     - 187 MHz
-     - 84.0 MHz
+     - 23.1 MHz
+     - 131.1 MHz
+     - 177.1 MHz
+     - 46.0 MHz
 
-The present core meets the rule by 10.5 MHz at tt, which a 10 mV error of
-the hold point at about 1 GHz/V uses up. The new plan leaves at least
-57 MHz at every process corner.
+The rule holds on the bench's figures at every corner, with 12.3 MHz to
+spare at ss with wcs passives, where the drift is largest.
 
-The vco bench checks the rule on the actual bands as well. It takes the two
-bands either side of 6.4 GHz at the hold point, reruns them at the other
-temperature extreme at the window end that matters, and prints the smaller
-margin as drift_margin_mhz. On the present core at 1.14 V this gives 85.3 MHz
-at tt, 99.8 MHz at ss and 23.6 MHz at ff (runs D). The least is band 5 at ff,
-chosen at -40 C about 130 MHz below 6.4 GHz, which reaches 6.424 GHz at
-0.80 V and 125 C.
+Settled runs give a larger drift there. Band 4 at ss, wcs, 1.14 V and the
+hold point runs at 6.4585 GHz at -40 C (staircase I_st_slow_cold_4,
+interpolated) and 6.3920 GHz at 125 C (run Ip_slow_4, at 200 ns), a drift
+of 66.5 MHz against 42.2 MHz from the bench, because the bench reads 7 MHz
+low at -40 C and 17 MHz high at 125 C. With the settled step of 113.5 MHz
+(band 5 at -40 C runs at 6.3447 GHz, run Ip_sc_5), e + D is 172.8 MHz. The
+settled reaches are 173.5 MHz up for band 4 at 125 C (runs Ip_slow_4 and
+Ip_slow_4_080), 186.5 MHz down for band 4 at -40 C and 177.6 MHz down for
+band 5 at -40 C (runs Ip_sc_5 and Ip_sc_5_035), so the margin is about
+0.7 MHz. The upward reach of band 5 at 125 C was not run settled. The
+other corners were not checked with settled runs. A 10 mV error of the hold point at
+about 800 MHz/V would use most of that. The vco bench checks the rule on
+the actual bands as well, as ``drift_margin_mhz`` (row vco_band_drift),
+and gives 49.28 MHz at tt, 56.58 MHz at slow, 79.66 MHz at fast,
+85.36 MHz with ss devices and bcs passives and 85.35 MHz with ff devices
+and wcs passives.
 
 4 KVCO over the window
 ======================
 
 The model judges bandwidth and phase margin at every VCTRL point of the
 window, with the local KVCO of every band that reaches 6.4 GHz there. With
-the present filter and pump, fc is about 0.0054 MHz for each MHz/V of KVCO
-(section 5). With the +-5 % supply on Icp R, the specification's 2.4 to
-5.6 MHz asks for KVCO between about 470 and 990 MHz/V, and the 55 deg phase
-margin near 5.5 MHz sets about the same top. KVCO must therefore stay within
-about 470 to 980 MHz/V over 0.35 to 0.80 V in every band that reaches
-6.4 GHz, at every corner, a ratio of 2.1.
-The new bank and the centred bias do not change the shape of the varactor's
-C-V curve, so they do not meet this.
+the pump and filter of section 5, the specification's 2.4 to 5.6 MHz and
+the 55 deg phase margin ask for KVCO between about 470 and 980 MHz/V over
+0.35 to 0.80 V in every such band, at every corner.
 
-The table gives the least and greatest KVCO over the window of the bands
-that reach 6.4 GHz, from the bench's 0.1125 V segments (runs P, N and T) or
-from finer steps (runs V and W).
+The settled KVCO comes from staircase runs that hold VCTRL for 30 ns at
+0.31 V and then step it by 40 mV every 15 ns up to 0.83 V, timing the tank
+over the last 8 ns of each step. The local KVCO at a point is the slope
+between its two neighbours. The table gives the least and greatest figure
+over the window for the bands that set the limits.
 
 .. list-table::
    :header-rows: 1
 
-   * - Design
-     - Conditions
+   * - Corner
+     - Band
+     - Frequency, 0.35 to 0.80 V
      - KVCO
-     - Ratio
-   * - Present core
-     - tt, slow, fast, crossings and passive corners (runs P)
-     - 431 to 1672 MHz/V
-     - 3.9
-   * - New bank and bias
-     - tt, ss, ff at -40 and 125 C, passive crossings (runs N)
-     - 364 to 1615 MHz/V
-     - 4.4
-   * - Four parts, biases 0.12 V apart, 22 cells in all
-     - ff with wcs at -40 C, ss with bcs at 125 C (runs T)
-     - 368 to 1007 MHz/V
-     - 2.7
-   * - Four parts, biases 0.16 V apart, 28 cells in all
-     - ff with wcs at -40 C, ss with bcs at 125 C (runs V), bands near 6.4 GHz
-     - 336 to 1129 MHz/V
-     - 3.4
-   * - Six parts, biases 0.13 V apart, 36 cells, no fixed capacitor
-     - ff with wcs at -40 C (bands 0, 1), ss with bcs at 125 C (bands 1 to 3) (runs W)
-     - 672 to 1536 MHz/V
-     - 2.3
+     - Amplitude
+   * - tt
+     - 3
+     - 6.264 to 6.605 GHz
+     - 637 to 848 MHz/V
+     - 1.02 to 1.04 V
+   * - ss, -40 C, 1.14 V
+     - 4
+     - 6.272 to 6.643 GHz
+     - 580 to 984 MHz/V
+     - 0.87 to 0.90 V
+   * - ff, bcs, -40 C, 1.26 V (fast)
+     - 4
+     - 6.093 to 6.405 GHz
+     - 516 to 774 MHz/V
+     - 0.98 to 1.01 V
+   * - ss, bcs, 125 C, 1.14 V
+     - 7
+     - 6.166 to 6.477 GHz
+     - 534 to 780 MHz/V
+     - 0.98 to 0.99 V
+   * - ff, wcs, -40 C, 1.26 V
+     - 1
+     - 6.271 to 6.635 GHz
+     - 607 to 889 MHz/V
+     - 0.89 to 0.92 V
 
-Splitting the varactor into parts with offset gate biases lowers the peak,
-but each part's C-V step is about 0.3 V wide at L = 0.2 um, so four parts
-0.12 or 0.16 V apart still add up to one broad hump. Six parts 0.13 V apart
-give a ratio of 2.0 inside each corner (722 to 1536 MHz/V at ff, wcs, -40 C
-and 672 to 1283 MHz/V at ss, bcs, 125 C), but the hump sits near 0.70 V at
-the first and near 0.50 V at the second.
+Over these runs KVCO spans 516 to 984 MHz/V, a ratio of 1.9. The peak
+at ss, -40 C, 1.14 V is 4 MHz/V over the guide. The frequency column is
+interpolated at the window ends from the 40 mV steps.
 
-The shift most likely follows the tank amplitude rather than the threshold,
-although no run has yet held one fixed while moving the other. The varactor
-sees the tank swing through its coupling capacitor, so its capacitance is an
-average over the swing. The differential peak amplitude is 0.45 to 0.48 V
-with ff devices and wcs passives and 0.82 to 0.85 V with ss devices and bcs
-passives (runs P-ff_wcs, P-ss_bcs, W), because the tail current comes from
-the beta-multiplier and moves with the rppd corner. A larger swing spreads
-and lowers the step.
-
-The plan for KVCO is a second step, to be tried before the bank is resized:
-
-- Hold the tank amplitude within about 10 % over the corners, with a tail
-  reference that does not follow the rppd corner or with an amplitude loop
-  on the tail.
-- Five or six varactor parts whose C-V steps are spread from about 0.25 to
-  0.90 V, beyond both window ends, so the window sees the flat middle of the
-  sum.
-- About 1.5 times the present varactor area, so the reach stays near
-  160 MHz each side at a flat KVCO near 700 MHz/V.
-- The bank and fixed capacitor sized after that, for the step of section 3.
-
-With a flat KVCO of 700 MHz/V the reach from the hold point is about
-0.225 V x 700 MHz/V = 158 MHz each side. Section 3 then leaves 22 MHz at ss
-(158 against 135.5 MHz), so the step may have to fall further, to about
-100 MHz at every corner (e + D at most 122 MHz). The eight bands then span
-about 7 x 100 = 700 MHz at the hold point. One band moves by 449 MHz over the
-process and passive corners in runs N (band 4 from 6.130 GHz at ff, wcs,
--40 C to 6.579 GHz at ss, bcs, 125 C), which leaves about 125 MHz at each
-end.
+The C-V steps follow the taps, which are fractions of VDD, while the window
+is fixed in volts. At 1.14 V the steps sit lower in the window and KVCO
+peaks near 0.43 V, at 1.26 V they sit higher and KVCO peaks near 0.55 to
+0.67 V. A smaller tank swing sharpens the averaged C-V steps, which is why
+the 100:1 tail was chosen (at 80:1 the peak at ss, -40 C, 1.14 V was
+1064 MHz/V with a swing of 0.78 V). Taps on a reference that follows neither
+VDD nor temperature would align the corners, and would also remove most of
+the supply pushing (section 8).
 
 5 Loop filter
 =============
 
 The bandwidth is the open-loop unity-gain frequency fc, as the architecture
-defines it (section 4). With C1/C2 = 15, C2 counting the VCTRL load, the
+defines it (section 4). With C1/C2 about 15, C2 counting the VCTRL load, the
 crossover is
 
     fc = Icp R KVCO / (2 pi N) x C1 / (C1 + C2)
 
-so Icp R = 2 pi x 32 x (16/15) x fc / KVCO = 858 MHz / KVCO in volts for
-fc = 4 MHz. Icp R follows VDD only, because the pump's reference is a
-fraction of VDD across rppd. With the present 1.15 V (130 uA x 8.85 kOhm),
-fc = 1.15 V x KVCO x (15/16) / (2 pi x 32) = 0.0054 MHz for each MHz/V,
-which gives the 450 to 1040 MHz/V of section 4. The phase margin, with the
-zero at a quarter and the pole at four times the nominal fc and a delay of
-2.8 ns (half a reference period and 0.3 ns of divider), is
+Icp R stays 1.15 V (130 uA x 8.85 kOhm), which puts fc near 0.0054 MHz for
+each MHz/V of KVCO. C1 is 24 pF in four plates of 6 pF, R 8.85 kohm and the
+drawn C2 0.15 pF. The zero lies at 0.75 MHz, about a sixth of the largest fc
+and a quarter of the middle one.
 
-    PM = atan(fc / fz) - atan(fc / fp) - 360 deg x fc x 2.8 ns
+The vctrl bench gives the capacitance on VCTRL besides the filter in the
+table below (runs L-tt, L-slow, L-fast).
 
-which gives 57.9 deg at 4 MHz and falls to 55 deg near 5.5 MHz. Icp R stays
-1.15 V, and a flat KVCO near 700 MHz/V puts fc at 3.8 MHz.
+.. list-table::
+   :header-rows: 1
 
-The varactors load VCTRL with 0.69 to 0.98 pF at the window ends and 0.73 to
-0.76 pF at 0.575 V (runs L), against 0.56 to 1.25 pF on the earlier core.
-With the drawn C2 of 0.15 pF the largest C2 is 1.13 pF, and the present C1
-of 18 pF keeps C1/C2 at 15.9 and the zero at 1.0 MHz. A varactor of 1.5
-times the area would raise the load to about 1.5 pF and C2 to 1.6 pF, so C1
-would have to grow to 24 pF with R at 6.6 kOhm and Icp at 174 uA to keep
-Icp R, C1/C2 and the zero.
+   * - Corner
+     - At 0.35 V
+     - At 0.575 V
+     - At 0.80 V
+   * - tt
+     - 1283 fF
+     - 1083 fF
+     - 842 fF
+   * - slow
+     - 1225 fF
+     - 1014 fF
+     - 792 fF
+   * - fast
+     - 1358 fF
+     - 1167 fF
+     - 951 fF
+
+With the drawn C2 the largest C2 is 1.50 pF, so C1/C2 is at least 16.
+
+The model bench meets the bandwidth and phase margin at tt, slow and fast
+(runs M-tt, M-slow, M-fast), as the next table shows. Each figure is the
+worst over the window and the bands that reach 6.4 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth
+     - Phase margin
+     - KVCO (model)
+   * - tt
+     - 4.6898 MHz (band 2, 0.50 V)
+     - 58.515 deg (band 2, 0.45 V)
+     - 605.59 to 896.04 MHz/V
+   * - slow
+     - 2.7706 MHz (band 5, 0.80 V)
+     - 59.301 deg (band 3, 0.40 V)
+     - 535.72 to 898.70 MHz/V
+   * - fast
+     - 4.9633 MHz (band 1, 0.55 V)
+     - 57.606 deg (band 1, 0.50 V)
+     - 529.41 to 888.42 MHz/V
+
+The tuning curves of these runs are drawn in ``tuning_curves.png``
+(``python3 doc/plot_tuning.py --runs build/model_{corner}``).
 
 6 Count window
 ==============
 
 FBH is the oscillator divided by 64, 100 MHz at lock. A window of 128 CLK100
 cycles lasts 1.28 us and counts 128 FBH cycles at 6.4 GHz, which is TARGET.
-One count is 64 / 1.28 us = 50 MHz at the oscillator. The window stays at
-128 cycles. A 256-cycle search window would halve f_count to 25 MHz and cut
-e by 25 MHz, but it does not fit the lock-time limit (section 7).
+One count is 64 / 1.28 us = 50 MHz at the oscillator. A 256-cycle search
+window would halve f_count to 25 MHz, but it does not fit the lock-time
+limit (section 7).
 
 7 Lock time from reset
 ======================
@@ -421,51 +409,176 @@ The lock time from reset is budgeted below in CLK100 cycles of 10 ns.
 
 This leaves 2.0 us against the specification's 20 us. The lock detector
 needs six windows because a held error of a third of a count a window must
-be caught (the dead-pump case of the logic bench), and the model bench's
-lock-time run gives 16.15 us at tt, slow and fast, inside this budget. A 256-cycle search window would add
-5.12 us and break the limit, so the search keeps 128-cycle windows. The
-acquisition starts at most e = 101 to 113.5 MHz from 6.4 GHz in the new
-plan, against 124.5 to 141 MHz today, so it is not expected to grow. The
-model's lock-time run must confirm it with the new band tables.
+be caught (the dead-pump case of the logic bench). The model bench's
+lock-time run on the present cell gives 16.15 us at tt, slow and fast
+(runs M-tt, M-slow, M-fast).
 
-8 Runs
+8 Settling and supply
+=====================
+
+The frequency at a held VCTRL settles as the varactor gates recover from
+the drop of the tank common mode at start-up. Runs H hold VCTRL for 200 ns
+in the band nearest 6.4 GHz and time the tank over 5 ns windows. The table
+gives the error against the frequency at 200 ns of the window ending at the
+time named, and the earliest window end after which every window stays
+within 0.5 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - VCTRL
+     - f at 200 ns
+     - At 20 ns
+     - At 25 ns
+     - At 30 ns
+     - Earliest
+   * - tt
+     - 3
+     - 0.35 / 0.575 / 0.80 V
+     - 6.2641 / 6.4464 / 6.6058 GHz
+     - +0.64 / +0.81 / +0.87 MHz
+     - +0.16 / +0.25 / +0.29 MHz
+     - 0.00 / +0.08 / +0.08 MHz
+     - 22.5 / 22.5 / 25 ns
+   * - ss, wcs, 125 C, 1.14 V
+     - 4
+     - 0.35 / 0.546 / 0.80 V
+     - 6.2312 / 6.3920 / 6.5655 GHz
+     - +0.31 / +0.43 / +0.30 MHz
+     - +0.06 / +0.14 / +0.10 MHz
+     - +0.02 / +0.05 / +0.01 MHz
+     - 20 / 20 / 20 ns
+   * - ff, bcs, -40 C, 1.26 V
+     - 3
+     - 0.35 / 0.604 / 0.80 V
+     - 6.1895 / 6.3728 / 6.5161 GHz
+     - +0.86 / +1.04 / +1.22 MHz
+     - +0.25 / +0.33 / +0.40 MHz
+     - +0.08 / +0.11 / +0.14 MHz
+     - 22.5 / 25 / 25 ns
+   * - ss, wcs, -40 C, 1.14 V
+     - 5
+     - 0.35 / 0.546 / 0.80 V
+     - 6.1670 / 6.3447 / 6.5225 GHz
+     - -1.44 / -1.52 / -1.55 MHz
+     - -0.64 / -0.68 / -0.66 MHz
+     - -0.26 / -0.27 / -0.29 MHz
+     - 27.5 / 27.5 / 27.5 ns
+   * - ff, bcs, 125 C, 1.14 V
+     - 3
+     - 0.546 V
+     - 6.4571 GHz
+     - +0.15 MHz
+     - +0.01 MHz
+     - -0.07 MHz
+     - 17.5 ns
+   * - ss, bcs, 125 C, 1.14 V
+     - 6
+     - 0.546 V
+     - 6.4061 GHz
+     - +0.10 MHz
+     - +0.04 MHz
+     - +0.01 MHz
+     - 15 ns
+   * - ff, wcs, -40 C, 1.26 V
+     - 2
+     - 0.604 V
+     - 6.3447 GHz
+     - +1.34 MHz
+     - +0.43 MHz
+     - +0.08 MHz
+     - 25 ns
+
+A tuning run timed over 25 to 30 ns after the start reads within 0.29 MHz
+of the frequency at 200 ns at every corner and VCTRL run, and the earliest
+window end that meets 0.5 MHz everywhere is 27.5 ns. At 10 ns the error is
+still 2.8 to 14.8 MHz, so a timing point of 5 to 10 ns is not reached. The
+frequency between 60 and 200 ns moves by 0.06 MHz at most.
+
+Runs P hold VCTRL at 0.575 V in the band nearest 6.4 GHz and step the
+supply of the oscillator and the bias block from its nominal value up by
+30 mV at 40 ns and down to 30 mV below nominal at 80 ns, timing the tank
+over the last 10 ns of each level. The buffer and divider stay at the
+nominal supply. The pushing is the frequency difference over 60 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - At VDD + 30 mV
+     - At VDD - 30 mV
+     - Pushing
+   * - tt
+     - 3
+     - 6.41942 GHz
+     - 6.47571 GHz
+     - -938 MHz/V
+   * - slow
+     - 4
+     - 6.38583 GHz
+     - 6.44501 GHz
+     - -986 MHz/V
+   * - fast
+     - 3
+     - 6.32694 GHz
+     - 6.37436 GHz
+     - -790 MHz/V
+
+The 150 MHz/V needed is missed at every corner. On an earlier copy of this
+cell with an 80:1 tail (vco_pushing attempt 1) the replica taps and feeds
+on VDD gave about two thirds of the pushing, the bias current's own supply
+dependence about 100 MHz/V and the core about 200 MHz/V. The tank runs near its voltage
+limit with the 100:1 tail, so its amplitude also follows VDD (1.046 against
+1.015 V at tt). The fix needs gate-bias taps on a reference that holds
+against both supply and temperature, which the kit's rppd and MOS devices
+alone do not give, and a tail current with less supply dependence.
+
+9 Runs
 ======
 
 The runs behind every figure are listed below. All are schematic runs.
+Scratch runs use ``build/osc/char.py`` (not a project file), which writes a
+deck with the vco bench's loads (coil, ``vcobuf``, ``tspc_div2``, the latch
+clock inverter and wire capacitors), the real bias block, VCTRL held from a
+source through 1 kohm and 0.4 pF and the kit's corner libraries, and times
+the tank from its zero crossings.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Command or deck
+     - Command
      - Conditions
-   * - P-tt
-     - ``signoff sim build/cfg/vco.toml vco --corner tt --at temp=-40 -j 1 --out build/vco/tt_cold`` and the same with ``temp=125`` (``build/vco/tt_hot``)
-     - tt, 1.20 V, -40 and 125 C
-   * - P-slow
-     - ``signoff sim build/cfg/vco.toml vco --corner slow -j 1 --out build/vco/slow`` (both temperatures, the row's crossing gives -40 C)
-     - ss, wcs, 1.14 V, -40 and 125 C
-   * - P-fast
-     - ``signoff sim build/cfg/vco.toml vco --corner fast -j 1 --out build/vco/fast`` and ``--corner fast --at temp=125 ... --out build/vco/fast_hot``
-     - ff, bcs, 1.26 V, -40 and 125 C
-   * - P-ss_bcs, P-ff_wcs
-     - ``signoff sim build/cfg/vco.toml vco --corner ss_bcs`` and ``--corner ff_wcs``, ``-j 1``, folders ``build/vco/ss_bcs`` and ``build/vco/ff_wcs``
-     - ss with bcs passives, 1.14 V, 125 C; ff with wcs passives, 1.26 V, -40 C
+   * - V-tt, V-slow, V-fast
+     - ``signoff sim signoff/anchorclock.toml vco --corner C -j 1 --out build/vco_C``, which also runs the rows' crossings at 1.14 V, -40 and 125 C
+     - tt, slow, fast and their crossings
+   * - V-fast_hot
+     - ``signoff sim signoff/anchorclock.toml vco --corner fast --at temp=125 --at vdd=1.14 -j 1 --out build/vco_fast_hot``
+     - ff, bcs, 125 C, 1.14 V
+   * - V-ss_bcs, V-ff_wcs
+     - ``signoff sim build/cfg/osc.toml vco --corner C -j 1 --out build/vco_C``, where ``build/cfg/osc.toml`` (not a project file) is the project's configuration with the two corners added
+     - ss with bcs passives, 1.14 V, 125 C; ff with wcs passives, 1.26 V, -40 C; both at the rows' crossings
    * - L-tt, L-slow, L-fast
-     - ``signoff sim build/cfg/vco.toml vctrl --corner C -j 1 --out build/vco/vctrl_C``, and ``ngspice -b`` on a copy of each run's deck with the window end set to 0.575 V
+     - ``signoff sim signoff/anchorclock.toml vctrl --corner C -j 1 --out build/vctrl_C``
      - tt, slow, fast
-   * - N-tt, N-slow, N-fast, N-ss_bcs, N-ff_wcs
-     - ``ngspice -b`` on a copy of ``benches/vco.spice`` with hand-written corner lines and the trial copy of ``vco`` (neither is a project file)
-     - tt, ss with wcs, ff with bcs at -40 and 125 C; ss with bcs at 125 C; ff with wcs at -40 C
-   * - D
-     - ``signoff sim build/cfg/vco.toml vco --corner C -j 1 --out build/vco/drift_C``, C = tt, slow, fast, with the drift row's ``at`` of -40 and 125 C at 1.14 V
-     - tt, slow, fast at -40 and 125 C, 1.14 V
-   * - T
-     - as N, with a four-part varactor, biases 0.12 V apart
-     - ff with wcs at -40 C, ss with bcs at 125 C
-   * - V
-     - as N, with a four-part varactor of 28 cells, biases 0.16 V apart, VCTRL in 0.05 V steps
-     - ff with wcs at -40 C, ss with bcs at 125 C (a tt run was stopped after band 2)
-   * - W
-     - as N, with a six-part varactor of 36 cells, biases 0.13 V apart, no fixed capacitor, VCTRL in 0.075 V steps
-     - ff with wcs at -40 C, ss with bcs at 125 C (stopped after band 4)
+   * - M-tt, M-slow, M-fast
+     - ``signoff sim signoff/anchorclock.toml model --corner C -j 1 --out build/model_C``
+     - tt, slow, fast
+   * - S
+     - ``python3 build/osc/char.py build/osc/cells/vI.spice C B build/osc/runs/I_st_C_B --stairs 0.31:0.83:0.04:15:30``
+     - section 4
+   * - H
+     - ``python3 build/osc/char.py build/osc/cells/vI.spice C B build/osc/runs/Ip_C_B --vctrl V``, 200 ns
+     - section 8
+   * - P
+     - ``python3 build/osc/char.py build/osc/cells/vI.spice C B build/osc/runs/Ipush_C_B --vctrl 0.575 --vddstep 40:0.03,80:-0.03 --stop 120``
+     - section 8
+   * - P-prev
+     - as H and P with ``build/osc/cells/P.spice``, the ``vco`` of commit 6c3617b, runs ``P_tt_3_prof`` and ``Ppush_tt_3``
+     - tt, band 3, 0.575 V
+
+The scratch cell ``build/osc/cells/vI.spice`` is the same netlist as
+``spice/vco.spice`` at commit 7347a30, without its comments.
