@@ -84,5 +84,5 @@ network as run in vD costs 7.6 % of the tank amplitude (0.929 against
 1.005 V) and 4.7 mA of supply current. The final cell keeps part a's ladder
 at its old strength, because its replica carries little current, and draws
 2.6 mA more than the cell with pull-ups alone (run E_st_tt_3 against
-vB_b3). The earliest timing point of the final cell is given in bandwidth
-attempt 8.
+vB_b3). The earliest timing point of the final cell is given in the band
+plan (section 8).
