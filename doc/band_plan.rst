@@ -316,7 +316,7 @@ crossover is
 Icp R stays 1.15 V (130 uA x 8.85 kOhm), which puts fc near 0.0054 MHz for
 each MHz/V of KVCO. C1 is 24 pF in four plates of 6 pF, R 8.85 kohm and the
 drawn C2 0.15 pF. The zero lies at 0.75 MHz, about a sixth of the largest fc
-and a quarter of the middle one.
+and a quarter of the smallest.
 
 The vctrl bench gives the capacitance on VCTRL besides the filter in the
 table below (runs L-tt, L-slow, L-fast).
