@@ -51,12 +51,11 @@ R_SOURCE     = 200.0              # REF and behavioural FB source impedance
 C_LOAD       = 100e-15            # CLKOUT load
 ICP_CODE     = (1, 0)             # ICP0, ICP1: nominal 130 uA
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.35, 0.575, 0.80
-SHORT_TUNE   = (6e-9, 16, 32)     # stop, first and last timed tank cycles
-SETTLED_TUNE = (64e-9, 352, 384)  # timed from about 55 ns, VCTRL relaxed into C1
-SETTLED_SPAN = (0.0, 0.045, 0.09) # settled runs, V above the short-run root
+TUNE_TIMING  = (34e-9, 176, 192)  # stop, first and last timed tank cycles, to 30 ns at 6.4 GHz
+SETTLED_SPAN = (-0.045, 0.0, 0.045)  # settled runs, V about the band runs' root
 PROFILE_STEP = 16                 # tank cycles between start-up profile points
 ROOT_REACH   = 0.02               # a settled root may lie this far outside its points
-LOAD_GUESS   = 0.9e-12            # varactor load on C2 for the start offset only
+LOAD_GUESS   = 1.1e-12            # varactor load on C2, start offset and relaxed VCTRL only
 KICK         = 2e-3               # tank start, a short current pulse
 KICK_AT      = 0.2e-9
 HOLD_RELEASE = 0.1e-9             # detector reset at the operating point
@@ -90,8 +89,8 @@ def tune_deck(vdd, bands, vctrl_points, timing, guesses=None, profile=False):
 
     VCTRL and C1 start at the preset and float on the loop filter, as they
     do in the pll. The varactors lift VCTRL by tens of millivolts while the
-    tank amplitude builds up, and it relaxes into C1 within about 50 ns, so
-    a settled run is timed after that and reports the frequency with the
+    tank amplitude builds up, and it drains into C1 over some 50 ns. A run is
+    timed at the vco bench's timing point and reports the frequency with the
     mean VCTRL and C1 over the timed cycles. With profile, it also reports
     every PROFILE_STEP-th rising tank crossing. The 100 Mohm path only fixes
     the operating point.
@@ -140,9 +139,10 @@ print tunef tunev tunec
 class Tuning:
     band: int
     preset: float          # C1 and VCTRL start that settles at 6.4 GHz
-    mids: list             # band frequencies at mid-window, short runs
+    mids: list             # band frequencies at mid-window
     settled: list          # (preset, f, mean VCTRL, mean C1) of the settled runs
     start: dict            # oscillator and detector operating points, pll-level names
+    lift: float = 0.0      # relaxed VCTRL less the preset, settled runs' mean
     startup: list = field(default_factory=list)  # (time, tank cycles) from the kick on
     core: dict = field(default_factory=dict)     # detector group operating point
 
@@ -169,8 +169,8 @@ class Tuning:
         return np.interp(times, t, ahead - ahead[0])
 
     def shift(self):
-        """Mean VCTRL less the preset over the settled runs' timed cycles."""
-        return float(np.mean([v - p for p, _, v, _ in self.settled]))
+        """VCTRL less the preset once the start-up lift has drained into C1."""
+        return self.lift
 
 
 def settled_root(fit, span):
@@ -187,34 +187,34 @@ def settled_root(fit, span):
     return float(root)
 
 
-def tune(folder, vdd):
+def tune(folder, vdd, c1, c2):
     """Band nearest 6.4 GHz at mid-window, the preset on C1 and VCTRL that
     settles at 6.4 GHz, and the oscillator's operating point.
 
-    Short runs pick the band and a first guess. They time the tank before
-    the varactor gates have recovered from the start-up dip (time constant
-    near 7 ns) and read about 35 MHz fast, so three settled runs above the
-    guess, side by side, give the preset as the root of a quadratic in the
-    preset itself. The preset therefore carries the start-up lift of VCTRL
-    into C1 as the pll will see it.
+    Band runs pick the band and a first guess, and three runs about it, side
+    by side, give the tuning curve against the mean VCTRL of the timed
+    cycles. Every run is timed at the vco bench's timing point, where the
+    start-up lift of VCTRL has not yet drained into C1. C1 and the VCTRL node
+    share that charge, so each run's relaxed VCTRL is their charge-weighted
+    mean, and the preset is the root of the curve less the mean lift.
     """
     # The transient operating point of some bands fails at fast unless it
     # starts from band 0's, so every tuning run gets that as a node guess.
-    deck, _ = tune_deck(vdd, [], [], SHORT_TUNE)
+    deck, _ = tune_deck(vdd, [], [], TUNE_TIMING)
     log = run_ngspice(folder, "tune_op", deck)
     start = operating_point(log, OSCILLATOR_NETS)
     guesses = {node: value for node, value in operating_point(log, TUNE_NETS).items()
                if node not in ("vctrl", "xlpf.nc1")}
 
-    # band from short runs, two groups side by side
+    # band from runs at mid-window, two groups side by side
     groups = {f"tune_bands_{k}": tune_deck(vdd, range(4 * k, 4 * k + 4), [WINDOW_MID],
-                                           SHORT_TUNE, guesses)[0] for k in range(2)}
+                                           TUNE_TIMING, guesses)[0] for k in range(2)}
     logs = run_side_by_side(folder, groups)
     mids = [f for name in sorted(groups) for f, _, _ in parse_tune(logs[name], 4)]
     band = int(np.argmin(np.abs(np.array(mids) - F_VCO)))
 
-    # first guess from the short-run curve
-    deck, runs = tune_deck(vdd, [band], [WINDOW_LOW, WINDOW_HIGH], SHORT_TUNE, guesses)
+    # first guess from the window ends
+    deck, runs = tune_deck(vdd, [band], [WINDOW_LOW, WINDOW_HIGH], TUNE_TIMING, guesses)
     (low, _, _), (high, _, _) = parse_tune(run_ngspice(folder, "tune_curve", deck), len(runs))
     presets = [WINDOW_LOW, WINDOW_MID, WINDOW_HIGH]
     fit = np.polyfit(presets, [low, mids[band], high], 2)
@@ -225,20 +225,30 @@ def tune(folder, vdd):
                          f"{[low, mids[band], high]}")
     first = min(roots, key=lambda r: abs(r - WINDOW_MID))
 
-    # settled runs side by side
+    # runs about the guess, side by side
     points = [first + span for span in SETTLED_SPAN]
-    decks = {f"tune_settled_{k}": tune_deck(vdd, [band], [point], SETTLED_TUNE, guesses,
+    decks = {f"tune_settled_{k}": tune_deck(vdd, [band], [point], TUNE_TIMING, guesses,
                                             profile=k == 1)[0]
              for k, point in enumerate(points)}
     logs = run_side_by_side(folder, decks)
     settled = [(point,) + parse_tune(logs[f"tune_settled_{k}"], 1)[0]
                for k, point in enumerate(points)]
-    startup = parse_profile(logs["tune_settled_1"], SETTLED_TUNE[2])
-    fit = np.polyfit(points, [f for _, f, _, _ in settled], 2)
-    preset = settled_root(fit, (points[0], points[-1]))
+    startup = parse_profile(logs["tune_settled_1"], TUNE_TIMING[2])
+    lift = relaxed_lift(settled, c1, c2 + LOAD_GUESS)
+    tuning = Tuning(band, 0.0, mids, settled, start, lift=lift, startup=startup)
+    preset = settled_root(tuning.curve(), tuning.vctrl_span()) - lift
     if not WINDOW_LOW - 0.1 <= preset <= WINDOW_HIGH + 0.1:
         raise BenchError(f"preset {preset:.3f} V is outside the window")
-    return Tuning(band, preset, mids, settled, start, startup)
+    tuning.preset = preset
+    return tuning
+
+
+def relaxed_lift(settled, c1, c2):
+    """Mean of VCTRL less the preset once C1 (c1) and the VCTRL node (c2)
+    have shared their charge, over (preset, f, mean VCTRL, mean C1) runs."""
+    if not settled or not (c1 > 0 and c2 > 0):
+        raise BenchError(f"relaxed VCTRL needs runs and positive C1 and C2 ({c1}, {c2})")
+    return float(np.mean([(c1 * c + c2 * v) / (c1 + c2) - p for p, _, v, c in settled]))
 
 
 def operating_point(log, nets):
@@ -784,7 +794,8 @@ def main():
     print(f"note: {mode} mode at {corner}")
 
     # band, preset and operating points
-    tuning = tune(folder, vdd)
+    r, c1, c2 = model_blocks.filter_values(folder, vdd)
+    tuning = tune(folder, vdd, c1, c2)
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     model_run = Background(model_blocks.measure_all, model_folder, vdd, [tuning.band])
@@ -800,7 +811,6 @@ def main():
 
     # pump and filter for the start offsets
     up, dn = model_blocks.pump_currents(folder, vdd)
-    r, c1, c2 = model_blocks.filter_values(folder, vdd)
     loop_params = tuple([float(np.interp(tuning.preset, model_blocks.PUMP_POINTS, side[k]))
                          for k in range(4)] for side in (up, dn)) + (r, c1, c2)
 

@@ -571,7 +571,7 @@ def profile_tuning(advance_ps):
     f = 6.4e9
     ahead = advance_ps * 1e-12 * (1 - np.exp(-t / 10e-9))
     settled = [(0.60, 6.35e9, 0.601, 0.600), (0.645, f, 0.646, 0.645), (0.69, 6.44e9, 0.691, 0.69)]
-    return loop.Tuning(4, 0.645, [f] * 8, settled, {}, list(zip(t, (t + ahead) * f)))
+    return loop.Tuning(4, 0.645, [f] * 8, settled, {}, startup=list(zip(t, (t + ahead) * f)))
 
 
 def test_startup_advance_known_answer():
@@ -635,3 +635,21 @@ def test_start_at_search_bound_is_not_printed(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[:2] == ["inlock_offset_mv = -1.25", "inlock_extra_lag_ps = 60.00"]
     assert all(line.startswith("note:") for line in lines[2:]) and len(lines) == 4
+
+
+# C1 holds 24 times the VCTRL node's charge per volt, so the relaxed VCTRL
+# sits near C1's mean, not VCTRL's.
+def test_relaxed_lift_weights_c1():
+    settled = [(0.575, 6.4e9, 0.600, 0.580), (0.620, 6.43e9, 0.640, 0.626)]
+    lift = loop.relaxed_lift(settled, 24e-12, 1e-12)
+    assert lift == pytest.approx(((24 * 0.580 + 0.600) / 25 - 0.575
+                                  + (24 * 0.626 + 0.640) / 25 - 0.620) / 2, abs=1e-9)
+    assert lift == pytest.approx(0.00618, abs=1e-5)
+
+
+@pytest.mark.parametrize("settled, c1, c2", [([], 24e-12, 1e-12),
+                                             ([(0.575, 6.4e9, 0.6, 0.58)], 0.0, 1e-12),
+                                             ([(0.575, 6.4e9, 0.6, 0.58)], 24e-12, -1e-12)])
+def test_relaxed_lift_bad_inputs_fail(settled, c1, c2):
+    with pytest.raises(loop.BenchError):
+        loop.relaxed_lift(settled, c1, c2)
