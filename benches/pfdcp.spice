@@ -23,7 +23,7 @@ pfdcp static phase error of detector, pump and filter
 * window, and its charge is scaled up to the pulse window's length.
 
 .param vpre  = 0.575
-.param cvar  = 996f
+.param cvar  = 1084f
 .param edge  = 30p
 .param ra    = 100n
 .param rb    = 105n
@@ -107,9 +107,9 @@ compose tres   values  260.0    286.0    234.0    286.0    234.0
 compose tcap   values  1.0      1.1      0.9      1.1      0.9
 compose tvdd   values  1.20     1.14     1.26     1.14     1.14
 compose ttemp  values  27       125      (-40)    (-40)    125
-compose tlow   values  1227     1160     1290     1192     1216
-compose tmid   values  996      912      1099     895      976
-compose thigh  values  689      677      724      667      681
+compose tlow   values  1283     1225     1360     1221     1297
+compose tmid   values  1084     1015     1167     982      1082
+compose thigh  values  841      790      947      772      846
 
 * ----------------------------------------------------------------------------
 * FB edge and corner, REF held low
