@@ -56,7 +56,7 @@ least amplitude near 6.4 GHz at 0.83 V or more at every corner.
 
 The table compares the cell now in ``spice/vco.spice`` with the single-part
 core it replaced. The previous figures are from the runs of the earlier
-issue of this plan. The new figures name their runs, which are listed in
+edition of this plan. The new figures name their runs, which are listed in
 section 9.
 
 .. list-table::

@@ -436,7 +436,7 @@ above.
      - FB first rises at 1.39 ns, before the first point of the start-up
        profile, so the model sees less of the early advance.
      - None. The lag is not printed, and the 2 ps pre-step gate judges the
-       run (1.10 ps in the helper run at fast).
+       run (1.10 ps in a separate run at fast).
    * - The whole-pll run with 40 cycles before its step drifted 2.72 ps
        over its lock window at tt in the first CI run at commit 13b4993,
        and 2.62 ps at fast in a ``make loop-corners`` run, so neither
