@@ -31,7 +31,7 @@ TABLE_POINTS = np.round(np.arange(0.30, 0.851, 0.05), 3)
 FIT_HALF     = 0.03                      # VCTRL either side of a table point
 RAMP_FROM    = 0.15
 RAMP_TO      = 1.00
-RAMP_START   = 30e-9                     # the vco bench's timing point, tank and gates settled
+RAMP_START   = 5e-9                      # tank amplitude settled
 RAMP_TIME    = 13e-9                     # each way, up then down
 RAMP_TAIL    = 1e-9                      # VCTRL catching up after the ramp
 RAMP_SOURCE  = 1e3                       # VCTRL drive, keeps the filter's ripple
@@ -46,7 +46,7 @@ C_LOAD       = 100e-15                   # CLKOUT load
 HOLD_OFFSET  = 0.05                      # VCTRL pulled this far off the hold tap
 PUSH_STEP    = 0.03                      # supply either side of the corner's own
 PUSH_WINDOW  = 2e-9                      # timed before the end of the run
-PUSH_TIME    = RAMP_START + PUSH_WINDOW  # held run, timed as the vco bench times
+PUSH_TIME    = 30e-9 + PUSH_WINDOW       # held run, oscillator settled
 
 
 class BenchError(RuntimeError):
@@ -217,18 +217,20 @@ def latch_conditions(vdd):
     return f".ic {' '.join(present)}\n" if present else ""
 
 
-# VCTRL is held below the table until the tank and the varactor gates have
-# settled, then ramped up past the table and back down. The ramp drags the
-# AC-coupled varactor gates along (about 1 ns times the ramp rate). Each
-# cycle's VCTRL is therefore referred to the gates of the largest part, less
-# their shift from their operating point, which is their settled bias
-# because no DC flows in the gate resistors. The three parts' gate resistors
-# and coupling capacitors give about the same RC (0.8 to 1.1 ns), so the
-# parts are dragged alike. Each table
-# point is still the mean of the up and down fits. The filter hangs between
-# VCTRL and the ramp source, and the source drives VCTRL through 1 kohm, so
-# VCTRL carries the varactors' ripple as it does on the filter in the pll.
-# With VCTRL held stiff the tank ran 4 to 8 MHz faster.
+# VCTRL is held below the table until the tank amplitude has settled, then
+# ramped up past the table and back down. The ramp drags the AC-coupled
+# varactor gates along (about 1 ns times the ramp rate), and the start-up
+# pulls them down for some 20 ns. Each cycle's VCTRL is therefore referred
+# to the gates of the largest part, less their shift from their operating
+# point, which is their settled bias because no DC flows in the gate
+# resistors. The three parts' gate resistors and coupling capacitors give
+# about the same RC (0.8 to 1.1 ns), so the parts are dragged alike. A ramp
+# started at 30 ns, after the gates have settled, costs about 6.5 CPU
+# minutes more a corner. Each table point is still the mean of the up and
+# down fits. The filter hangs between VCTRL and the ramp source, and the
+# source drives VCTRL through 1 kohm, so VCTRL carries the varactors' ripple
+# as it does on the filter in the pll. With VCTRL held stiff the tank ran 4
+# to 8 MHz faster.
 def ramp_corners():
     """(time, VCTRL) corners of the tuning ramp, and its stop time."""
     top = RAMP_START + RAMP_TIME
