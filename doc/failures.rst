@@ -561,3 +561,41 @@ phase.
      - The harness cleared its phase-error record when HOLD rose, and those
        cases end in CAL_FAIL with HOLD high.
      - The record is cleared at HOLD release.
+   * - A held VCTRL moved a candidate oscillator by 2.6 MHz between 60 and
+       200 ns (the 100 ns tail).
+     - The off bank switches' nodes float. The tank swing forward-biases
+       their junctions, so they sit about 70 mV below VSS and creep back
+       through the off devices for over 200 ns. Holding IBVCO or the gate
+       biases with a source left the tail; band 7, every switch on, had
+       none.
+     - A 50 kohm rppd pull-up to VDD on both nodes of every switch.
+   * - Weak PMOS pull-ups gated by the band bit made the model bench's
+       transient operating point fail in all four tuning decks.
+     - The gated pull-ups left the off nodes without a DC path at the
+       operating point.
+     - Always-on rppd pull-ups.
+   * - The frequency was still 4 MHz off 20 ns after start-up.
+     - The tank common mode falls 20 to 35 mV as the swing builds and pulls
+       the varactor gates down through the coupling capacitors, which
+       recovered with a time constant of about 10 ns.
+     - Gate resistors at a quarter and replica feeds four times stronger
+       (about 3.5 ns), at 2.6 mA more supply current and 7 % less swing.
+   * - KVCO peaked at 1064 MHz/V at ss, -40 C, 1.14 V.
+     - A smaller swing sharpens the averaged C-V steps.
+     - Tail mirror 100:1 and part c at 8 cells.
+   * - A vco bench timed at 30 ns cost about 47 CPU minutes a corner, and
+       the model bench with its ramp from 30 ns 14 to 15 minutes, which CI
+       cannot carry beside the other benches.
+     - Every point restarts the tank, and the varactor gates need about
+       27.5 ns to come within 0.5 MHz at every corner. A VCTRL step needs
+       about 18 ns (recovery from about 60 MHz with a 2.3 ns time
+       constant), so stepping saves little.
+     - The benches keep their 4 ns and 5 ns timing, the settling row shows
+       the error of that timing and stands in the pending list, and the
+       settling and pushing runs are made at each corner's own condition
+       only.
+   * - The tt whole-pll run took 242,224 accepted steps against 220,000.
+     - The new cells add breakpoints and devices, about 400 accepted steps a
+       nanosecond against 320 at 50 a VCO cycle.
+     - The step comes after 52 cycles instead of 68, where the drift was
+       already 0.65 ps against the 1 ps gate.
