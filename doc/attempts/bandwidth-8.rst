@@ -10,7 +10,7 @@ The cell of attempt 6 was rebuilt and changed as follows, and put into
 before, as in attempt 7).
 
 - Both nodes of every bank switch are pulled to VDD through 50 kohm, which
-  removes the 100 ns start-up tail (vco_bench_settling attempt 1).
+  removes the 100 ns start-up tail (vco_settling attempt 1).
 - The varactor gate resistors are a quarter of attempt 6 and the replica
   feeds of parts b and c four times stronger, so the gates recover from
   start-up with a time constant of about 3.5 ns instead of 10 ns.

@@ -6,7 +6,7 @@ Change
 ======
 
 No change to the cell. The pushing of the cell with the faster gate network
-(vD of vco_bench_settling attempt 1, the same bias as the final cell but
+(vD of vco_settling attempt 1, the same bias as the final cell but
 with the tail at 80:1) was split into its sources by holding one group of
 bias nodes at a time with a source, at the value it has at 1.20 V.
 

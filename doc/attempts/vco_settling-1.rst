@@ -1,5 +1,5 @@
 =====================================================================
-vco_bench_settling, attempt 1: the 100 ns tail and the gate network
+vco_settling, attempt 1: the 100 ns tail and the gate network
 =====================================================================
 
 Change
