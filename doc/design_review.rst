@@ -467,9 +467,16 @@ in ``signoff/pending``.
        target reports lock at every corner, and ``lock_us`` does not move
        when the loop does.
      - medium
-     - Open. A phase-lock flag from a transistor cell is the next
-       oscillator and lock work.
-     - Pending row ``phase_lock_flag``.
+     - ``phflag`` compares UP and DN every reference cycle against an RC
+       delay (threshold 159 ps at tt, 222 ps at slow, 117 ps at fast), and
+       LOCKED needs both the count and PHOK high at every sample of the
+       stated windows. ``lock_us`` is the later of LOCKED and the model's
+       phase error settling to a 5 ps spread over 20 cycles.
+     - phflag bench rows (threshold within 80 to 300 ps, mean +-3 sigma over
+       12 samples, held at 73 ps, cleared at 300 ps and under HOLD), logic
+       bench cases ``dead_pump_blind_*`` and ``unstable_loop`` (both fail on
+       the frequency-lock RTL) and ``static_error_73ps``, and the loop
+       bench's ``loop_phase_flag``.
    * - T6
      - The lock detector compared the count sum with its value at lock, so
        three two-edge REF gaps or one four-edge gap cleared LOCKED and
@@ -512,13 +519,24 @@ in ``signoff/pending``.
      - The CK drive has a few femtofarads of margin at slow at the real
        amplitude.
      - high
-     - Open, with the buffer's margin in the oscillator work.
-     - Pending row ``ck_margin``.
+     - vcobuf is 2.4 times wider with a larger coupling capacitor, the first
+       stage's output buffer falls faster, and the D2 tap is a plain
+       inverter pair.
+     - Rows ``ck_margin`` (at least 20 fF on CK and CKB at 6.4 and 7.0 GHz;
+       30 fF at slow) and ``low_drive`` (the chain divides at 0.8 of the
+       tank drive), every corner. At ss, -40 C, 1.14 V 7.0 GHz and the low
+       drive still fail (pending item ``tspc_slow_cold``).
    * - T11
      - The oscillator pushes about -1.0 GHz/V on VDD at tt.
      - high
-     - Open, with the oscillator redesign.
-     - Pending row ``vco_pushing``.
+     - Open. The new oscillator still pushes about -1 GHz/V. Six attempts
+       (``doc/attempts/vco_pushing-1`` to ``-6``) split it into part a's
+       gate bias (about -430 MHz/V, its gate sits 23 mV under VDD), the
+       NMOS pair gate shift from VDD (about -220 MHz/V), the buffer supply
+       (about -77 MHz/V) and the rest of the core, and reach -618 MHz/V at
+       tt at best.
+     - Rows ``vco_pushing`` (vco bench) and ``supply_step_edge`` (model),
+       both pending.
    * - T12
      - ``reference_spur`` and ``area_estimate`` printed nothing and were
        not listed, the jitter line said the model was built, and the fast
@@ -564,8 +582,12 @@ in ``signoff/pending``.
      - KVCO spans 206 to 1318 MHz/V over the window, so bandwidth and phase
        margin miss.
      - medium
-     - Open, with the oscillator redesign.
-     - Rows bandwidth and phase_margin (pending).
+     - The varactor is three parts on replica biases at 0.64, 0.40 and
+       0.10 VDD, and C1 is 24 pF. KVCO over the window of the bands that
+       reach 6.4 GHz is about 600 to 890 MHz/V at tt.
+     - Rows ``bandwidth`` and ``phase_margin`` at every corner (model
+       bench), and the filter fault ``lpf_half_r`` now fails a row that
+       passes without it.
 
 8 Review of the plan for the run cost and the lock work
 =======================================================
@@ -597,21 +619,35 @@ same way. The table gives the cases found.
        at 5 ps absolute would fail at fast, and loss of lock on the flag
        alone would undo the REF-gap fix.
      - high
-     - Open, with the phase-lock flag.
-     - Pending row ``phase_lock_flag``.
+     - The flag's threshold is 111 to 236 ps (mean +-3 sigma) over the
+       corners, above 80 ps plus its spread and below 300 ps. ``lock_us``
+       judges the phase on its 20-cycle spread, and loss of lock on the
+       flag needs it clear at every sample of a whole window.
+     - phflag rows, logic bench cases ``static_error_73ps``,
+       ``phase_flag_short_clear``, ``phase_flag_window_clear``,
+       ``ref_gaps_two_edges`` and ``ref_gap_four_edges``.
    * - Q3
      - Moving the varactor's replica divider to a fixed reference gave
        -0.31 GHz/V, so a pushing limit needs a budget and more levers.
      - medium
-     - Open, with the oscillator redesign.
-     - Pending row ``vco_pushing``.
+     - The bar is 150 MHz/V from a 10 mV step and a 6 ps edge budget. The
+       model prints the edge shift from the measured pushing through the
+       loop's error response, which gives about 8 ps at 150 MHz/V with this
+       filter, so the budget asks for about 110 MHz/V. Both rows are missed
+       and stand in the pending list.
+     - Rows ``vco_pushing`` and ``supply_step_edge``.
    * - Q4
      - A settling figure taken between 20 and 60 ns misses a tail of about
        100 ns that moved a candidate's preset by 4.2 MHz.
      - high
-     - Open, with the oscillator redesign. The ``vco`` bench is to compare
-       its timing point with the frequency at 200 ns.
-     - Pending row ``vco_bench_settling``.
+     - The tail came from the off bank switches and is removed by pull-ups.
+       The cell comes within 0.5 MHz of its 200 ns frequency 27.5 ns after
+       start-up at every corner. The vco bench prints the difference, but
+       its points stay timed at 4 ns and the model's ramp starts at 5 ns,
+       because benches timed at 30 ns do not fit the sign-off's CPU
+       budget (``doc/attempts/vco_settling-2.rst``). The loop bench's
+       tuning runs are timed at 30 ns.
+     - Row ``vco_settling`` (pending at the 4 ns timing).
    * - Q5
      - Printing the lowest dividing grid point would pass
        ``tspc_low_edge`` with a hole at 6.4 GHz.
