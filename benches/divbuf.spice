@@ -13,9 +13,9 @@ vdd    vdd    0  {vdd}
 cwtp   tp     0  6f
 cwtn   tn     0  6f
 
-* select, D2 then D4 at 72 periods, then D8 at 104 periods
-vsel0  sel0s  0  pwl(0 0 {72*per} 0 {72*per+50p} {vdd})
-vsel1  sel1s  0  pwl(0 0 {104*per} 0 {104*per+50p} {vdd})
+* select, D2 then D4 at 64 periods, then D8 at 96 periods
+vsel0  sel0s  0  pwl(0 0 {64*per} 0 {64*per+50p} {vdd})
+vsel1  sel1s  0  pwl(0 0 {96*per} 0 {96*per+50p} {vdd})
 rsel0  sel0s  sel0  1k
 rsel1  sel1s  sel1  1k
 cwsel0 sel0   0  2f
@@ -35,15 +35,20 @@ voe    oe     0  {vdd}
 * ----------------------------------------------------------------------------
 * Start state
 * ----------------------------------------------------------------------------
-* Every latch is held at its D2 tap state for the operating point, because
-* the operating point can fail to converge with the latches at mid-rail. The
-* TSPC stages are left free and resolve at the operating point.
-.ic v(xmux.c0)=0          v(xmux.c0b)={vdd}        v(xmux.c1)=0        v(xmux.c1b)={vdd}
-.ic v(xmux.co)={vdd}      v(xmux.cob)=0
-.ic v(xmux.e2)={vdd}      v(xmux.e2b)=0            v(xmux.e4)=0        v(xmux.e4b)={vdd}
-.ic v(xmux.e8)=0          v(xmux.e8b)={vdd}        v(xmux.eo)={vdd}    v(xmux.eob)=0
-.ic v(xdiv4.xfirst.m)=0   v(xdiv4.xfirst.mb)={vdd}  v(xdiv4.xfirst.s)=0   v(xdiv4.xfirst.sb)={vdd}
-.ic v(xdiv4.xsecond.m)=0  v(xdiv4.xsecond.mb)={vdd} v(xdiv4.xsecond.s)=0  v(xdiv4.xsecond.sb)={vdd}
+* Every latch and every TSPC stage is held at a consistent state for the
+* operating point, because it fails to converge with them free (a mismatch
+* sample at fast, with the first stage at mid-rail). The state is the D2 tap
+* with every divider output high, and the stack nodes are left free.
+.ic v(xdiv.xdiv1.n1)={vdd}  v(xdiv.xdiv1.n2)={vdd}  v(xdiv.xdiv1.qb)=0  v(xdiv.q1)={vdd}
+.ic v(xdiv.xdiv2.n1)=0      v(xdiv.xdiv2.n2)={vdd}  v(xdiv.xdiv2.qb)=0  v(d4)={vdd}
+.ic v(xdiv.xdiv3.n1)=0      v(xdiv.xdiv3.n2)={vdd}  v(xdiv.xdiv3.qb)=0  v(d8)={vdd}
+.ic v(xdiv.d2b)=0           v(d2)={vdd}
+.ic v(xmux.c0)=0            v(xmux.c0b)={vdd}       v(xmux.c1)=0        v(xmux.c1b)={vdd}
+.ic v(xmux.co)={vdd}        v(xmux.cob)=0
+.ic v(xmux.e2)={vdd}        v(xmux.e2b)=0           v(xmux.e4)=0        v(xmux.e4b)={vdd}
+.ic v(xmux.e8)=0            v(xmux.e8b)={vdd}       v(xmux.eo)={vdd}    v(xmux.eob)=0
+.ic v(xdiv4.xfirst.m)=0     v(xdiv4.xfirst.mb)={vdd}   v(xdiv4.xfirst.s)=0         v(xdiv4.xfirst.sb)={vdd}
+.ic v(xdiv4.xsecond.m)=0    v(xdiv4.xsecond.mb)={vdd}  v(xdiv4.xsecond.s)={vdd}    v(xdiv4.xsecond.sb)=0
 
 .option noinit
 .control
@@ -54,22 +59,22 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * 100 steps a tank period. Each run starts from the operating point, where
 * the buffer's self-bias already sits at its trip point. At slow the worst
-* CLKOUT cycle still falls from 60.5 % at 18 tank periods to 59.9 % at 40,
-* and by less than 0.1 point after that, so nothing is judged before 40 tank
-* periods (6.25 ns). Each tap is applied within 1.5 D8 periods of its SEL
+* CLKOUT cycle still falls from 60.5 % at 18 tank periods to 60.0 % at 34,
+* and by about 0.1 point after that, so nothing is judged before 32 tank
+* periods (5 ns). Each tap is applied within 1.5 D8 periods of its SEL
 * edge, so every window starts two D8 periods after the edge.
 let per     = 1/6.4e9
 let tstep   = per/100
-let tcal    = 8*per
-let tstop   = 136*per
+let tcal    = 6*per
+let tstop   = 128*per
 let gain    = 1.075
 let runs    = 0
 let matched = 0
 
-* The first run is 8 tank periods long and only rescales the tank drive gain
-* from its amplitude over periods 4 to 8, which holds from period 3 on. The
+* The first run is 6 tank periods long and only rescales the tank drive gain
+* from its amplitude over periods 3 to 6, which holds from period 3 on. The
 * full runs then need tp-tn from 1.5 % below to 0.5 % above the table's
-* amplitude from 40 tank periods on, in three runs at most.
+* amplitude from 32 tank periods on, in three runs at most.
 while runs lt 4
   set gainstr = "$&const.gain"
   alterparam tank_gain = $gainstr
@@ -79,11 +84,11 @@ while runs lt 4
   if const.runs eq 1
     tran $&tstep $&tcal 0 $&tstep
     linearize v(tp) v(tn) v(tank_target) v(tank_known)
-    let vd = v(tp)[4*100,8*100-1] - v(tn)[4*100,8*100-1]
+    let vd = v(tp)[3*100,6*100-1] - v(tn)[3*100,6*100-1]
   else
     tran $&tstep $&tstop 0 $&tstep
     linearize v(clkout) v(xdiv.ck) v(d2) v(d4) v(d8) v(vdd) v(tp) v(tn) v(tank_target) v(tank_known)
-    let vd = v(tp)[40*100,136*100-1] - v(tn)[40*100,136*100-1]
+    let vd = v(tp)[32*100,128*100-1] - v(tn)[32*100,128*100-1]
   end
   let amp    = (vecmax(vd) - vecmin(vd))/2
   let target = v(tank_target)[0]
@@ -116,8 +121,8 @@ let v20 = 0.2*vcc
 let v80 = 0.8*vcc
 
 * taps over the D2 window, for the log only
-let i0 = 40*100
-let i1 = 72*100 - 1
+let i0 = 32*100
+let i1 = 64*100 - 1
 let ntap = i1 - i0
 let x  = v(d2)[i0,i1] gt vh
 let n2 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
@@ -125,16 +130,16 @@ let x  = v(d4)[i0,i1] gt vh
 let n4 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
 let x  = v(d8)[i0,i1] gt vh
 let n8 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
-echo "tap rises from 40 to 72 tank periods: D2 $&n2, D4 $&n4, D8 $&n8 (16, 8, 4 expected)"
+echo "tap rises from 32 to 64 tank periods: D2 $&n2, D4 $&n4, D8 $&n8 (16, 8, 4 expected)"
 
 * ----------------------------------------------------------------------------
-* CLKOUT crossings from 40 tank periods
+* CLKOUT crossings from 32 tank periods
 * ----------------------------------------------------------------------------
 * Crossings are interpolated on the linearized run. Each pulse that starts
 * inside a tap window must reach 0.8 VDD (high) or 0.2 VDD (low).
-* Windows: D2 40 to 72, D4 88 to 104, D8 120 to 136 tank periods.
-let w      = v(clkout)[40*100,136*100-1]
-let tw     = time[40*100,136*100-1]
+* Windows: D2 32 to 64, D4 80 to 96, D8 112 to 128 tank periods.
+let w      = v(clkout)[32*100,128*100-1]
+let tw     = time[32*100,128*100-1]
 let nw     = length(w)
 let rises  = vector(64)*0 - 1
 let falls  = vector(64)*0 - 1
@@ -149,7 +154,7 @@ while i lt nw
   let last = w[i-1] gt vh
   if up ne last
     let tc = tw[i-1] + (vh - w[i-1])/(w[i] - w[i-1])*tstep
-    let inwin = (tprev lt 72*per) | ((tprev ge 88*per) & (tprev lt 104*per)) | (tprev ge 120*per)
+    let inwin = (tprev lt 64*per) | ((tprev ge 80*per) & (tprev lt 96*per)) | (tprev ge 112*per)
     if (tprev gt 0) & inwin
       if last
         let full = full & (ext gt v80)
@@ -184,9 +189,9 @@ while i lt nw
 end
 
 * rises in each window
-let nr2 = floor(mean((rises ge 40*per) & (rises lt 72*per))*64 + 0.5)
-let nr4 = floor(mean((rises ge 88*per) & (rises lt 104*per))*64 + 0.5)
-let nr8 = floor(mean((rises ge 120*per) & (rises lt 136*per))*64 + 0.5)
+let nr2 = floor(mean((rises ge 32*per) & (rises lt 64*per))*64 + 0.5)
+let nr4 = floor(mean((rises ge 80*per) & (rises lt 96*per))*64 + 0.5)
+let nr8 = floor(mean((rises ge 112*per) & (rises lt 128*per))*64 + 0.5)
 echo "rises D2 $&nr2 of 16, D4 $&nr4 of 4, D8 $&nr8 of 2, full swing $&full"
 let ok = full & (nrise le 64) & (nfall le 64) & (nr2 eq 16) & (nr4 eq 4) & (nr8 eq 2)
 
