@@ -60,9 +60,10 @@ set num_threads=1
 * 100 steps a tank period. Each run starts from the operating point, where
 * the buffer's self-bias already sits at its trip point. At slow the worst
 * CLKOUT cycle still falls from 60.5 % at 18 tank periods to 60.0 % at 34,
-* and by about 0.1 point after that, so nothing is judged before 32 tank
-* periods (5 ns). Each tap is applied within 1.5 D8 periods of its SEL
-* edge, so every window starts two D8 periods after the edge.
+* and by another 0.1 point (0.3 in a slow mismatch sample) after that, so
+* nothing is judged before 32 tank periods (5 ns). Each tap is applied within
+* 1.5 D8 periods of its SEL edge, so every window starts two D8 periods after
+* the edge.
 let per     = 1/6.4e9
 let tstep   = per/100
 let tcal    = 6*per
