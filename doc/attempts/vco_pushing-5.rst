@@ -11,7 +11,8 @@ The node ``vnr`` is fed 103 uA by a PMOS mirror of the gate reference
 current (160/1 um) into two stacked 10/0.2 um replicas, with a 10 um square
 cap_cmim to VSS, and sits at 0.948 V at tt. XRN1 and XRN2 now run from
 ``vnr`` (rppd 0.5/4.2 um) and XRN3 and XRN4 to the tank are 0.5/9.3 um, so
-the NMOS gates sit about 0.1 V above the tank common mode as before.
+the NMOS gates sit 0.10 V above the tank common mode at tt (0.135 V in
+attempt 3).
 
 The operating points without oscillation (tt, 27 C, VDD 1.17 to 1.23 V)
 give the slopes below.
