@@ -51,6 +51,7 @@ R_SOURCE     = 200.0              # REF and behavioural FB source impedance
 C_LOAD       = 100e-15            # CLKOUT load
 ICP_CODE     = (1, 0)             # ICP0, ICP1: nominal 130 uA
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.35, 0.575, 0.80
+OP_RAW       = "tune_op.raw"
 TUNE_TIMING  = (34e-9, 176, 192)  # stop, first and last timed tank cycles, to 30 ns at 6.4 GHz
 SETTLED_SPAN = (-0.045, 0.0, 0.045)  # settled runs, V about the band runs' root
 PROFILE_STEP = 16                 # tank cycles between start-up profile points
@@ -107,12 +108,15 @@ vb2  b2  0 {{ {vdd}*floor(band/4) }}
 vctl ctl 0 {{vset}}
 rctl ctl vctrl 100meg
 {model_blocks.oscillator_group()}.ic v(vctrl)={{vset}} v(xlpf.nc1)={{vset}}
-"""
+{model_blocks.latch_conditions(vdd)}"""
     if guesses:
         deck += ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}"
                                           for node, value in sorted(guesses.items())) + "\n"
-    deck += ".control\nop\nprint all\n"
+    deck += ".control\n"
     runs = [(band, v) for band in bands for v in vctrl_points]
+    if not runs:
+        deck += (f"set filetype=ascii\ntran {MAX_STEP} {2 * MAX_STEP} 0 {MAX_STEP}\n"
+                 f"write {OP_RAW}\n")
     for band, v in runs:
         deck += f"""alterparam band={band}
 alterparam vset={v}
@@ -201,9 +205,10 @@ def tune(folder, vdd, c1, c2):
     # The transient operating point of some bands fails at fast unless it
     # starts from band 0's, so every tuning run gets that as a node guess.
     deck, _ = tune_deck(vdd, [], [], TUNE_TIMING)
-    log = run_ngspice(folder, "tune_op", deck)
-    start = operating_point(log, OSCILLATOR_NETS)
-    guesses = {node: value for node, value in operating_point(log, TUNE_NETS).items()
+    run_ngspice(folder, "tune_op", deck)
+    voltages = first_point(folder / OP_RAW)
+    start = pll_nets(voltages, OSCILLATOR_NETS)
+    guesses = {node: value for node, value in pll_nets(voltages, TUNE_NETS).items()
                if node not in ("vctrl", "xlpf.nc1")}
 
     # band from runs at mid-window, two groups side by side
@@ -251,18 +256,45 @@ def relaxed_lift(settled, c1, c2):
     return float(np.mean([(c1 * c + c2 * v) / (c1 + c2) - p for p, _, v, c in settled]))
 
 
-def operating_point(log, nets):
-    """Node voltages of an operating point, as pll-level names.
-
-    Nodes inside an instance keep their path; top-level nets are kept only
-    where the pll has a net of that name.
-    """
-    voltages = {}
-    for name, value in re.findall(r"^([a-z][a-z0-9_.]*) = ([-+0-9.eE]+)$", log, re.M):
-        if "." in name or name in nets:
-            voltages[name] = float(value)
-    if not voltages:
+def pll_nets(voltages, nets):
+    """Node voltages as pll-level names. Nodes inside an instance keep
+    their path; top-level nets are kept only where the pll has a net of
+    that name."""
+    kept = {name: value for name, value in voltages.items() if "." in name or name in nets}
+    if not kept:
         raise BenchError("no operating point was printed")
+    return kept
+
+
+def operating_point(log, nets):
+    """Node voltages printed by `op` and `print all`, as pll-level names."""
+    voltages = {name: float(value) for name, value in
+                re.findall(r"^([a-z][a-z0-9_.]*) = ([-+0-9.eE]+)$", log, re.M)}
+    return pll_nets(voltages, nets)
+
+
+# The oscillator group's DC operating point does not converge at slow and
+# fast with every bank and latch, while the transient's own operating point
+# does, so the tuning operating point is the first point of a short
+# transient, read from its ASCII raw file.
+def first_point(path):
+    """Node voltages at the first point of an ASCII raw file, by node name."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        values_at = lines.index("Values:") + 1
+        first = lines[values_at:values_at + count]
+        values = [float(first[0].split()[1])] + [float(line.split()[0]) for line in first[1:]]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: no readable first point ({error})")
+    if len(values) != count or not all(np.isfinite(values)):
+        raise BenchError(f"{path}: expected {count} finite values at the first point")
+    voltages = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and name.endswith(")"):
+            voltages[name[2:-1]] = value
     return voltages
 
 

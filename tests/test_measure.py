@@ -653,3 +653,47 @@ def test_relaxed_lift_weights_c1():
 def test_relaxed_lift_bad_inputs_fail(settled, c1, c2):
     with pytest.raises(loop.BenchError):
         loop.relaxed_lift(settled, c1, c2)
+
+
+RAW = """Title: x
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(tp)\tvoltage
+\t2\ti(v1)\tcurrent
+\t3\tv(xvco.gp)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t6.750000000000000e-01
+\t-3.3e-04
+\t1.125000000000000e+00
+
+ 1\t2.0e-16
+\t6.8e-01
+\t-3.3e-04
+\t1.2e+00
+"""
+
+
+def test_first_point_known_answer(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert loop.first_point(path) == {"tp": 0.675, "xvco.gp": 1.125}
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("Values:", "Numbers:"),
+                                  RAW.replace("1.125000000000000e+00", "nan"),
+                                  RAW.replace("No. Variables: 4", "No. Variables: 5")])
+def test_first_point_garbled_fails(tmp_path, text):
+    path = tmp_path / "op.raw"
+    path.write_text(text)
+    with pytest.raises(loop.BenchError):
+        loop.first_point(path)
+
+
+def test_first_point_missing_fails(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.first_point(tmp_path / "none.raw")
