@@ -428,10 +428,12 @@ and on a copy with every pump current divided by 10, which must give a later
 
 The figures below come from the RTL in Icarus with the model as the loop, on
 the band tables and loop parameters that ``model/write_cases.py`` wrote from
-schematic runs at each corner, each with its corner's flag threshold. They come
-from ``signoff sim signoff/anchorclock.toml logic -j 1 --out build/logic`` at
-commit afdbb7c, which took 1 minute 45 seconds of wall time on one core. The
-results are listed below.
+schematic runs at each corner on the three-part oscillator (model bench runs
+``build/model5_C``), each with its corner's flag threshold. They come from
+the bench's own command, ``python3 benches/logic.py``, at the commit that
+wrote those case files. The bank step is smaller on this oscillator, so the
+sweeps hold fewer 10 MHz targets than before and the bench runs 65 cases.
+The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -443,26 +445,26 @@ results are listed below.
    * - ``reset_unknowns``
      - 0
      - 0
-   * - ``failures`` (of 77 cases)
+   * - ``failures`` (of 65 cases)
      - 0
      - 0
-   * - VCTRL at LOCKED over the sweep, tt (16 cases)
-     - 0.500 to 0.653 V
+   * - VCTRL at LOCKED over the sweep, tt (12 cases)
+     - 0.482 to 0.615 V
      - 0.35 to 0.80 V
-   * - VCTRL at LOCKED over the sweep, slow (18 cases)
-     - 0.461 to 0.644 V
+   * - VCTRL at LOCKED over the sweep, slow (14 cases)
+     - 0.452 to 0.630 V
      - 0.35 to 0.80 V
-   * - VCTRL at LOCKED over the sweep, fast (14 cases)
-     - 0.536 to 0.645 V
+   * - VCTRL at LOCKED over the sweep, fast (10 cases)
+     - 0.579 to 0.685 V
      - 0.35 to 0.80 V
    * - reset release to LOCKED over the sweep
-     - 17.21 to 17.68 µs
+     - 17.16 to 17.71 µs
      -
    * - failure code for a target out of reach, after the call
      - 8.44 µs
      - 20 µs
    * - LOCKED low and lost flag set after REF stops
-     - 100 ns
+     - 95 ns
      - 200 ns
    * - CAL_FAIL read after START in lock on an unreachable band
      - 4,004 cycles
