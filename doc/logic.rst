@@ -430,8 +430,8 @@ The figures below come from the RTL in Icarus with the model as the loop, on
 the band tables and loop parameters that ``model/write_cases.py`` wrote from
 schematic runs at each corner on the three-part oscillator (model bench runs
 ``build/model5_C``), each with its corner's flag threshold. They come from
-the bench's own command, ``python3 benches/logic.py``, at the commit that
-wrote those case files. The bank step is smaller on this oscillator, so the
+the bench's own command, ``python3 benches/logic.py``, at commit 14c6964, which
+holds those case files. The bank step is smaller on this oscillator, so the
 sweeps hold fewer 10 MHz targets than before and the bench runs 65 cases.
 The results are listed below.
 
