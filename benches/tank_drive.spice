@@ -8,10 +8,11 @@
 * ----------------------------------------------------------------------------
 * Least tank amplitude near 6.4 GHz
 * ----------------------------------------------------------------------------
-* Peak differential volts at tp-tn in the vco bench at commit 706fb85
-* (buffer and first divider loaded), least over the 40 band points between
-* 6.24 and 6.56 GHz, cut to four places. Each row is one run of
-* signoff sim signoff/anchorclock.toml vco -j 1 with the options given. The corner
+* Peak differential volts at tp-tn in the vco bench at commit 0336435
+* (buffer and first divider loaded, points timed at 4 ns), least over the
+* band points between 6.24 and 6.56 GHz, cut to four places. Each row is
+* one condition of signoff sim signoff/anchorclock.toml vco -j 1 with the
+* options given, whose crossings run with settling=0. The corner
 * is read from the kit's corner parameters: sg13g2_lv_nmos_ctl for the
 * devices (tt 1.2080, ss 0.4939, ff 1.4310), rsh_rppd and cap_carea for the
 * passives. A condition not in the table gives tank_known 0 and a zero
@@ -26,24 +27,24 @@
 .param tank_corner = {tank_mos == tank_res && tank_mos == tank_cap ? tank_mos : -1}
 
 *   corner  vdd    temp   amplitude   options
-*   tt      1.20     27   0.6983      --corner tt
-*   tt      1.14    -40   0.6366      --corner tt --at temp=-40 --at vdd=1.14
-*   tt      1.14    125   0.7054      --corner tt --at temp=125 --at vdd=1.14
-*   ss      1.14    125   0.7197      --corner slow
-*   ss      1.14    -40   0.6208      --corner slow --at temp=-40
-*   ff      1.26    -40   0.6540      --corner fast
-*   ff      1.14    -40   0.6526      --corner fast --at temp=-40 --at vdd=1.14
-*   ff      1.14    125   0.6542      --corner fast --at temp=125 --at vdd=1.14
+*   tt      1.20     27   0.9752      --corner tt
+*   tt      1.14    -40   0.8895      --corner tt --at temp=-40 --at vdd=1.14
+*   tt      1.14    125   0.9549      --corner tt --at temp=125 --at vdd=1.14
+*   ss      1.14    125   0.9349      --corner slow
+*   ss      1.14    -40   0.8708      --corner slow --at temp=-40
+*   ff      1.26    -40   0.9543      --corner fast
+*   ff      1.14    -40   0.9135      --corner fast --at temp=-40 --at vdd=1.14
+*   ff      1.14    125   0.9588      --corner fast --at temp=125 --at vdd=1.14
 
 btabl  tank_target 0  v = 0
-+      + 0.6983*({tank_corner} == 0)*(abs({vdd} - 1.20) < 0.001)*(abs(temper - (  27)) < 0.01)
-+      + 0.6366*({tank_corner} == 0)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( -40)) < 0.01)
-+      + 0.7054*({tank_corner} == 0)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( 125)) < 0.01)
-+      + 0.7197*({tank_corner} == 1)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( 125)) < 0.01)
-+      + 0.6208*({tank_corner} == 1)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( -40)) < 0.01)
-+      + 0.6540*({tank_corner} == 2)*(abs({vdd} - 1.26) < 0.001)*(abs(temper - ( -40)) < 0.01)
-+      + 0.6526*({tank_corner} == 2)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( -40)) < 0.01)
-+      + 0.6542*({tank_corner} == 2)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( 125)) < 0.01)
++      + 0.9752*({tank_corner} == 0)*(abs({vdd} - 1.20) < 0.001)*(abs(temper - (  27)) < 0.01)
++      + 0.8895*({tank_corner} == 0)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( -40)) < 0.01)
++      + 0.9549*({tank_corner} == 0)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( 125)) < 0.01)
++      + 0.9349*({tank_corner} == 1)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( 125)) < 0.01)
++      + 0.8708*({tank_corner} == 1)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( -40)) < 0.01)
++      + 0.9543*({tank_corner} == 2)*(abs({vdd} - 1.26) < 0.001)*(abs(temper - ( -40)) < 0.01)
++      + 0.9135*({tank_corner} == 2)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( -40)) < 0.01)
++      + 0.9588*({tank_corner} == 2)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( 125)) < 0.01)
 btabk  tank_known  0  v = 0
 +      + ({tank_corner} == 0)*(abs({vdd} - 1.20) < 0.001)*(abs(temper - (  27)) < 0.01)
 +      + ({tank_corner} == 0)*(abs({vdd} - 1.14) < 0.001)*(abs(temper - ( -40)) < 0.01)
