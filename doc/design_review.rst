@@ -529,12 +529,13 @@ in ``signoff/pending``.
    * - T11
      - The oscillator pushes about -1.0 GHz/V on VDD at tt.
      - high
-     - Open. The new oscillator still pushes about -1 GHz/V. Six attempts
-       (``doc/attempts/vco_pushing-1`` to ``-6``) split it into part a's
-       gate bias (about -430 MHz/V, its gate sits 23 mV under VDD), the
-       NMOS pair gate shift from VDD (about -220 MHz/V), the buffer supply
-       (about -77 MHz/V) and the rest of the core, and reach -618 MHz/V at
-       tt at best.
+     - Open. The new oscillator still pushes about -1 GHz/V. Seven
+       attempts (``doc/attempts/vco_pushing-1`` to ``-7``) split it into
+       part a's gate bias (about -430 MHz/V, its gate sits 23 mV under VDD),
+       the NMOS pair gate shift from VDD (about -220 MHz/V), the buffer
+       supply (about -77 MHz/V) and the rest of the core. The best reaches
+       -320 MHz/V at tt but misses the settling row and pushes -721 MHz/V
+       at slow, so none is in the design.
      - Rows ``vco_pushing`` (vco bench) and ``supply_step_edge`` (model),
        both pending.
    * - T12
