@@ -304,3 +304,83 @@ The cases below stop working inside the specified range. Each stands in
   1321 MHz/V, and the model gives a bandwidth of 1.3 to 7.4 MHz and a phase
   margin of 50.1 deg (``model`` bench). At ss with bcs passives the phase
   margin is 54.9 deg. Both belong to the flatter varactor of the band plan.
+
+4 Oscillator, buffer and flag at the crossings
+==============================================
+
+The three-part oscillator, the wider tank buffer and the phase flag were
+run again at the crossings. The vco figures come from the bench timed at
+2.5 to 4 ns, on the oscillator before the wider buffer was merged. The
+table gives the figures, each from one ``signoff sim`` run of the bench at
+that condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench, figure
+     - ss cold
+     - ff hot low
+     - ss bcs
+     - ff wcs
+     - tt
+     - slow, fast
+   * - vco, f_low_ghz / f_high_ghz
+     - (in the slow run)
+     - 5.965 / 7.018
+     - 6.176 / 7.317
+     - 5.692 / 6.822
+     - 5.903 / 7.022
+     - 5.935 / 7.172, 5.882 / 6.890
+   * - vco, overlap_pct
+     - (in the slow run)
+     - 68.5
+     - 67.0
+     - 65.6
+     - 65.7
+     - 60.6, 69.8
+   * - vco, drift_margin_mhz
+     - 56.58 (slow run)
+     - 106.26
+     - 85.36
+     - 85.35
+     - 49.28
+     - 56.58, 79.66
+   * - phflag, threshold_ps mean +-3 sigma
+     - 218.2 to 245.6
+     - 125.3 to 141.5
+     - n.r.
+     - n.r.
+     - 151.3 to 167.3
+     - 208.9 to 236.0, 111.0 to 122.5
+   * - tspc, f_min_ghz / f_max_ghz
+     - 1 / 6.8
+     - 1 / 10
+     - n.r.
+     - n.r.
+     - 1 / 10
+     - 1 / 7, 1 / 12
+   * - tspc, ck_margin_ff
+     - -
+     - 60 (list end)
+     - n.r.
+     - n.r.
+     - 60 (list end)
+     - 30, 60 (list end)
+   * - divbuf, duty_pct (nominal)
+     - 33.742
+     - 51.723
+     - n.r.
+     - n.r.
+     - 51.224
+     - 59.988, 50.505
+
+The vco runs at ss bcs and ff wcs used a private configuration with the two
+passive crossings as extra corners, which is not a project file. Every vco
+row holds at every condition, with no dead point. The flag holds at 73 ps
+and clears at 300 ps and under HOLD in every sample at every condition
+run. At ss cold the chain stops at 6.8 GHz and fails the 0.8 low drive,
+and divbuf prints a duty of 33.7 %, both in ``tspc_slow_cold`` and
+``duty_3g2`` of the pending list. The cases of section 3 that named the D2
+tap at slow are mended by the plain tap driver: the chain divides to
+7.0 GHz at slow with 30 fF more on CK and CKB.
