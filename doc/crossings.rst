@@ -310,9 +310,11 @@ The cases below stop working inside the specified range. Each stands in
 
 The three-part oscillator, the wider tank buffer and the phase flag were
 run again at the crossings. The vco figures come from the bench timed at
-2.5 to 4 ns, on the oscillator before the wider buffer was merged. The
-table gives the figures, each from one ``signoff sim`` run of the bench at
-that condition.
+2.5 to 4 ns, on the oscillator before the wider buffer was merged, and
+the tspc and divbuf figures from the tank drive table of the earlier
+oscillator, whose amplitudes are 0.62 to 0.72 V against 0.87 to 0.98 V
+now. The table gives the figures, each from one ``signoff sim`` run of the
+bench at that condition.
 
 .. list-table::
    :header-rows: 1
