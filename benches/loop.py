@@ -85,7 +85,7 @@ def analysis_stats(log):
 # Band and preset
 # -----------------------------------------------------------------------------
 
-def tune_deck(vdd, bands, vctrl_points, timing, guesses=None, profile=False):
+def tune_deck(vdd, bands, vctrl_points, timing, guesses=None, profile=False, transient=False):
     """vco, coil, filter and divchain loaded as in the pll, band fixed.
 
     VCTRL and C1 start at the preset and float on the loop filter, as they
@@ -114,9 +114,11 @@ rctl ctl vctrl 100meg
                                           for node, value in sorted(guesses.items())) + "\n"
     deck += ".control\n"
     runs = [(band, v) for band in bands for v in vctrl_points]
-    if not runs:
+    if not runs and transient:
         deck += (f"set filetype=ascii\ntran {MAX_STEP} {2 * MAX_STEP} 0 {MAX_STEP}\n"
                  f"write {OP_RAW}\n")
+    elif not runs:
+        deck += "op\nprint all\n"
     for band, v in runs:
         deck += f"""alterparam band={band}
 alterparam vset={v}
@@ -204,9 +206,14 @@ def tune(folder, vdd, c1, c2):
     """
     # The transient operating point of some bands fails at fast unless it
     # starts from band 0's, so every tuning run gets that as a node guess.
-    deck, _ = tune_deck(vdd, [], [], TUNE_TIMING)
-    run_ngspice(folder, "tune_op", deck)
-    voltages = first_point(folder / OP_RAW)
+    try:
+        log = run_ngspice(folder, "tune_op", tune_deck(vdd, [], [], TUNE_TIMING)[0])
+        voltages = {name: float(value) for name, value in
+                    re.findall(r"^([a-z][a-z0-9_.]*) = ([-+0-9.eE]+)$", log, re.M)}
+    except BenchError:
+        deck, _ = tune_deck(vdd, [], [], TUNE_TIMING, transient=True)
+        run_ngspice(folder, "tune_op_transient", deck)
+        voltages = first_point(folder / OP_RAW)
     start = pll_nets(voltages, OSCILLATOR_NETS)
     guesses = {node: value for node, value in pll_nets(voltages, TUNE_NETS).items()
                if node not in ("vctrl", "xlpf.nc1")}
@@ -273,10 +280,11 @@ def operating_point(log, nets):
     return pll_nets(voltages, nets)
 
 
-# The oscillator group's DC operating point does not converge at slow and
-# fast with every bank and latch, while the transient's own operating point
-# does, so the tuning operating point is the first point of a short
-# transient, read from its ASCII raw file.
+# The oscillator group's DC operating point fails at fast, where the
+# transient's own operating point converges, and at tt the transient's one
+# takes tens of minutes where the DC one converges at once. The DC one is
+# tried first, and the first point of a short transient, read from its
+# ASCII raw file, is the fallback.
 def first_point(path):
     """Node voltages at the first point of an ASCII raw file, by node name."""
     try:
