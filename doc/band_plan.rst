@@ -105,7 +105,7 @@ its frequency at the hold point between -40 and 125 C at one process corner
 and supply. A band chosen at -40 C needs its upward reach at 125 C, and a
 band chosen at 125 C its downward reach at -40 C.
 
-The vco bench times each point 2.5 to 4 ns after the start, before the
+The vco bench times each point 2 to 4 ns after the start, before the
 varactor gates have settled, so its frequencies read between 8 MHz low
 (ss, wcs, -40 C) and 41 MHz high (ff, bcs, -40 C) against the settled
 runs of section 8. The offset is nearly the same in adjacent bands, so the
