@@ -599,3 +599,19 @@ phase.
        nanosecond against 320 at 50 a VCO cycle.
      - The step comes after 52 cycles instead of 68, where the drift was
        already 0.65 ps against the 1 ps gate.
+   * - The loop bench's tuning runs failed at slow and fast in
+       ``make loop-corners`` (run 1 of the README, section 5.1).
+     - The oscillator group's DC operating point did not converge at fast
+       (every node NaN after gmin and source stepping), and the transient
+       operating point of band 4 failed at slow. A fourth C1 plate tipped
+       it, and the output mux latches had no held state.
+     - The latches are held in every tuning run, and the operating point
+       falls back on the first point of a short transient.
+   * - A CI run stopped at its tt loop bench for 19 minutes.
+     - The transient operating point, used at first at every corner, takes
+       tens of minutes at tt, where the DC one converges in 2 s.
+     - The DC operating point is tried first.
+   * - ``make loop-corners`` at fast ran out of the bench's 55 minutes.
+     - It ran at the lowest priority beside a CI run, whose benches kept
+       12 to 20 ngspice busy on 8 cores.
+     - None yet. The run must be made alone on the machine.

@@ -236,27 +236,36 @@ time-outs are 55 minutes for the loop bench and 25 for the model bench.
 
 ### 5.1 Whole transistor loop at slow and fast
 
-`make loop-corners` was run at commit d72cfad, the commit of the CI run
-above, on a clean clone (`build/loop-corners`, 40 minutes of wall time and
-46.8 CPU minutes, mostly beside that CI run at the lowest priority). Both
-corners take the tt method: one whole-pll run on transistors that locks
-from a 110 ps lag for 68 cycles and then takes the 300 ps step. Every loop
-row is met at both corners.
+`make loop-corners` was run three times on the cells of this landing, each
+on a clean clone. Every run and its outcome is listed below.
 
-| Figure | slow | fast | Limit |
+| Run | Commit | slow | fast |
 |---|---|---|---|
-| Phase error at the start (ps) | 110.03 | 108.16 | ≥ 100 |
-| Lock spread over the last 20 cycles (ps) | 0.93 | 0.42 | ≤ 5 |
-| Static phase error (ps) | −2.23 | 8.48 | ±80 |
-| Supply power in lock (mW) | 6.93 | 10.11 | (limit at tt only) |
-| Model agreement on the 300 ps step (%) | 8.77 | 8.77 | ≤ 20 |
-| Correction 5 cycles after the step (%) | 39.0 | 59.1 | ≥ 10 |
-| Tank cycles in every FB period | 32 | 32 | 32 |
-| Accepted steps | 204,362 | 194,459 | ≤ 220,000 |
+| 1 | 52aa64e | failed: the tuning runs' operating point did not converge | failed: the same |
+| 2 | 0336435 | every loop row met | stopped by the bench's 55-minute time-out, with the run at the lowest priority beside a CI run |
+| 3 | 75b135a, fast only | | stopped 21 minutes in, at 117 ns of its lock run, to give the CI run of section 2 the machine |
 
-An earlier `make loop-corners` run, on the blocks of this landing with the
-loop bench at 40 cycles before the step, met every row at slow (lock spread
-1.21 ps, static error −2.34 ps, agreement 8.64 %) and failed at fast: its
-run still drifted 2.62 ps over the lock window, so it printed no lock
-figure, agreement or correction. That failure and the tt one above led to
-the 68-cycle window.
+The first run found that the oscillator group's DC operating point fails at
+fast and its transient operating point at slow. The loop bench now holds
+the output mux latches in every tuning run and takes the operating point
+from a short transient where the DC one fails. At slow, run 2 took the tt
+method: one whole-pll run on transistors that locks from a 110 ps lag for
+52 cycles and then takes the 300 ps step. Its figures are given below.
+
+| Figure | slow | Limit |
+|---|---|---|
+| Phase error at the start (ps) | 109.76 | ≥ 100 |
+| Lock spread over the last 20 cycles (ps) | 1.33 | ≤ 5 |
+| Lock drift over those cycles (ps) | −0.58 | |
+| Static phase error (ps) | −4.02 | ±80 |
+| Supply power in lock (mW) | 13.23 | (limit at tt only) |
+| Model agreement on the 300 ps step (%) | 5.94 | ≤ 20 |
+| Correction 5 cycles after the step (%) | 34.2 | ≥ 10 |
+| PHOK high in lock | 1 | 1 |
+| Tank cycles in every FB period | 32 | 32 |
+| Accepted steps | 202,290 | ≤ 220,000 |
+
+The whole transistor run at fast on this oscillator is not recorded yet.
+It needs about 35 minutes alone on the machine, which did not fit beside
+the CI run. The specification's two runs at fast in the CI run of section 2
+give its lock and agreement figures.
