@@ -63,30 +63,30 @@ run.
 | First TSPC lowest input | ≤ 5.8 GHz | 1.0 (grid end) | 1.0 (grid end) | 1.0 (grid end) | schematic | met |
 | Extra CK and CKB load at 6.4 and 7.0 GHz | ≥ 20 fF | 60 (list end) | 40 | 60 (list end) | schematic | met |
 | Division at 0.8 of the tank drive | 1 | 1 | 1 | 1 | schematic | met |
-| 3.2 GHz duty, mean ±3σ | 45 to 55 % | CI_DUTY_TT | CI_DUTY_SLOW | CI_DUTY_FAST | schematic | missed |
+| 3.2 GHz duty, mean ±3σ | 45 to 55 % | 45.2 to 55.8 | 7 of 12 samples | 47.4 to 52.6 | schematic | missed |
 | div4, div2 and FBH rates, also at 1.14 V, −40 and 125 °C | 200, 100, 100 MHz | exact | exact | exact | schematic | met |
-| Narrowest CLKOUT pulse while OE or SEL steps | ≥ 156 ps | CI_RUNT_TT | CI_RUNT_SLOW | CI_RUNT_FAST | schematic | missed |
-| Static phase error, mean ±3σ | ±80 ps | CI_SPE_TT | −65.2 to 74.8 | CI_SPE_FAST | schematic | met |
-| Cycle after FB leads by 300 ps or 1 ns, mean ±3σ | ±80 ps | CI_LEAD_TT | −36.3 to 15.0 | CI_LEAD_FAST | schematic | met |
-| Phase flag threshold, mean ±3σ | 80 to 300 ps | 152.0 to 166.6 | CI_FLAG_SLOW | CI_FLAG_FAST | schematic | met |
+| Narrowest CLKOUT pulse while OE or SEL steps (none where the drive leaves its amplitude window) | ≥ 156 ps | none | none | 153.2 | schematic | missed |
+| Static phase error, mean ±3σ | ±80 ps | −46.0 to 65.8 | −65.2 to 74.8 | −17.9 to 56.5 | schematic | met |
+| Cycle after FB leads by 300 ps or 1 ns, mean ±3σ | ±80 ps | −27.8 to 11.4 | −36.3 to 15.0 | −23.1 to 15.0 | schematic | met |
+| Phase flag threshold, mean ±3σ (CI runs it at tt only) | 80 to 300 ps | 152.0 to 166.6 | 208.9 to 236.0 (flag runs) | 111.0 to 122.5 (flag runs) | schematic | met |
 | Flag held at 73 ps, clear at 300 ps and under HOLD, every sample | 1 | 1 | 1 | 1 | schematic | met |
-| VCTRL drift under HOLD | ±5 mV | CI_HOLD_TT | 0.37 | CI_HOLD_FAST | schematic | met |
-| Bias, tank, held VCTRL settled after EN | ≤ 1706 ns | CI_START_TT | 51, 38, 1268 | CI_START_FAST | schematic | met |
-| Bandwidth over the window | 2.4 to 5.6 MHz | CI_BW_TT | CI_BW_SLOW | CI_BW_FAST | model | met |
-| Phase margin, worst window point | ≥ 55° | CI_PM_TT | CI_PM_SLOW | CI_PM_FAST | model | met |
+| VCTRL drift under HOLD | ±5 mV | 0.31 | 0.37 | −0.26 | schematic | met |
+| Bias, tank, held VCTRL settled after EN | ≤ 1706 ns | 31, 22, 1022 | 51, 38, 1268 | 33, 11, 816 | schematic | met |
+| Bandwidth over the window | 2.4 to 5.6 MHz | 3.32 to 4.65 | 2.74 to 4.32 | 3.16 to 4.91 | model | met |
+| Phase margin, worst window point | ≥ 55° | 58.6 | 59.5 | 57.8 | model | met |
 | Lock from reset, search included | ≤ 20 µs | 17.43 | 17.43 | 17.43 | model and RTL | met |
 | Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | none | | | model | not built |
 | Reference spur (stretch) | ≤ −45 dBc | none | none | none | model | not built |
 | Area estimate (reported) | none | none | none | none | model | not built |
-| Phase error at the start of the loop run | ≥ 100 ps | CI_STEP_TT | CI_STEP_SLOW | CI_STEP_FAST | schematic | met |
-| Lock, spread over the last 20 cycles (rows lock_typical and lock_corners) | ≤ 5 ps | CI_LOCK_TT | CI_LOCK_SLOW | CI_LOCK_FAST | schematic | met |
-| Loop's own static phase error | ±80 ps | CI_STAT_TT | CI_STAT_SLOW | CI_STAT_FAST | schematic | met |
-| PHOK high in lock before the step | 1 | CI_PHOK_TT | CI_PHOK_SLOW | CI_PHOK_FAST | schematic | met |
-| Supply power in lock | ≤ 36 mW | CI_POWER | | | schematic | met |
-| Model against transistors after a 300 ps step | ≤ 20 % | CI_AGR_TT | CI_AGR_SLOW | CI_AGR_FAST | both | met |
+| Phase error at the start of the loop run | ≥ 100 ps | 108.6 | 107.9 | 107.7 | schematic | met |
+| Lock, spread over the last 20 cycles (rows lock_typical and lock_corners) | ≤ 5 ps | 1.34 | 0.13 | 0.25 | schematic | met |
+| Loop's own static phase error | ±80 ps | 3.79 | −0.19 | 7.60 | schematic | met |
+| PHOK high in lock before the step | 1 | 1 | 1 | 1 | schematic | met |
+| Supply power in lock | ≤ 36 mW | 15.78 | | | schematic | met |
+| Model against transistors after a 300 ps step | ≤ 20 % | 6.19 | 5.28 | 6.17 | both | met |
 | Tank cycles in every FB period of the whole-pll run | 32 | 32 | 32 | 32 | schematic | met |
-| Correction 5 cycles after the step | ≥ 10 % | CI_COR_TT | CI_COR_SLOW | CI_COR_FAST | schematic | met |
-| Accepted steps of the whole-pll run | ≤ 220,000 | CI_STEPS_TT | CI_STEPS_SLOW | CI_STEPS_FAST | schematic | met |
+| Correction 5 cycles after the step | ≥ 10 % | 40.6 | 34.3 | 44.1 | schematic | met |
+| Accepted steps of the whole-pll run | ≤ 220,000 | 209,035 | 159,795 | 157,705 | schematic | met |
 | Logic bench failures (65 cases) | 0 | 0 | | | RTL, C and model | met |
 | Unknown outputs and registers after reset | 0 | 0 | | | RTL | met |
 | Logic flow: setup slack, hold slack, routing violations | ≥ 0 ns, ≥ 0 ns, 0 | none | | | flow | not built |
@@ -197,37 +197,46 @@ process of the run, grouped by its run folder, every 3 seconds.
 
 | Bench | tt | slow | fast | Total |
 |---|---|---|---|---|
-| loop | 27.9 | 23.0 | 22.8 | 73.7 |
-| divbuf (12 samples and a nominal run a corner) | 11.0 | 9.9 | 10.1 | 31.1 |
-| model | 8.9 | 8.2 | 9.3 | 26.3 |
-| pfdcp (12 samples a corner) | 6.2 | 6.4 | 6.0 | 18.6 |
-| model with fault lpf_half_r | 5.9 | 5.4 | 6.2 | 17.4 |
-| tspc | 4.6 | 2.8 | 4.8 | 12.1 |
-| vco (with its −40 and 125 °C runs at 1.14 V) | 3.5 | 3.4 | 3.3 | 10.1 |
-| outmux_runt | 2.7 | 2.6 | 2.8 | 8.1 |
-| startup | 1.7 | 1.6 | 1.7 | 5.0 |
-| vctrl | 1.7 | 1.7 | 1.6 | 4.9 |
-| starthold | 0.9 | 0.8 | 0.7 | 2.4 |
-| divs (with its −40 and 125 °C runs at 1.14 V) | 0.6 | 0.6 | 0.6 | 1.9 |
-| logic (no corner) | 1.8 | | | 1.8 |
-| logic with fault logic_no_neighbour | 1.3 | | | 1.3 |
+| loop | 39.4 | 34.3 | 38.5 | 112.3 |
+| model | 13.5 | 12.6 | 13.7 | 39.8 |
+| vco | 10.0 | 9.5 | 10.5 | 29.9 |
+| model with fault lpf_half_r | 11.8 | 10.9 | 3.5 | 26.2 |
+| divbuf | 7.7 | 7.3 | 8.3 | 23.3 |
+| tspc | 7.9 | 5.2 | 8.8 | 21.9 |
+| pfdcp | 7.8 | 6.9 | 7.0 | 21.7 |
+| startup | 2.4 | 2.1 | 2.7 | 7.1 |
+| outmux_runt | 2.3 | 2.1 | 2.3 | 6.7 |
+| vctrl | 2.2 | 2.1 | 2.3 | 6.7 |
+| phflag | 6.4 |  |  | 6.4 |
+| starthold | 0.8 | 0.8 | 0.8 | 2.4 |
+| logic | 1.6 |  |  | 1.6 |
+| divs | 0.6 | 0.5 | 0.5 | 1.6 |
+| logic with fault logic_no_neighbour | 1.6 |  |  | 1.6 |
 | divs with fault div2_slave_phase | 0.2 | 0.2 | 0.2 | 0.6 |
 | hold | 0.2 | 0.2 | 0.2 | 0.5 |
 
 The whole CI run (`bash .ci/run` on a clean clone with no HOME, at commit
-d72cfad, beside a `make loop-corners` run at the lowest priority) took 38.9
-minutes of wall time and 221.3 CPU minutes (13,136 s user and 143 s
-system), and ended in SIGNOFF OPEN: every failing item stands in
-`signoff/pending`. Its critical path is the tt loop bench, which signoff
-started 8 minutes in and which took 26 minutes (7 minutes of tuning runs
-beside the other benches, then 18 minutes for its whole-pll run). The loop
-bench at slow and fast takes about 23 CPU minutes a corner in its two
-runs, against about 110 a corner for the whole transistor runs before. An
-earlier CI run at commit 13b4993, alone on the machine, took 43 minutes and
-250 CPU minutes. It ended in SIGNOFF FAIL, because its tt whole-pll run,
-with 40 cycles before the step, still drifted 2.72 ps over its lock window,
-and because signoff takes no pending row under a stretch row that prints
-nothing. Both were mended in d72cfad.
+75b135a) reached SIGNOFF OPEN on every bench (40 of 49 items met, every other one
+in the pending list) after 52.6 minutes, with 312.0 CPU minutes used by
+then. Its planted faults, which rerun the model bench at three corners,
+were still running when this was written, and the table gives their CPU up
+to that point. The run is therefore over the 60-minute and about at the
+320 CPU minute limits, and the next work must bring it back inside them. Its critical path is the tt loop bench, which
+signoff started about 20 minutes in, after the vco, tspc, divbuf, pfdcp and
+model benches of the locked rows' order, and which took about 33 minutes.
+The planted faults run after every bench. The loop bench costs 34 to 39
+CPU minutes a corner, against 23 to 28 before, because the oscillator,
+buffer and flag add devices and the background model measurement takes
+longer, and the model bench 13 to 14, against 8 to 9.
+
+The vco bench is timed at 4 ns. Timed at 30 ns, where the oscillator has
+settled, it took about 15.6 CPU minutes a condition and 47 a corner
+(`doc/attempts/vco_settling-2.rst`), which no cut of the other benches
+leaves room for. Its settling and pushing runs are made at each corner's
+own condition only (`settling = 0` on the crossings of its rows), which
+saves about 10 CPU minutes a corner. The divbuf bench starts each run from
+a held divider state and takes 7.3 to 8.3 CPU minutes a corner, against
+16.6 before.
 
 Each transistor loop run is held by count to 220,000 accepted steps: its
 stop time is checked against that budget at 50 steps a VCO cycle before it
