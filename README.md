@@ -216,11 +216,10 @@ process of the run, grouped by its run folder, every 3 seconds.
 | hold | 0.2 | 0.2 | 0.2 | 0.5 |
 
 The whole CI run (`bash .ci/run` on a clean clone with no HOME, at commit
-75b135a) reached SIGNOFF OPEN on every bench (40 of 49 items met, every other one
-in the pending list) after 52.6 minutes, with 312.0 CPU minutes used by
-then. Its planted faults, which rerun the model bench at three corners,
-were still running when this was written, and the table gives their CPU up
-to that point. The run is therefore over the 60-minute and about at the
+75b135a) reached OPEN on every bench (40 of 49 items met, every other one in the
+pending list) after 52.6 minutes. Its planted faults, which rerun the model
+bench at three corners, were still running 60 minutes in, when the run had
+used 312.0 CPU minutes, and the table gives their CPU up to that point. The run is therefore over the 60-minute and about at the
 320 CPU minute limits, and the next work must bring it back inside them. Its critical path is the tt loop bench, which
 signoff started about 20 minutes in, after the vco, tspc, divbuf, pfdcp and
 model benches of the locked rows' order, and which took about 33 minutes.
