@@ -199,8 +199,8 @@ process of the run, grouped by its run folder, every 3 seconds.
 |---|---|---|---|---|
 | loop | 39.4 | 34.3 | 38.5 | 112.3 |
 | model | 13.5 | 12.6 | 13.7 | 39.8 |
+| model with fault lpf_half_r | 11.8 | 10.9 | 11.1 | 33.8 |
 | vco | 10.0 | 9.5 | 10.5 | 29.9 |
-| model with fault lpf_half_r | 11.8 | 10.9 | 3.5 | 26.2 |
 | divbuf | 7.7 | 7.3 | 8.3 | 23.3 |
 | tspc | 7.9 | 5.2 | 8.8 | 21.9 |
 | pfdcp | 7.8 | 6.9 | 7.0 | 21.7 |
@@ -216,11 +216,13 @@ process of the run, grouped by its run folder, every 3 seconds.
 | hold | 0.2 | 0.2 | 0.2 | 0.5 |
 
 The whole CI run (`bash .ci/run` on a clean clone with no HOME, at commit
-75b135a) reached OPEN on every bench (40 of 49 items met, every other one in the
-pending list) after 52.6 minutes. Its planted faults, which rerun the model
-bench at three corners, were still running 60 minutes in, when the run had
-used 312.0 CPU minutes, and the table gives their CPU up to that point. The run is therefore over the 60-minute and about at the
-320 CPU minute limits, and the next work must bring it back inside them. Its critical path is the tt loop bench, which
+75b135a) ended in SIGNOFF OPEN with exit 0: every failing item stands in
+`signoff/pending`, and the three planted faults each failed their row. It
+took 62.8 minutes of wall time and 325.0 CPU minutes (19,313 s user and
+188 s system), so it is over both the 60-minute and the 320 CPU minute
+limits, and the next work must bring it back inside them. The spec benches
+took 52.6 minutes and the faults, which rerun the model bench at three
+corners, 9.7 more. Its critical path is the tt loop bench, which
 signoff started about 20 minutes in, after the vco, tspc, divbuf, pfdcp and
 model benches of the locked rows' order, and which took about 33 minutes.
 The planted faults run after every bench. The loop bench costs 34 to 39
