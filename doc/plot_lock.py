@@ -28,7 +28,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 T_REF = 5e-9
-NAMES = {"lock": ["ref", "fb", "ivdd", "vctrl", "c1", "tp", "tn"],
+NAMES = {"lock": ["ref", "fb", "ivdd", "vctrl", "c1", "tp", "tn", "phok"],
          "settling": ["ref", "fb", "ivdd", "vctrl", "c1"]}
 TITLES = {"lock": "Whole pll on transistors, lock and 300 ps step",
           "settling": "Settling run, behavioural oscillator and dividers"}
