@@ -78,4 +78,11 @@ At the largest scale (0.748, 6.62 kohm at tt) the edge shift is 45.38,
 12 %, and the edge shift falls by 12 to 13 %. The row misses by a
 factor of 6 to 10.
 
-Not run: the lock-time run and the loop bench with code 3 and 6.5 kohm.
+The lock-time run of the logic bench was given the CI run's loop
+parameters with the code 3 currents in place of code 1, which the run
+programs, and R scaled to 6.5 kohm at tt (``build/stepedge/lockparams.py``,
+then ``python3 benches/logic.py lock-time --table ... --params ...``). It
+locks in 17.43 us at every corner, as in the CI run, and the phase
+settles 9.19, 9.35 and 9.10 us after reset release at tt, slow and fast
+(9.35, 9.51 and 9.27 us in the CI run). The loop bench and the pump's own
+benches were not run at code 3.
