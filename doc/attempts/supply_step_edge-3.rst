@@ -16,10 +16,9 @@ reached 5.6 MHz, and the loop was kept where every window point lay
 within 2.4 to 5.6 MHz with at least 55 deg of phase margin. R was taken
 from 0.4 to 1.6 times its present value in steps of 0.1, with C1 at 0.75,
 1, 1.5, 2, 3 and 4 times, and then from 0.25 to 0.45 times with C1 at
-1.15 to 1.5 times near the best loop. The
-loop that allows the most pushing at slow has R at 0.35 and C1 at 1.5
-times the present values and 2.00 times the code 3 current (387 uA,
-3.10 kohm and 36.0 pF at tt).
+1.15 to 1.5 times near the best loop. The loop that allows the most
+pushing at slow has R at 0.35 and C1 at 1.5 times the present values and
+2.00 times the code 3 current (387 uA, 3.10 kohm and 36.0 pF at tt).
 
 Run
 ===
