@@ -144,6 +144,15 @@ def flag_share(bench):
     return high / len(bench.errors)
 
 
+async def lock_nominal(record, bench, corner, rng, ctrl=0, offset_s=0.0):
+    """Reset and bring-up at the nominal REF, True when the code reports lock."""
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng, offset_s)
+    await bench.reset()
+    code = await bench.bringup(corner.target, ctrl=ctrl)
+    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    return code == CODE_LOCKED
+
+
 async def hold_lock(record, bench, cycles=2 * WINDOW_CYCLES):
     await bench.cycles(cycles)
     status = await bench.read(STATUS)
@@ -226,11 +235,7 @@ async def case_dead_pump(bench, corner, rng):
 
 async def case_ref_loss(bench, corner, rng):
     record = Record()
-    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
-    await bench.reset()
-    code = await bench.bringup(corner.target, ctrl=AUTO)
-    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
-    if code != CODE_LOCKED:
+    if not await lock_nominal(record, bench, corner, rng, ctrl=AUTO):
         return record
     await bench.cycles(64)
 
@@ -249,9 +254,7 @@ async def case_ref_loss(bench, corner, rng):
             record.check(delay_ns <= REF_LOSS_LIMIT_NS, f"{name} after {delay_ns:.0f} ns")
 
     # REF back, AUTO searches again
-    bench.lock_ps = None
-    bench.lock_vctrl = None
-    bench.hold_rise_ps = []
+    bench.forget_lock()
     bench.ref_present = True
     await bench.cycles(8)
     status = await bench.read(STATUS)
@@ -265,18 +268,12 @@ async def case_ref_loss(bench, corner, rng):
 
 async def case_auto_after_lol(bench, corner, rng):
     record = Record()
-    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
-    await bench.reset()
-    code = await bench.bringup(corner.target, ctrl=AUTO)
-    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
-    if code != CODE_LOCKED:
+    if not await lock_nominal(record, bench, corner, rng, ctrl=AUTO):
         return record
     first_band = int(bench.dut.band_o.value)
 
     # tank jumps 6 % fast, beyond the band's reach
-    bench.lock_ps = None
-    bench.lock_vctrl = None
-    bench.hold_rise_ps = []
+    bench.forget_lock()
     bench.freq_scale = 1.06
     status = await bench.poll_status(LOL, POLL_LIMIT)
     record.check(status is not None, "LOL never set")
@@ -418,11 +415,7 @@ async def case_start_while_locked(bench, corner, rng):
     record = Record()
     band, reachable = corner.far_band()
     record.check(not reachable, f"band {band} reaches the target")
-    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
-    await bench.reset()
-    code = await bench.bringup(corner.target)
-    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
-    if code != CODE_LOCKED:
+    if not await lock_nominal(record, bench, corner, rng):
         return record
 
     # START on a manual band that cannot lock
@@ -467,11 +460,7 @@ async def case_start_on_lock_window(bench, corner, rng):
 
 async def keep_lock_through_gaps(bench, corner, rng, edges, gaps):
     record = Record()
-    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
-    await bench.reset()
-    code = await bench.bringup(corner.target)
-    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
-    if code != CODE_LOCKED:
+    if not await lock_nominal(record, bench, corner, rng):
         return record
 
     bench.locked_fall_ps = None
@@ -505,11 +494,7 @@ async def case_ref_gap_four(bench, corner, rng):
 
 async def case_slip_after_lock(bench, corner, rng):
     record = Record()
-    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
-    await bench.reset()
-    code = await bench.bringup(corner.target)
-    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
-    if code != CODE_LOCKED:
+    if not await lock_nominal(record, bench, corner, rng):
         return record
 
     # tank slowed so that the band's top runs short of the target
@@ -532,17 +517,13 @@ async def case_slip_after_lock(bench, corner, rng):
 async def case_target_rewrite(bench, corner, rng):
     record = Record()
     dut = bench.dut
-    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
-    await bench.reset()
-    code = await bench.bringup(corner.target)
-    record.check(code == CODE_LOCKED, f"first bring-up returned {code}")
+    await lock_nominal(record, bench, corner, rng)
     expected = int(dut.band_o.value)
 
     # second search, TARGET rewritten in its second window
     rewrite = math.ceil(corner.count_at(0, corner.params.f_ref_hz)) + 4
     await bench.write(CTRL, SOFT_RESET)
-    bench.lock_ps = None
-    bench.lock_vctrl = None
+    bench.forget_lock()
     await bench.write(CTRL, START)
     band = int(dut.band_o.value)
     for _ in range(4 * TIMEOUT_CYCLES):
@@ -603,12 +584,9 @@ async def case_unstable_loop(bench, corner, rng):
 
 async def case_static_error(bench, corner, rng):
     record = Record()
-    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng, STATIC_ERROR_S)
-    await bench.reset()
-    code = await bench.bringup(corner.target)
-    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
+    locked = await lock_nominal(record, bench, corner, rng, offset_s=STATIC_ERROR_S)
     lock_window(record, bench)
-    if code != CODE_LOCKED:
+    if not locked:
         return record
     await hold_lock(record, bench)
     last = [error for _, error in bench.errors[-SETTLE_CYCLES_REF:]]
@@ -621,11 +599,7 @@ async def case_static_error(bench, corner, rng):
 
 async def case_phase_flag_clear(bench, corner, rng, cycles, loses):
     record = Record()
-    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
-    await bench.reset()
-    code = await bench.bringup(corner.target)
-    record.check(code == CODE_LOCKED, f"bring-up returned {code}")
-    if code != CODE_LOCKED:
+    if not await lock_nominal(record, bench, corner, rng):
         return record
     await bench.cycles(WINDOW_CYCLES)
     status = await bench.read(STATUS)

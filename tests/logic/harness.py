@@ -99,6 +99,11 @@ class Bench:
         self.bus_errors = []
         self.reads = 0
 
+    def forget_lock(self):
+        self.lock_ps = None
+        self.lock_vctrl = None
+        self.hold_rise_ps = []
+
     def start(self):
         self.dut.clk_i.value = 0
         self.dut.clk_fbh_i.value = 0
