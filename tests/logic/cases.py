@@ -59,6 +59,7 @@ WINDOW_CYCLES  = package_value("WINDOW_CYCLES")
 SETTLE_CYCLES  = package_value("SETTLE_CYCLES")
 TIMEOUT_CYCLES = package_value("TIMEOUT_CYCLES")
 LOCK_WINDOWS   = package_value("LOCK_WINDOWS")
+SUM_WIDTH      = package_value("SUM_WIDTH")
 TRACK_STATE    = 4           # StTrack in anchorclock_seq
 
 
@@ -142,6 +143,12 @@ def flag_share(bench):
         return 0.0
     high = sum(abs(error) < bench.params.phase_flag_s for _, error in bench.errors)
     return high / len(bench.errors)
+
+
+def detector_sum(dut):
+    """Count sum of the lock detector, the first field of its packed state."""
+    state = dut.u_seq.u_lock_detect.detect_q.value
+    return state[len(state) - 1:len(state) - SUM_WIDTH].to_signed()
 
 
 async def lock_nominal(record, bench, corner, rng, ctrl=0, offset_s=0.0):
@@ -443,7 +450,7 @@ async def case_start_on_lock_window(bench, corner, rng):
     for _ in range(8 * TIMEOUT_CYCLES):
         await FallingEdge(dut.clk_i)
         if (int(dut.u_seq.state_q.value) == TRACK_STATE
-                and int(dut.u_seq.u_lock_detect.run_q.value) == LOCK_WINDOWS - 1
+                and int(dut.u_seq.u_lock_detect.last_window.value)
                 and int(dut.u_seq.timer_q.value) == WINDOW_CYCLES - 3):
             break
     else:
@@ -479,7 +486,7 @@ async def keep_lock_through_gaps(bench, corner, rng, edges, gaps):
     status = await bench.read(STATUS)
     record.check(status & LOCKED, f"LOCKED clear after the gaps (STATUS {status:#04x})")
     record.check(not status & LOL, f"LOL set after the gaps (STATUS {status:#04x})")
-    total = bench.dut.u_seq.u_lock_detect.sum_q.value.to_signed()
+    total = detector_sum(bench.dut)
     record.note(f"count sum {total} after {gaps} gaps of {edges} REF edges")
     return record
 

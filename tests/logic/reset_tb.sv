@@ -126,14 +126,14 @@ module reset_tb;
     `PROBE(dut.u_seq.lol_q)
 
     // lock detector
-    `PROBE(dut.u_seq.u_lock_detect.sum_q)
-    `PROBE(dut.u_seq.u_lock_detect.anchor_q)
-    `PROBE(dut.u_seq.u_lock_detect.history_q)
-    `PROBE(dut.u_seq.u_lock_detect.run_q)
-    `PROBE(dut.u_seq.u_lock_detect.locked_q)
-    `PROBE(dut.u_seq.u_lock_detect.slip_q)
-    `PROBE(dut.u_seq.u_lock_detect.phase_high_q)
-    `PROBE(dut.u_seq.u_lock_detect.phase_low_q)
+    `PROBE(dut.u_seq.u_lock_detect.detect_q.sum)
+    `PROBE(dut.u_seq.u_lock_detect.detect_q.anchor)
+    `PROBE(dut.u_seq.u_lock_detect.detect_q.history)
+    `PROBE(dut.u_seq.u_lock_detect.detect_q.run)
+    `PROBE(dut.u_seq.u_lock_detect.detect_q.locked)
+    `PROBE(dut.u_seq.u_lock_detect.detect_q.slip)
+    `PROBE(dut.u_seq.u_lock_detect.detect_q.phase_high)
+    `PROBE(dut.u_seq.u_lock_detect.detect_q.phase_low)
 `endif
   endtask
 
