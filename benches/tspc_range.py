@@ -15,6 +15,14 @@ LOADS = re.compile(r"tspc margin fF:((?:\s+\S+)+)\s*$")
 MARGIN = re.compile(r"tspc margin (\S+) GHz (\S+) fF: (divides|fails|undecided)\s*$")
 
 
+def numbers(words, line, what):
+    """Floats from the fields of one log line."""
+    try:
+        return [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{what} not read: {line!r}")
+
+
 def read_map(text):
     """The grid and the state of every point run, from the deck's log."""
     grid, points = None, {}
@@ -25,18 +33,12 @@ def read_map(text):
             match = GRID.match(line)
             if not match or grid is not None:
                 raise MeasureError(f"grid line not read: {line!r}")
-            try:
-                grid = [float(word) for word in match[1].split()]
-            except ValueError:
-                raise MeasureError(f"grid line not read: {line!r}")
+            grid = numbers(match[1].split(), line, "grid line")
             continue
         match = POINT.match(line)
         if not match:
             raise MeasureError(f"point line not read: {line!r}")
-        try:
-            frequency = float(match[1])
-        except ValueError:
-            raise MeasureError(f"point line not read: {line!r}")
+        [frequency] = numbers([match[1]], line, "point line")
         if frequency in points:
             raise MeasureError(f"{frequency:g} GHz reported twice")
         points[frequency] = match[2]
@@ -57,18 +59,12 @@ def read_margin(text):
         if match:
             if loads is not None:
                 raise MeasureError(f"second load list: {line!r}")
-            try:
-                loads = [float(word) for word in match[1].split()]
-            except ValueError:
-                raise MeasureError(f"load list not read: {line!r}")
+            loads = numbers(match[1].split(), line, "load list")
             continue
         match = MARGIN.match(line)
         if not match:
             raise MeasureError(f"margin line not read: {line!r}")
-        try:
-            frequency, load = float(match[1]), float(match[2])
-        except ValueError:
-            raise MeasureError(f"margin line not read: {line!r}")
+        frequency, load = numbers(match.group(1, 2), line, "margin line")
         walk = walks.setdefault(frequency, {})
         if load in walk:
             raise MeasureError(f"{frequency:g} GHz at {load:g} fF reported twice")

@@ -242,6 +242,8 @@ def test_range_log_garbled_or_missing_fails():
         tspc_range.figures(grid)
     with pytest.raises(MeasureError):
         tspc_range.figures("tspc grid GHz: 5.8 six 7.0\ntspc point 5.8 GHz: fails\n")
+    with pytest.raises(MeasureError):
+        tspc_range.figures(grid + "tspc point 6.4 GHz: divides\ntspc point 6,6 GHz: fails\n")
 
 
 def test_range_script_fails_without_log(tmp_path, monkeypatch):
@@ -336,6 +338,10 @@ def test_margin_log_garbled_or_missing_fails():
         tspc_range.margin_lines(good.split("\n", 1)[1])
     with pytest.raises(MeasureError):
         tspc_range.margin_lines("tspc margin fF: 0 ten 20\n")
+    with pytest.raises(MeasureError):
+        tspc_range.margin_lines(good.replace("7 GHz 10 fF: divides", "7 GHz 1O fF: divides"))
+    with pytest.raises(MeasureError):
+        tspc_range.margin_lines(good.replace("7 GHz 10 fF: divides", "seven GHz 10 fF: divides"))
     with pytest.raises(MeasureError):
         tspc_range.margin_lines(good + "tspc margin fF: 0 10\n")
 
