@@ -11,6 +11,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+# single-threaded linear algebra in the model and its children
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
 ROOT = Path(__file__).resolve().parents[1]
 TESTS = ROOT / "tests" / "logic"
 TOP = "anchorclock_logic"

@@ -10,7 +10,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+# single-threaded linear algebra
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
