@@ -36,7 +36,7 @@ START_LAG    = 110e-12            # lock and settling runs, FB behind REF at the
 PHASE_STEP   = 300e-12            # one reference period stretched by this
 LOCK_CYCLES  = 76                 # reference edges in the settling run
 STEP_CYCLE   = 52                 # whole pll from START_LAG, first reference edge moved
-STEP_AFTER   = 52                 # reference edges from the moved one on
+STEP_AFTER   = 32                 # reference edges from the moved one on, past the overshoot
 INLOCK_CYCLE = 30                 # whole pll from the settling run's end, first edge moved
 WINDOW       = 20                 # cycles judged for lock
 BASELINE     = {"whole": 20, "two": 12}   # cycles before the step, baseline and drift gate
@@ -53,6 +53,8 @@ ICP_CODE     = (1, 0)             # ICP0, ICP1: nominal 130 uA
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.35, 0.575, 0.80
 OP_RAW       = "tune_op.raw"
 TUNE_TIMING  = (34e-9, 176, 192)  # stop, first and last timed tank cycles, to 30 ns at 6.4 GHz
+BANDS        = range(8)           # band 0 tunes highest
+FIRST_BANDS  = (2, 3, 4)          # mid-window runs first, nearest 6.4 GHz at tt, slow and fast
 SETTLED_SPAN = (-0.045, 0.0, 0.045)  # settled runs, V about the band runs' root
 PROFILE_STEP = 16                 # tank cycles between start-up profile points
 ROOT_REACH   = 0.02               # a settled root may lie this far outside its points
@@ -145,7 +147,7 @@ print tunef tunev tunec
 class Tuning:
     band: int
     preset: float          # C1 and VCTRL start that settles at 6.4 GHz
-    mids: list             # band frequencies at mid-window
+    mids: dict             # frequency at mid-window by band, measured bands only
     settled: list          # (preset, f, mean VCTRL, mean C1) of the settled runs
     start: dict            # oscillator and detector operating points, pll-level names
     lift: float = 0.0      # relaxed VCTRL less the preset, settled runs' mean
@@ -218,16 +220,17 @@ def tune(folder, vdd, c1, c2):
     guesses = {node: value for node, value in pll_nets(voltages, TUNE_NETS).items()
                if node not in ("vctrl", "xlpf.nc1")}
 
-    # band from runs at mid-window, two groups side by side
-    groups = {f"tune_bands_{k}": tune_deck(vdd, range(4 * k, 4 * k + 4), [WINDOW_MID],
-                                           TUNE_TIMING, guesses)[0] for k in range(2)}
-    logs = run_side_by_side(folder, groups)
-    mids = [f for name in sorted(groups) for f, _, _ in parse_tune(logs[name], 4)]
-    band = int(np.argmin(np.abs(np.array(mids) - F_VCO)))
+    # band from mid-window runs, widened until they bracket 6.4 GHz
+    mids = mid_runs(folder, vdd, FIRST_BANDS, guesses)
+    while (extra := next_band(mids)) is not None:
+        mids.update(mid_runs(folder, vdd, [extra], guesses))
+    band = min(mids, key=lambda k: abs(mids[k] - F_VCO))
 
-    # first guess from the window ends
-    deck, runs = tune_deck(vdd, [band], [WINDOW_LOW, WINDOW_HIGH], TUNE_TIMING, guesses)
-    (low, _, _), (high, _, _) = parse_tune(run_ngspice(folder, "tune_curve", deck), len(runs))
+    # first guess from the window ends, side by side
+    ends = {f"tune_end_{k}": tune_deck(vdd, [band], [v], TUNE_TIMING, guesses)[0]
+            for k, v in enumerate((WINDOW_LOW, WINDOW_HIGH))}
+    logs = run_side_by_side(folder, ends)
+    low, high = (parse_tune(logs[f"tune_end_{k}"], 1)[0][0] for k in range(2))
     presets = [WINDOW_LOW, WINDOW_MID, WINDOW_HIGH]
     fit = np.polyfit(presets, [low, mids[band], high], 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
@@ -253,6 +256,26 @@ def tune(folder, vdd, c1, c2):
         raise BenchError(f"preset {preset:.3f} V is outside the window")
     tuning.preset = preset
     return tuning
+
+
+def mid_runs(folder, vdd, bands, guesses):
+    """Frequency at mid-window of each band, one deck a band, side by side."""
+    decks = {f"tune_band_{band}": tune_deck(vdd, [band], [WINDOW_MID], TUNE_TIMING, guesses)[0]
+             for band in bands}
+    logs = run_side_by_side(folder, decks)
+    return {band: parse_tune(logs[f"tune_band_{band}"], 1)[0][0] for band in bands}
+
+
+def next_band(mids):
+    """Band to run next at mid-window, one past the measured ones on the side
+    of 6.4 GHz, or None once mids (frequency by band) bracket it or the
+    bands run out."""
+    if not mids:
+        raise BenchError("no band was measured at mid-window")
+    if min(mids.values()) <= F_VCO <= max(mids.values()):
+        return None
+    band = min(mids) - 1 if max(mids.values()) < F_VCO else max(mids) + 1
+    return band if band in BANDS else None
 
 
 def relaxed_lift(settled, c1, c2):
@@ -846,7 +869,7 @@ def main():
     print(f"band = {tuning.band}")
     print(f"preset_vctrl_v = {tuning.preset:.5f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
-    for k, f in enumerate(tuning.mids):
+    for k, f in sorted(tuning.mids.items()):
         print(f"f_mid_band{k}_ghz = {f / 1e9:.4f}")
 
     # pump and filter for the start offsets

@@ -571,7 +571,7 @@ def profile_tuning(advance_ps):
     f = 6.4e9
     ahead = advance_ps * 1e-12 * (1 - np.exp(-t / 10e-9))
     settled = [(0.60, 6.35e9, 0.601, 0.600), (0.645, f, 0.646, 0.645), (0.69, 6.44e9, 0.691, 0.69)]
-    return loop.Tuning(4, 0.645, [f] * 8, settled, {}, startup=list(zip(t, (t + ahead) * f)))
+    return loop.Tuning(4, 0.645, {4: f}, settled, {}, startup=list(zip(t, (t + ahead) * f)))
 
 
 def test_startup_advance_known_answer():
@@ -627,6 +627,22 @@ def test_tune_parse_needs_every_value():
         loop.parse_tune(log.replace("tunec", "tunex"), 1)
     with pytest.raises(loop.BenchError):
         loop.parse_tune(log, 2)
+
+
+def test_next_band_widens_towards_6g4():
+    assert loop.next_band({2: 6.53e9, 3: 6.42e9, 4: 6.30e9}) is None
+    assert loop.next_band({2: 6.40e9, 3: 6.29e9, 4: 6.17e9}) is None
+    assert loop.next_band({2: 6.35e9, 3: 6.24e9, 4: 6.12e9}) == 1
+    assert loop.next_band({1: 6.38e9, 2: 6.35e9, 3: 6.24e9, 4: 6.12e9}) == 0
+    assert loop.next_band({2: 6.62e9, 3: 6.50e9, 4: 6.45e9}) == 5
+    assert loop.next_band({2: 6.62e9, 3: 6.50e9, 4: 6.45e9, 5: 6.41e9}) == 6
+
+
+def test_next_band_stops_at_the_band_range():
+    assert loop.next_band({k: 6.3e9 - k * 0.1e9 for k in range(5)}) is None
+    assert loop.next_band({k: 6.9e9 - k * 0.05e9 for k in range(2, 8)}) is None
+    with pytest.raises(loop.BenchError):
+        loop.next_band({})
 
 
 def test_start_at_search_bound_is_not_printed(capsys):
