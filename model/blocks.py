@@ -40,7 +40,8 @@ LEAST_SWING  = 0.3                       # tank amplitude, differential peak
 PUMP_POINTS  = np.round(np.arange(0.35, 0.801, 0.05), 3)
 LOAD_POINTS  = (0.35, WINDOW_MID, 0.80)
 LOAD_STEP    = 0.02
-LOAD_WAIT    = 50e-9                     # start-up charge drift under 0.3 %
+LOAD_WAIT    = 25e-9                     # start-up drift taken off, see load_deck
+LOAD_DRIFT   = 5e-9                      # drift fit before the step
 KICK         = 2e-3
 C_LOAD       = 100e-15                   # CLKOUT load
 HOLD_OFFSET  = 0.05                      # VCTRL pulled this far off the hold tap
@@ -392,7 +393,12 @@ def band_table(folder, vdd, bands=range(8)):
 
 # The charge through the VCTRL source is read at the same tank phase before
 # and after a 20 mV step, because the varactors' own ripple charge is many
-# times the charge sought.
+# times the charge sought. At 25 ns the charge still drifts by the tail of
+# the start-up and by a steady leakage on VCTRL (18 nA at fast, 0.35 V), so
+# the drift fitted over the 5 ns before the step is taken off. In load runs
+# of the netlist at 75b135a this came within 0.6 % of a 50 ns hold at tt,
+# slow and fast. A 20 ns hold was up to 2 % off, and one run stepping all
+# three points 8 ns apart was 22 % off.
 def load_deck(vdd):
     deck = preamble("VCTRL node load, oscillator running") + f"""
 .param vstart=0.35 vstep=0.02
@@ -433,6 +439,25 @@ wrdata load_{index}.data q vd
     return deck
 
 
+def step_capacitance(t, q, vd, step):
+    """Charge through the VCTRL source over the step, less its drift, over the step, F.
+
+    The charge is read at the last tank rise before the step and at the last
+    rise of the 2.5 to 4 ns after its start. The drift is the slope of a line
+    through the charge at the tank rises of the LOAD_DRIFT before the step.
+    """
+    if not (np.all(np.isfinite(q)) and np.all(np.isfinite(vd))):
+        raise BenchError("load run is not finite")
+    rises = measure.crossings(t, vd, 0.0, "rise")
+    held = rises[(rises >= LOAD_WAIT - LOAD_DRIFT) & (rises <= LOAD_WAIT)]
+    after = rises[(rises >= LOAD_WAIT + 2.5e-9) & (rises <= LOAD_WAIT + 4e-9)]
+    if held.size < 8 or after.size == 0:
+        raise BenchError("tank not running in the load run")
+    drift = np.polyfit(held - held[-1], np.interp(held, t, q), 1)[0]
+    charge = np.interp(after[-1], t, q) - np.interp(held[-1], t, q)
+    return (charge - drift * (after[-1] - held[-1])) / step
+
+
 def vctrl_load(folder, vdd):
     """(VCTRL, capacitance on VCTRL beside the filter) at LOAD_POINTS, F."""
     run_ngspice(folder, "load", load_deck(vdd))
@@ -440,13 +465,10 @@ def vctrl_load(folder, vdd):
     for index, point in enumerate(LOAD_POINTS):
         step = LOAD_STEP if point < 0.7 else -LOAD_STEP
         t, (q, vd) = read_columns(folder / f"load_{index}.data", 2)
-        rises = measure.crossings(t, vd, 0.0, "rise")
-        before = rises[(rises >= LOAD_WAIT - 1.5e-9) & (rises <= LOAD_WAIT)]
-        after = rises[(rises >= LOAD_WAIT + 2.5e-9) & (rises <= LOAD_WAIT + 4e-9)]
-        if before.size == 0 or after.size == 0:
-            raise BenchError(f"tank not running in the load run at {point} V")
-        charge = np.interp(after[-1], t, q) - np.interp(before[-1], t, q)
-        capacitance = charge / step
+        try:
+            capacitance = step_capacitance(t, q, vd, step)
+        except BenchError as error:
+            raise BenchError(f"{error} at {point} V")
         if not 0 < capacitance < 20e-12:
             raise BenchError(f"VCTRL load {capacitance:.3e} F at {point} V is not plausible")
         loads.append((float(point), float(capacitance)))

@@ -512,3 +512,44 @@ def test_held_frequency_short_or_garbled_fails():
     garbled[-100] = np.nan
     with pytest.raises((blocks.BenchError, ValueError)):
         blocks.held_frequency(t, garbled)
+
+
+# -----------------------------------------------------------------------------
+# VCTRL load from the charge over a step
+# -----------------------------------------------------------------------------
+
+# A 1.08 pF load stepped by 20 mV from LOAD_WAIT over 2 ns, under a ripple
+# charge ten times larger at the tank frequency and a steady leakage.
+def load_run(capacitance=1.08e-12, step=0.02, leak_a=0.0, f=6.4e9):
+    t = np.arange(0, blocks.LOAD_WAIT + 4e-9, 3.125e-12)
+    ramp = np.clip((t - blocks.LOAD_WAIT) / 2e-9, 0.0, 1.0)
+    vd = 0.8 * np.sin(2 * np.pi * f * t + 0.4)
+    q = (capacitance * step * ramp + 10 * capacitance * abs(step) * np.sin(2 * np.pi * f * t)
+         + leak_a * t)
+    return t, q, vd
+
+
+def test_step_capacitance_known_answer():
+    for capacitance in (0.8e-12, 1.3e-12):
+        t, q, vd = load_run(capacitance)
+        assert blocks.step_capacitance(t, q, vd, 0.02) == pytest.approx(capacitance, rel=2e-3, abs=0)
+
+
+def test_step_capacitance_falling_step_is_positive():
+    t, q, vd = load_run(0.84e-12, step=-0.02)
+    assert blocks.step_capacitance(t, q, vd, -0.02) == pytest.approx(0.84e-12, rel=2e-3, abs=0)
+
+
+def test_step_capacitance_takes_off_the_drift():
+    for leak in (1e-6, -1e-6):
+        t, q, vd = load_run(leak_a=leak)
+        assert blocks.step_capacitance(t, q, vd, 0.02) == pytest.approx(1.08e-12, rel=2e-3, abs=0)
+
+
+def test_step_capacitance_dead_or_garbled_run_fails():
+    t, q, vd = load_run()
+    with pytest.raises(blocks.BenchError):
+        blocks.step_capacitance(t, q, np.where(t > blocks.LOAD_WAIT - 6e-9, 0.0, vd), 0.02)
+    q[len(q) // 2] = np.nan
+    with pytest.raises(blocks.BenchError):
+        blocks.step_capacitance(t, q, vd, 0.02)
