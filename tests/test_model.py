@@ -426,7 +426,7 @@ def test_filter_fit_known_values():
     s = 2j * np.pi * f
     r, c1, c2 = 8.85e3, 18e-12, 0.15e-12
     fitted = blocks.fit_filter(f, s * c2 + s * c1 / (1 + s * r * c1))
-    assert fitted == pytest.approx((r, c1, c2), rel=1e-4)
+    assert fitted == pytest.approx((r, c1, c2), rel=1e-4, abs=0)
 
 
 def test_filter_fit_wrong_shape_fails():
