@@ -40,7 +40,7 @@ LEAST_SWING  = 0.3                       # tank amplitude, differential peak
 PUMP_POINTS  = np.round(np.arange(0.35, 0.801, 0.05), 3)
 LOAD_POINTS  = (0.35, WINDOW_MID, 0.80)
 LOAD_STEP    = 0.02
-LOAD_WAIT    = 25e-9                     # start-up drift taken off, see load_deck
+LOAD_WAIT    = 30e-9                     # start-up drift taken off, see load_deck
 LOAD_DRIFT   = 5e-9                      # drift fit before the step
 KICK         = 2e-3
 C_LOAD       = 100e-15                   # CLKOUT load
@@ -393,12 +393,13 @@ def band_table(folder, vdd, bands=range(8)):
 
 # The charge through the VCTRL source is read at the same tank phase before
 # and after a 20 mV step, because the varactors' own ripple charge is many
-# times the charge sought. At 25 ns the charge still drifts by the tail of
+# times the charge sought. At 30 ns the charge still drifts by the tail of
 # the start-up and by a steady leakage on VCTRL (18 nA at fast, 0.35 V), so
 # the drift fitted over the 5 ns before the step is taken off. In load runs
-# of the netlist at 75b135a this came within 0.6 % of a 50 ns hold at tt,
-# slow and fast. A 20 ns hold was up to 2 % off, and one run stepping all
-# three points 8 ns apart was 22 % off.
+# of the netlist at 75b135a this came within 0.5 % of a 50 ns hold at tt,
+# slow and fast and within 0.8 % at ss, -40 C. A 25 ns hold was 1.7 % off
+# at ss, -40 C, and one run stepping all three points 8 ns apart was 22 %
+# off.
 def load_deck(vdd):
     deck = preamble("VCTRL node load, oscillator running") + f"""
 .param vstart=0.35 vstep=0.02
