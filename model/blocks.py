@@ -393,13 +393,11 @@ def band_table(folder, vdd, bands=range(8)):
 
 # The charge through the VCTRL source is read at the same tank phase before
 # and after a 20 mV step, because the varactors' own ripple charge is many
-# times the charge sought. At 30 ns the charge still drifts by the tail of
-# the start-up and by a steady leakage on VCTRL (18 nA at fast, 0.35 V), so
-# the drift fitted over the 5 ns before the step is taken off. In load runs
-# of the netlist at 75b135a this came within 0.5 % of a 50 ns hold at tt,
-# slow and fast and within 0.8 % at ss, -40 C. A 25 ns hold was 1.7 % off
-# at ss, -40 C, and one run stepping all three points 8 ns apart was 22 %
-# off.
+# times the charge sought. At 30 ns the start-up tail and a steady leakage
+# (18 nA at fast, 0.35 V) still move the charge, so the drift fitted over
+# the 5 ns before the step is taken off. This keeps the load within 0.8 %
+# of a 50 ns hold at every corner and at ss, -40 C (netlist at 75b135a),
+# where 25 ns was 1.7 % off.
 def load_deck(vdd):
     deck = preamble("VCTRL node load, oscillator running") + f"""
 .param vstart=0.35 vstep=0.02
@@ -441,7 +439,7 @@ wrdata load_{index}.data q vd
 
 
 def step_capacitance(t, q, vd, step):
-    """Charge through the VCTRL source over the step, less its drift, over the step, F.
+    """Load on VCTRL, F, from the step's charge through the source less the drift.
 
     The charge is read at the last tank rise before the step and at the last
     rise of the 2.5 to 4 ns after its start. The drift is the slope of a line
