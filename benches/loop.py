@@ -322,9 +322,11 @@ def first_point(path):
         raise BenchError(f"{path}: no readable first point ({error})")
     if len(values) != count or not all(np.isfinite(values)):
         raise BenchError(f"{path}: expected {count} finite values at the first point")
+    # Device-internal nodes (with a "#") are left out, because ngspice
+    # ignores them in a .nodeset and repeats the whole line in its warning.
     voltages = {}
     for name, value in zip(names, values):
-        if name.startswith("v(") and name.endswith(")"):
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
             voltages[name[2:-1]] = value
     return voltages
 

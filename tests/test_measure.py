@@ -706,6 +706,12 @@ def test_first_point_known_answer(tmp_path):
     assert loop.first_point(path) == {"tp": 0.675, "xvco.gp": 1.125}
 
 
+def test_first_point_skips_device_nodes(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW.replace("v(xvco.gp)", "v(n.xvco.xmva1.nsg13_lv_nmos#dp)"))
+    assert loop.first_point(path) == {"tp": 0.675}
+
+
 @pytest.mark.parametrize("text", ["", RAW.replace("Values:", "Numbers:"),
                                   RAW.replace("1.125000000000000e+00", "nan"),
                                   RAW.replace("No. Variables: 4", "No. Variables: 5")])
