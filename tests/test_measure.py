@@ -109,20 +109,20 @@ def test_spread_and_settling():
 def test_half_drift_known_answer_both_directions():
     falling = np.linspace(10e-12, 0, 20)
     step = 10e-12 / 19
-    assert measure.half_drift(falling) == pytest.approx(-10 * step, rel=1e-9)
-    assert measure.half_drift(falling[::-1]) == pytest.approx(10 * step, rel=1e-9)
+    assert measure.half_drift(falling) == pytest.approx(-10 * step, rel=1e-9, abs=0)
+    assert measure.half_drift(falling[::-1]) == pytest.approx(10 * step, rel=1e-9, abs=0)
 
 
 def test_half_drift_ignores_alternation():
     flat = np.tile([-26.9e-12, -28.9e-12], 10)
     assert measure.half_drift(flat) == pytest.approx(0.0, abs=1e-18)
-    assert measure.half_drift(flat + np.arange(20) * 0.1e-12) == pytest.approx(1e-12, rel=1e-6)
+    assert measure.half_drift(flat + np.arange(20) * 0.1e-12) == pytest.approx(1e-12, rel=1e-6, abs=0)
 
 
 def test_alternation_known_answer_both_phases():
     flat = np.tile([-26.9e-12, -28.9e-12], 10)
-    assert measure.alternation(flat) == pytest.approx(2e-12, rel=1e-6)
-    assert measure.alternation(flat[1:].tolist() + [-26.9e-12]) == pytest.approx(-2e-12, rel=1e-6)
+    assert measure.alternation(flat) == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert measure.alternation(flat[1:].tolist() + [-26.9e-12]) == pytest.approx(-2e-12, rel=1e-6, abs=0)
     assert measure.alternation(np.full(20, 5e-12)) == pytest.approx(0.0, abs=1e-18)
 
 
@@ -584,7 +584,7 @@ def test_startup_advance_known_answer():
     tuning = profile_tuning(75.0)
     ahead = tuning.advance([2.5e-9, 60e-9, 1e-6])
     assert ahead[0] == pytest.approx(0.0, abs=1e-15)
-    assert ahead[1] == pytest.approx(75e-12 * (np.exp(-0.25) - np.exp(-6.0)), rel=1e-6)
+    assert ahead[1] == pytest.approx(75e-12 * (np.exp(-0.25) - np.exp(-6.0)), rel=1e-6, abs=0)
     assert ahead[2] == ahead[1]
 
 
