@@ -619,7 +619,7 @@ def test_profile_parse_known_answer_and_gaps():
     log = "".join(f"rise{count} = {count / 6.4e9 + 1e-9:.6e}\n" for count in range(16, 65, 16))
     points = loop.parse_profile(log, 64)
     assert [c for _, c in points] == [16.0, 32.0, 48.0, 64.0]
-    assert points[0][0] == pytest.approx(16 / 6.4e9 + 1e-9, rel=1e-6)
+    assert points[0][0] == pytest.approx(16 / 6.4e9 + 1e-9, rel=1e-6, abs=0)
     with pytest.raises(loop.BenchError):
         loop.parse_profile(log.replace("rise48", "rose48"), 64)
     with pytest.raises(loop.BenchError):

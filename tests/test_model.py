@@ -228,7 +228,7 @@ def offset_run(offset_hz, cycles):
 def test_start_offset_first_cycle():
     # 5 MHz fast runs FB 5 ns x 5 MHz / 6.4 GHz = 3.906 ps early on the first edge
     errors = offset_run(5e6, 1) - offset_run(0.0, 1)
-    assert errors[0] == pytest.approx(-5e-9 * 5e6 / (N * F_REF), rel=1e-3)
+    assert errors[0] == pytest.approx(-5e-9 * 5e6 / (N * F_REF), rel=1e-3, abs=0)
 
 
 def test_start_offset_trajectory():
