@@ -174,12 +174,12 @@ Cell ``t2r`` moved ``vgb`` and ``vgc`` by 92 and 151 mV and the tt
 frequency by 45 MHz, so only part a's feed was kept, with its diode
 widened to hold ``vga``. Cell ``t2ga4`` also settled at 9.5 ns at slow and
 9.0 ns at fasthot. Doubling part b's feed or part a's once more
-(``v1``, ``v2``) gained 0.5 ns at fast. Cell ``v3`` is the committed cell.
+(``v1``, ``v2``) gained 0.5 ns at fast. Cell ``v3`` is the one carried on below.
 
-3.2 The committed cell over 200 ns
-----------------------------------
+3.2 Cell v3 over 200 ns
+-----------------------
 
-The table gives the error of the committed cell at 8, 10 and 12 ns and
+The table gives the error of cell ``v3`` at 8, 10 and 12 ns and
 the earliest time, in runs of 200 ns against the window ending at 200 ns
 (runs ``L_CONDITIONBAND_V``).
 
@@ -242,9 +242,9 @@ window, and the supply current is that of the oscillator's own supply.
 
    * - Condition
      - Amplitude, present
-     - Amplitude, committed
+     - Amplitude, v3
      - Supply, present
-     - Supply, committed
+     - Supply, v3
    * - tt
      - 1.016 V
      - 0.966 V (-4.9 %)
@@ -264,7 +264,7 @@ window, and the supply current is that of the oscillator's own supply.
 3.3 The vco bench at 12 ns
 --------------------------
 
-The vco bench was run with the committed cell and ``t_point`` at 12 ns by
+The vco bench was run with cell ``v3`` and ``t_point`` at 12 ns by
 ``signoff sim signoff/anchorclock.toml vco --corner C -j 1 --out
 build/vco12_C`` for tt, slow and fast. Each corner also runs its
 conditions at 1.14 V, -40 C and 125 C, which hold the two crossings (ss
@@ -380,3 +380,16 @@ The bench took 1082, 1019 and 1167 CPU seconds at tt, slow and fast
 in the CI run at commit 75b135a, so the 12 ns timing adds about 25 CPU
 minutes over the three corners. The present cell at 12 ns took 1079 s at
 slow.
+
+4 Outcome
+=========
+
+Cell ``v3`` meets the settling row at 12 ns, but it is not in the design
+yet. Its 12 ns timing adds about 25 CPU minutes to the vco bench, and the
+loop and model benches would then time their tuning runs at 12 ns as well.
+The sign-off had no room for that beside the flag bench's new corners, and
+the cell's lower amplitude would first need the divider, model and loop
+benches and the whole transistor loop at slow and fast run again. The cell
+is kept on the work branch ``work-settle3`` (commit c4158e1). The row stays
+in the pending list with this record as its third attempt.
+
