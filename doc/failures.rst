@@ -615,3 +615,67 @@ phase.
      - It ran at the lowest priority beside a CI run, whose benches kept
        12 to 20 ngspice busy on 8 cores.
      - None yet. The run must be made alone on the machine.
+
+8 Run cost and clean-up
+=======================
+
+The notes below were met while the sign-off was brought back within its
+time and CPU budget and repeated code was merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The sign-off at commit 75b135a took 62.8 minutes and 325 CPU
+       minutes, over the 60 and 320 allowed.
+     - The loop bench ran all eight bands at mid-window and the chosen
+       band's window ends one after another (13 minutes of tuning on the
+       critical path at tt), and ran 52 cycles after the step. The model
+       bench held VCTRL 50 ns before each load step, in three runs that the
+       model, its filter fault and the loop bench each make at every
+       corner.
+     - Band runs start from bands 2 to 4 side by side and widen only while
+       6.4 GHz lies outside them, the window ends run side by side, and 32
+       cycles follow the step, which still hold the largest difference
+       (cycle 6) and the overshoot peak (cycles 22 to 28). The load runs
+       hold 30 ns and take off the charge drift measured before the step.
+   * - A load run that stepped the three VCTRL points 8 ns apart was 22 %
+       off at its second point, and a 20 ns hold was 2 % off.
+     - A 0.2 V jump between points, or the start-up, leaves a drift of tens
+       of nA that bends within the 5 ns fit.
+     - Three runs are kept, each held 30 ns (25 ns was 1.7 % off at ss,
+       -40 C).
+   * - A drift test passed with the drift correction taken out of the code,
+       and a filter check passed C2 anywhere from 0 to 1.15 pF.
+     - ``pytest.approx`` adds an absolute tolerance of 1e-12, larger than a
+       whole value in farads or seconds.
+     - Every such comparison sets ``abs=0``.
+   * - Each fast tuning run wrote 94 MB of log.
+     - The transient operating point's raw file holds device-internal nodes
+       (names with a ``#``), which went into every ``.nodeset``; ngspice
+       ignores them and repeats the whole line in its warning.
+     - The node guesses leave those names out.
+   * - A model script's search used several cores.
+     - SciPy's impulse response runs through a threaded BLAS.
+     - The model and logic benches set one BLAS thread before NumPy loads.
+   * - Icarus rejected the lock detector's reset constant.
+     - Icarus 13 does not take named or ``default:`` patterns in a packed
+       struct constant.
+     - The constant is written positionally.
+   * - A logic case could not read a field of the lock detector's state.
+     - cocotb on Icarus does not see packed struct members.
+     - The RTL names the condition the case reads (``last_window``).
+   * - A capacitor on IBVCO slowed the oscillator's settling (31 ns where
+       it was 25 ns at ss, -40 C, 1.14 V).
+     - It cut the start-up kick through the tail device's Cgd less than it
+       slowed the recovery.
+     - None in the design. A 0.2 um tail mirror, halved varactor gate
+       resistors and a stronger replica feed for part a settle by 11.5 ns
+       (``doc/attempts/vco_settling-3.rst``).
+   * - Stronger replica feeds on all three varactor parts moved the
+       frequency by 45 MHz at tt.
+     - The replica nodes of parts b and c rose by 92 and 151 mV.
+     - Only part a's feed was made stronger, with its diode widened.
