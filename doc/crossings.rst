@@ -270,7 +270,7 @@ its tuning runs were referred to the varactor gates. At ff hot low it gives
 a bandwidth of 2.35 to 5.73 MHz and a worst phase margin of 52.2 deg (band
 5 at 0.35 V). At ss cold it prints nothing, because on band 4 the FB
 periods hold 66, 38 and 34 tank cycles, so the divider chain does not
-divide there. The loop bench was not run at the crossings.
+divide there. The loop bench at the crossings is in section 5.
 
 A tspc range that reaches the end of the grid (1.0 or 12 GHz) is printed
 as that end. It is a bound on the safe side, not an edge of the divider.
@@ -386,3 +386,61 @@ and divbuf prints a duty of 33.7 %, both in ``tspc_slow_cold`` and
 ``duty_3g2`` of the pending list. The cases of section 3 that named the D2
 tap at slow are mended by the plain tap driver: the chain divides to
 7.0 GHz at slow with 30 fF more on CK and CKB.
+
+5 Loop at the crossings
+=======================
+
+The loop bench was run at ss, -40 C, 1.14 V and at ff, 125 C, 1.14 V on
+the cells of section 4, with the band search of the run-cost work, in the
+corners' own two-run mode (``signoff sim signoff/anchorclock.toml loop
+--corner slow --at temp=-40`` and ``--corner fast --at temp=125 --at
+vdd=1.14``). At ss cold bands 2 to 4 all ran above 6.4 GHz, so the search
+added band 5, which was 56 MHz low against band 4's 57 MHz high. Every
+loop row holds at both conditions, as the table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss cold
+     - ff hot low
+     - Limit
+   * - Band, preset VCTRL (V)
+     - 5, 0.651
+     - 3, 0.521
+     -
+   * - Phase error at the start (ps)
+     - 107.94
+     - 107.72
+     - at least 100
+   * - Lock spread over 20 cycles (ps)
+     - 0.03
+     - 0.27
+     - at most 5
+   * - Static phase error (ps)
+     - -3.09
+     - 7.83
+     - +-80
+   * - Model agreement on the 300 ps step (%)
+     - 5.49
+     - 7.68
+     - at most 20
+   * - Correction 5 cycles after the step (%)
+     - 33.9
+     - 39.3
+     - at least 10
+   * - Tank cycles in every FB period, PHOK in lock
+     - 32, 1
+     - 32, 1
+     - 32, 1
+   * - Accepted steps of the whole-pll run
+     - 118,652
+     - 120,859
+     - at most 220,000
+
+The lock spread and static error come from the settling run, with the
+oscillator and dividers behavioural, and the rest from the run on
+transistors. The largest model-to-transistor difference falls 6 to 7
+cycles after the step, and the overshoot peaks at cycle 30 (ss cold) and
+25 (ff hot low), inside the 32 cycles the bench runs after the step.

@@ -535,7 +535,10 @@ in ``signoff/pending``.
        the NMOS pair gate shift from VDD (about -220 MHz/V), the buffer
        supply (about -77 MHz/V) and the rest of the core. The best reaches
        -320 MHz/V at tt but misses the settling row and pushes -721 MHz/V
-       at slow, so none is in the design.
+       at slow, so none is in the design. Three attempts at the edge shift
+       itself (``doc/attempts/supply_step_edge-1`` to ``-3``) show that
+       the widest loop the bandwidth and phase margin rows allow still
+       needs pushing under 126 MHz/V at slow.
      - Rows ``vco_pushing`` (vco bench) and ``supply_step_edge`` (model),
        both pending.
    * - T12
@@ -647,7 +650,12 @@ same way. The table gives the cases found.
        its points stay timed at 4 ns and the model's ramp starts at 5 ns,
        because benches timed at 30 ns do not fit the sign-off's CPU
        budget (``doc/attempts/vco_settling-2.rst``). The loop bench's
-       tuning runs are timed at 30 ns.
+       tuning runs are timed at 30 ns. A 0.2 um tail mirror, halved
+       varactor gate resistors and a stronger replica feed for part a
+       settle by 11.5 ns at every corner and crossing and meet the row
+       timed at 12 ns (``doc/attempts/vco_settling-3.rst``), for 4 to 7 %
+       of the tank swing and about 25 CPU minutes more in the vco bench.
+       That cell is not in the design yet.
      - Row ``vco_settling`` (pending at the 4 ns timing).
    * - Q5
      - Printing the lowest dividing grid point would pass

@@ -132,8 +132,13 @@ interpolated at the VCTRL in question. ``loop_params`` files carry the load
 at 0.575 V. A tank whose differential peak falls below 0.3 V in the ramp,
 an FB period that is not a whole number of tank cycles within 0.4, or a
 filter that does not fit stops the bench with no figure. The load runs
-step VCTRL 50 ns after the start, where the start-up drift of the charge
-over the 4 ns read is worth 2.5 fF (8.7 fF at 40 ns).
+step VCTRL 30 ns after the start. The charge drift is fitted over the 5 ns
+before the step, at the tank's rising crossings, and taken off the step's
+charge. At tt, slow and fast the load then reads within 0.46 % of runs held
+50 ns, and within 0.8 % at ss, -40 C, 1.14 V, where a 25 ns hold was 1.7 %
+off (load decks ``build/exp/load_*`` of the run-cost work, outside
+signoff). The load runs cost about 87 CPU seconds a corner where they cost
+137.
 
 The model bench takes 9 to 11 CPU minutes a corner. The tuning runs need
 36 % of the Newton iterations that the earlier runs (36 ns ramps after a
