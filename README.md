@@ -68,7 +68,7 @@ run.
 | Narrowest CLKOUT pulse while OE or SEL steps (none where the drive leaves its amplitude window) | ≥ 156 ps | none | none | 153.2 | schematic | missed |
 | Static phase error, mean ±3σ | ±80 ps | −46.0 to 65.8 | −65.2 to 74.8 | −17.9 to 56.5 | schematic | met |
 | Cycle after FB leads by 300 ps or 1 ns, mean ±3σ | ±80 ps | −27.8 to 11.4 | −36.3 to 15.0 | −23.1 to 15.0 | schematic | met |
-| Phase flag threshold, mean ±3σ (CI runs it at tt only) | 80 to 300 ps | 152.0 to 166.6 | 208.9 to 236.0 (flag runs) | 111.0 to 122.5 (flag runs) | schematic | met |
+| Phase flag threshold, mean ±3σ | 80 to 300 ps | 152.0 to 166.6 | 208.9 to 236.0 (flag runs) | 111.0 to 122.5 (flag runs) | schematic | met |
 | Flag held at 73 ps, clear at 300 ps and under HOLD, every sample | 1 | 1 | 1 | 1 | schematic | met |
 | VCTRL drift under HOLD | ±5 mV | 0.31 | 0.37 | −0.26 | schematic | met |
 | Bias, tank, held VCTRL settled after EN | ≤ 1706 ns | 31, 22, 1022 | 51, 38, 1268 | 33, 11, 816 | schematic | met |
@@ -112,8 +112,17 @@ tuning runs are timed at 30 ns. The model's bandwidth and phase margin from
 a ramp started at 30 ns agreed with the 5 ns ramp within 0.01 MHz and 0.03°
 at tt, slow and fast (model bench runs `build/model_C` and `build/model5_C`
 outside CI).
+A cell with a 0.2 µm tail mirror, halved varactor gate resistors and a
+stronger replica feed for part a settles within 0.5 MHz by 11.5 ns at
+every corner and crossing and meets the settling row timed at 12 ns
+(`doc/attempts/vco_settling-3.rst`), but it costs 4 to 7 % of the tank
+swing and about 25 CPU minutes more in the vco bench, so it is not in the
+design yet.
 Supply pushing is about −1 GHz/V and stands in the pending list with seven
-recorded attempts, the best of which reached −320 MHz/V at tt.
+recorded attempts, the best of which reached −320 MHz/V at tt. The output
+edge shift after a 10 mV step has three attempts of its own: the widest
+loop that the bandwidth and phase margin rows allow still needs pushing
+under 126 MHz/V at slow (`doc/attempts/supply_step_edge-3.rst`).
 
 LOCKED now needs both the count of FBH against CLK100 and PHOK, the output
 of the transistor flag `phflag`, high at every sample of the lock windows.
@@ -129,18 +138,21 @@ and CKB.
 The loop bench makes its figures in two ways. At tt one run of the whole
 pll on transistors starts 110 ps behind, locks for 52 reference cycles, and
 then takes a 300 ps step; the lock figures come from the 20 cycles before
-the step, and the agreement, correction and FB count from the 52 cycles
-after it. At slow and fast the specification's two runs serve. A settling
+the step, and the agreement, correction and FB count from the 32 cycles
+after it, which hold the largest difference (cycle 6) and the overshoot
+peak (cycles 22 to 30 at the corners and crossings). At slow and fast the specification's two runs serve. A settling
 run, with the oscillator and dividers behavioural and fitted to the
 corner's own tuning runs, FB edge and VCTRL load, and every other block on
 transistors, gives the start step, the lock spread and the static error. A
 run of the whole pll on transistors, started in lock from the settling
 run's end, gives the FB count, the correction and the agreement on the
 300 ps step. The bench prints a note that names the run of each figure.
-The preset comes from three tuning runs timed at 30 ns: C1 and the VCTRL
-node share the start-up lift of VCTRL, so each run's relaxed VCTRL is their
-charge-weighted mean, and the preset is the root of the tuning curve less
-that lift.
+The band comes from runs at mid-window of bands 2 to 4, side by side,
+widened one band at a time while 6.4 GHz lies outside them. The preset
+comes from the chosen band's window ends and three tuning runs about the
+first guess, all timed at 30 ns: C1 and the VCTRL node share the start-up
+lift of VCTRL, so each run's relaxed VCTRL is their charge-weighted mean,
+and the preset is the root of the tuning curve less that lift.
 
 The logic bench runs the RTL in Icarus with the C bring-up code through
 ctypes and the model as the loop, on band tables written by
@@ -246,36 +258,37 @@ time-outs are 55 minutes for the loop bench and 25 for the model bench.
 
 ### 5.1 Whole transistor loop at slow and fast
 
-`make loop-corners` was run three times on the cells of this landing, each
-on a clean clone. Every run and its outcome is listed below.
+`make loop-corners` was run four times on the cells of this landing, each
+on a clean clone. Every run and its outcome is listed below. The cells in
+the loop have not changed since run 2; the loop bench's band search, its
+shorter run after the step and its node guesses changed after run 4.
 
 | Run | Commit | slow | fast |
 |---|---|---|---|
 | 1 | 52aa64e | failed: the tuning runs' operating point did not converge | failed: the same |
 | 2 | 0336435 | every loop row met | stopped by the bench's 55-minute time-out, with the run at the lowest priority beside a CI run |
 | 3 | 75b135a, fast only | | stopped 21 minutes in, at 117 ns of its lock run, to give the CI run of section 2 the machine |
+| 4 | 1349364, fast only | | every loop row met |
 
 The first run found that the oscillator group's DC operating point fails at
 fast and its transient operating point at slow. The loop bench now holds
 the output mux latches in every tuning run and takes the operating point
 from a short transient where the DC one fails. At slow, run 2 took the tt
 method: one whole-pll run on transistors that locks from a 110 ps lag for
-52 cycles and then takes the 300 ps step. Its figures are given below.
+52 cycles and then takes the 300 ps step, followed by 52 cycles. Run 4 did
+the same at fast, with one core of its own beside the work of other runs
+(`signoff sim signoff/anchorclock.toml loop --corner fast -D
+loop_mode=whole -j 1`, 2,675 CPU seconds). Their figures are given below.
 
-| Figure | slow | Limit |
-|---|---|---|
-| Phase error at the start (ps) | 109.76 | ≥ 100 |
-| Lock spread over the last 20 cycles (ps) | 1.33 | ≤ 5 |
-| Lock drift over those cycles (ps) | −0.58 | |
-| Static phase error (ps) | −4.02 | ±80 |
-| Supply power in lock (mW) | 13.23 | (limit at tt only) |
-| Model agreement on the 300 ps step (%) | 5.94 | ≤ 20 |
-| Correction 5 cycles after the step (%) | 34.2 | ≥ 10 |
-| PHOK high in lock | 1 | 1 |
-| Tank cycles in every FB period | 32 | 32 |
-| Accepted steps | 202,290 | ≤ 220,000 |
-
-The whole transistor run at fast on this oscillator is not recorded yet.
-It needs about 35 minutes alone on the machine, which did not fit beside
-the CI run. The specification's two runs at fast in the CI run of section 2
-give its lock and agreement figures.
+| Figure | slow (run 2) | fast (run 4) | Limit |
+|---|---|---|---|
+| Phase error at the start (ps) | 109.76 | 108.46 | ≥ 100 |
+| Lock spread over the last 20 cycles (ps) | 1.33 | 1.38 | ≤ 5 |
+| Lock drift over those cycles (ps) | −0.58 | −0.67 | |
+| Static phase error (ps) | −4.02 | 8.87 | ±80 |
+| Supply power in lock (mW) | 13.23 | 18.46 | (limit at tt only) |
+| Model agreement on the 300 ps step (%) | 5.94 | 6.52 | ≤ 20 |
+| Correction 5 cycles after the step (%) | 34.2 | 44.0 | ≥ 10 |
+| PHOK high in lock | 1 | 1 | 1 |
+| Tank cycles in every FB period | 32 | 32 | 32 |
+| Accepted steps | 202,290 | 199,942 | ≤ 220,000 |
