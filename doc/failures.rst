@@ -614,7 +614,8 @@ phase.
    * - ``make loop-corners`` at fast ran out of the bench's 55 minutes.
      - It ran at the lowest priority beside a CI run, whose benches kept
        12 to 20 ngspice busy on 8 cores.
-     - None yet. The run must be made alone on the machine.
+     - The run was made again with a core of its own (run 4 of the README,
+       section 5.1) and met every loop row.
 
 8 Run cost and clean-up
 =======================
