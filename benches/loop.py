@@ -55,7 +55,8 @@ OP_RAW       = "tune_op.raw"
 TUNE_TIMING  = (34e-9, 176, 192)  # stop, first and last timed tank cycles, to 30 ns at 6.4 GHz
 BANDS        = range(8)           # band 0 tunes highest
 FIRST_BANDS  = (2, 3, 4)          # mid-window runs first, nearest 6.4 GHz at tt, slow and fast
-SETTLED_SPAN = (-0.045, 0.0, 0.045)  # settled runs, V about the band runs' root
+SETTLED_SPAN = (-0.045, 0.0, 0.045)  # settled runs, V about the first guess
+KVCO_GUESS   = 800e6              # Hz/V, first guess from a band's mid-window frequency
 PROFILE_STEP = 16                 # tank cycles between start-up profile points
 ROOT_REACH   = 0.02               # a settled root may lie this far outside its points
 LOAD_GUESS   = 1.1e-12            # varactor load on C2, start offset and relaxed VCTRL only
@@ -201,8 +202,8 @@ def tune(folder, vdd, c1, c2):
 
     Band runs pick the band and a first guess, and three runs about it, side
     by side, give the tuning curve against the mean VCTRL of the timed
-    cycles. Every run is timed at the vco bench's timing point, where the
-    start-up lift of VCTRL has not yet drained into C1. C1 and the VCTRL node
+    cycles. Every run is timed at 30 ns, where the oscillator has settled
+    and the start-up lift of VCTRL has not yet drained into C1. C1 and the VCTRL node
     share that charge, so each run's relaxed VCTRL is their charge-weighted
     mean, and the preset is the root of the curve less the mean lift.
     """
@@ -226,21 +227,43 @@ def tune(folder, vdd, c1, c2):
         mids.update(mid_runs(folder, vdd, [extra], guesses))
     band = min(mids, key=lambda k: abs(mids[k] - F_VCO))
 
-    # first guess from the window ends, side by side
+    # runs about a first guess from the band's mid-window frequency, and
+    # about one from its window ends where the settled runs miss 6.4 GHz
+    first = WINDOW_MID + (F_VCO - mids[band]) / KVCO_GUESS
+    try:
+        settled, startup, root = settled_runs(folder, vdd, band, first, guesses)
+    except BenchError as error:
+        print(f"note: settled runs about {first:.3f} V gave no preset ({error}), "
+              f"so the first guess comes from the window ends")
+        first = window_guess(folder, vdd, band, mids[band], guesses)
+        settled, startup, root = settled_runs(folder, vdd, band, first, guesses)
+    lift = relaxed_lift(settled, c1, c2 + LOAD_GUESS)
+    tuning = Tuning(band, 0.0, mids, settled, start, lift=lift, startup=startup)
+    preset = root - lift
+    if not WINDOW_LOW - 0.1 <= preset <= WINDOW_HIGH + 0.1:
+        raise BenchError(f"preset {preset:.3f} V is outside the window")
+    tuning.preset = preset
+    return tuning
+
+
+def window_guess(folder, vdd, band, mid, guesses):
+    """VCTRL at 6.4 GHz on a quadratic through the band's window ends and
+    mid-window frequency (mid), the ends run side by side."""
     ends = {f"tune_end_{k}": tune_deck(vdd, [band], [v], TUNE_TIMING, guesses)[0]
             for k, v in enumerate((WINDOW_LOW, WINDOW_HIGH))}
     logs = run_side_by_side(folder, ends)
     low, high = (parse_tune(logs[f"tune_end_{k}"], 1)[0][0] for k in range(2))
-    presets = [WINDOW_LOW, WINDOW_MID, WINDOW_HIGH]
-    fit = np.polyfit(presets, [low, mids[band], high], 2)
+    fit = np.polyfit([WINDOW_LOW, WINDOW_MID, WINDOW_HIGH], [low, mid, high], 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
              if abs(r.imag) < 1e-9 and WINDOW_LOW - 0.1 <= r.real <= WINDOW_HIGH + 0.1]
     if not roots:
-        raise BenchError(f"band {band} does not reach {F_VCO / 1e9} GHz: "
-                         f"{[low, mids[band], high]}")
-    first = min(roots, key=lambda r: abs(r - WINDOW_MID))
+        raise BenchError(f"band {band} does not reach {F_VCO / 1e9} GHz: {[low, mid, high]}")
+    return min(roots, key=lambda r: abs(r - WINDOW_MID))
 
-    # runs about the guess, side by side
+
+def settled_runs(folder, vdd, band, first, guesses):
+    """Three runs about first, side by side: the (preset, f, VCTRL, C1)
+    points, the start-up profile of the middle one and the curve's root."""
     points = [first + span for span in SETTLED_SPAN]
     decks = {f"tune_settled_{k}": tune_deck(vdd, [band], [point], TUNE_TIMING, guesses,
                                             profile=k == 1)[0]
@@ -249,13 +272,8 @@ def tune(folder, vdd, c1, c2):
     settled = [(point,) + parse_tune(logs[f"tune_settled_{k}"], 1)[0]
                for k, point in enumerate(points)]
     startup = parse_profile(logs["tune_settled_1"], TUNE_TIMING[2])
-    lift = relaxed_lift(settled, c1, c2 + LOAD_GUESS)
-    tuning = Tuning(band, 0.0, mids, settled, start, lift=lift, startup=startup)
-    preset = settled_root(tuning.curve(), tuning.vctrl_span()) - lift
-    if not WINDOW_LOW - 0.1 <= preset <= WINDOW_HIGH + 0.1:
-        raise BenchError(f"preset {preset:.3f} V is outside the window")
-    tuning.preset = preset
-    return tuning
+    points = Tuning(band, 0.0, {}, settled, {})
+    return settled, startup, settled_root(points.curve(), points.vctrl_span())
 
 
 def mid_runs(folder, vdd, bands, guesses):
