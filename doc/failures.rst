@@ -643,6 +643,18 @@ time and CPU budget and repeated code was merged.
        cycles follow the step, which still hold the largest difference
        (cycle 6) and the overshoot peak (cycles 22 to 28). The load runs
        hold 30 ns and take off the charge drift measured before the step.
+   * - The sign-off with those cuts (commit 6d4f529) took 53 minutes but
+       337 CPU minutes, and benches that had not changed took 14 to 18 %
+       more CPU than in the run before.
+     - For about ten minutes 15 to 22 ngspice ran on the 8 cores: the model
+       bench ran four tuning decks at once at each corner beside the loop
+       bench's three tuning runs, and the CPU time of every process grew
+       with the load.
+     - The model bench runs two tuning decks at once, and the loop bench
+       drops the window-end runs, taking its first guess from the band's
+       mid-window frequency (the window ends serve only where the settled
+       runs miss 6.4 GHz). Tuning gave presets within 0.06 mV of the
+       earlier ones at tt, slow and fast.
    * - A load run that stepped the three VCTRL points 8 ns apart was 22 %
        off at its second point, and a 20 ns hold was 2 % off.
      - A 0.2 V jump between points, or the start-up, leaves a drift of tens

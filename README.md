@@ -149,10 +149,12 @@ run's end, gives the FB count, the correction and the agreement on the
 300 ps step. The bench prints a note that names the run of each figure.
 The band comes from runs at mid-window of bands 2 to 4, side by side,
 widened one band at a time while 6.4 GHz lies outside them. The preset
-comes from the chosen band's window ends and three tuning runs about the
-first guess, all timed at 30 ns: C1 and the VCTRL node share the start-up
-lift of VCTRL, so each run's relaxed VCTRL is their charge-weighted mean,
-and the preset is the root of the tuning curve less that lift.
+comes from three tuning runs 45 mV apart about a first guess from the
+chosen band's mid-window frequency at 800 MHz/V (the band's window ends
+give the guess instead where those runs miss 6.4 GHz), all timed at
+30 ns: C1 and the VCTRL node share the start-up lift of VCTRL, so each
+run's relaxed VCTRL is their charge-weighted mean, and the preset is the
+root of the tuning curve less that lift.
 
 The logic bench runs the RTL in Icarus with the C bring-up code through
 ctypes and the model as the loop, on band tables written by
