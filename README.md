@@ -40,7 +40,7 @@ failures (`failures.rst`).
 ## 2 Results
 
 Every figure below comes from one run, the sign-off of `.ci/run` on a clean
-clone at commit 75b135a (`signoff run signoff/anchorclock.toml`), unless a row
+clone at commit acb6122 (`signoff run signoff/anchorclock.toml`), unless a row
 names another, and says whether it comes from the schematic (transistor
 netlists with the kit's junction areas and estimated wire loads) or the
 model. Nothing is drawn or extracted yet. Mismatch rows use 12 samples with
@@ -68,25 +68,25 @@ run.
 | Narrowest CLKOUT pulse while OE or SEL steps (none where the drive leaves its amplitude window) | ≥ 156 ps | none | none | 153.2 | schematic | missed |
 | Static phase error, mean ±3σ | ±80 ps | −46.0 to 65.8 | −65.2 to 74.8 | −17.9 to 56.5 | schematic | met |
 | Cycle after FB leads by 300 ps or 1 ns, mean ±3σ | ±80 ps | −27.8 to 11.4 | −36.3 to 15.0 | −23.1 to 15.0 | schematic | met |
-| Phase flag threshold, mean ±3σ | 80 to 300 ps | 152.0 to 166.6 | 208.9 to 236.0 (flag runs) | 111.0 to 122.5 (flag runs) | schematic | met |
+| Phase flag threshold, mean ±3σ | 80 to 300 ps | 152.0 to 166.6 | 214.0 to 232.4 | 111.7 to 122.1 | schematic | met |
 | Flag held at 73 ps, clear at 300 ps and under HOLD, every sample | 1 | 1 | 1 | 1 | schematic | met |
 | VCTRL drift under HOLD | ±5 mV | 0.31 | 0.37 | −0.26 | schematic | met |
 | Bias, tank, held VCTRL settled after EN | ≤ 1706 ns | 31, 22, 1022 | 51, 38, 1268 | 33, 11, 816 | schematic | met |
 | Bandwidth over the window | 2.4 to 5.6 MHz | 3.32 to 4.65 | 2.74 to 4.32 | 3.16 to 4.91 | model | met |
-| Phase margin, worst window point | ≥ 55° | 58.6 | 59.5 | 57.8 | model | met |
+| Phase margin, worst window point | ≥ 55° | 58.7 | 59.5 | 57.8 | model | met |
 | Lock from reset, search included | ≤ 20 µs | 17.43 | 17.43 | 17.43 | model and RTL | met |
 | Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | none | | | model | not built |
 | Reference spur (stretch) | ≤ −45 dBc | none | none | none | model | not built |
 | Area estimate (reported) | none | none | none | none | model | not built |
-| Phase error at the start of the loop run | ≥ 100 ps | 108.6 | 107.9 | 107.7 | schematic | met |
-| Lock, spread over the last 20 cycles (rows lock_typical and lock_corners) | ≤ 5 ps | 1.34 | 0.13 | 0.25 | schematic | met |
-| Loop's own static phase error | ±80 ps | 3.79 | −0.19 | 7.60 | schematic | met |
+| Phase error at the start of the loop run | ≥ 100 ps | 108.5 | 107.9 | 107.7 | schematic | met |
+| Lock, spread over the last 20 cycles (rows lock_typical and lock_corners) | ≤ 5 ps | 1.33 | 0.13 | 0.25 | schematic | met |
+| Loop's own static phase error | ±80 ps | 3.75 | −0.19 | 7.61 | schematic | met |
 | PHOK high in lock before the step | 1 | 1 | 1 | 1 | schematic | met |
 | Supply power in lock | ≤ 36 mW | 15.78 | | | schematic | met |
-| Model against transistors after a 300 ps step | ≤ 20 % | 6.19 | 5.28 | 6.17 | both | met |
+| Model against transistors after a 300 ps step | ≤ 20 % | 6.21 | 5.25 | 6.19 | both | met |
 | Tank cycles in every FB period of the whole-pll run | 32 | 32 | 32 | 32 | schematic | met |
 | Correction 5 cycles after the step | ≥ 10 % | 40.6 | 34.3 | 44.1 | schematic | met |
-| Accepted steps of the whole-pll run | ≤ 220,000 | 209,035 | 159,795 | 157,705 | schematic | met |
+| Accepted steps of the whole-pll run | ≤ 220,000 | 168,807 | 121,183 | 119,003 | schematic | met |
 | Logic bench failures (65 cases) | 0 | 0 | | | RTL, C and model | met |
 | Unknown outputs and registers after reset | 0 | 0 | | | RTL | met |
 | Logic flow: setup slack, hold slack, routing violations | ≥ 0 ns, ≥ 0 ns, 0 | none | | | flow | not built |
@@ -211,47 +211,54 @@ process of the run, grouped by its run folder, every 3 seconds.
 
 | Bench | tt | slow | fast | Total |
 |---|---|---|---|---|
-| loop | 39.4 | 34.3 | 38.5 | 112.3 |
-| model | 13.5 | 12.6 | 13.7 | 39.8 |
-| model with fault lpf_half_r | 11.8 | 10.9 | 11.1 | 33.8 |
-| vco | 10.0 | 9.5 | 10.5 | 29.9 |
-| divbuf | 7.7 | 7.3 | 8.3 | 23.3 |
-| tspc | 7.9 | 5.2 | 8.8 | 21.9 |
-| pfdcp | 7.8 | 6.9 | 7.0 | 21.7 |
-| startup | 2.4 | 2.1 | 2.7 | 7.1 |
-| outmux_runt | 2.3 | 2.1 | 2.3 | 6.7 |
-| vctrl | 2.2 | 2.1 | 2.3 | 6.7 |
-| phflag | 6.4 |  |  | 6.4 |
-| starthold | 0.8 | 0.8 | 0.8 | 2.4 |
-| logic | 1.6 |  |  | 1.6 |
-| divs | 0.6 | 0.5 | 0.5 | 1.6 |
-| logic with fault logic_no_neighbour | 1.6 |  |  | 1.6 |
-| divs with fault div2_slave_phase | 0.2 | 0.2 | 0.2 | 0.6 |
+| loop | 29.1 | 24.4 | 28.2 | 81.7 |
+| model | 12.9 | 11.8 | 12.8 | 37.5 |
+| vco | 11.1 | 10.9 | 11.6 | 33.5 |
+| model with fault lpf_half_r | 10.6 | 9.9 | 10.2 | 30.7 |
+| divbuf | 8.0 | 9.2 | 9.1 | 26.2 |
+| tspc | 9.0 | 5.8 | 9.9 | 24.6 |
+| pfdcp | 7.1 | 7.2 | 7.5 | 21.8 |
+| phflag | 5.5 | 5.6 | 5.6 | 16.6 |
+| outmux_runt | 2.4 | 2.2 | 2.6 | 7.3 |
+| vctrl | 2.3 | 2.2 | 2.5 | 7.0 |
+| startup | 2.4 | 1.8 | 2.3 | 6.5 |
+| starthold | 1.0 | 0.9 | 0.9 | 2.8 |
+| logic | 1.7 |  |  | 1.7 |
+| divs | 0.6 | 0.6 | 0.6 | 1.7 |
+| logic with fault logic_no_neighbour | 1.7 |  |  | 1.7 |
+| divs with fault div2_slave_phase | 0.2 | 0.2 | 0.2 | 0.7 |
 | hold | 0.2 | 0.2 | 0.2 | 0.5 |
 
 The whole CI run (`bash .ci/run` on a clean clone with no HOME, at commit
-75b135a) ended in SIGNOFF OPEN with exit 0: every failing item stands in
+acb6122) ended in SIGNOFF OPEN with exit 0: every failing item stands in
 `signoff/pending`, and the three planted faults each failed their row. It
-took 62.8 minutes of wall time and 325.0 CPU minutes (19,313 s user and
-188 s system), so it is over both the 60-minute and the 320 CPU minute
-limits, and the next work must bring it back inside them. The spec benches
-took 52.6 minutes and the faults, which rerun the model bench at three
-corners, 9.7 more. Its critical path is the tt loop bench, which
-signoff started about 20 minutes in, after the vco, tspc, divbuf, pfdcp and
-model benches of the locked rows' order, and which took about 33 minutes.
-The planted faults run after every bench. The loop bench costs 34 to 39
-CPU minutes a corner, against 23 to 28 before, because the oscillator,
-buffer and flag add devices and the background model measurement takes
-longer, and the model bench 13 to 14, against 8 to 9.
+took 51.2 minutes of wall time and 309.7 CPU minutes (18,414 s user and
+167 s system). Its critical path is the tt loop bench, which signoff
+starts about 13 minutes in, after the block benches of the locked rows'
+order, and which took about 26 minutes. The planted faults run after every
+bench and took about 10 minutes more.
 
-The vco bench is timed at 4 ns. Timed at 30 ns, where the oscillator has
-settled, it took about 15.6 CPU minutes a condition and 47 a corner
-(`doc/attempts/vco_settling-2.rst`), which no cut of the other benches
-leaves room for. Its settling and pushing runs are made at each corner's
+The run before it, at commit 6d4f529, took 53.0 minutes but 336.6 CPU
+minutes. For about ten minutes 15 to 22 ngspice then ran on the 8 cores,
+because the model bench ran four tuning decks at once at each corner beside
+the loop bench's tuning runs, and benches that had not changed took 14 to
+18 % more CPU than before. The model bench now runs two decks at once, and
+the loop bench takes its first guess from the band's mid-window frequency
+instead of two more runs at the window ends. Against the run at 75b135a
+(62.8 minutes, 325.0 CPU minutes), the loop bench starts its band runs from
+bands 2 to 4 side by side and widens only as needed, runs 32 cycles after
+the step instead of 52 and keeps device-internal nodes out of its node
+guesses, and the model bench holds its VCTRL load runs 30 ns instead of
+50 ns. The flag bench now runs at slow and fast as well (11 CPU minutes).
+
+The vco bench is timed at 4 ns. Timed at 30 ns, where the present
+oscillator has settled, it took about 15.6 CPU minutes a condition and 47 a
+corner (`doc/attempts/vco_settling-2.rst`), and timed at 12 ns with the
+faster-settling cell of settling attempt 3 about 25 CPU minutes more over
+the three corners. Its settling and pushing runs are made at each corner's
 own condition only (`settling = 0` on the crossings of its rows), which
 saves about 10 CPU minutes a corner. The divbuf bench starts each run from
-a held divider state and takes 7.3 to 8.3 CPU minutes a corner, against
-16.6 before.
+a held divider state.
 
 Each transistor loop run is held by count to 220,000 accepted steps: its
 stop time is checked against that budget at 50 steps a VCO cycle before it
