@@ -59,7 +59,7 @@ header, and ``set num_threads=1``.
        cycle). Each table point (0.30 to 0.85 V in 50 mV steps) is the
        mean of two straight-line fits of cycle frequency on the cycle's
        gate-referred VCTRL within 30 mV, one on the way up and one on the
-       way down. Four runs of two bands go side by side.
+       way down. Two runs of four bands go side by side.
      - bias, vco, coil, lpf, divchain, div4, outmux, the loop's wire loads
    * - N
      - FB period over the mean tank period, in the same runs, on the band
@@ -140,7 +140,10 @@ off (load decks ``build/exp/load_*`` of the run-cost work, outside
 signoff). The load runs cost about 87 CPU seconds a corner where they cost
 137.
 
-The model bench takes 9 to 11 CPU minutes a corner. The tuning runs need
+The model bench took 12.9, 11.8 and 12.8 CPU minutes at tt, slow and fast
+in the CI run at commit acb6122 (README, section 5). With four tuning runs
+side by side instead of two, the run before it took up to 20 % more CPU
+because the machine was oversubscribed. The tuning runs need
 36 % of the Newton iterations that the earlier runs (36 ns ramps after a
 15 ns wait) needed, at every corner. The CPU time of one run varies by up to
 1.6 times with the load on the machine, so the table gives the runs made.
