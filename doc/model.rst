@@ -142,7 +142,7 @@ signoff). The load runs cost about 87 CPU seconds a corner where they cost
 
 The model bench took 12.9, 11.8 and 12.8 CPU minutes at tt, slow and fast
 in the CI run at commit acb6122 (README, section 5). With four tuning runs
-side by side instead of two, the run before it took up to 20 % more CPU
+side by side instead of two, the run before it took about 8 % more CPU
 because the machine was oversubscribed. The tuning runs need
 36 % of the Newton iterations that the earlier runs (36 ns ramps after a
 15 ns wait) needed, at every corner. The CPU time of one run varies by up to
