@@ -267,10 +267,11 @@ time-outs are 55 minutes for the loop bench and 25 for the model bench.
 
 ### 5.1 Whole transistor loop at slow and fast
 
-`make loop-corners` was run four times on the cells of this landing, each
+`make loop-corners` was run five times on the cells of this landing, each
 on a clean clone. Every run and its outcome is listed below. The cells in
-the loop have not changed since run 2; the loop bench's band search, its
-shorter run after the step and its node guesses changed after run 4.
+the loop have not changed since run 2. Run 5 is the loop bench of this
+landing, with its band search, its first guess from the band's mid-window
+frequency and 32 cycles after the step.
 
 | Run | Commit | slow | fast |
 |---|---|---|---|
@@ -278,6 +279,7 @@ shorter run after the step and its node guesses changed after run 4.
 | 2 | 0336435 | every loop row met | stopped by the bench's 55-minute time-out, with the run at the lowest priority beside a CI run |
 | 3 | 75b135a, fast only | | stopped 21 minutes in, at 117 ns of its lock run, to give the CI run of section 2 the machine |
 | 4 | 1349364, fast only | | every loop row met |
+| 5 | cd8dffa | every loop row met | every loop row met |
 
 The first run found that the oscillator group's DC operating point fails at
 fast and its transient operating point at slow. The loop bench now holds
@@ -287,17 +289,20 @@ method: one whole-pll run on transistors that locks from a 110 ps lag for
 52 cycles and then takes the 300 ps step, followed by 52 cycles. Run 4 did
 the same at fast, with one core of its own beside the work of other runs
 (`signoff sim signoff/anchorclock.toml loop --corner fast -D
-loop_mode=whole -j 1`, 2,675 CPU seconds). Their figures are given below.
+loop_mode=whole -j 1`, 2,675 CPU seconds). Run 5 follows the step for 32
+cycles and took 24.2 minutes of wall time and 57.2 CPU minutes for both
+corners (1,584 and 1,826 CPU seconds in the benches). Their figures are
+given below.
 
-| Figure | slow (run 2) | fast (run 4) | Limit |
-|---|---|---|---|
-| Phase error at the start (ps) | 109.76 | 108.46 | ≥ 100 |
-| Lock spread over the last 20 cycles (ps) | 1.33 | 1.38 | ≤ 5 |
-| Lock drift over those cycles (ps) | −0.58 | −0.67 | |
-| Static phase error (ps) | −4.02 | 8.87 | ±80 |
-| Supply power in lock (mW) | 13.23 | 18.46 | (limit at tt only) |
-| Model agreement on the 300 ps step (%) | 5.94 | 6.52 | ≤ 20 |
-| Correction 5 cycles after the step (%) | 34.2 | 44.0 | ≥ 10 |
-| PHOK high in lock | 1 | 1 | 1 |
-| Tank cycles in every FB period | 32 | 32 | 32 |
-| Accepted steps | 202,290 | 199,942 | ≤ 220,000 |
+| Figure | slow (run 2) | fast (run 4) | slow (run 5) | fast (run 5) | Limit |
+|---|---|---|---|---|---|
+| Phase error at the start (ps) | 109.76 | 108.46 | 109.78 | 108.48 | ≥ 100 |
+| Lock spread over the last 20 cycles (ps) | 1.33 | 1.38 | 1.29 | 1.47 | ≤ 5 |
+| Lock drift over those cycles (ps) | −0.58 | −0.67 | −0.56 | −0.71 | |
+| Static phase error (ps) | −4.02 | 8.87 | −4.19 | 8.94 | ±80 |
+| Supply power in lock (mW) | 13.23 | 18.46 | 13.23 | 18.46 | (limit at tt only) |
+| Model agreement on the 300 ps step (%) | 5.94 | 6.52 | 5.79 | 6.53 | ≤ 20 |
+| Correction 5 cycles after the step (%) | 34.2 | 44.0 | 34.1 | 44.0 | ≥ 10 |
+| PHOK high in lock | 1 | 1 | 1 | 1 | 1 |
+| Tank cycles in every FB period | 32 | 32 | 32 | 32 | 32 |
+| Accepted steps | 202,290 | 199,942 | 163,687 | 161,242 | ≤ 220,000 |
