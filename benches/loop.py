@@ -182,13 +182,17 @@ class Tuning:
         return self.lift
 
 
+class MissedRoot(BenchError):
+    """Settled runs whose curve does not reach 6.4 GHz near them."""
+
+
 def settled_root(fit, span):
     """Where the quadratic fit gives F_VCO, within ROOT_REACH of span."""
     low, high = span
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
              if abs(r.imag) < 1e-9 and low - ROOT_REACH <= r.real <= high + ROOT_REACH]
     if not roots:
-        raise BenchError(f"settled runs over {low:.3f} to {high:.3f} V do not reach "
+        raise MissedRoot(f"settled runs over {low:.3f} to {high:.3f} V do not reach "
                          f"{F_VCO / 1e9} GHz")
     root = min(roots, key=lambda r: abs(r - 0.5 * (low + high)))
     if not np.polyval(np.polyder(fit), root) > 0:
@@ -203,8 +207,8 @@ def tune(folder, vdd, c1, c2):
     Band runs pick the band and a first guess, and three runs about it, side
     by side, give the tuning curve against the mean VCTRL of the timed
     cycles. Every run is timed at 30 ns, where the oscillator has settled
-    and the start-up lift of VCTRL has not yet drained into C1. C1 and the VCTRL node
-    share that charge, so each run's relaxed VCTRL is their charge-weighted
+    and the start-up lift of VCTRL has not yet drained into C1. C1 and the
+    VCTRL node share that charge, so each run's relaxed VCTRL is their charge-weighted
     mean, and the preset is the root of the curve less the mean lift.
     """
     # The transient operating point of some bands fails at fast unless it
@@ -232,7 +236,7 @@ def tune(folder, vdd, c1, c2):
     first = WINDOW_MID + (F_VCO - mids[band]) / KVCO_GUESS
     try:
         settled, startup, root = settled_runs(folder, vdd, band, first, guesses)
-    except BenchError as error:
+    except MissedRoot as error:
         print(f"note: settled runs about {first:.3f} V gave no preset ({error}), "
               f"so the first guess comes from the window ends")
         first = window_guess(folder, vdd, band, mids[band], guesses)
@@ -272,8 +276,8 @@ def settled_runs(folder, vdd, band, first, guesses):
     settled = [(point,) + parse_tune(logs[f"tune_settled_{k}"], 1)[0]
                for k, point in enumerate(points)]
     startup = parse_profile(logs["tune_settled_1"], TUNE_TIMING[2])
-    points = Tuning(band, 0.0, {}, settled, {})
-    return settled, startup, settled_root(points.curve(), points.vctrl_span())
+    runs = Tuning(band, 0.0, {}, settled, {})
+    return settled, startup, settled_root(runs.curve(), runs.vctrl_span())
 
 
 def mid_runs(folder, vdd, bands, guesses):

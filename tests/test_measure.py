@@ -555,14 +555,15 @@ def test_settled_root_known_answer():
 
 def test_settled_root_out_of_reach_fails():
     fit = np.polyfit([0.60, 0.645, 0.69], [6.20e9, 6.25e9, 6.30e9], 2)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(loop.MissedRoot):
         loop.settled_root(fit, (0.60, 0.69))
 
 
 def test_settled_root_wrong_way_fails():
     fit = np.polyfit([0.60, 0.645, 0.69], [6.45e9, 6.40e9, 6.35e9], 2)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(loop.BenchError) as error:
         loop.settled_root(fit, (0.60, 0.69))
+    assert not isinstance(error.value, loop.MissedRoot)
 
 
 def test_step_budget_stop_time():
