@@ -43,6 +43,8 @@ LOAD_STEP    = 0.02
 LOAD_WAIT    = 30e-9                     # start-up drift taken off, see load_deck
 LOAD_DRIFT   = 5e-9                      # drift fit before the step
 KICK         = 2e-3
+SUPPLY_RISE  = 1e-9                      # VDD and EN from zero, as at power-up
+KICK_AT      = SUPPLY_RISE + 0.2e-9
 C_LOAD       = 100e-15                   # CLKOUT load
 HOLD_OFFSET  = 0.05                      # VCTRL pulled this far off the hold tap
 PUSH_STEP    = 0.03                      # supply either side of the corner's own
@@ -241,6 +243,18 @@ def ramp_corners():
             (bottom, RAMP_FROM), (stop, RAMP_FROM)], stop
 
 
+# A DC operating point of the cross-coupled pair at full supply need not
+# converge (tt at 1.14 V fails gmin and source stepping, and the transient's
+# own operating point stops on a time step too small). Every run that starts
+# the oscillator therefore starts unpowered, as the chip does: VDD and EN rise
+# from zero, where the operating point is the trivial one, and a kick starts
+# the tank once they are up.
+def power_up(vdd):
+    """VDD and EN sources rising from zero over SUPPLY_RISE."""
+    ramp = f"pwl(0 0 {SUPPLY_RISE:.4e} {vdd})"
+    return f"vdd  vdd 0 {ramp}\nven  en  0 {ramp}\n"
+
+
 def oscillator_group(filter_ground="0"):
     """Band-fixed oscillator with its filter, dividers and output mux, loaded
     as in the pll and started by a short kick on TP."""
@@ -259,7 +273,7 @@ cwd2 d2 0 4f
 cwd4 d4 0 4f
 cwd8 d8 0 6f
 cwfb fb 0 6f
-ikick 0 tp pulse(0 {KICK} 0.2n 10p 10p 20p)
+ikick 0 tp pulse(0 {KICK} {KICK_AT:.4e} 10p 10p 20p)
 """
 
 
