@@ -6,22 +6,26 @@ phflag phase-lock flag against the detector's phase error
 * late. The threshold runs read it back at the detector's pins, where the
 * loop's phase error is read.
 *
-* Every run starts with HOLD asserted, so PHOK starts low. A threshold run
-* has two compared cycles. The first, at zero offset, must raise PHOK, and
-* the second, at the offset under test, leaves PHOK high or clears it.
+* The verdict run starts with HOLD asserted, so PHOK starts low. A threshold
+* run starts from the settled lock state instead, with HOLD low and PHOK
+* held high by .ic, and has one compared cycle at the offset under test,
+* which leaves PHOK high or clears it.
 
-.param edge = 30p
-.param t1   = 1.5n
-.param o1   = 73p
-.param o2   = 73p
-.param o3   = 73p
-.param o4   = -73p
-.param o5   = -73p
-.param o6   = -73p
-.param o7   = 300p
-.param o8   = -73p
-.param o9   = -300p
-.param o10  = 73p
+.param edge  = 30p
+.param t1    = 1.5n
+.param o1    = 73p
+.param o2    = 73p
+.param o3    = 73p
+.param o4    = -73p
+.param o5    = -73p
+.param o6    = -73p
+.param o7    = 300p
+.param o8    = -73p
+.param o9    = -300p
+.param o10   = 73p
+.param lock  = 0
+.param upbic = {vdd}
+.param bfic  = {vdd}
 
 * supply and bias
 VDD   vdd    0      {vdd}
@@ -54,8 +58,9 @@ Xdfb  fb     fbh    vdd    0      div2
 cwfb  fb     0      6f
 
 * HOLD from the logic, released 1.2 ns before the first REF edge and
-* asserted again after the verdict run's last cycle
-VHOLD holds  0      PWL(0 {vdd} 0.3n {vdd} 0.34n 0 48.2n 0 48.24n {vdd})
+* asserted again after the verdict run's last cycle, low from the start in
+* a threshold run
+VHOLD holds  0      PWL(0 {vdd*(1-lock)} 0.3n {vdd*(1-lock)} 0.34n 0 48.2n 0 48.24n {vdd})
 RHOLD holds  hold   500
 
 * detector, pump, filter and hold switch as in the pll
@@ -77,7 +82,18 @@ Xflag up     dn     hold   phok   vdd    0      phflag
 cwphok phok  0      4f
 cphok phok   0      10f
 
-.ic v(vctrl)=0.575 v(xlpf.nc1)=0.575
+* settled state
+* Under HOLD the operating point takes these values anyway. A threshold run
+* starts as the locked loop stands just before a REF edge: PHOK high, each
+* divider one edge on, and the detector flops' dynamic nodes at the levels
+* that the verdict run reads before its second cycle. The last falling edges
+* lift those nodes above VDD. Started at VDD with both dividers one edge
+* behind, the late threshold read one search step higher in 5 of 12 samples
+* at tt.
+.ic v(vctrl)=0.575     v(xlpf.nc1)=0.575
+.ic v(xflag.s)={vdd*(1-lock)}   v(upb)={upbic}   v(xpfd.bf)={bfic}
+.ic v(xdref.m)={vdd*lock}  v(xdref.mb)={vdd*(1-lock)}  v(xdref.s)={vdd*(1-lock)}  v(xdref.sb)={vdd*lock}  v(clk100)={vdd*(1-lock)}
+.ic v(xdfb.m)={vdd*lock}   v(xdfb.mb)={vdd*(1-lock)}   v(xdfb.s)={vdd*(1-lock)}   v(xdfb.sb)={vdd*lock}   v(fbh)={vdd*(1-lock)}
 
 .control
 set num_threads=1
@@ -89,10 +105,10 @@ set ok = 1
 * Offsets by cycle: +73 three times, -73 three times, +300, -73, -300, +73.
 * Each 300 ps cycle must clear PHOK for its whole cycle, and the 73 ps cycle
 * after it must raise PHOK again. HOLD then rises at 48.2 ns and must clear
-* PHOK within 1 ns. These offsets sit far from the threshold,
-* so this run takes 20 ps steps. The threshold runs keep 10 ps, which read
-* within 1.3 ps of a 5 ps run at tt where 20 ps read 3 ps high.
-tran 10p 50n 0 20p
+* PHOK within 1 ns. These offsets sit far from the threshold, so this run
+* takes steps of up to 100 ps. A threshold search with 100 ps steps read at
+* most 5.4 ps above one with 5 ps steps (tt, three samples).
+tran 10p 50n 0 100p
 let supply = v(vdd)[0]
 let high = 0.9*supply
 let low = 0.1*supply
@@ -145,23 +161,101 @@ if $ok = 1
 end
 
 * ----------------------------------------------------------------------------
-* Threshold, seven halvings of 73 to 300 ps for each sign
+* Threshold, bisection on a grid of 128 steps from 73 to 300 ps
 * ----------------------------------------------------------------------------
+* Seven halvings of the whole grid give the late threshold to one step. The
+* early search starts on the 16 steps that hold the late result and moves
+* 16 steps at a time while it ends on an untested bound. Neither 73 nor
+* 300 ps is run, so a search that ends there gives no threshold.
+*
+* Each run has one compared cycle, its earlier edge 100 ps after the start,
+* and takes 10 ps steps, which read within one search step of 5 ps steps.
+* PHOK must stay high until the later edge and is read 1 ns after the REF
+* edge, as in the two-cycle runs that this search replaced.
+let upbic = 0
+let bfic = 0
+meas tran upbic find v(upb) at=6.4n
+meas tran bfic find v(xpfd.bf) at=6.4n
+echo dynamic nodes before the second cycle: UPB $&upbic V, FB flop $&bfic V
+alterparam upbic = $&upbic
+alterparam bfic = $&bfic
+alterparam lock = 1
+reset
+
+* The direct Newton attempt never converges on this deck, and skipping it
+* saves about 140 iterations a run. The verdict run's operating point keeps it.
+option noopiter
+
 set late = 0
 set early = 0
+set lateklo = -1
 foreach sign 1 -1
-  set lo = 73e-12
-  set hi = 300e-12
+  set klo = 0
+  set khi = 128
+  if $sign < 0 and $lateklo >= 0
+    let bound = 16*floor($lateklo/16)
+    set klo = "$&bound"
+    let bound = bound + 16
+    set khi = "$&bound"
+  end
   set lopin = 0
   set hipin = 0
-  foreach step 1 2 3 4 5 6 7
-    if $ok = 1
-      let offset = $sign*0.5*($lo + $hi)
+  set searching = 1
+  repeat 24
+    if $ok = 1 and $searching = 1
+
+      * next grid point, or an untested bound inside the grid
+      set k = -1
+      if $khi - $klo > 1
+        let point = floor(($klo + $khi)/2)
+        set k = "$&point"
+      else
+        if $lopin = 0 and $klo > 0
+          set k = $klo
+        else
+          if $hipin = 0 and $khi < 128
+            set k = $khi
+          end
+        end
+      end
+      if $k < 0
+        set searching = 0
+      end
+    end
+
+    if $ok = 1 and $searching = 1
+      let offset = $sign*(73e-12 + $k*227e-12/128)
+      let refat = 100e-12 + 0.5*(abs(offset) - offset)
+      let fbat = refat + offset
+      let readat = refat + 1e-9
+      let stopat = readat + 20e-12
       set offset = "$&offset"
-      alterparam o1 = 0
-      alterparam o2 = $offset
-      reset
-      tran 10p 7.6n 0 10p
+      set readat = "$&readat"
+      set stopat = "$&stopat"
+
+      * sources
+      let refpulse = vector(7)
+      let refpulse[0] = 0
+      let refpulse[1] = $supply
+      let refpulse[2] = refat - 15e-12
+      let refpulse[3] = 30e-12
+      let refpulse[4] = 30e-12
+      let refpulse[5] = 2.47e-9
+      let refpulse[6] = 5e-9
+      let fbpwl = vector(10)
+      let fbpwl[0] = 0
+      let fbpwl[1] = 0
+      let fbpwl[2] = fbat - 15e-12
+      let fbpwl[3] = 0
+      let fbpwl[4] = fbat + 15e-12
+      let fbpwl[5] = $supply
+      let fbpwl[6] = fbat + 2.485e-9
+      let fbpwl[7] = $supply
+      let fbpwl[8] = fbat + 2.515e-9
+      let fbpwl[9] = 0
+      alter @vref[pulse] = refpulse
+      alter @vfb[pwl] = fbpwl
+      tran 10p $stopat 0 10p
 
       let upon = v(up) gt 0.5*$supply
       let dnon = v(dn) gt 0.5*$supply
@@ -173,9 +267,9 @@ foreach sign 1 -1
       let upfalls = mean(upstep lt 0)*length(upstep)
       let dnrises = mean(dnstep gt 0)*length(dnstep)
       let dnfalls = mean(dnstep lt 0)*length(dnstep)
-      if abs(uprises - 2) > 0.5 or abs(upfalls - 2) > 0.5 or abs(dnrises - 2) > 0.5 or abs(dnfalls - 2) > 0.5
+      if abs(uprises - 1) > 0.5 or abs(upfalls - 1) > 0.5 or abs(dnrises - 1) > 0.5 or abs(dnfalls - 1) > 0.5
         set ok = 0
-        echo offset $offset: UP $&uprises rises $&upfalls falls, DN $&dnrises rises $&dnfalls falls, two each expected
+        echo offset $offset: UP $&uprises rises $&upfalls falls, DN $&dnrises rises $&dnfalls falls, one each expected
       end
 
       let refn = v(ref)/$supply
@@ -184,23 +278,40 @@ foreach sign 1 -1
       let tfb = 0
       let before = 0
       let after = 0
-      meas tran tref when refn=0.5 rise=1 from=5.9n
-      meas tran tfb when fbn=0.5 rise=1 from=5.9n
-      meas tran before find v(phok) at=6.4n
-      meas tran after find v(phok) at=7.5n
+      meas tran tref when refn=0.5 rise=1
+      meas tran tfb when fbn=0.5 rise=1
       let pin = abs(tfb - tref)
-      let mid = abs($offset)
+      let lateedge = 0.5*(tref + tfb + pin)
+      meas tran before min v(phok) from=0 to=$&lateedge
+      meas tran after find v(phok) at=$readat
       if before < $high
         set ok = 0
-        echo offset $offset: the zero-offset cycle left PHOK at $&before V
+        echo offset $offset: PHOK fell to $&before V before the later edge
       end
+
       * PHOK still between the rails counts as cleared. It happens within
       * about a picosecond of the threshold, where the flop is metastable.
       if after > $high
-        set lo = "$&mid"
+        if $k = $khi
+          let bound = $k + 16
+          if bound > 128
+            let bound = 128
+          end
+          set khi = "$&bound"
+          set hipin = 0
+        end
+        set klo = $k
         set lopin = "$&pin"
       else
-        set hi = "$&mid"
+        if $k = $klo
+          let bound = $k - 16
+          if bound < 0
+            let bound = 0
+          end
+          set klo = "$&bound"
+          set lopin = 0
+        end
+        set khi = $k
         set hipin = "$&pin"
         if after > $low
           echo offset $offset: PHOK unresolved at $&after V
@@ -210,11 +321,12 @@ foreach sign 1 -1
     end
   end
 
-  * a bracket still on a bound of the search gives no threshold
+  * a bracket still on a bound of the grid gives no threshold
   if $lopin > 0 and $hipin > 0
     let found = 0.5*($lopin + $hipin)*1e12
-    if $sign = 1
+    if $sign > 0
       set late = "$&found"
+      set lateklo = $klo
     else
       set early = "$&found"
     end
