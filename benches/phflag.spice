@@ -168,10 +168,13 @@ end
 * 16 steps at a time while it ends on an untested bound. Neither 73 nor
 * 300 ps is run, so a search that ends there gives no threshold.
 *
-* Each run has one compared cycle, its earlier edge 100 ps after the start,
-* and takes 10 ps steps, which read within one search step of 5 ps steps.
-* PHOK must stay high until the later edge and is read 1 ns after the REF
-* edge, as in the two-cycle runs that this search replaced.
+* Each run has one compared cycle. Its earlier edge comes 100 ps after the
+* start, as the second cycle does after the verdict run's read of the
+* dynamic nodes, and a start 50 or 200 ps earlier or later moved a
+* threshold by one search step. Runs take 10 ps steps, which read within
+* one search step of 5 ps steps. PHOK must stay high until the later edge
+* and is read 0.7 ns after it, the shortest wait of the two-cycle runs that
+* this search replaced (at 300 ps).
 let upbic = 0
 let bfic = 0
 meas tran upbic find v(upb) at=6.4n
@@ -227,7 +230,7 @@ foreach sign 1 -1
       let offset = $sign*(73e-12 + $k*227e-12/128)
       let refat = 100e-12 + 0.5*(abs(offset) - offset)
       let fbat = refat + offset
-      let readat = refat + 1e-9
+      let readat = refat + 0.5*(abs(offset) + offset) + 0.7e-9
       let stopat = readat + 20e-12
       set offset = "$&offset"
       set readat = "$&readat"
