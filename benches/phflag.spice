@@ -169,12 +169,11 @@ end
 * 300 ps is run, so a search that ends there gives no threshold.
 *
 * Each run has one compared cycle. Its earlier edge comes 100 ps after the
-* start, as the second cycle does after the verdict run's read of the
-* dynamic nodes, and a start 50 or 200 ps earlier or later moved a
-* threshold by one search step. Runs take 10 ps steps, which read within
-* one search step of 5 ps steps. PHOK must stay high until the later edge
-* and is read 0.7 ns after it, the shortest wait of the two-cycle runs that
-* this search replaced (at 300 ps).
+* start, as the second cycle does after the verdict run reads the dynamic
+* nodes. Runs take 10 ps steps, which read within one search step of 5 ps
+* steps, and so does a start at 50 or 200 ps. PHOK must stay high until the
+* later edge and is read 0.7 ns after it, the shortest wait of the
+* two-cycle runs that this search replaced (at 300 ps).
 let upbic = 0
 let bfic = 0
 meas tran upbic find v(upb) at=6.4n
