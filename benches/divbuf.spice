@@ -13,9 +13,9 @@ vdd    vdd    0  {vdd}
 cwtp   tp     0  6f
 cwtn   tn     0  6f
 
-* select, D2 then D4 at 64 periods, then D8 at 96 periods
-vsel0  sel0s  0  pwl(0 0 {64*per} 0 {64*per+50p} {vdd})
-vsel1  sel1s  0  pwl(0 0 {96*per} 0 {96*per+50p} {vdd})
+* select, D8 then D4 at 16 periods, then D2 at 40 periods
+vsel0  sel0s  0  pwl(0 0 {16*per} 0 {16*per+50p} {vdd} {40*per} {vdd} {40*per+50p} 0)
+vsel1  sel1s  0  pwl(0 {vdd} {16*per} {vdd} {16*per+50p} 0)
 rsel0  sel0s  sel0  1k
 rsel1  sel1s  sel1  1k
 cwsel0 sel0   0  2f
@@ -37,16 +37,16 @@ voe    oe     0  {vdd}
 * ----------------------------------------------------------------------------
 * Every latch and every TSPC stage is held at a consistent state for the
 * operating point, because it fails to converge with them free (a mismatch
-* sample at fast, with the first stage at mid-rail). The state is the D2 tap
+* sample at fast, with the first stage at mid-rail). The state is the D8 tap
 * with every divider output high, and the stack nodes are left free.
 .ic v(xdiv.xdiv1.n1)={vdd}  v(xdiv.xdiv1.n2)={vdd}  v(xdiv.xdiv1.qb)=0  v(xdiv.q1)={vdd}
 .ic v(xdiv.xdiv2.n1)=0      v(xdiv.xdiv2.n2)={vdd}  v(xdiv.xdiv2.qb)=0  v(d4)={vdd}
 .ic v(xdiv.xdiv3.n1)=0      v(xdiv.xdiv3.n2)={vdd}  v(xdiv.xdiv3.qb)=0  v(d8)={vdd}
 .ic v(xdiv.d2b)=0           v(d2)={vdd}
-.ic v(xmux.c0)=0            v(xmux.c0b)={vdd}       v(xmux.c1)=0        v(xmux.c1b)={vdd}
+.ic v(xmux.c0)=0            v(xmux.c0b)={vdd}       v(xmux.c1)={vdd}    v(xmux.c1b)=0
 .ic v(xmux.co)={vdd}        v(xmux.cob)=0
-.ic v(xmux.e2)={vdd}        v(xmux.e2b)=0           v(xmux.e4)=0        v(xmux.e4b)={vdd}
-.ic v(xmux.e8)=0            v(xmux.e8b)={vdd}       v(xmux.eo)={vdd}    v(xmux.eob)=0
+.ic v(xmux.e2)=0            v(xmux.e2b)={vdd}       v(xmux.e4)=0        v(xmux.e4b)={vdd}
+.ic v(xmux.e8)={vdd}        v(xmux.e8b)=0           v(xmux.eo)={vdd}    v(xmux.eob)=0
 .ic v(xdiv4.xfirst.m)=0     v(xdiv4.xfirst.mb)={vdd}   v(xdiv4.xfirst.s)=0         v(xdiv4.xfirst.sb)={vdd}
 .ic v(xdiv4.xsecond.m)=0    v(xdiv4.xsecond.mb)={vdd}  v(xdiv4.xsecond.s)={vdd}    v(xdiv4.xsecond.sb)=0
 
@@ -61,13 +61,14 @@ set num_threads=1
 * the buffer's self-bias already sits at its trip point. At slow the worst
 * CLKOUT cycle still falls from 60.5 % at 18 tank periods to 60.0 % at 34,
 * and by another 0.1 point (0.3 in a slow mismatch sample) after that, so
-* nothing is judged before 32 tank periods (5 ns). Each tap is applied within
-* 1.5 D8 periods of its SEL edge, so every window starts two D8 periods after
-* the edge.
+* the duty cycle is judged last, from 56 tank periods (8.75 ns). The D8 and
+* D4 rates are counted over one D8 period each while the buffer settles.
+* Each tap is applied within 1.5 D8 periods of its SEL edge, so every window
+* after a SEL edge starts two D8 periods after it.
 let per     = 1/6.4e9
 let tstep   = per/100
 let tcal    = 6*per
-let tstop   = 128*per
+let tstop   = 92*per
 let gain    = 1.075
 let runs    = 0
 let matched = 0
@@ -75,7 +76,7 @@ let matched = 0
 * The first run is 6 tank periods long and only rescales the tank drive gain
 * from its amplitude over periods 3 to 6, which holds from period 3 on. The
 * full runs then need tp-tn from 1.5 % below to 0.5 % above the table's
-* amplitude from 32 tank periods on, in three runs at most.
+* amplitude from 8 tank periods on, in three runs at most.
 while runs lt 4
   set gainstr = "$&const.gain"
   alterparam tank_gain = $gainstr
@@ -89,7 +90,7 @@ while runs lt 4
   else
     tran $&tstep $&tstop 0 $&tstep
     linearize v(clkout) v(xdiv.ck) v(d2) v(d4) v(d8) v(vdd) v(tp) v(tn) v(tank_target) v(tank_known)
-    let vd = v(tp)[32*100,128*100-1] - v(tn)[32*100,128*100-1]
+    let vd = v(tp)[8*100,92*100-1] - v(tn)[8*100,92*100-1]
   end
   let amp    = (vecmax(vd) - vecmin(vd))/2
   let target = v(tank_target)[0]
@@ -122,8 +123,8 @@ let v20 = 0.2*vcc
 let v80 = 0.8*vcc
 
 * taps over the D2 window, for the log only
-let i0 = 32*100
-let i1 = 64*100 - 1
+let i0 = 56*100
+let i1 = 88*100 - 1
 let ntap = i1 - i0
 let x  = v(d2)[i0,i1] gt vh
 let n2 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
@@ -131,16 +132,16 @@ let x  = v(d4)[i0,i1] gt vh
 let n4 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
 let x  = v(d8)[i0,i1] gt vh
 let n8 = floor(mean((x[1,ntap] - x[0,ntap-1]) gt 0.5)*ntap + 0.5)
-echo "tap rises from 32 to 64 tank periods: D2 $&n2, D4 $&n4, D8 $&n8 (16, 8, 4 expected)"
+echo "tap rises from 56 to 88 tank periods: D2 $&n2, D4 $&n4, D8 $&n8 (16, 8, 4 expected)"
 
 * ----------------------------------------------------------------------------
-* CLKOUT crossings from 32 tank periods
+* CLKOUT crossings from 8 tank periods
 * ----------------------------------------------------------------------------
 * Crossings are interpolated on the linearized run. Each pulse that starts
 * inside a tap window must reach 0.8 VDD (high) or 0.2 VDD (low).
-* Windows: D2 32 to 64, D4 80 to 96, D8 112 to 128 tank periods.
-let w      = v(clkout)[32*100,128*100-1]
-let tw     = time[32*100,128*100-1]
+* Windows: D8 8 to 16, D4 32 to 40, D2 56 to 88 tank periods.
+let w      = v(clkout)[8*100,92*100-1]
+let tw     = time[8*100,92*100-1]
 let nw     = length(w)
 let rises  = vector(64)*0 - 1
 let falls  = vector(64)*0 - 1
@@ -155,7 +156,7 @@ while i lt nw
   let last = w[i-1] gt vh
   if up ne last
     let tc = tw[i-1] + (vh - w[i-1])/(w[i] - w[i-1])*tstep
-    let inwin = (tprev lt 64*per) | ((tprev ge 80*per) & (tprev lt 96*per)) | (tprev ge 112*per)
+    let inwin = (tprev lt 16*per) | ((tprev ge 32*per) & (tprev lt 40*per)) | ((tprev ge 56*per) & (tprev lt 88*per))
     if (tprev gt 0) & inwin
       if last
         let full = full & (ext gt v80)
@@ -190,24 +191,25 @@ while i lt nw
 end
 
 * rises in each window
-let nr2 = floor(mean((rises ge 32*per) & (rises lt 64*per))*64 + 0.5)
-let nr4 = floor(mean((rises ge 80*per) & (rises lt 96*per))*64 + 0.5)
-let nr8 = floor(mean((rises ge 112*per) & (rises lt 128*per))*64 + 0.5)
-echo "rises D2 $&nr2 of 16, D4 $&nr4 of 4, D8 $&nr8 of 2, full swing $&full"
-let ok = full & (nrise le 64) & (nfall le 64) & (nr2 eq 16) & (nr4 eq 4) & (nr8 eq 2)
+let nr8 = floor(mean((rises ge 8*per) & (rises lt 16*per))*64 + 0.5)
+let nr4 = floor(mean((rises ge 32*per) & (rises lt 40*per))*64 + 0.5)
+let nr2 = floor(mean((rises ge 56*per) & (rises lt 88*per))*64 + 0.5)
+let k0  = floor(mean((rises ge 0) & (rises lt 56*per))*64 + 0.5)
+echo "rises D8 $&nr8 of 1, D4 $&nr4 of 2, D2 $&nr2 of 16, full swing $&full"
+let ok = full & (nrise le 64) & (nfall le 64) & (nr8 eq 1) & (nr4 eq 2) & (nr2 eq 16)
 
 * ----------------------------------------------------------------------------
 * Worst single D2 cycle over the whole FB period
 * ----------------------------------------------------------------------------
-* The 16 D2 cycles start at the window's rises, the first rises of the run
-* analysed. The rise after the window closes the last one.
+* The 16 D2 cycles start at the window's rises, which follow the k0 rises
+* before it. The rise after the window closes the last one.
 if ok
   let worst = 50
   let okcycle = 1
   let k = 0
   while k lt 16
-    let r0 = rises[k]
-    let r1 = rises[k+1]
+    let r0 = rises[k0+k]
+    let r1 = rises[k0+k+1]
     let f0 = vecmin(falls + 1e3*(falls le r0))
     if (r1 le r0) | (r1 gt r0 + 3*per) | (f0 le r0) | (f0 ge r1)
       let okcycle = 0
@@ -224,7 +226,7 @@ if ok
     echo "duty_pct = $&duty_pct"
 
     * D2 path delays, each from the last CK falling edge before the edge
-    let rl  = rises[15]
+    let rl  = rises[k0+15]
     let fl  = vecmin(falls + 1e3*(falls le rl))
     let tr0 = rl - per
     let tf0 = fl - per

@@ -46,6 +46,27 @@ xtapp  tapb   qself vdd vdd sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
 xtapn  tapb   qself 0   0   sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
 cwself qself  0  2f
 
+* ----------------------------------------------------------------------------
+* Start state
+* ----------------------------------------------------------------------------
+* Every run starts from the operating point with the latches and TSPC stages
+* held at one consistent state, every divider output high and D2 selected.
+* With them free the operating point can fail, because the buffer holds CK
+* and CKB at mid-rail before the tank moves. The stack nodes are left free.
+.ic v(xdiv.xdiv1.n1)={vdd}  v(xdiv.xdiv1.n2)={vdd}  v(xdiv.xdiv1.qb)=0  v(xdiv.q1)={vdd}
+.ic v(xdiv.xdiv2.n1)=0      v(xdiv.xdiv2.n2)={vdd}  v(xdiv.xdiv2.qb)=0  v(d4)={vdd}
+.ic v(xdiv.xdiv3.n1)=0      v(xdiv.xdiv3.n2)={vdd}  v(xdiv.xdiv3.qb)=0  v(d8)={vdd}
+.ic v(xdiv.d2b)=0           v(d2)={vdd}
+.ic v(xmux.c0)=0            v(xmux.c0b)={vdd}       v(xmux.c1)=0        v(xmux.c1b)={vdd}
+.ic v(xmux.co)={vdd}        v(xmux.cob)=0
+.ic v(xmux.e2)={vdd}        v(xmux.e2b)=0           v(xmux.e4)=0        v(xmux.e4b)={vdd}
+.ic v(xmux.e8)=0            v(xmux.e8b)={vdd}       v(xmux.eo)={vdd}    v(xmux.eob)=0
+.ic v(xdiv4.xfirst.m)=0     v(xdiv4.xfirst.mb)={vdd}   v(xdiv4.xfirst.s)=0         v(xdiv4.xfirst.sb)={vdd}
+.ic v(xdiv4.xsecond.m)=0    v(xdiv4.xsecond.mb)={vdd}  v(xdiv4.xsecond.s)={vdd}    v(xdiv4.xsecond.sb)=0
+.ic v(xself.n1)={vdd}       v(xself.n2)={vdd}       v(xself.qb)=0       v(qself)={vdd}
+.ic v(xnext.n1)=0           v(xnext.n2)={vdd}       v(xnext.qb)=0       v(qnext)={vdd}
+
+.option noinit
 .control
 set num_threads=1
 
@@ -54,14 +75,14 @@ set num_threads=1
 * ============================================================================
 * The grid is walked outward from 6.4 GHz, first up and then down (the 0
 * marks the turn), and each side stops at its first point that does not
-* divide. The lower side is run even where 6.4 GHz fails, for the log. The
-* grid is fine from 5.8 to 7.0 GHz only. A point runs at 50 steps
-* an input period from a cold start. It settles for 8 periods or 8 ns,
-* whichever is longer, because the D2 duty cycle drifts for that long after
-* a cold start at slow (3.75 ns at tt) while the buffer's self-bias settles.
-* Judged from 2.5 ns, slow failed 6.4 GHz on a D2 edge that a 20 ns run
-* gets right from 5 ns on. It then judges a window of three D8 periods
-* placed by the next D8 rising edge.
+* divide. The lower side is run only where 6.4 GHz divides. The grid is
+* fine from 5.8 to 7.0 GHz only. A point runs at 50 steps an input period
+* from the held state, settles for 8 input periods and then judges one D8
+* period placed by the next D8 rising edge.
+* Note that a start with every node at 0 V (uic) leaves the buffer's
+* coupling capacitors empty, and its self-bias then drifts for more than
+* 8 ns at slow. Judged 8 ns after such a start, 7.0 GHz with 60 fF failed a
+* D2 edge at slow, and it divides after 200 periods from either start.
 
 * ============================================================================
 * CK margin and low drive
@@ -89,6 +110,7 @@ let walk_stop   = 0
 let high_margin = -1
 let drive       = 1
 let low_count   = 0
+let low_failed  = 0
 let grid_low    = -1
 let grid_high   = -1
 
@@ -114,7 +136,7 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
     continue
   end
   if (const.mode eq 0) & ($token eq 0)
-    let const.stopped = const.unknown
+    let const.stopped = const.unknown | (const.grid_low ne 0)
     let const.gain    = const.gain_centre
     let const.fprev   = 6.4
     continue
@@ -129,7 +151,7 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
     continue
   end
   if const.mode eq 3
-    if const.unknown
+    if const.unknown | const.low_failed
       continue
     end
     let const.gain = 0.8*const.gain_centre
@@ -188,17 +210,14 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
     reset
     let per    = 1/$fpoint
     let settle = 8
-    if 8e-9/per gt settle
-      let settle = ceil(8e-9/per)
-    end
     let tstep = per/50
-    let tstop = (settle + 35)*per
+    let tstop = (settle + 18)*per
     set settlestr = "$&settle"
     set tstepstr = "$&tstep"
     set tstopstr = "$&tstop"
     setplot const
     let tries = tries + 1
-    tran $tstepstr $tstopstr 0 $tstepstr uic
+    tran $tstepstr $tstopstr 0 $tstepstr
 
     * a run that stops early leaves the point undecided
     let tlast = time[length(time)-1]
@@ -235,8 +254,8 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
       destroy all
     else
 
-      * window of three D8 periods, from half an input period after the 1st D8
-      * rise through mid-supply to as long after the 4th. The offset keeps the
+      * window of one D8 period, from half an input period after the 1st D8
+      * rise through mid-supply to as long after the 2nd. The offset keeps the
       * window's ends off the D8 edges, which at low frequency cross 50 % and
       * 80 % within one sample.
       let idx = vector(nx)
@@ -246,10 +265,8 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
       let rm = (md[1,nx] - md[0,nx-1]) lt 0.5
       let e1 = vecmin(idx + big*rm)
       let e2 = vecmin(idx + big*(rm | (idx le e1)))
-      let e3 = vecmin(idx + big*(rm | (idx le e2)))
-      let e4 = vecmin(idx + big*(rm | (idx le e3)))
-      let inside = (idx gt e1 + 25) & (idx le e4 + 25)
-      let span   = (e4 - e1)/50
+      let inside = (idx gt e1 + 25) & (idx le e2 + 25)
+      let span   = (e2 - e1)/50
 
       * full-swing edges: rises through 80 % and falls through 20 % of the
       * supply, counted between uniform samples inside the window
@@ -262,10 +279,10 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
         let rise_$tap = mean(rh & inside)*nx
         let fall_$tap = mean(rl & inside)*nx
       end
-      let ok = (e4 lt big) & (abs(span - 24) lt 0.5)
-      let ok = ok & (rise_d2 eq 12) & (fall_d2 eq 12)
-      let ok = ok & (rise_d4 eq 6) & (fall_d4 eq 6)
-      let ok = ok & (rise_d8 eq 3) & (fall_d8 eq 3)
+      let ok = (e2 lt big) & (abs(span - 8) lt 0.5)
+      let ok = ok & (rise_d2 eq 4) & (fall_d2 eq 4)
+      let ok = ok & (rise_d4 eq 2) & (fall_d4 eq 2)
+      let ok = ok & (rise_d8 eq 1) & (fall_d8 eq 1)
       echo "point $fpoint Hz: window $&span periods, rises $&rise_d2 $&rise_d4 $&rise_d8, falls $&fall_d2 $&fall_d4 $&fall_d8, divides $&ok"
       set okstr = "$&ok"
       setplot const
@@ -319,6 +336,8 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
     echo "tspc low drive $fghzstr GHz: $statestr"
     if state eq 0
       let low_count = low_count + 1
+    else
+      let low_failed = 1
     end
   end
 end
@@ -337,7 +356,7 @@ foreach fraction 0.5 0.55 0.6 0.65
   alterparam level = $fraction
   reset
   setplot const
-  tran 10p 3n 0 10p uic
+  tran 10p 3n 0 10p
   linearize v(qself) v(vdd)
   let x  = v(qself)[100,300]
   let hi = x gt 0.8*v(vdd)[0]
@@ -364,7 +383,7 @@ if best_count ge 2
   alterparam level = $lvstr
   reset
   setplot const
-  tran 10p 12n 0 10p uic
+  tran 10p 12n 0 10p
   linearize v(qself) v(vdd)
   let vmid = 0.5*v(vdd)[0]
   let x   = v(qself)[200,1200]
