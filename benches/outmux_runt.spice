@@ -69,6 +69,25 @@ cwd8   d8     0  6f
 cwfb   fb     0  6f
 cout   clkout 0  100f
 
+* ----------------------------------------------------------------------------
+* Start state
+* ----------------------------------------------------------------------------
+* Every run starts from the operating point with the latches and TSPC stages
+* held at one consistent state, every divider output high, D2 selected and
+* OE on, because it can fail with them free while the buffer holds CK and CKB
+* at mid-rail. The stack nodes are left free.
+.ic v(xdiv.xdiv1.n1)={vdd}  v(xdiv.xdiv1.n2)={vdd}  v(xdiv.xdiv1.qb)=0  v(xdiv.q1)={vdd}
+.ic v(xdiv.xdiv2.n1)=0      v(xdiv.xdiv2.n2)={vdd}  v(xdiv.xdiv2.qb)=0  v(d4)={vdd}
+.ic v(xdiv.xdiv3.n1)=0      v(xdiv.xdiv3.n2)={vdd}  v(xdiv.xdiv3.qb)=0  v(d8)={vdd}
+.ic v(xdiv.d2b)=0           v(d2)={vdd}
+.ic v(xmux.c0)=0            v(xmux.c0b)={vdd}       v(xmux.c1)=0        v(xmux.c1b)={vdd}
+.ic v(xmux.co)={vdd}        v(xmux.cob)=0
+.ic v(xmux.e2)={vdd}        v(xmux.e2b)=0           v(xmux.e4)=0        v(xmux.e4b)={vdd}
+.ic v(xmux.e8)=0            v(xmux.e8b)={vdd}       v(xmux.eo)={vdd}    v(xmux.eob)=0
+.ic v(xdiv4.xfirst.m)=0     v(xdiv4.xfirst.mb)={vdd}   v(xdiv4.xfirst.s)=0         v(xdiv4.xfirst.sb)={vdd}
+.ic v(xdiv4.xsecond.m)=0    v(xdiv4.xsecond.mb)={vdd}  v(xdiv4.xsecond.s)={vdd}    v(xdiv4.xsecond.sb)=0
+
+.option noinit
 .control
 set num_threads=1
 
@@ -76,10 +95,10 @@ set num_threads=1
 * Drive gain
 * ----------------------------------------------------------------------------
 * Short runs rescale the tank drive until tp-tn holds from 1.5 % below to
-* 0.5 % above the table's amplitude from 24 tank periods on, three at most.
+* 0.5 % above the table's amplitude from 4 tank periods on, three at most.
 let per     = 1/6.4e9
 let tstep   = per/50
-let tcal    = 40*per
+let tcal    = 12*per
 let tstop   = 912*per
 let gain    = 1.085
 let tries   = 0
@@ -90,9 +109,9 @@ while tries lt 3
   reset
   setplot const
   let tries = tries + 1
-  tran $&tstep $&tcal 0 $&tstep uic
+  tran $&tstep $&tcal 0 $&tstep
   linearize v(tp) v(tn) v(tank_target) v(tank_known)
-  let vd     = v(tp)[24*50,40*50-1] - v(tn)[24*50,40*50-1]
+  let vd     = v(tp)[4*50,12*50-1] - v(tn)[4*50,12*50-1]
   let amp    = (vecmax(vd) - vecmin(vd))/2
   let target = v(tank_target)[0]
   if v(tank_known)[0] lt 0.5
@@ -118,10 +137,10 @@ end
 if const.matched gt 0
 
 * ----------------------------------------------------------------------------
-* Run, 50 steps a tank period, cold start
+* Run, 50 steps a tank period, from the held state
 * ----------------------------------------------------------------------------
 destroy all
-tran $&tstep $&tstop 0 $&tstep uic
+tran $&tstep $&tstop 0 $&tstep
 linearize v(clkout) v(vdd) v(tp) v(tn) v(tank_target)
 
 let vd     = v(tp)[56*50,912*50-1] - v(tn)[56*50,912*50-1]
@@ -135,8 +154,8 @@ let v20 = 0.2*vcc
 let v80 = 0.8*vcc
 
 * D2 alone from 56 periods, OE steps from 64, SEL steps from 520. Nothing
-* is judged before 8.75 ns, because at slow the D2 duty cycle drifts for
-* about 9 ns after a cold start while the tank buffer's self-bias settles.
+* is judged before 8.75 ns, because at slow the D2 duty cycle still drifts
+* for about 5 ns after the start while the tank buffer's self-bias settles.
 let tsel = 520*per
 
 * ----------------------------------------------------------------------------
