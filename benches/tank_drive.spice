@@ -62,7 +62,8 @@ rtabk  tank_known  0  1meg
 * ----------------------------------------------------------------------------
 * 100 ohm a side keeps the buffer's nonlinear input current from bending the
 * sine much. The 400 ohm used before lost 28 % of the amplitude at 6.4 GHz
-* at slow.
+* at slow. The sine starts at zero phase, so tp and tn sit at tank_vcm at a
+* bench's operating point and the buffer starts at its own trip point.
 .param tank_vcm  = 0.72
 .param tank_r    = 100
 .param tank_gain = 1

@@ -98,7 +98,7 @@ echo "tspc grid GHz: 1 2.5 4 5 5.4 5.8 6 6.4 6.6 6.8 7 7.5 8.5 10 12"
 echo "tspc margin fF: 0 10 20 30 40 60"
 let stopped     = 0
 let unknown     = 0
-let gain        = 1.085
+let gain        = 1.097
 let gain_centre = gain
 let gain_high   = 0
 let fprev       = 6.4
@@ -190,7 +190,7 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
   * tank drive gain, rescaled until tp-tn holds the table's amplitude
   * The amplitude must lie from 1.5 % below to 0.5 % above it, on the side
   * that makes division harder, within three runs. A point whose amplitude
-  * is still off is undecided.
+  * is still off is undecided. A matched run recentres the gain for the next.
   * The rescaled run is reached through the else branch, because continue
   * inside this while goes on with the next foreach point.
   let tries   = 0
@@ -287,6 +287,7 @@ foreach token 6.4e9 6.6e9 6.8e9 7.0e9 7.5e9 8.5e9 10e9 12e9 0 6.0e9 5.8e9 5.4e9 
       set okstr = "$&ok"
       setplot const
       let state   = 1 - $okstr
+      let gain    = gain*0.995/$ratiostr
       destroy all
       break
     end
