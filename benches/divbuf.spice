@@ -67,31 +67,23 @@ set num_threads=1
 * after a SEL edge starts two D8 periods after it.
 let per     = 1/6.4e9
 let tstep   = per/100
-let tcal    = 6*per
 let tstop   = 92*per
-let gain    = 1.075
+let gain    = 1.097
 let runs    = 0
 let matched = 0
 
-* The first run is 6 tank periods long and only rescales the tank drive gain
-* from its amplitude over periods 3 to 6, which holds from period 3 on. The
-* full runs then need tp-tn from 1.5 % below to 0.5 % above the table's
-* amplitude from 8 tank periods on, in three runs at most.
-while runs lt 4
+* Each run needs tp-tn from 1.5 % below to 0.5 % above the table's
+* amplitude from 8 tank periods on, in three runs at most. The first gain
+* matched at tt, slow and fast, so a run that misses rescales it.
+while runs lt 3
   set gainstr = "$&const.gain"
   alterparam tank_gain = $gainstr
   reset
   setplot const
   let runs = runs + 1
-  if const.runs eq 1
-    tran $&tstep $&tcal 0 $&tstep
-    linearize v(tp) v(tn) v(tank_target) v(tank_known)
-    let vd = v(tp)[3*100,6*100-1] - v(tn)[3*100,6*100-1]
-  else
-    tran $&tstep $&tstop 0 $&tstep
-    linearize v(clkout) v(xdiv.ck) v(d2) v(d4) v(d8) v(vdd) v(tp) v(tn) v(tank_target) v(tank_known)
-    let vd = v(tp)[8*100,92*100-1] - v(tn)[8*100,92*100-1]
-  end
+  tran $&tstep $&tstop 0 $&tstep
+  linearize v(clkout) v(xdiv.ck) v(d2) v(d4) v(d8) v(vdd) v(tp) v(tn) v(tank_target) v(tank_known)
+  let vd = v(tp)[8*100,92*100-1] - v(tn)[8*100,92*100-1]
   let amp    = (vecmax(vd) - vecmin(vd))/2
   let target = v(tank_target)[0]
   if v(tank_known)[0] lt 0.5
@@ -101,7 +93,7 @@ while runs lt 4
   end
   let ratio = amp/target
   echo "drive gain $gainstr: $&amp V at tp-tn for $&target V"
-  if (const.runs gt 1) & (ratio ge 0.985) & (ratio le 1.005)
+  if (ratio ge 0.985) & (ratio le 1.005)
     let const.matched = 1
     break
   end
