@@ -52,7 +52,8 @@ cwself qself  0  2f
 * Every run starts from the operating point with the latches and TSPC stages
 * held at one consistent state, every divider output high and D2 selected.
 * With them free the operating point can fail, because the buffer holds CK
-* and CKB at mid-rail before the tank moves. The stack nodes are left free.
+* and CKB at mid-rail before the tank moves, and the lone first stage with
+* its clock at mid-rail got none at slow. The stack nodes are left free.
 .ic v(xdiv.xdiv1.n1)={vdd}  v(xdiv.xdiv1.n2)={vdd}  v(xdiv.xdiv1.qb)=0  v(xdiv.q1)={vdd}
 .ic v(xdiv.xdiv2.n1)=0      v(xdiv.xdiv2.n2)={vdd}  v(xdiv.xdiv2.qb)=0  v(d4)={vdd}
 .ic v(xdiv.xdiv3.n1)=0      v(xdiv.xdiv3.n2)={vdd}  v(xdiv.xdiv3.qb)=0  v(d8)={vdd}
