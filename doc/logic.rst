@@ -270,9 +270,13 @@ set.
 ===============
 
 ``sw/anchorclock.c`` reaches the registers only through two functions that
-the caller supplies. ``anchorclock_bringup`` writes SOFT_RESET, TARGET and
-ICP, clears LOL, writes START with the caller's AUTO, SEL, MANUAL and OE
-bits, and polls STATUS. It returns the values below.
+the caller supplies. ``anchorclock_bringup`` reads ID first and writes
+nothing unless it reads 0xAC, because a bus with no block behind it reads a
+constant (0xFF or 0x00 are usual) that can pass for any STATUS value. It
+then writes SOFT_RESET, TARGET and ICP, clears LOL, writes START with the
+caller's AUTO, SEL, MANUAL and OE bits, and polls STATUS. Lock is reported
+only with LOCKED and CAL_DONE set and CAL_FAIL clear. The return values are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +290,8 @@ bits, and polls STATUS. It returns the values below.
      - CAL_FAIL seen (a target out of reach, or the hardware time-out)
    * - 2
      - neither within 5,000 polls
+   * - 3
+     - no device, ID read other than 0xAC
 
 Each STATUS read takes at least one CLK100 cycle, so 5,000 polls last at
 least 50 µs, longer than the hardware time-out. The limit is a count of polls
@@ -396,6 +402,9 @@ failed. The cases are listed below.
    * - ``phase_flag_window_clear``
      - in lock, PHOK forced low for 264 CLK100 cycles, LOCKED cleared within
        260 cycles of the start and LOL set
+   * - ``no_device_ff``, ``no_device_00``
+     - every read of the bring-up code returns 0xFF or 0x00, code 3 and no
+       START written to the block
 
 The bench prints one line a case, the names of the failed cases,
 ``reset_unknowns``, ``failures`` and ``cases``. A failed case stays in the

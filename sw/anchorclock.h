@@ -42,6 +42,7 @@
 #define ANCHORCLOCK_LOCKED           0
 #define ANCHORCLOCK_CAL_FAILED       1
 #define ANCHORCLOCK_TIMEOUT          2
+#define ANCHORCLOCK_NO_DEVICE        3
 
 typedef uint8_t (*anchorclock_read_fn)(void *context, uint8_t address);
 typedef void (*anchorclock_write_fn)(void *context, uint8_t address, uint8_t data);

@@ -14,9 +14,9 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer, with_timeout
 
 from benches import measure
-from harness import (AUTO, BAND, CAL_FAIL, CODE_CAL_FAILED, CODE_LOCKED, COUNT, CTRL, ICP, ID,
-                     LOCKED, LOL, MANUAL, OE, PHOK, SOFT_RESET, START, STATUS, TARGET,
-                     WINDOW_HIGH_V, WINDOW_LOW_V, Bench, load_library)
+from harness import (AUTO, BAND, CAL_FAIL, CODE_CAL_FAILED, CODE_LOCKED, CODE_NO_DEVICE, COUNT,
+                     CTRL, ICP, ID, LOCKED, LOL, MANUAL, OE, PHOK, SOFT_RESET, START, STATUS,
+                     TARGET, WINDOW_HIGH_V, WINDOW_LOW_V, Bench, load_library)
 from model import loop
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -639,6 +639,20 @@ async def case_phase_flag_clear(bench, corner, rng, cycles, loses):
     return record
 
 
+async def case_no_device(bench, corner, rng, bus_value):
+    record = Record()
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    bench.bus_value = bus_value
+    code = await bench.bringup(corner.target)
+    bench.bus_value = None
+    record.note(f"code {code} after {bench.reads} reads of a bus reading {bus_value:#04x}")
+    record.check(code == CODE_NO_DEVICE, f"bring-up returned {code}, not {CODE_NO_DEVICE}")
+    await bench.cycles(4)
+    record.check(int(bench.dut.en_o.value) == 0, "START reached the block")
+    return record
+
+
 # -----------------------------------------------------------------------------
 # Plans
 # -----------------------------------------------------------------------------
@@ -682,6 +696,8 @@ def bench_plan(corners):
         ("static_error_73ps", case_static_error, (typical,)),
         ("phase_flag_short_clear", case_phase_flag_clear, (typical, SHORT_CLEAR, False)),
         ("phase_flag_window_clear", case_phase_flag_clear, (typical, LONG_CLEAR, True)),
+        ("no_device_ff", case_no_device, (typical, 0xFF)),
+        ("no_device_00", case_no_device, (typical, 0x00)),
     ]
     return plan
 

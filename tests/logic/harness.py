@@ -19,7 +19,7 @@ START, AUTO, MANUAL, OE, SOFT_RESET = 0x01, 0x02, 0x10, 0x20, 0x80
 LOCKED, CAL_DONE, CAL_FAIL, LOL, PHOK = 0x01, 0x02, 0x04, 0x08, 0x80
 
 # results of anchorclock_bringup
-CODE_LOCKED, CODE_CAL_FAILED, CODE_TIMEOUT = 0, 1, 2
+CODE_LOCKED, CODE_CAL_FAILED, CODE_TIMEOUT, CODE_NO_DEVICE = 0, 1, 2, 3
 
 WINDOW_LOW_V  = 0.35
 WINDOW_HIGH_V = 0.80
@@ -59,6 +59,7 @@ class Bench:
         self.loop = None
         self.bus_errors = []
         self.reads = 0
+        self.bus_value = None
 
     # -------------------------------------------------------------------------
     # Case set-up
@@ -98,6 +99,7 @@ class Bench:
         self.hold_rise_ps = []
         self.bus_errors = []
         self.reads = 0
+        self.bus_value = None
 
     def forget_lock(self):
         self.lock_ps = None
@@ -251,6 +253,9 @@ class Bench:
             await FallingEdge(self.dut.clk_i)
             value = self.dut.reg_rdata_o.value
             self.reads += 1
+            # a bus with no block behind it reads one constant
+            if self.bus_value is not None:
+                return self.bus_value
             if not known(value):
                 raise BenchError(f"register {address} reads {value}")
             return int(value)

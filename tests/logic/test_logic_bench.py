@@ -12,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import logic  # noqa: E402
 
@@ -147,3 +148,34 @@ def test_slower_loop_locks_later(tmp_path):
 
 def test_unstable_loop_gives_no_lock_time(tmp_path):
     assert lock_time(tmp_path, "unstable", r_scale=1e-3) == (1, None)
+
+
+# -----------------------------------------------------------------------------
+# Bring-up code against register files without the block
+# -----------------------------------------------------------------------------
+
+def bringup(tmp_path, registers):
+    """Bring-up code on a register file given as a function of the address."""
+    from harness import READ_FN, WRITE_FN, load_library
+
+    library = load_library(logic.build_library(tmp_path))
+    writes = []
+    read_callback = READ_FN(lambda context, address: registers(address))
+    write_callback = WRITE_FN(lambda context, address, data: writes.append((address, data)))
+    code = library.anchorclock_bringup(read_callback, write_callback, None, 128, 1, 0)
+    return code, writes
+
+
+@pytest.mark.parametrize("value", [0xFF, 0x00])
+def test_constant_bus_is_no_device(tmp_path, value):
+    assert bringup(tmp_path, lambda address: value) == (3, [])
+
+
+@pytest.mark.parametrize("status, code", [(0x01, 2), (0x03, 0), (0x07, 1), (0x05, 1)])
+def test_lock_needs_cal_done_without_cal_fail(tmp_path, status, code):
+    def registers(address):
+        return 0xAC if address == 6 else status
+
+    result, writes = bringup(tmp_path, registers)
+    assert result == code
+    assert writes[-1] == (0, 0x01)
