@@ -210,9 +210,20 @@ CLK100 stops with REF, which would freeze the lock detector with LOCKED set
 while the pump drives VCTRL to a rail. A heartbeat toggling every two CLK100
 cycles is synchronized into the FBH domain, where eight FBH cycles without a
 change raise a lost flag. The flag clears ``locked_o`` at once and reads as
-LOL. It is held until CLK100 runs again and acknowledges it through a
-four-phase handshake. The acknowledgement sets the sticky LOL in the CLK100
-domain and, with AUTO set, restarts the search.
+LOL.
+
+Each loss is passed to CLK100 by a toggle handshake. Raising the lost flag
+toggles a request, which CLK100 takes through two flops and copies into its
+acknowledge. The cycle in which request and acknowledge differ sets the
+sticky LOL, clears the lock detector and, with AUTO set, restarts the search.
+The acknowledge returns to the FBH domain through two flops, and the lost
+flag clears only on a heartbeat change with the acknowledge equal to the
+request. An acknowledge left frozen while CLK100 is stopped therefore never
+clears a later loss. A loss that starts before the previous one was
+acknowledged (REF back for fewer than about four CLK100 cycles) is merged
+with it, and the lost flag stays set through both. A loss that starts after
+the acknowledge but before the flag has cleared toggles the request again,
+so CLK100 sees it as a second loss.
 
 6 Registers
 ===========
@@ -402,6 +413,11 @@ failed. The cases are listed below.
    * - ``phase_flag_window_clear``
      - in lock, PHOK forced low for 264 CLK100 cycles, LOCKED cleared within
        260 cycles of the start and LOL set
+   * - ``ref_loss_twice_GAP``
+     - in lock without AUTO, REF stopped for 1 µs, back for GAP reference
+       periods (3, 5, 8, 12 and 40), and stopped for 1 µs again, the lost flag
+       set and LOCKED low at the end of each loss, the lost flag clear 32
+       cycles after REF returns and LOL read set
    * - ``no_device_ff``, ``no_device_00``
      - every read of the bring-up code returns 0xFF or 0x00, code 3 and no
        START written to the block

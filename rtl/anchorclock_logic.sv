@@ -47,7 +47,7 @@ module anchorclock_logic
   // ---------------------------------------------------------------------------
   logic [FBH_WIDTH-1:0] fbh_gray, fbh_gray_sync, fbh_count;
   logic [1:0]           heartbeat_q;
-  logic                 lost, lost_sync, ack_q, ref_lost;
+  logic                 lost, lost_sync, req, req_sync, ack_q, ref_lost;
   logic                 phok_sync;
 
   anchorclock_fbh_counter u_fbh_counter (
@@ -61,7 +61,8 @@ module anchorclock_logic
     .rst_ni      (rst_fbh_n),
     .heartbeat_i (heartbeat_q[1]),
     .ack_i       (ack_q),
-    .lost_o      (lost)
+    .lost_o      (lost),
+    .req_o       (req)
   );
 
   // ---------------------------------------------------------------------------
@@ -76,11 +77,11 @@ module anchorclock_logic
 
   assign fbh_count = gray_to_bin(fbh_gray_sync);
 
-  anchorclock_sync u_sync_lost (
+  anchorclock_sync #(.Width(2)) u_sync_lost (
     .clk_i  (clk_i),
     .rst_ni (rst_n),
-    .d_i    (lost),
-    .q_o    (lost_sync)
+    .d_i    ({lost, req}),
+    .q_o    ({lost_sync, req_sync})
   );
 
   anchorclock_sync u_sync_phok (
@@ -90,18 +91,18 @@ module anchorclock_logic
     .q_o    (phok_sync)
   );
 
-  // heartbeat toggles every other cycle, acknowledge follows the lost flag
+  // heartbeat toggles every other cycle, acknowledge copies the request
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
       heartbeat_q <= 2'd0;
       ack_q       <= 1'b0;
     end else begin
       heartbeat_q <= heartbeat_q + 1'b1;
-      ack_q       <= lost_sync;
+      ack_q       <= req_sync;
     end
   end
 
-  assign ref_lost = lost_sync && !ack_q;
+  assign ref_lost = req_sync ^ ack_q;
 
   // ---------------------------------------------------------------------------
   // Registers and sequencer

@@ -45,6 +45,9 @@ SETTLE_SPREAD_S   = 5e-12
 SHORT_CLEAR       = 120      # CLK100 cycles, under one window
 LONG_CLEAR        = 264      # CLK100 cycles, a whole window at any alignment
 CLEAR_SLACK       = 4        # CLK100 cycles of synchronizer and register delay
+TWO_LOSS_US       = 1.0      # each REF loss of the double-loss cases
+TWO_LOSS_GAPS     = (3, 5, 8, 12, 40)  # REF periods between the two losses
+LOST_CLEAR        = 32       # CLK100 cycles from REF's return to a clear lost flag
 
 
 def package_value(name):
@@ -653,6 +656,42 @@ async def case_no_device(bench, corner, rng, bus_value):
     return record
 
 
+async def case_two_ref_losses(bench, corner, rng, gap):
+    record = Record()
+    dut = bench.dut
+    if not await lock_nominal(record, bench, corner, rng):
+        return record
+    await bench.cycles(64)
+
+    # two losses, REF back for gap periods between them
+    bench.ref_budget = 0
+    stop_ps = bench.next_edge_ps
+    for loss in (1, 2):
+        bench.lost_rise_ps = None
+        await Timer(TWO_LOSS_US, unit="us")
+        lost = int(dut.u_watchdog.lost_q.value)
+        locked = int(dut.locked_o.value)
+        rise = "never" if bench.lost_rise_ps is None else \
+            f"{(bench.lost_rise_ps - stop_ps) * 1e-3:.0f} ns"
+        record.note(f"loss {loss}: lost flag {lost}, LOCKED {locked}, lost rose {rise}")
+        record.check(lost, f"lost flag clear at the end of loss {loss}")
+        record.check(not locked, f"LOCKED high at the end of loss {loss}")
+        if loss == 1:
+            bench.ref_budget = gap
+            stop_ps = bench.next_edge_ps + gap * bench.period_ps
+            await Timer(round(stop_ps - bench.sim_ps), unit="ps")
+    bench.ref_budget = None
+
+    # REF back for good
+    bench.forget_lock()
+    await bench.cycles(LOST_CLEAR)
+    record.check(not int(dut.u_watchdog.lost_q.value),
+                 f"lost flag still set {LOST_CLEAR} cycles after REF returned")
+    status = await bench.read(STATUS)
+    record.check(status & LOL, f"LOL clear after the losses (STATUS {status:#04x})")
+    return record
+
+
 # -----------------------------------------------------------------------------
 # Plans
 # -----------------------------------------------------------------------------
@@ -699,6 +738,8 @@ def bench_plan(corners):
         ("no_device_ff", case_no_device, (typical, 0xFF)),
         ("no_device_00", case_no_device, (typical, 0x00)),
     ]
+    for gap in TWO_LOSS_GAPS:
+        plan.append((f"ref_loss_twice_{gap}", case_two_ref_losses, (typical, gap)))
     return plan
 
 

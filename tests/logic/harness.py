@@ -72,6 +72,7 @@ class Bench:
         self.period_ps = 1e12 / f_ref_hz
         self.ref_present = True
         self.ref_skip = 0
+        self.ref_budget = None
         self.pump_on = True
         self.freq_scale = 1.0
         self.on_hold_release = None
@@ -138,6 +139,11 @@ class Bench:
             present = self.ref_present and not self.ref_skip
             if self.ref_skip:
                 self.ref_skip -= 1
+
+            # a burst of REF edges that stops by itself
+            if present and self.ref_budget is not None:
+                present = self.ref_budget > 0
+                self.ref_budget = max(self.ref_budget - 1, 0)
             if present:
                 self.clk_level ^= 1
                 dut.clk_i.value = self.clk_level

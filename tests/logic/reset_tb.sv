@@ -87,6 +87,7 @@ module reset_tb;
     `PROBE(dut.u_watchdog.heartbeat_q)
     `PROBE(dut.u_watchdog.idle_q)
     `PROBE(dut.u_watchdog.lost_q)
+    `PROBE(dut.u_watchdog.req_q)
     `PROBE(dut.u_sync_count.meta_q)
     `PROBE(dut.u_sync_count.sync_q)
     `PROBE(dut.u_sync_lost.meta_q)
