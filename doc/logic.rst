@@ -92,11 +92,16 @@ it (TARGET equals the window length at N = 32).
      - count window
    * - ``LOCK_WINDOWS``
      - 6
-     - windows after the anchor window that set LOCKED, and the span of
-       the loss-of-lock check
-   * - ``SLIP_COUNTS``
-     - 4
-     - change of the sum over ``LOCK_WINDOWS`` windows that clears LOCKED
+     - windows after the anchor window that set LOCKED
+   * - ``SLIP_CYCLES``
+     - 1
+     - FB phase move that clears LOCKED with PHOK low
+   * - ``DRIFT_CYCLES``
+     - 2
+     - FB phase move that clears LOCKED in any case
+   * - ``GAP_HALVES``
+     - 6
+     - FBH half cycles between heartbeat changes that report a REF gap
    * - ``TIMEOUT_CYCLES``
      - 4000
      - calibration time-out from START (40 µs)
@@ -148,27 +153,54 @@ and the VCO 8 MHz from the target, the phase error moves by 6.25 ps a
 reference cycle, and the model holds PHOK high for at most 22 consecutive
 reference cycles against the 256 of a window.
 
-Once LOCKED is set, each window compares the sum with its value six windows
-back. Either end of that span may read one count low where the FBH edge falls
-close to the CLK100 edge, so the change read is within one count of the true
-one. LOCKED is cleared and the sticky LOL flag is set when that change
-reaches ``SLIP_COUNTS`` (four), or when PHOK was low at every sample of a
-window. An error of five sixths of a count a window (42 MHz at the VCO) or
-more therefore clears LOCKED within six windows, a loop that jumps out of
-lock clears it on the first window, and a loop whose phase error stays over
-the threshold clears it within two windows.
+Once LOCKED is set, loss of lock is judged on the FB phase. A second counter
+runs on the falling edge of FBH and crosses into CLK100 in the same way, so
+the two counts together give the number of FB cycles, and one slipped
+reference cycle moves the phase by one count. The phase is accumulated like
+the sum above, against twice TARGET a window, and its value at lock is the
+reference. Each read may be one count low where an FBH edge falls close to
+the CLK100 edge. LOCKED is cleared and the sticky LOL flag is set on any of
+the conditions below.
 
-The reference for the count check slides because CLK100 comes from REF. A REF
-gap of n edges removes n/2 CLK100 cycles while FBH runs on, so the sum steps
-by n/2 counts and keeps the step after the loop's phase has returned to zero.
-Compared with the sum at lock, every such step would add up into a false LOL.
-With the sliding span, gaps that total up to four REF edges within six
-windows (7.68 µs) step the sum by two counts, read as three at most, and hold
-LOCKED and CLKOUT. A gap also opens a long DN pulse and drops PHOK for the
-tens of reference cycles in which the loop recovers. Loss of lock therefore
-takes a whole window of PHOK low, and a PHOK low for part of a window never
-clears LOCKED. A slower drift that starts after lock may hold LOCKED, because
-neither measure can tell it from a run of REF gaps.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Condition
+   * - window phase
+     - at a window end, the phase of the window before differs from the
+       reference by ``DRIFT_CYCLES`` (two), or by ``SLIP_CYCLES`` (one) with
+       PHOK low at some sample since the reference was taken
+   * - fall behind
+     - in any cycle, the phase so far in the window, taken against the FB
+       count that the window's cycles should hold, lies ``DRIFT_CYCLES``
+       behind the reference, or ``SLIP_CYCLES`` behind with PHOK low in
+       that cycle
+   * - phase flag
+     - PHOK low at every sample of a window
+
+The window check looks one window back because a REF gap is reported some
+cycles after CLK100 runs again, which can fall in the next window. The
+check in every cycle catches a slip that the loop wins back within a
+window. After one FB edge that comes one reference period late, the loop
+pulls the phase forward by a whole cycle within about 100 reference
+periods, so the window ends see no change. A loop that runs 25 MHz short
+of the target (half an FBH count a window) slips one cycle a window and is
+caught by either check.
+
+CLK100 comes from REF, so a REF gap of n edges removes n/2 CLK100 cycles
+while FBH runs on. The phase steps ahead by n cycles, and the loop, which
+sees a long DN pulse, wins back one of them while PHOK is low for some tens
+of reference cycles (five gaps of two edges moved the phase by one cycle
+each, one gap of four edges by three, in the logic bench). The watchdog
+reports each gap to the detector (section 5). A window in which a gap is
+reported, and the window after it, excuse a move ahead, and the reference
+takes the phase at the end of the window after the report. A move behind
+is never excused, because a REF gap cannot cause one. The phase flag check
+needs a whole window of PHOK low so that a gap never clears LOCKED through
+it, and a PHOK low for part of a window clears LOCKED only together with a
+phase move.
 
 The detector is cleared in the cycle in which the sequencer leaves tracking,
 whether by START, by an AUTO restart, by SOFT_RESET or by the time-out. LOCKED
@@ -211,6 +243,15 @@ while the pump drives VCTRL to a rail. A heartbeat toggling every two CLK100
 cycles is synchronized into the FBH domain, where eight FBH cycles without a
 change raise a lost flag. The flag clears ``locked_o`` at once and reads as
 LOL.
+
+The heartbeat is also sampled on the falling FBH edge, and the two samples
+time each heartbeat change to half an FBH cycle. In lock a change comes
+every four halves. An interval of ``GAP_HALVES`` (six) or more means that
+CLK100 missed at least one cycle, and toggles a gap flag that crosses into
+CLK100 through two flops and reaches the lock detector. Timed to whole
+cycles, an FBH running a little fast after a cycle slip would also give
+intervals one cycle long, and the gap report would excuse the slip. At
+half-cycle resolution FBH must run 25 % fast to do so.
 
 Each loss is passed to CLK100 by a toggle handshake. Raising the lost flag
 toggles a request, which CLK100 takes through two flops and copies into its
@@ -418,6 +459,12 @@ failed. The cases are listed below.
        periods (3, 5, 8, 12 and 40), and stopped for 1 µs again, the lost flag
        set and LOCKED low at the end of each loss, the lost flag clear 32
        cycles after REF returns and LOL read set
+   * - ``slip_K_cycles_CORNER``
+     - in lock, the next FB edge K reference periods late (K is 1, 2, 4 and
+       8), LOL read with LOCKED clear within four windows
+   * - ``out_of_range_25mhz``
+     - in lock, the tank scaled so that the band's top lies 25 MHz below the
+       target, LOL read with LOCKED clear within 16 windows
    * - ``no_device_ff``, ``no_device_00``
      - every read of the bring-up code returns 0xFF or 0x00, code 3 and no
        START written to the block

@@ -46,6 +46,8 @@ module anchorclock_logic
   // FBH domain
   // ---------------------------------------------------------------------------
   logic [FBH_WIDTH-1:0] fbh_gray, fbh_gray_sync, fbh_count;
+  logic [FBH_WIDTH-1:0] fall_gray, fall_gray_sync, fall_count;
+  logic                 gap_toggle, gap_sync, gap_q, ref_gap;
   logic [1:0]           heartbeat_q;
   logic                 lost, lost_sync, req, req_sync, ack_q, ref_lost;
   logic                 phok_sync;
@@ -56,13 +58,21 @@ module anchorclock_logic
     .gray_o    (fbh_gray)
   );
 
+  // the same counter on the falling edge, so the pair counts FB cycles
+  anchorclock_fbh_counter u_fall_counter (
+    .clk_fbh_i (!clk_fbh_i),
+    .rst_ni    (rst_fbh_n),
+    .gray_o    (fall_gray)
+  );
+
   anchorclock_ref_watchdog u_watchdog (
     .clk_fbh_i   (clk_fbh_i),
     .rst_ni      (rst_fbh_n),
     .heartbeat_i (heartbeat_q[1]),
     .ack_i       (ack_q),
     .lost_o      (lost),
-    .req_o       (req)
+    .req_o       (req),
+    .gap_o       (gap_toggle)
   );
 
   // ---------------------------------------------------------------------------
@@ -77,11 +87,20 @@ module anchorclock_logic
 
   assign fbh_count = gray_to_bin(fbh_gray_sync);
 
-  anchorclock_sync #(.Width(2)) u_sync_lost (
+  anchorclock_sync #(.Width(FBH_WIDTH)) u_sync_fall (
     .clk_i  (clk_i),
     .rst_ni (rst_n),
-    .d_i    ({lost, req}),
-    .q_o    ({lost_sync, req_sync})
+    .d_i    (fall_gray),
+    .q_o    (fall_gray_sync)
+  );
+
+  assign fall_count = gray_to_bin(fall_gray_sync);
+
+  anchorclock_sync #(.Width(3)) u_sync_lost (
+    .clk_i  (clk_i),
+    .rst_ni (rst_n),
+    .d_i    ({lost, req, gap_toggle}),
+    .q_o    ({lost_sync, req_sync, gap_sync})
   );
 
   anchorclock_sync u_sync_phok (
@@ -96,13 +115,16 @@ module anchorclock_logic
     if (!rst_n) begin
       heartbeat_q <= 2'd0;
       ack_q       <= 1'b0;
+      gap_q       <= 1'b0;
     end else begin
       heartbeat_q <= heartbeat_q + 1'b1;
       ack_q       <= req_sync;
+      gap_q       <= gap_sync;
     end
   end
 
   assign ref_lost = req_sync ^ ack_q;
+  assign ref_gap  = gap_sync ^ gap_q;
 
   // ---------------------------------------------------------------------------
   // Registers and sequencer
@@ -149,7 +171,9 @@ module anchorclock_logic
     .target_i      (target),
     .lol_clear_i   (lol_clear),
     .ref_lost_i    (ref_lost),
+    .ref_gap_i     (ref_gap),
     .fbh_count_i   (fbh_count),
+    .fall_count_i  (fall_count),
     .phok_i        (phok_sync),
     .en_o          (en_o),
     .hold_o        (hold_o),

@@ -14,8 +14,12 @@ package anchorclock_pkg;
   // windows in a row, after the anchor window, that set LOCKED
   parameter int unsigned LOCK_WINDOWS   = 6;
 
-  // drift over LOCK_WINDOWS windows that clears LOCKED
-  parameter int unsigned SLIP_COUNTS    = 4;
+  // FB cycles of phase move that clear LOCKED, with and without PHOK low
+  parameter int unsigned SLIP_CYCLES    = 1;
+  parameter int unsigned DRIFT_CYCLES   = 2;
+
+  // FBH half cycles between heartbeat changes that report a REF gap (4 in step)
+  parameter int unsigned GAP_HALVES     = 6;
 
   // ---------------------------------------------------------------------------
   // Widths

@@ -1,13 +1,16 @@
 // ============================================================================
 // anchorclock_ref_watchdog.sv     reference-loss watchdog in the FBH domain
 // ============================================================================
-module anchorclock_ref_watchdog (
+module anchorclock_ref_watchdog
+  import anchorclock_pkg::*;
+(
   input  logic clk_fbh_i,
   input  logic rst_ni,
   input  logic heartbeat_i,
   input  logic ack_i,
   output logic lost_o,
-  output logic req_o
+  output logic req_o,
+  output logic gap_o
 );
 
   localparam int unsigned LIMIT = 8;
@@ -15,7 +18,10 @@ module anchorclock_ref_watchdog (
   logic       heartbeat_sync, ack_sync;
   logic       heartbeat_q, beat, idle_end, acked;
   logic [3:0] idle_q;
-  logic       lost_q, req_q;
+  logic       lost_q, req_q, gap_q;
+  logic       fall_meta_q, fall_sync_q;
+  logic       rise_q, fall_q, last_q, first_change, second_change, stretched;
+  logic [3:0] halves_q, halves_d;
 
   anchorclock_sync #(.Width(2)) u_sync (
     .clk_i  (clk_fbh_i),
@@ -62,7 +68,70 @@ module anchorclock_ref_watchdog (
     end
   end
 
+  // ---------------------------------------------------------------------------
+  // REF gaps
+  // ---------------------------------------------------------------------------
+  // The heartbeat is also sampled on the falling FBH edge, and each rising
+  // edge takes the two samples in time order, so heartbeat changes are
+  // timed to half an FBH cycle. A change every four halves is normal. Six or
+  // more mean that CLK100 missed a cycle. An FBH that runs fast after a cycle
+  // slip stretches an interval to five halves at most unless it runs 25 %
+  // fast, so it cannot pass for a REF gap, which at whole-cycle resolution
+  // it would.
+  always_ff @(negedge clk_fbh_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      fall_meta_q <= 1'b0;
+      fall_sync_q <= 1'b0;
+    end else begin
+      fall_meta_q <= heartbeat_i;
+      fall_sync_q <= fall_meta_q;
+    end
+  end
+
+  // rise_q and fall_q hold the samples taken 2 and 1.5 cycles back
+  always_ff @(posedge clk_fbh_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rise_q      <= 1'b0;
+      fall_q      <= 1'b0;
+      last_q      <= 1'b0;
+    end else begin
+      rise_q      <= heartbeat_sync;
+      fall_q      <= fall_sync_q;
+      last_q      <= fall_q;
+    end
+  end
+
+  assign first_change  = rise_q != last_q;
+  assign second_change = fall_q != rise_q;
+  assign stretched     = (first_change && halves_q + 4'd1 >= 4'(GAP_HALVES)) ||
+                         (second_change && !first_change && halves_q + 4'd2 >= 4'(GAP_HALVES));
+
+  always_comb begin
+    if (second_change) begin
+      halves_d = '0;
+    end else if (first_change) begin
+      halves_d = 4'd1;
+    end else if (halves_q >= 4'd13) begin
+      halves_d = 4'd15;
+    end else begin
+      halves_d = halves_q + 4'd2;
+    end
+  end
+
+  always_ff @(posedge clk_fbh_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      halves_q <= '0;
+      gap_q    <= 1'b0;
+    end else begin
+      halves_q <= halves_d;
+      if (stretched) begin
+        gap_q <= !gap_q;
+      end
+    end
+  end
+
   assign lost_o = lost_q;
   assign req_o  = req_q;
+  assign gap_o  = gap_q;
 
 endmodule

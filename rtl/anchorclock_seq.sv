@@ -16,9 +16,11 @@ module anchorclock_seq
   input  logic [7:0]           target_i,
   input  logic                 lol_clear_i,
   input  logic                 ref_lost_i,
+  input  logic                 ref_gap_i,
 
-  // FBH count and PHOK, already in the CLK100 domain
+  // FBH counts and PHOK, already in the CLK100 domain
   input  logic [FBH_WIDTH-1:0] fbh_count_i,
+  input  logic [FBH_WIDTH-1:0] fall_count_i,
   input  logic                 phok_i,
 
   // outputs and status
@@ -55,6 +57,8 @@ module anchorclock_seq
   logic [2:0]                trial_band_q, trial_band_d;
   logic [FBH_WIDTH-1:0]      trial_count_q, trial_count_d;
   logic [FBH_WIDTH-1:0]      mark_q, mark_d;
+  logic [FBH_WIDTH-1:0]      fall_mark_q;
+  logic                      marking;
   logic [7:0]                count_q, count_d;
   logic [7:0]                target_q, target_d;
   logic                      cal_done_q, cal_done_d;
@@ -64,7 +68,7 @@ module anchorclock_seq
   // ---------------------------------------------------------------------------
   // Window count and distance to TARGET
   // ---------------------------------------------------------------------------
-  logic [FBH_WIDTH-1:0] window_count;
+  logic [FBH_WIDTH-1:0] window_count, window_fall;
   logic [7:0]           window_count_sat;
   logic [FBH_WIDTH:0]   target_wide;
   logic                 at_or_above;
@@ -84,6 +88,7 @@ module anchorclock_seq
   endfunction
 
   assign window_count     = fbh_count_i - mark_q;
+  assign window_fall      = fall_count_i - fall_mark_q;
   assign window_count_sat = (window_count > FBH_WIDTH'(255)) ? 8'd255 : window_count[7:0];
   assign target_wide      = (FBH_WIDTH+1)'(target_q);
   assign at_or_above      = {1'b0, window_count} >= target_wide;
@@ -108,15 +113,17 @@ module anchorclock_seq
   // of a restart. Cleared a cycle later, its LOCKED would disarm the new
   // time-out, and a window ending in that cycle could pulse LOCKED under HOLD.
   anchorclock_lock_detect u_lock_detect (
-    .clk_i    (clk_i),
-    .rst_ni   (rst_ni),
-    .clear_i  (soft_reset_i || state_d != StTrack || ref_lost_i),
-    .window_i (state_q == StTrack && window_end),
-    .phok_i   (phok_i),
-    .count_i  (window_count),
-    .target_i (target_q),
-    .locked_o (locked),
-    .slip_o   (slip)
+    .clk_i        (clk_i),
+    .rst_ni       (rst_ni),
+    .clear_i      (soft_reset_i || state_d != StTrack || ref_lost_i),
+    .window_i     (state_q == StTrack && window_end),
+    .phok_i       (phok_i),
+    .gap_i        (ref_gap_i),
+    .count_i      (window_count),
+    .count_fall_i (window_fall),
+    .target_i     (target_q),
+    .locked_o     (locked),
+    .slip_o       (slip)
   );
 
   // ---------------------------------------------------------------------------
@@ -132,6 +139,7 @@ module anchorclock_seq
     trial_band_d  = trial_band_q;
     trial_count_d = trial_count_q;
     mark_d        = mark_q;
+    marking       = 1'b0;
     count_d       = count_q;
     target_d      = target_q;
     cal_done_d    = cal_done_q;
@@ -155,6 +163,7 @@ module anchorclock_seq
             band_d     = band_manual_i;
             cal_done_d = 1'b1;
             mark_d     = fbh_count_i;
+            marking    = 1'b1;
             state_d    = StTrack;
           end else begin
             state_d = StSettle;
@@ -166,6 +175,7 @@ module anchorclock_seq
         if (settle_end) begin
           timer_d = '0;
           mark_d  = fbh_count_i;
+          marking = 1'b1;
           state_d = StCount;
         end
       end
@@ -195,6 +205,7 @@ module anchorclock_seq
               band_d     = chosen_band;
               cal_done_d = 1'b1;
               mark_d     = fbh_count_i;
+              marking    = 1'b1;
               if (fail_low || fail_high) begin
                 cal_fail_d = 1'b1;
                 armed_d    = 1'b0;
@@ -212,6 +223,7 @@ module anchorclock_seq
         if (window_end) begin
           timer_d = '0;
           mark_d  = fbh_count_i;
+          marking = 1'b1;
           count_d = window_count_sat;
         end
       end
@@ -309,6 +321,17 @@ module anchorclock_seq
       cal_done_q    <= cal_done_d;
       cal_fail_q    <= cal_fail_d;
       lol_q         <= lol_d;
+    end
+  end
+
+  // falling-edge count, marked with the rising-edge count
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      fall_mark_q <= '0;
+    end else if (soft_reset_i) begin
+      fall_mark_q <= '0;
+    end else if (marking) begin
+      fall_mark_q <= fall_count_i;
     end
   end
 

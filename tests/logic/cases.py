@@ -48,6 +48,9 @@ CLEAR_SLACK       = 4        # CLK100 cycles of synchronizer and register delay
 TWO_LOSS_US       = 1.0      # each REF loss of the double-loss cases
 TWO_LOSS_GAPS     = (3, 5, 8, 12, 40)  # REF periods between the two losses
 LOST_CLEAR        = 32       # CLK100 cycles from REF's return to a clear lost flag
+SLIPS             = (1, 2, 4, 8)  # FB cycles of the slip cases
+SLIP_WINDOWS      = 4        # windows from a slip to LOL
+OUT_OF_RANGE_HZ   = 25e6     # band top below the target, one FB cycle a window
 
 
 def package_value(name):
@@ -152,6 +155,13 @@ def detector_sum(dut):
     """Count sum of the lock detector, the first field of its packed state."""
     state = dut.u_seq.u_lock_detect.detect_q.value
     return state[len(state) - 1:len(state) - SUM_WIDTH].to_signed()
+
+
+def phase_sum(dut):
+    """FB-cycle phase of the lock detector, the third field of its packed state."""
+    state = dut.u_seq.u_lock_detect.detect_q.value
+    top = len(state) - 2 * SUM_WIDTH
+    return state[top - 1:top - SUM_WIDTH].to_signed()
 
 
 async def lock_nominal(record, bench, corner, rng, ctrl=0, offset_s=0.0):
@@ -476,9 +486,14 @@ async def keep_lock_through_gaps(bench, corner, rng, edges, gaps):
     bench.locked_fall_ps = None
     bench.oe_fall_ps = None
     bench.lost_rise_ps = None
+    bench.gap_reports = 0
+    phases = [phase_sum(bench.dut)]
     for _ in range(gaps):
         bench.ref_skip = edges
         await Timer(GAP_SPACING_US, unit="us")
+        phases.append(phase_sum(bench.dut))
+    record.note(f"phase sum {', '.join(str(phase) for phase in phases)}, "
+                f"{bench.gap_reports} REF gaps reported")
     await bench.cycles((LOCK_WINDOWS + 2) * WINDOW_CYCLES)
 
     for name, time_ps in (("LOCKED", bench.locked_fall_ps), ("OE", bench.oe_fall_ps)):
@@ -521,6 +536,50 @@ async def case_slip_after_lock(bench, corner, rng):
     record.note(f"LOL {windows:.1f} windows after the change, scale {bench.freq_scale:.4f}")
     record.check(not status & LOCKED, f"LOCKED with LOL (STATUS {status:#04x})")
     record.check(windows <= SLIP_LIMIT, f"LOL after {windows:.1f} windows, limit {SLIP_LIMIT}")
+    return record
+
+
+async def case_cycle_slip(bench, corner, rng, cycles):
+    record = Record()
+    if not await lock_nominal(record, bench, corner, rng):
+        return record
+
+    # the next FB edge comes whole reference periods late
+    bench.loop.cycles_to_fb += cycles * corner.params.n
+    slip_ps = bench.sim_ps
+    before = phase_sum(bench.dut)
+    bench.gap_reports = 0
+    status = await bench.poll_status(LOL, SLIP_WINDOWS * WINDOW_CYCLES // 2)
+    windows = (bench.sim_ps - slip_ps) / bench.period_ps / 2 / WINDOW_CYCLES
+    record.note(f"phase sum {before} before, {phase_sum(bench.dut)} after, "
+                f"{bench.gap_reports} REF gaps reported")
+    if status is None:
+        record.check(False, f"no LOL within {SLIP_WINDOWS} windows of a {cycles}-cycle slip")
+        status = await bench.read(STATUS)
+        record.note(f"STATUS {status:#04x} {windows:.1f} windows after the slip")
+        return record
+    record.note(f"LOL {windows:.1f} windows after the slip")
+    record.check(not status & LOCKED, f"LOCKED with LOL (STATUS {status:#04x})")
+    return record
+
+
+async def case_out_of_range(bench, corner, rng):
+    record = Record()
+    if not await lock_nominal(record, bench, corner, rng):
+        return record
+
+    # band top a little below the target
+    band = int(bench.dut.band_o.value)
+    _, frequency = corner.table.points(band)
+    bench.freq_scale = (corner.f_target_hz - OUT_OF_RANGE_HZ) / float(frequency.max())
+    change_ps = bench.sim_ps
+    status = await bench.poll_status(LOL, SLIP_LIMIT * WINDOW_CYCLES // 2)
+    windows = (bench.sim_ps - change_ps) / bench.period_ps / 2 / WINDOW_CYCLES
+    if status is None:
+        record.check(False, f"no LOL within {SLIP_LIMIT} windows, scale {bench.freq_scale:.4f}")
+        return record
+    record.note(f"LOL {windows:.1f} windows after the change, scale {bench.freq_scale:.4f}")
+    record.check(not status & LOCKED, f"LOCKED with LOL (STATUS {status:#04x})")
     return record
 
 
@@ -740,6 +799,10 @@ def bench_plan(corners):
     ]
     for gap in TWO_LOSS_GAPS:
         plan.append((f"ref_loss_twice_{gap}", case_two_ref_losses, (typical, gap)))
+    for name, corner in corners.items():
+        for cycles in SLIPS:
+            plan.append((f"slip_{cycles}_cycles_{name}", case_cycle_slip, (corner, cycles)))
+    plan.append(("out_of_range_25mhz", case_out_of_range, (typical,)))
     return plan
 
 

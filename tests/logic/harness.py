@@ -60,6 +60,8 @@ class Bench:
         self.bus_errors = []
         self.reads = 0
         self.bus_value = None
+        self.gap_level = 0
+        self.gap_reports = 0
 
     # -------------------------------------------------------------------------
     # Case set-up
@@ -101,6 +103,8 @@ class Bench:
         self.bus_errors = []
         self.reads = 0
         self.bus_value = None
+        self.gap_level = 0
+        self.gap_reports = 0
 
     def forget_lock(self):
         self.lock_ps = None
@@ -176,6 +180,12 @@ class Bench:
         lost = dut.u_watchdog.lost_q.value
         if known(lost) and int(lost) and self.lost_rise_ps is None:
             self.lost_rise_ps = self.sim_ps
+
+        # REF gaps reported to the lock detector
+        if hasattr(dut, "gap_q") and known(dut.gap_q.value):
+            gap = int(dut.gap_q.value)
+            self.gap_reports += gap != self.gap_level
+            self.gap_level = gap
 
     def _advance(self, edge_ps, ref_present):
         dut = self.dut
