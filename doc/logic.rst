@@ -493,7 +493,11 @@ EN and HOLD before the first clock), with 0 from an unpatched copy.
 
 ``tests/logic/test_logic_bench.py`` runs the lock-time entry on the tt files
 and on a copy with every pump current divided by 10, which must give a later
-``lock_us``, and on a copy with R divided by 1000, which must give none.
+``lock_us``, and on a copy with R divided by 1000, which must give none. It
+also runs the bring-up code on register files in Python: one reading 0xFF
+and one reading 0x00 everywhere must give code 3 with nothing written, and
+an ID of 0xAC with STATUS reading LOCKED alone, LOCKED and CAL_DONE, or
+either with CAL_FAIL must give codes 2, 0 and 1.
 
 9 Results
 =========
@@ -502,10 +506,8 @@ The figures below come from the RTL in Icarus with the model as the loop, on
 the band tables and loop parameters that ``model/write_cases.py`` wrote from
 schematic runs at each corner on the three-part oscillator (model bench runs
 ``build/model5_C``), each with its corner's flag threshold. They come from
-the bench's own command, ``python3 benches/logic.py``, at commit 14c6964, which
-holds those case files. The bank step is smaller on this oscillator, so the
-sweeps hold fewer 10 MHz targets than before and the bench runs 65 cases.
-The results are listed below.
+the logic bench of ``signoff sim signoff/anchorclock.toml logic -j 1`` at
+commit COMMIT, which runs 85 cases. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -517,7 +519,7 @@ The results are listed below.
    * - ``reset_unknowns``
      - 0
      - 0
-   * - ``failures`` (of 65 cases)
+   * - ``failures`` (of 85 cases)
      - 0
      - 0
    * - VCTRL at LOCKED over the sweep, tt (12 cases)
@@ -530,28 +532,43 @@ The results are listed below.
      - 0.579 to 0.685 V
      - 0.35 to 0.80 V
    * - reset release to LOCKED over the sweep
-     - 17.16 to 17.71 µs
+     - 17.18 to 17.73 µs
      -
    * - failure code for a target out of reach, after the call
-     - 8.44 µs
+     - 8.46 µs
      - 20 µs
    * - LOCKED low and lost flag set after REF stops
      - 95 ns
      - 200 ns
+   * - lost flag set at the end of both REF losses, gaps of 3 to 40 periods
+     - 5 of 5
+     -
    * - CAL_FAIL read after START in lock on an unreachable band
      - 4,004 cycles
      - 4,000 to 4,008 cycles
-   * - count sum after five two-edge gaps, after one four-edge gap
-     - 3, 2
+   * - FB phase after each of five two-edge gaps, after one four-edge gap
+     - +1 each, +3
      -
+   * - REF gaps reported, five two-edge gaps, one four-edge gap
+     - 5, 1
+     -
+   * - LOL read after a slip of 1, 2, 4 or 8 cycles, tt, slow, fast
+     - 6 to 8 cycles
+     - 4 windows
+   * - REF gaps reported during the twelve slips
+     - 0
+     -
+   * - LOL after the band top moves 25 MHz below the target
+     - 0.20 windows
+     - 16 windows
    * - LOL after the tank moves one count a window short
-     - 4.0 windows
+     - 0.20 windows
      - 16 windows
    * - PHOK high in the model, dead pump in band 3 at tt, slow, fast
-     - 2.8 %, 2.8 %, 2.8 %
+     - 3.1 %, 3.9 %, 2.2 %
      -
-   * - PHOK high in the model, R divided by 1000 (peak error 4,872 ps)
-     - 1.9 %
+   * - PHOK high in the model, R divided by 1000 (peak error 2,961 ps)
+     - 3.4 %
      -
    * - settled phase error with the 73 ps offset
      - 72.7 ps
@@ -560,7 +577,7 @@ The results are listed below.
      - 253 cycles
      - 260 cycles
    * - CPU time of the run (user and system)
-     - 103 s
+     - 138 s
      -
 
 The lock-time entry gives the figures below from ``python3 benches/logic.py
@@ -598,22 +615,25 @@ currents divided by 2 and by 4 the entry still gives 17.430 µs (settled at
 PHOK is low in part of the second window as well and ``lock_us`` is
 18.710 µs.
 
-With ``tests/faults/logic_no_neighbour.patch`` applied to a copy of commit
-afdbb7c, the bench (``python3 benches/logic.py`` in that copy, 100 s of CPU
-time) gives ``failures = 4`` of 77. The three ``target_above_band0`` cases
-return the failure code only after 40.12 µs, and the slow sweep point at
-6.35 GHz ends in CAL_FAIL. With ``tests/faults/logic_state_no_reset.patch``
-applied to a copy, the reset test gives ``reset_unknowns = 3``.
+With ``tests/faults/logic_no_neighbour.patch`` applied to a copy of the
+same commit, the same command gives ``failures = 3`` of 85. The three
+``target_above_band0`` cases return the failure code only after 40.14 µs.
+With ``tests/faults/logic_state_no_reset.patch`` applied to a copy, the reset
+test gives ``reset_unknowns = 3`` (``tests/test_logic_reset_fault.py``).
 
-The new cases were also run on the RTL of commit 49223fe, before the phase
-flag, with the same bench less the PHOK drive. All three
-``dead_pump_blind`` cases and ``unstable_loop`` report lock,
-``phase_flag_window_clear`` keeps LOCKED through 264 cycles of PHOK low, and
-``static_error_73ps`` passes. ``phase_flag_short_clear`` keeps LOCKED there
-as well and fails only on the STATUS.PHOK bit that the earlier RTL lacks.
+The cases added with the bring-up ID check, the watchdog handshake and the
+FB phase check were also run on the RTL and bring-up code of commit
+2ef9bdf, before those changes (``python3 benches/logic.py --only`` on a copy
+with that commit's ``rtl/`` and ``sw/``). Both ``no_device`` cases fail
+there: on 0xFF the code returns 0 after one STATUS read, and on 0x00 it
+returns 2 after 5,000 polls, both with START written. ``ref_loss_twice_5``,
+``_8`` and ``_12`` fail with the lost flag clear at the end of the second
+loss, while ``_3`` and ``_40`` pass. Ten of the twelve slip cases and
+``out_of_range_25mhz`` fail with no LOL. Only ``slip_8_cycles_tt`` and
+``slip_8_cycles_fast`` clear LOCKED there, one window after the slip.
 
 The RTL synthesizes with ``make rtl`` (``yosys -p "read_slang rtl/*.sv; synth
--top anchorclock_logic"``) to 1,501 generic cells and 287 flip-flops with no
-latch, against 1,482 cells and 283 flip-flops before the phase flag was
-added. The RTL passes ``verilator --lint-only -Wall`` with the file-name
-check off.
+-top anchorclock_logic"``) to 2,296 generic cells and 329 flip-flops with no
+latch, 21 of them on the falling edge of FBH. Before the FB phase check and
+the handshake it gave 1,501 cells and 287 flip-flops. The RTL passes
+``verilator --lint-only -Wall`` with the file-name check off.

@@ -30,7 +30,7 @@ module anchorclock_lock_detect
     logic signed [SUM_WIDTH-1:0] sum;
     logic signed [SUM_WIDTH-1:0] anchor;
     logic signed [SUM_WIDTH-1:0] phase;
-    logic signed [SUM_WIDTH-1:0] reference;
+    logic signed [SUM_WIDTH-1:0] baseline;
     logic signed [SUM_WIDTH-1:0] judged;
     logic [RUN_WIDTH-1:0]        run;
     logic                        locked;
@@ -93,8 +93,8 @@ module anchorclock_lock_detect
   // recovers, so the reference follows the new phase only at the end of the
   // window after the report. A move back is never excused.
   assign excused      = detect_q.gap_now || detect_q.gap_last || gap_i;
-  assign moved        = detect_q.judged - detect_q.reference;
-  assign moved_now    = phase_d - detect_q.reference;
+  assign moved        = detect_q.judged - detect_q.baseline;
+  assign moved_now    = phase_d - detect_q.baseline;
   assign slipped      = moved >= DRIFT || moved <= -DRIFT ||
                         (dipped && (moved >= SLIP || moved <= -SLIP));
   assign slipped_back = moved <= -DRIFT || moved_now <= -DRIFT ||
@@ -109,7 +109,7 @@ module anchorclock_lock_detect
   // while the loop is a whole cycle behind, so that a read one count low
   // cannot clear LOCKED on its own.
   assign step = FINE_WIDTH'({target_i, 1'b0});
-  assign fine = FINE_WIDTH'(detect_q.phase - detect_q.reference) * FINE_WIDTH'(WINDOW_CYCLES)
+  assign fine = FINE_WIDTH'(detect_q.phase - detect_q.baseline) * FINE_WIDTH'(WINDOW_CYCLES)
               + FINE_WIDTH'({1'b0, count_i}) * FINE_WIDTH'(WINDOW_CYCLES)
               + FINE_WIDTH'({1'b0, count_fall_i}) * FINE_WIDTH'(WINDOW_CYCLES)
               - $signed(expect_q);
@@ -148,7 +148,7 @@ module anchorclock_lock_detect
         detect_q.gap_last   <= detect_q.gap_now || gap_i;
         if (detect_q.locked) begin
           if (excused && !(detect_q.gap_now || gap_i)) begin
-            detect_q.reference    <= phase_d;
+            detect_q.baseline    <= phase_d;
             detect_q.phase_dipped <= 1'b0;
           end
           if (phase_lost || (excused ? slipped_back : slipped)) begin
@@ -161,7 +161,7 @@ module anchorclock_lock_detect
           detect_q.run <= detect_q.run + 1'b1;
           if (last_window) begin
             detect_q.locked       <= 1'b1;
-            detect_q.reference    <= phase_d;
+            detect_q.baseline    <= phase_d;
             detect_q.phase_dipped <= 1'b0;
           end
         end else begin

@@ -547,18 +547,17 @@ async def case_cycle_slip(bench, corner, rng, cycles):
     # the next FB edge comes whole reference periods late
     bench.loop.cycles_to_fb += cycles * corner.params.n
     slip_ps = bench.sim_ps
-    before = phase_sum(bench.dut)
     bench.gap_reports = 0
     status = await bench.poll_status(LOL, SLIP_WINDOWS * WINDOW_CYCLES // 2)
-    windows = (bench.sim_ps - slip_ps) / bench.period_ps / 2 / WINDOW_CYCLES
-    record.note(f"phase sum {before} before, {phase_sum(bench.dut)} after, "
-                f"{bench.gap_reports} REF gaps reported")
+    elapsed = (bench.sim_ps - slip_ps) / bench.period_ps / 2
+    record.note(f"{bench.gap_reports} REF gaps reported")
     if status is None:
         record.check(False, f"no LOL within {SLIP_WINDOWS} windows of a {cycles}-cycle slip")
         status = await bench.read(STATUS)
-        record.note(f"STATUS {status:#04x} {windows:.1f} windows after the slip")
+        record.note(f"STATUS {status:#04x} {elapsed:.0f} cycles after the slip, "
+                    f"phase sum {phase_sum(bench.dut)}")
         return record
-    record.note(f"LOL {windows:.1f} windows after the slip")
+    record.note(f"LOL read {elapsed:.0f} cycles after the slip")
     record.check(not status & LOCKED, f"LOCKED with LOL (STATUS {status:#04x})")
     return record
 
@@ -578,7 +577,7 @@ async def case_out_of_range(bench, corner, rng):
     if status is None:
         record.check(False, f"no LOL within {SLIP_LIMIT} windows, scale {bench.freq_scale:.4f}")
         return record
-    record.note(f"LOL {windows:.1f} windows after the change, scale {bench.freq_scale:.4f}")
+    record.note(f"LOL {windows:.2f} windows after the change, scale {bench.freq_scale:.4f}")
     record.check(not status & LOCKED, f"LOCKED with LOL (STATUS {status:#04x})")
     return record
 

@@ -143,7 +143,7 @@ module reset_tb;
     `PROBE(dut.u_seq.u_lock_detect.detect_q.sum)
     `PROBE(dut.u_seq.u_lock_detect.detect_q.anchor)
     `PROBE(dut.u_seq.u_lock_detect.detect_q.phase)
-    `PROBE(dut.u_seq.u_lock_detect.detect_q.reference)
+    `PROBE(dut.u_seq.u_lock_detect.detect_q.baseline)
     `PROBE(dut.u_seq.u_lock_detect.detect_q.judged)
     `PROBE(dut.u_seq.u_lock_detect.detect_q.run)
     `PROBE(dut.u_seq.u_lock_detect.detect_q.locked)
