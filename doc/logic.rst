@@ -261,7 +261,7 @@ The acknowledge returns to the FBH domain through two flops, and the lost
 flag clears only on a heartbeat change with the acknowledge equal to the
 request. An acknowledge left frozen while CLK100 is stopped therefore never
 clears a later loss. A loss that starts before the previous one was
-acknowledged (REF back for fewer than about four CLK100 cycles) is merged
+acknowledged (REF back for fewer than about three CLK100 cycles) is merged
 with it, and the lost flag stays set through both. A loss that starts after
 the acknowledge but before the flag has cleared toggles the request again,
 so CLK100 sees it as a second loss.
@@ -507,7 +507,7 @@ the band tables and loop parameters that ``model/write_cases.py`` wrote from
 schematic runs at each corner on the three-part oscillator (model bench runs
 ``build/model5_C``), each with its corner's flag threshold. They come from
 the logic bench of ``signoff sim signoff/anchorclock.toml logic -j 1`` at
-commit COMMIT, which runs 85 cases. The results are listed below.
+commit c476120, which runs 85 cases. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -577,7 +577,7 @@ commit COMMIT, which runs 85 cases. The results are listed below.
      - 253 cycles
      - 260 cycles
    * - CPU time of the run (user and system)
-     - 138 s
+     - 134 s
      -
 
 The lock-time entry gives the figures below from ``python3 benches/logic.py
@@ -615,8 +615,9 @@ currents divided by 2 and by 4 the entry still gives 17.430 µs (settled at
 PHOK is low in part of the second window as well and ``lock_us`` is
 18.710 µs.
 
-With ``tests/faults/logic_no_neighbour.patch`` applied to a copy of the
-same commit, the same command gives ``failures = 3`` of 85. The three
+With ``tests/faults/logic_no_neighbour.patch`` applied to a copy of commit
+bac1f05, whose logic differs from c476120 only in a register name, the same
+command gives ``failures = 3`` of 85. The three
 ``target_above_band0`` cases return the failure code only after 40.14 µs.
 With ``tests/faults/logic_state_no_reset.patch`` applied to a copy, the reset
 test gives ``reset_unknowns = 3`` (``tests/test_logic_reset_fault.py``).
