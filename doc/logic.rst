@@ -616,8 +616,8 @@ PHOK is low in part of the second window as well and ``lock_us`` is
 18.710 µs.
 
 With ``tests/faults/logic_no_neighbour.patch`` applied to a copy of commit
-bac1f05, whose logic differs from c476120 only in a register name, the same
-command gives ``failures = 3`` of 85. The three
+a7c427b, which holds the same logic and bench, the same command gives
+``failures = 3`` of 85. The three
 ``target_above_band0`` cases return the failure code only after 40.14 µs.
 With ``tests/faults/logic_state_no_reset.patch`` applied to a copy, the reset
 test gives ``reset_unknowns = 3`` (``tests/test_logic_reset_fault.py``).
