@@ -92,11 +92,16 @@ it (TARGET equals the window length at N = 32).
      - count window
    * - ``LOCK_WINDOWS``
      - 6
-     - windows after the anchor window that set LOCKED, and the span of
-       the loss-of-lock check
-   * - ``SLIP_COUNTS``
-     - 4
-     - change of the sum over ``LOCK_WINDOWS`` windows that clears LOCKED
+     - windows after the anchor window that set LOCKED
+   * - ``SLIP_CYCLES``
+     - 1
+     - FB phase move that clears LOCKED with PHOK low
+   * - ``DRIFT_CYCLES``
+     - 2
+     - FB phase move that clears LOCKED in any case
+   * - ``GAP_HALVES``
+     - 6
+     - FBH half cycles between heartbeat changes that report a REF gap
    * - ``TIMEOUT_CYCLES``
      - 4000
      - calibration time-out from START (40 µs)
@@ -148,27 +153,54 @@ and the VCO 8 MHz from the target, the phase error moves by 6.25 ps a
 reference cycle, and the model holds PHOK high for at most 22 consecutive
 reference cycles against the 256 of a window.
 
-Once LOCKED is set, each window compares the sum with its value six windows
-back. Either end of that span may read one count low where the FBH edge falls
-close to the CLK100 edge, so the change read is within one count of the true
-one. LOCKED is cleared and the sticky LOL flag is set when that change
-reaches ``SLIP_COUNTS`` (four), or when PHOK was low at every sample of a
-window. An error of five sixths of a count a window (42 MHz at the VCO) or
-more therefore clears LOCKED within six windows, a loop that jumps out of
-lock clears it on the first window, and a loop whose phase error stays over
-the threshold clears it within two windows.
+Once LOCKED is set, loss of lock is judged on the FB phase. A second counter
+runs on the falling edge of FBH and crosses into CLK100 in the same way, so
+the two counts together give the number of FB cycles, and one slipped
+reference cycle moves the phase by one count. The phase is accumulated like
+the sum above, against twice TARGET a window, and its value at lock is the
+reference. Each read may be one count low where an FBH edge falls close to
+the CLK100 edge. LOCKED is cleared and the sticky LOL flag is set on any of
+the conditions below.
 
-The reference for the count check slides because CLK100 comes from REF. A REF
-gap of n edges removes n/2 CLK100 cycles while FBH runs on, so the sum steps
-by n/2 counts and keeps the step after the loop's phase has returned to zero.
-Compared with the sum at lock, every such step would add up into a false LOL.
-With the sliding span, gaps that total up to four REF edges within six
-windows (7.68 µs) step the sum by two counts, read as three at most, and hold
-LOCKED and CLKOUT. A gap also opens a long DN pulse and drops PHOK for the
-tens of reference cycles in which the loop recovers. Loss of lock therefore
-takes a whole window of PHOK low, and a PHOK low for part of a window never
-clears LOCKED. A slower drift that starts after lock may hold LOCKED, because
-neither measure can tell it from a run of REF gaps.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Condition
+   * - window phase
+     - at a window end, the phase of the window before differs from the
+       reference by ``DRIFT_CYCLES`` (two), or by ``SLIP_CYCLES`` (one) with
+       PHOK low at some sample since the reference was taken
+   * - fall behind
+     - in any cycle, the phase so far in the window, taken against the FB
+       count that the window's cycles should hold, lies ``DRIFT_CYCLES``
+       behind the reference, or ``SLIP_CYCLES`` behind with PHOK low in
+       that cycle
+   * - phase flag
+     - PHOK low at every sample of a window
+
+The window check looks one window back because a REF gap is reported some
+cycles after CLK100 runs again, which can fall in the next window. The
+check in every cycle catches a slip that the loop wins back within a
+window. After one FB edge that comes one reference period late, the loop
+pulls the phase forward by a whole cycle within about 100 reference
+periods, so the window ends see no change. A loop that runs 25 MHz short
+of the target (half an FBH count a window) slips one cycle a window and is
+caught by either check.
+
+CLK100 comes from REF, so a REF gap of n edges removes n/2 CLK100 cycles
+while FBH runs on. The phase steps ahead by n cycles, and the loop, which
+sees a long DN pulse, wins back one of them while PHOK is low for some tens
+of reference cycles (five gaps of two edges moved the phase by one cycle
+each, one gap of four edges by three, in the logic bench). The watchdog
+reports each gap to the detector (section 5). A window in which a gap is
+reported, and the window after it, excuse a move ahead, and the reference
+takes the phase at the end of the window after the report. A move behind
+is never excused, because a REF gap cannot cause one. The phase flag check
+needs a whole window of PHOK low so that a gap never clears LOCKED through
+it, and a PHOK low for part of a window clears LOCKED only together with a
+phase move.
 
 The detector is cleared in the cycle in which the sequencer leaves tracking,
 whether by START, by an AUTO restart, by SOFT_RESET or by the time-out. LOCKED
@@ -210,9 +242,29 @@ CLK100 stops with REF, which would freeze the lock detector with LOCKED set
 while the pump drives VCTRL to a rail. A heartbeat toggling every two CLK100
 cycles is synchronized into the FBH domain, where eight FBH cycles without a
 change raise a lost flag. The flag clears ``locked_o`` at once and reads as
-LOL. It is held until CLK100 runs again and acknowledges it through a
-four-phase handshake. The acknowledgement sets the sticky LOL in the CLK100
-domain and, with AUTO set, restarts the search.
+LOL.
+
+The heartbeat is also sampled on the falling FBH edge, and the two samples
+time each heartbeat change to half an FBH cycle. In lock a change comes
+every four halves. An interval of ``GAP_HALVES`` (six) or more means that
+CLK100 missed at least one cycle, and toggles a gap flag that crosses into
+CLK100 through two flops and reaches the lock detector. Timed to whole
+cycles, an FBH running a little fast after a cycle slip would also give
+intervals one cycle long, and the gap report would excuse the slip. At
+half-cycle resolution FBH must run 25 % fast to do so.
+
+Each loss is passed to CLK100 by a toggle handshake. Raising the lost flag
+toggles a request, which CLK100 takes through two flops and copies into its
+acknowledge. The cycle in which request and acknowledge differ sets the
+sticky LOL, clears the lock detector and, with AUTO set, restarts the search.
+The acknowledge returns to the FBH domain through two flops, and the lost
+flag clears only on a heartbeat change with the acknowledge equal to the
+request. An acknowledge left frozen while CLK100 is stopped therefore never
+clears a later loss. A loss that starts before the previous one was
+acknowledged (REF back for fewer than about three CLK100 cycles) is merged
+with it, and the lost flag stays set through both. A loss that starts after
+the acknowledge but before the flag has cleared toggles the request again,
+so CLK100 sees it as a second loss.
 
 6 Registers
 ===========
@@ -270,9 +322,13 @@ set.
 ===============
 
 ``sw/anchorclock.c`` reaches the registers only through two functions that
-the caller supplies. ``anchorclock_bringup`` writes SOFT_RESET, TARGET and
-ICP, clears LOL, writes START with the caller's AUTO, SEL, MANUAL and OE
-bits, and polls STATUS. It returns the values below.
+the caller supplies. ``anchorclock_bringup`` reads ID first and writes
+nothing unless it reads 0xAC, because a bus with no block behind it reads a
+constant (0xFF or 0x00 are usual) that can pass for any STATUS value. It
+then writes SOFT_RESET, TARGET and ICP, clears LOL, writes START with the
+caller's AUTO, SEL, MANUAL and OE bits, and polls STATUS. Lock is reported
+only with LOCKED and CAL_DONE set and CAL_FAIL clear. The return values are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +342,8 @@ bits, and polls STATUS. It returns the values below.
      - CAL_FAIL seen (a target out of reach, or the hardware time-out)
    * - 2
      - neither within 5,000 polls
+   * - 3
+     - no device, ID read other than 0xAC
 
 Each STATUS read takes at least one CLK100 cycle, so 5,000 polls last at
 least 50 µs, longer than the hardware time-out. The limit is a count of polls
@@ -396,6 +454,20 @@ failed. The cases are listed below.
    * - ``phase_flag_window_clear``
      - in lock, PHOK forced low for 264 CLK100 cycles, LOCKED cleared within
        260 cycles of the start and LOL set
+   * - ``ref_loss_twice_GAP``
+     - in lock without AUTO, REF stopped for 1 µs, back for GAP reference
+       periods (3, 5, 8, 12 and 40), and stopped for 1 µs again, the lost flag
+       set and LOCKED low at the end of each loss, the lost flag clear 32
+       cycles after REF returns and LOL read set
+   * - ``slip_K_cycles_CORNER``
+     - in lock, the next FB edge K reference periods late (K is 1, 2, 4 and
+       8), LOL read with LOCKED clear within four windows
+   * - ``out_of_range_25mhz``
+     - in lock, the tank scaled so that the band's top lies 25 MHz below the
+       target, LOL read with LOCKED clear within 16 windows
+   * - ``no_device_ff``, ``no_device_00``
+     - every read of the bring-up code returns 0xFF or 0x00, code 3 and no
+       START written to the block
 
 The bench prints one line a case, the names of the failed cases,
 ``reset_unknowns``, ``failures`` and ``cases``. A failed case stays in the
@@ -421,7 +493,11 @@ EN and HOLD before the first clock), with 0 from an unpatched copy.
 
 ``tests/logic/test_logic_bench.py`` runs the lock-time entry on the tt files
 and on a copy with every pump current divided by 10, which must give a later
-``lock_us``, and on a copy with R divided by 1000, which must give none.
+``lock_us``, and on a copy with R divided by 1000, which must give none. It
+also runs the bring-up code on register files in Python: one reading 0xFF
+and one reading 0x00 everywhere must give code 3 with nothing written, and
+an ID of 0xAC with STATUS reading LOCKED alone, LOCKED and CAL_DONE, or
+either with CAL_FAIL must give codes 2, 0 and 1.
 
 9 Results
 =========
@@ -430,10 +506,8 @@ The figures below come from the RTL in Icarus with the model as the loop, on
 the band tables and loop parameters that ``model/write_cases.py`` wrote from
 schematic runs at each corner on the three-part oscillator (model bench runs
 ``build/model5_C``), each with its corner's flag threshold. They come from
-the bench's own command, ``python3 benches/logic.py``, at commit 14c6964, which
-holds those case files. The bank step is smaller on this oscillator, so the
-sweeps hold fewer 10 MHz targets than before and the bench runs 65 cases.
-The results are listed below.
+the logic bench of ``signoff sim signoff/anchorclock.toml logic -j 1`` at
+commit c476120, which runs 85 cases. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +519,7 @@ The results are listed below.
    * - ``reset_unknowns``
      - 0
      - 0
-   * - ``failures`` (of 65 cases)
+   * - ``failures`` (of 85 cases)
      - 0
      - 0
    * - VCTRL at LOCKED over the sweep, tt (12 cases)
@@ -458,28 +532,43 @@ The results are listed below.
      - 0.579 to 0.685 V
      - 0.35 to 0.80 V
    * - reset release to LOCKED over the sweep
-     - 17.16 to 17.71 µs
+     - 17.18 to 17.73 µs
      -
    * - failure code for a target out of reach, after the call
-     - 8.44 µs
+     - 8.46 µs
      - 20 µs
    * - LOCKED low and lost flag set after REF stops
      - 95 ns
      - 200 ns
+   * - lost flag set at the end of both REF losses, gaps of 3 to 40 periods
+     - 5 of 5
+     -
    * - CAL_FAIL read after START in lock on an unreachable band
      - 4,004 cycles
      - 4,000 to 4,008 cycles
-   * - count sum after five two-edge gaps, after one four-edge gap
-     - 3, 2
+   * - FB phase after each of five two-edge gaps, after one four-edge gap
+     - +1 each, +3
      -
+   * - REF gaps reported, five two-edge gaps, one four-edge gap
+     - 5, 1
+     -
+   * - LOL read after a slip of 1, 2, 4 or 8 cycles, tt, slow, fast
+     - 6 to 8 cycles
+     - 4 windows
+   * - REF gaps reported during the twelve slips
+     - 0
+     -
+   * - LOL after the band top moves 25 MHz below the target
+     - 0.20 windows
+     - 16 windows
    * - LOL after the tank moves one count a window short
-     - 4.0 windows
+     - 0.20 windows
      - 16 windows
    * - PHOK high in the model, dead pump in band 3 at tt, slow, fast
-     - 2.8 %, 2.8 %, 2.8 %
+     - 3.1 %, 3.9 %, 2.2 %
      -
-   * - PHOK high in the model, R divided by 1000 (peak error 4,872 ps)
-     - 1.9 %
+   * - PHOK high in the model, R divided by 1000 (peak error 2,961 ps)
+     - 3.4 %
      -
    * - settled phase error with the 73 ps offset
      - 72.7 ps
@@ -488,7 +577,7 @@ The results are listed below.
      - 253 cycles
      - 260 cycles
    * - CPU time of the run (user and system)
-     - 103 s
+     - 134 s
      -
 
 The lock-time entry gives the figures below from ``python3 benches/logic.py
@@ -527,21 +616,25 @@ PHOK is low in part of the second window as well and ``lock_us`` is
 18.710 µs.
 
 With ``tests/faults/logic_no_neighbour.patch`` applied to a copy of commit
-afdbb7c, the bench (``python3 benches/logic.py`` in that copy, 100 s of CPU
-time) gives ``failures = 4`` of 77. The three ``target_above_band0`` cases
-return the failure code only after 40.12 µs, and the slow sweep point at
-6.35 GHz ends in CAL_FAIL. With ``tests/faults/logic_state_no_reset.patch``
-applied to a copy, the reset test gives ``reset_unknowns = 3``.
+a7c427b, which holds the same logic and bench, the same command gives
+``failures = 3`` of 85. The three
+``target_above_band0`` cases return the failure code only after 40.14 µs.
+With ``tests/faults/logic_state_no_reset.patch`` applied to a copy, the reset
+test gives ``reset_unknowns = 3`` (``tests/test_logic_reset_fault.py``).
 
-The new cases were also run on the RTL of commit 49223fe, before the phase
-flag, with the same bench less the PHOK drive. All three
-``dead_pump_blind`` cases and ``unstable_loop`` report lock,
-``phase_flag_window_clear`` keeps LOCKED through 264 cycles of PHOK low, and
-``static_error_73ps`` passes. ``phase_flag_short_clear`` keeps LOCKED there
-as well and fails only on the STATUS.PHOK bit that the earlier RTL lacks.
+The cases added with the bring-up ID check, the watchdog handshake and the
+FB phase check were also run on the RTL and bring-up code of commit
+2ef9bdf, before those changes (``python3 benches/logic.py --only`` on a copy
+with that commit's ``rtl/`` and ``sw/``). Both ``no_device`` cases fail
+there: on 0xFF the code returns 0 after one STATUS read, and on 0x00 it
+returns 2 after 5,000 polls, both with START written. ``ref_loss_twice_5``,
+``_8`` and ``_12`` fail with the lost flag clear at the end of the second
+loss, while ``_3`` and ``_40`` pass. Ten of the twelve slip cases and
+``out_of_range_25mhz`` fail with no LOL. Only ``slip_8_cycles_tt`` and
+``slip_8_cycles_fast`` clear LOCKED there, one window after the slip.
 
 The RTL synthesizes with ``make rtl`` (``yosys -p "read_slang rtl/*.sv; synth
--top anchorclock_logic"``) to 1,501 generic cells and 287 flip-flops with no
-latch, against 1,482 cells and 283 flip-flops before the phase flag was
-added. The RTL passes ``verilator --lint-only -Wall`` with the file-name
-check off.
+-top anchorclock_logic"``) to 2,296 generic cells and 329 flip-flops with no
+latch, 21 of them on the falling edge of FBH. Before the FB phase check and
+the handshake it gave 1,501 cells and 287 flip-flops. The RTL passes
+``verilator --lint-only -Wall`` with the file-name check off.

@@ -14,9 +14,9 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer, with_timeout
 
 from benches import measure
-from harness import (AUTO, BAND, CAL_FAIL, CODE_CAL_FAILED, CODE_LOCKED, COUNT, CTRL, ICP, ID,
-                     LOCKED, LOL, MANUAL, OE, PHOK, SOFT_RESET, START, STATUS, TARGET,
-                     WINDOW_HIGH_V, WINDOW_LOW_V, Bench, load_library)
+from harness import (AUTO, BAND, CAL_FAIL, CODE_CAL_FAILED, CODE_LOCKED, CODE_NO_DEVICE, COUNT,
+                     CTRL, ICP, ID, LOCKED, LOL, MANUAL, OE, PHOK, SOFT_RESET, START, STATUS,
+                     TARGET, WINDOW_HIGH_V, WINDOW_LOW_V, Bench, load_library)
 from model import loop
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -45,6 +45,12 @@ SETTLE_SPREAD_S   = 5e-12
 SHORT_CLEAR       = 120      # CLK100 cycles, under one window
 LONG_CLEAR        = 264      # CLK100 cycles, a whole window at any alignment
 CLEAR_SLACK       = 4        # CLK100 cycles of synchronizer and register delay
+TWO_LOSS_US       = 1.0      # each REF loss of the double-loss cases
+TWO_LOSS_GAPS     = (3, 5, 8, 12, 40)  # REF periods between the two losses
+LOST_CLEAR        = 32       # CLK100 cycles from REF's return to a clear lost flag
+SLIPS             = (1, 2, 4, 8)  # FB cycles of the slip cases
+SLIP_WINDOWS      = 4        # windows from a slip to LOL
+OUT_OF_RANGE_HZ   = 25e6     # band top below the target, one FB cycle a window
 
 
 def package_value(name):
@@ -149,6 +155,13 @@ def detector_sum(dut):
     """Count sum of the lock detector, the first field of its packed state."""
     state = dut.u_seq.u_lock_detect.detect_q.value
     return state[len(state) - 1:len(state) - SUM_WIDTH].to_signed()
+
+
+def phase_sum(dut):
+    """FB-cycle phase of the lock detector, the third field of its packed state."""
+    state = dut.u_seq.u_lock_detect.detect_q.value
+    top = len(state) - 2 * SUM_WIDTH
+    return state[top - 1:top - SUM_WIDTH].to_signed()
 
 
 async def lock_nominal(record, bench, corner, rng, ctrl=0, offset_s=0.0):
@@ -473,9 +486,14 @@ async def keep_lock_through_gaps(bench, corner, rng, edges, gaps):
     bench.locked_fall_ps = None
     bench.oe_fall_ps = None
     bench.lost_rise_ps = None
+    bench.gap_reports = 0
+    phases = [phase_sum(bench.dut)]
     for _ in range(gaps):
         bench.ref_skip = edges
         await Timer(GAP_SPACING_US, unit="us")
+        phases.append(phase_sum(bench.dut))
+    record.note(f"phase sum {', '.join(str(phase) for phase in phases)}, "
+                f"{bench.gap_reports} REF gaps reported")
     await bench.cycles((LOCK_WINDOWS + 2) * WINDOW_CYCLES)
 
     for name, time_ps in (("LOCKED", bench.locked_fall_ps), ("OE", bench.oe_fall_ps)):
@@ -518,6 +536,49 @@ async def case_slip_after_lock(bench, corner, rng):
     record.note(f"LOL {windows:.1f} windows after the change, scale {bench.freq_scale:.4f}")
     record.check(not status & LOCKED, f"LOCKED with LOL (STATUS {status:#04x})")
     record.check(windows <= SLIP_LIMIT, f"LOL after {windows:.1f} windows, limit {SLIP_LIMIT}")
+    return record
+
+
+async def case_cycle_slip(bench, corner, rng, cycles):
+    record = Record()
+    if not await lock_nominal(record, bench, corner, rng):
+        return record
+
+    # the next FB edge comes whole reference periods late
+    bench.loop.cycles_to_fb += cycles * corner.params.n
+    slip_ps = bench.sim_ps
+    bench.gap_reports = 0
+    status = await bench.poll_status(LOL, SLIP_WINDOWS * WINDOW_CYCLES // 2)
+    elapsed = (bench.sim_ps - slip_ps) / bench.period_ps / 2
+    record.note(f"{bench.gap_reports} REF gaps reported")
+    if status is None:
+        record.check(False, f"no LOL within {SLIP_WINDOWS} windows of a {cycles}-cycle slip")
+        status = await bench.read(STATUS)
+        record.note(f"STATUS {status:#04x} {elapsed:.0f} cycles after the slip, "
+                    f"phase sum {phase_sum(bench.dut)}")
+        return record
+    record.note(f"LOL read {elapsed:.0f} cycles after the slip")
+    record.check(not status & LOCKED, f"LOCKED with LOL (STATUS {status:#04x})")
+    return record
+
+
+async def case_out_of_range(bench, corner, rng):
+    record = Record()
+    if not await lock_nominal(record, bench, corner, rng):
+        return record
+
+    # band top a little below the target
+    band = int(bench.dut.band_o.value)
+    _, frequency = corner.table.points(band)
+    bench.freq_scale = (corner.f_target_hz - OUT_OF_RANGE_HZ) / float(frequency.max())
+    change_ps = bench.sim_ps
+    status = await bench.poll_status(LOL, SLIP_LIMIT * WINDOW_CYCLES // 2)
+    windows = (bench.sim_ps - change_ps) / bench.period_ps / 2 / WINDOW_CYCLES
+    if status is None:
+        record.check(False, f"no LOL within {SLIP_LIMIT} windows, scale {bench.freq_scale:.4f}")
+        return record
+    record.note(f"LOL {windows:.2f} windows after the change, scale {bench.freq_scale:.4f}")
+    record.check(not status & LOCKED, f"LOCKED with LOL (STATUS {status:#04x})")
     return record
 
 
@@ -639,6 +700,56 @@ async def case_phase_flag_clear(bench, corner, rng, cycles, loses):
     return record
 
 
+async def case_no_device(bench, corner, rng, bus_value):
+    record = Record()
+    bench.configure(corner.params, corner.table, corner.params.f_ref_hz, rng)
+    await bench.reset()
+    bench.bus_value = bus_value
+    code = await bench.bringup(corner.target)
+    bench.bus_value = None
+    record.note(f"code {code} after {bench.reads} reads of a bus reading {bus_value:#04x}")
+    record.check(code == CODE_NO_DEVICE, f"bring-up returned {code}, not {CODE_NO_DEVICE}")
+    await bench.cycles(4)
+    record.check(int(bench.dut.en_o.value) == 0, "START reached the block")
+    return record
+
+
+async def case_two_ref_losses(bench, corner, rng, gap):
+    record = Record()
+    dut = bench.dut
+    if not await lock_nominal(record, bench, corner, rng):
+        return record
+    await bench.cycles(64)
+
+    # two losses, REF back for gap periods between them
+    bench.ref_budget = 0
+    stop_ps = bench.next_edge_ps
+    for loss in (1, 2):
+        bench.lost_rise_ps = None
+        await Timer(TWO_LOSS_US, unit="us")
+        lost = int(dut.u_watchdog.lost_q.value)
+        locked = int(dut.locked_o.value)
+        rise = "never" if bench.lost_rise_ps is None else \
+            f"{(bench.lost_rise_ps - stop_ps) * 1e-3:.0f} ns"
+        record.note(f"loss {loss}: lost flag {lost}, LOCKED {locked}, lost rose {rise}")
+        record.check(lost, f"lost flag clear at the end of loss {loss}")
+        record.check(not locked, f"LOCKED high at the end of loss {loss}")
+        if loss == 1:
+            bench.ref_budget = gap
+            stop_ps = bench.next_edge_ps + gap * bench.period_ps
+            await Timer(round(stop_ps - bench.sim_ps), unit="ps")
+    bench.ref_budget = None
+
+    # REF back for good
+    bench.forget_lock()
+    await bench.cycles(LOST_CLEAR)
+    record.check(not int(dut.u_watchdog.lost_q.value),
+                 f"lost flag still set {LOST_CLEAR} cycles after REF returned")
+    status = await bench.read(STATUS)
+    record.check(status & LOL, f"LOL clear after the losses (STATUS {status:#04x})")
+    return record
+
+
 # -----------------------------------------------------------------------------
 # Plans
 # -----------------------------------------------------------------------------
@@ -682,7 +793,15 @@ def bench_plan(corners):
         ("static_error_73ps", case_static_error, (typical,)),
         ("phase_flag_short_clear", case_phase_flag_clear, (typical, SHORT_CLEAR, False)),
         ("phase_flag_window_clear", case_phase_flag_clear, (typical, LONG_CLEAR, True)),
+        ("no_device_ff", case_no_device, (typical, 0xFF)),
+        ("no_device_00", case_no_device, (typical, 0x00)),
     ]
+    for gap in TWO_LOSS_GAPS:
+        plan.append((f"ref_loss_twice_{gap}", case_two_ref_losses, (typical, gap)))
+    for name, corner in corners.items():
+        for cycles in SLIPS:
+            plan.append((f"slip_{cycles}_cycles_{name}", case_cycle_slip, (corner, cycles)))
+    plan.append(("out_of_range_25mhz", case_out_of_range, (typical,)))
     return plan
 
 

@@ -19,7 +19,7 @@ START, AUTO, MANUAL, OE, SOFT_RESET = 0x01, 0x02, 0x10, 0x20, 0x80
 LOCKED, CAL_DONE, CAL_FAIL, LOL, PHOK = 0x01, 0x02, 0x04, 0x08, 0x80
 
 # results of anchorclock_bringup
-CODE_LOCKED, CODE_CAL_FAILED, CODE_TIMEOUT = 0, 1, 2
+CODE_LOCKED, CODE_CAL_FAILED, CODE_TIMEOUT, CODE_NO_DEVICE = 0, 1, 2, 3
 
 WINDOW_LOW_V  = 0.35
 WINDOW_HIGH_V = 0.80
@@ -59,6 +59,9 @@ class Bench:
         self.loop = None
         self.bus_errors = []
         self.reads = 0
+        self.bus_value = None
+        self.gap_level = 0
+        self.gap_reports = 0
 
     # -------------------------------------------------------------------------
     # Case set-up
@@ -71,6 +74,7 @@ class Bench:
         self.period_ps = 1e12 / f_ref_hz
         self.ref_present = True
         self.ref_skip = 0
+        self.ref_budget = None
         self.pump_on = True
         self.freq_scale = 1.0
         self.on_hold_release = None
@@ -98,6 +102,9 @@ class Bench:
         self.hold_rise_ps = []
         self.bus_errors = []
         self.reads = 0
+        self.bus_value = None
+        self.gap_level = 0
+        self.gap_reports = 0
 
     def forget_lock(self):
         self.lock_ps = None
@@ -136,6 +143,11 @@ class Bench:
             present = self.ref_present and not self.ref_skip
             if self.ref_skip:
                 self.ref_skip -= 1
+
+            # a burst of REF edges that stops by itself
+            if present and self.ref_budget is not None:
+                present = self.ref_budget > 0
+                self.ref_budget = max(self.ref_budget - 1, 0)
             if present:
                 self.clk_level ^= 1
                 dut.clk_i.value = self.clk_level
@@ -168,6 +180,12 @@ class Bench:
         lost = dut.u_watchdog.lost_q.value
         if known(lost) and int(lost) and self.lost_rise_ps is None:
             self.lost_rise_ps = self.sim_ps
+
+        # REF gaps reported to the lock detector
+        if hasattr(dut, "gap_q") and known(dut.gap_q.value):
+            gap = int(dut.gap_q.value)
+            self.gap_reports += gap != self.gap_level
+            self.gap_level = gap
 
     def _advance(self, edge_ps, ref_present):
         dut = self.dut
@@ -251,6 +269,9 @@ class Bench:
             await FallingEdge(self.dut.clk_i)
             value = self.dut.reg_rdata_o.value
             self.reads += 1
+            # a bus with no block behind it reads one constant
+            if self.bus_value is not None:
+                return self.bus_value
             if not known(value):
                 raise BenchError(f"register {address} reads {value}")
             return int(value)
