@@ -5,7 +5,7 @@ CONFIG  := signoff/anchorclock.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all deps sw rtl loop loop-corners model logic test signoff bench behavioural clean
+.PHONY: all deps sw rtl loop loop-corners loop-supply model logic test signoff bench behavioural clean
 
 all: test
 
@@ -29,6 +29,10 @@ loop: deps
 # whole-pll lock and step runs at slow and fast, kept out of CI
 loop-corners: deps
 	signoff sim $(CONFIG) loop --corner slow,fast -D loop_mode=whole -j 2 --out build/loop-corners
+
+# whole-pll lock and step runs at tt at both supply ends, kept out of CI
+loop-supply: deps
+	signoff sim $(CONFIG) loop --corner tt --at vdd=1.14,1.26 -j 2 --out build/loop-supply
 
 # phase-domain model at one corner
 model: deps

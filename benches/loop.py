@@ -51,7 +51,13 @@ R_SOURCE     = 200.0              # REF and behavioural FB source impedance
 C_LOAD       = 100e-15            # CLKOUT load
 ICP_CODE     = (1, 0)             # ICP0, ICP1: nominal 130 uA
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.35, 0.575, 0.80
-OP_RAW       = "tune_op.raw"
+HELD_RAW     = "held.raw"
+HELD_STOP    = 120e-9             # power-up under HOLD, past the bias and tank settling
+HELD_STEP    = 50e-12             # nothing oscillates in the power-up run
+HELD_SPAN    = 40e-9              # the last span of the power-up run, written every 10 ns
+HELD_DRIFT   = 1e-3               # V, most an analog held net may move over HELD_SPAN
+ANALOG_NETS  = {"tp", "tn", "ibcp", "ibamp", "ibvco", "ibbuf"}
+TAP_LEVELS   = {"d2": 0, "d4": 1, "d8": 1, "fb": 1}   # first FB edge about 5 ns after the kick
 TUNE_TIMING  = (34e-9, 176, 192)  # stop, first and last timed tank cycles, to 30 ns at 6.4 GHz
 BANDS        = range(8)           # band 0 tunes highest
 FIRST_BANDS  = (2, 3, 4)          # mid-window runs first, nearest 6.4 GHz at tt, slow and fast
@@ -61,11 +67,10 @@ PROFILE_STEP = 16                 # tank cycles between start-up profile points
 ROOT_REACH   = 0.02               # a settled root may lie this far outside its points
 LOAD_GUESS   = 1.1e-12            # varactor load on C2, start offset and relaxed VCTRL only
 KICK         = 2e-3               # tank start, a short current pulse
-KICK_AT      = 0.2e-9
+KICK_AT      = model_blocks.KICK_AT   # as in the tuning runs
 HOLD_RELEASE = 0.1e-9             # detector reset at the operating point
 OSCILLATOR_NETS = {"tp", "tn", "d2", "d4", "d8", "fb", "ibvco", "ibbuf"}
 CORE_NETS    = {"up", "upb", "dn", "dnb", "ibcp", "ibamp"}
-TUNE_NETS    = OSCILLATOR_NETS | {"out", "ibcp", "ibamp"}
 
 
 # -----------------------------------------------------------------------------
@@ -88,16 +93,17 @@ def analysis_stats(log):
 # Band and preset
 # -----------------------------------------------------------------------------
 
-def tune_deck(vdd, bands, vctrl_points, timing, guesses=None, profile=False, transient=False):
+def tune_deck(vdd, bands, vctrl_points, timing, held, profile=False):
     """vco, coil, filter and divchain loaded as in the pll, band fixed.
 
-    VCTRL and C1 start at the preset and float on the loop filter, as they
+    The run starts from the held state of the power-up run (held, by node),
+    VCTRL and C1 at the preset, and they float on the loop filter, as they
     do in the pll. The varactors lift VCTRL by tens of millivolts while the
     tank amplitude builds up, and it drains into C1 over some 50 ns. A run is
     timed at the vco bench's timing point and reports the frequency with the
     mean VCTRL and C1 over the timed cycles. With profile, it also reports
     every PROFILE_STEP-th rising tank crossing. The 100 Mohm path only fixes
-    the operating point.
+    the DC level of VCTRL.
     """
     stop, first, last = timing
     deck = preamble("loop tuning runs")
@@ -111,17 +117,10 @@ vb2  b2  0 {{ {vdd}*floor(band/4) }}
 vctl ctl 0 {{vset}}
 rctl ctl vctrl 100meg
 {model_blocks.oscillator_group()}.ic v(vctrl)={{vset}} v(xlpf.nc1)={{vset}}
-{model_blocks.latch_conditions(vdd)}"""
-    if guesses:
-        deck += ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}"
-                                          for node, value in sorted(guesses.items())) + "\n"
-    deck += ".control\n"
+{held_conditions(held, OSCILLATOR_NETS)}
+.control
+"""
     runs = [(band, v) for band in bands for v in vctrl_points]
-    if not runs and transient:
-        deck += (f"set filetype=ascii\ntran {MAX_STEP} {2 * MAX_STEP} 0 {MAX_STEP}\n"
-                 f"write {OP_RAW}\n")
-    elif not runs:
-        deck += "op\nprint all\n"
     for band, v in runs:
         deck += f"""alterparam band={band}
 alterparam vset={v}
@@ -150,10 +149,9 @@ class Tuning:
     preset: float          # C1 and VCTRL start that settles at 6.4 GHz
     mids: dict             # frequency at mid-window by band, measured bands only
     settled: list          # (preset, f, mean VCTRL, mean C1) of the settled runs
-    start: dict            # oscillator and detector operating points, pll-level names
+    held: dict             # held state of the power-up run, pll-level names
     lift: float = 0.0      # relaxed VCTRL less the preset, settled runs' mean
     startup: list = field(default_factory=list)  # (time, tank cycles) from the kick on
-    core: dict = field(default_factory=dict)     # detector group operating point
 
     def curve(self):
         """Quadratic f(mean VCTRL) through the settled runs."""
@@ -202,7 +200,7 @@ def settled_root(fit, span):
 
 def tune(folder, vdd, c1, c2):
     """Band nearest 6.4 GHz at mid-window, the preset on C1 and VCTRL that
-    settles at 6.4 GHz, and the oscillator's operating point.
+    settles at 6.4 GHz, and the held state every run starts from.
 
     Band runs pick the band and a first guess, and three runs about it, side
     by side, give the tuning curve against the mean VCTRL of the timed
@@ -211,38 +209,26 @@ def tune(folder, vdd, c1, c2):
     VCTRL node share that charge, so each run's relaxed VCTRL is their charge-weighted
     mean, and the preset is the root of the curve less the mean lift.
     """
-    # The transient operating point of some bands fails at fast unless it
-    # starts from band 0's, so every tuning run gets that as a node guess.
-    try:
-        log = run_ngspice(folder, "tune_op", tune_deck(vdd, [], [], TUNE_TIMING)[0])
-        voltages = {name: float(value) for name, value in
-                    re.findall(r"^([a-z][a-z0-9_.]*) = ([-+0-9.eE]+)$", log, re.M)}
-    except BenchError:
-        deck, _ = tune_deck(vdd, [], [], TUNE_TIMING, transient=True)
-        run_ngspice(folder, "tune_op_transient", deck)
-        voltages = first_point(folder / OP_RAW)
-    start = pll_nets(voltages, OSCILLATOR_NETS)
-    guesses = {node: value for node, value in pll_nets(voltages, TUNE_NETS).items()
-               if node not in ("vctrl", "xlpf.nc1")}
+    held = held_state(folder, vdd)
 
     # band from mid-window runs, widened until they bracket 6.4 GHz
-    mids = mid_runs(folder, vdd, FIRST_BANDS, guesses)
+    mids = mid_runs(folder, vdd, FIRST_BANDS, held)
     while (extra := next_band(mids)) is not None:
-        mids.update(mid_runs(folder, vdd, [extra], guesses))
+        mids.update(mid_runs(folder, vdd, [extra], held))
     band = min(mids, key=lambda k: abs(mids[k] - F_VCO))
 
     # runs about a first guess from the band's mid-window frequency, and
     # about one from its window ends where the settled runs miss 6.4 GHz
     first = WINDOW_MID + (F_VCO - mids[band]) / KVCO_GUESS
     try:
-        settled, startup, root = settled_runs(folder, vdd, band, first, guesses)
+        settled, startup, root = settled_runs(folder, vdd, band, first, held)
     except MissedRoot as error:
         print(f"note: settled runs about {first:.3f} V gave no preset ({error}), "
               f"so the first guess comes from the window ends")
-        first = window_guess(folder, vdd, band, mids[band], guesses)
-        settled, startup, root = settled_runs(folder, vdd, band, first, guesses)
+        first = window_guess(folder, vdd, band, mids[band], held)
+        settled, startup, root = settled_runs(folder, vdd, band, first, held)
     lift = relaxed_lift(settled, c1, c2 + LOAD_GUESS)
-    tuning = Tuning(band, 0.0, mids, settled, start, lift=lift, startup=startup)
+    tuning = Tuning(band, 0.0, mids, settled, held, lift=lift, startup=startup)
     preset = root - lift
     if not WINDOW_LOW - 0.1 <= preset <= WINDOW_HIGH + 0.1:
         raise BenchError(f"preset {preset:.3f} V is outside the window")
@@ -250,10 +236,10 @@ def tune(folder, vdd, c1, c2):
     return tuning
 
 
-def window_guess(folder, vdd, band, mid, guesses):
+def window_guess(folder, vdd, band, mid, held):
     """VCTRL at 6.4 GHz on a quadratic through the band's window ends and
     mid-window frequency (mid), the ends run side by side."""
-    ends = {f"tune_end_{k}": tune_deck(vdd, [band], [v], TUNE_TIMING, guesses)[0]
+    ends = {f"tune_end_{k}": tune_deck(vdd, [band], [v], TUNE_TIMING, held)[0]
             for k, v in enumerate((WINDOW_LOW, WINDOW_HIGH))}
     logs = run_side_by_side(folder, ends)
     low, high = (parse_tune(logs[f"tune_end_{k}"], 1)[0][0] for k in range(2))
@@ -265,24 +251,24 @@ def window_guess(folder, vdd, band, mid, guesses):
     return min(roots, key=lambda r: abs(r - WINDOW_MID))
 
 
-def settled_runs(folder, vdd, band, first, guesses):
+def settled_runs(folder, vdd, band, first, held):
     """Three runs about first, side by side: the (preset, f, VCTRL, C1)
     points, the start-up profile of the middle one and the curve's root."""
     points = [first + span for span in SETTLED_SPAN]
-    decks = {f"tune_settled_{k}": tune_deck(vdd, [band], [point], TUNE_TIMING, guesses,
+    decks = {f"tune_settled_{k}": tune_deck(vdd, [band], [point], TUNE_TIMING, held,
                                             profile=k == 1)[0]
              for k, point in enumerate(points)}
     logs = run_side_by_side(folder, decks)
     settled = [(point,) + parse_tune(logs[f"tune_settled_{k}"], 1)[0]
                for k, point in enumerate(points)]
     startup = parse_profile(logs["tune_settled_1"], TUNE_TIMING[2])
-    runs = Tuning(band, 0.0, {}, settled, {})
+    runs = Tuning(band, 0.0, {}, settled, held)
     return settled, startup, settled_root(runs.curve(), runs.vctrl_span())
 
 
-def mid_runs(folder, vdd, bands, guesses):
+def mid_runs(folder, vdd, bands, held):
     """Frequency at mid-window of each band, one deck a band, side by side."""
-    decks = {f"tune_band_{band}": tune_deck(vdd, [band], [WINDOW_MID], TUNE_TIMING, guesses)[0]
+    decks = {f"tune_band_{band}": tune_deck(vdd, [band], [WINDOW_MID], TUNE_TIMING, held)[0]
              for band in bands}
     logs = run_side_by_side(folder, decks)
     return {band: parse_tune(logs[f"tune_band_{band}"], 1)[0][0] for band in bands}
@@ -308,75 +294,119 @@ def relaxed_lift(settled, c1, c2):
     return float(np.mean([(c1 * c + c2 * v) / (c1 + c2) - p for p, _, v, c in settled]))
 
 
-def pll_nets(voltages, nets):
-    """Node voltages as pll-level names. Nodes inside an instance keep
-    their path; top-level nets are kept only where the pll has a net of
-    that name."""
-    kept = {name: value for name, value in voltages.items() if "." in name or name in nets}
-    if not kept:
-        raise BenchError("no operating point was printed")
-    return kept
+# A DC operating point of the cross-coupled pair at full supply need not
+# converge (tt at 1.14 V fails gmin and source stepping, and the transient's
+# own operating point stops on a time step too small). The pll is therefore
+# powered up as the chip is: VDD, EN and HOLD rise from zero together, with
+# REF held low, until the bias and the tank's DC level have settled. A 1 ohm
+# bench resistor across the tank keeps it from starting, so the run ends in
+# the pair's balanced state and can take long steps. The dynamic dividers,
+# clocked by nothing, leak and toggle now and then, so only the analog nets
+# must have settled. Every tuning and loop run then starts with the tank,
+# divider tap, detector and bias nets held by .ic at their voltages there,
+# VCTRL and C1 at the preset, and the tank's kick.
+def held_deck(vdd):
+    """The whole pll powered up from zero under HOLD, tank held balanced."""
+    rise = model_blocks.SUPPLY_RISE
+    return preamble("power-up under HOLD") + f"""
+{model_blocks.power_up(vdd)}vref  ref   0 0
+xpll  ref en hold b0 b1 b2 icp0 icp1 sel0 sel1 oe clkout clk100 fbh phok vdd 0 pll
+vhold hold  0 {logic_level(vdd, True)}
+vb0   b0    0 0
+vb1   b1    0 0
+vb2   b2    0 0
+vicp0 icp0  0 {logic_level(vdd, ICP_CODE[0])}
+vicp1 icp1  0 {logic_level(vdd, ICP_CODE[1])}
+vsel0 sel0  0 0
+vsel1 sel1  0 0
+voe   oe    0 {logic_level(vdd, True)}
+cout  clkout 0 {C_LOAD}
+cphok phok  0 10f
+rbal  xpll.tp xpll.tn 1
+.option interp
+.control
+set filetype=ascii
+tran {HELD_SPAN / 4:.4e} {HELD_STOP:.4e} {HELD_STOP - HELD_SPAN:.4e} {HELD_STEP:.4e}
+write {HELD_RAW}
+.endc
+.end
+"""
 
 
-def operating_point(log, nets):
-    """Node voltages printed by `op` and `print all`, as pll-level names."""
-    voltages = {name: float(value) for name, value in
-                re.findall(r"^([a-z][a-z0-9_.]*) = ([-+0-9.eE]+)$", log, re.M)}
-    return pll_nets(voltages, nets)
+def logic_level(vdd, high):
+    """A logic input that rises with the supply, or stays low."""
+    return f"pwl(0 0 {model_blocks.SUPPLY_RISE:.4e} {vdd})" if high else "0"
 
 
-# The oscillator group's DC operating point fails at fast, where the
-# transient's own operating point converges, and at tt the transient's one
-# takes tens of minutes where the DC one converges at once. The DC one is
-# tried first, and the first point of a short transient, read from its
-# ASCII raw file, is the fallback.
-def first_point(path):
-    """Node voltages at the first point of an ASCII raw file, by node name."""
+def held_state(folder, vdd):
+    """The settled state of the power-up run, the divider taps set to one
+    fixed state. The taps' levels at the run's end are wherever the leaking
+    dividers stopped, and with FB low there the first FB edge came 1.2 ns
+    after the kick, while the start-up lift still moved VCTRL, and the loop
+    at tt, 1.14 V still drifted 2 ps before its step."""
+    run_ngspice(folder, "held", held_deck(vdd))
+    held = settled_state(raw_points(folder / HELD_RAW))
+    held.update({tap: vdd * level for tap, level in TAP_LEVELS.items()})
+    return held
+
+
+def settled_state(points):
+    """Node voltages inside the pll at the last of points, by pll-level
+    name, once no analog net has moved since the first by more than
+    HELD_DRIFT."""
+    if len(points) < 2:
+        raise BenchError("the power-up run wrote fewer than two points")
+    first, last = points[0], points[-1]
+    held = {name[5:]: value for name, value in last.items() if name.startswith("xpll.")}
+    missing = ANALOG_NETS - set(held)
+    if missing:
+        raise BenchError(f"the power-up run wrote no {sorted(missing)}")
+    moving = {name: abs(last[f"xpll.{name}"] - first[f"xpll.{name}"]) for name in ANALOG_NETS}
+    worst = max(moving, key=moving.get)
+    if moving[worst] > HELD_DRIFT:
+        raise BenchError(f"the power-up run has not settled: {worst} moved "
+                         f"{moving[worst] * 1e3:.2f} mV over its last {HELD_SPAN * 1e9:.0f} ns")
+    return held
+
+
+def held_conditions(held, nets, prefix=""):
+    """.ic lines holding nets at their held voltages. Only nets are held: the
+    operating point then finds every block's inner nodes about them, where
+    holding inner nodes as well (a capacitor's inner node beside its plate,
+    55 mohm apart, or the bias core alone) stopped the run on a time step
+    too small at 1.26 V."""
+    kept = sorted((name, value) for name, value in held.items() if name in nets)
+    if len(kept) != len(nets):
+        raise BenchError(f"the held state lacks {sorted(set(nets) - set(held))}")
+    return "\n".join(".ic " + " ".join(f"v({prefix}{name})={value:.6g}"
+                                        for name, value in kept[k:k + 8])
+                      for k in range(0, len(kept), 8))
+
+
+def raw_points(path):
+    """Every point of an ASCII raw file, as node voltages by node name."""
     try:
         lines = Path(path).read_text(errors="replace").splitlines()
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         start = lines.index("Variables:") + 1
         names = [line.split()[1] for line in lines[start:start + count]]
         values_at = lines.index("Values:") + 1
-        first = lines[values_at:values_at + count]
-        values = [float(first[0].split()[1])] + [float(line.split()[0]) for line in first[1:]]
+        body = [line.split() for line in lines[values_at:] if line.strip()]
+        points = []
+        for k in range(0, len(body), count):
+            block = body[k:k + count]
+            if len(block) != count or len(block[0]) != 2:
+                raise ValueError("a point is cut short")
+            points.append([float(block[0][1])] + [float(row[0]) for row in block[1:]])
     except (OSError, StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"{path}: no readable first point ({error})")
-    if len(values) != count or not all(np.isfinite(values)):
-        raise BenchError(f"{path}: expected {count} finite values at the first point")
+        raise BenchError(f"{path}: not a readable raw file ({error})")
+    if not points or not all(np.all(np.isfinite(point)) for point in points):
+        raise BenchError(f"{path}: expected finite points")
     # Device-internal nodes (with a "#") are left out, because ngspice
-    # ignores them in a .nodeset and repeats the whole line in its warning.
-    voltages = {}
-    for name, value in zip(names, values):
-        if name.startswith("v(") and name.endswith(")") and "#" not in name:
-            voltages[name[2:-1]] = value
-    return voltages
-
-
-def core_deck(vdd):
-    """Detector, pump, filter and static dividers, detector held in reset."""
-    icp0, icp1 = (vdd * bit for bit in ICP_CODE)
-    return preamble("loop core operating point") + f"""
-vdd    vdd  0 {vdd}
-ven    en   0 {vdd}
-vhold  hold 0 {vdd}
-vref   ref  0 0
-vfb    fb   0 0
-vicp0  icp0 0 {icp0}
-vicp1  icp1 0 {icp1}
-xbias   en ibcp ibamp ibvco ibbuf vdd 0 bias
-xpfd    ref fb hold up upb dn dnb vdd 0 pfd
-xcp     up upb dn dnb vctrl icp0 icp1 ibcp ibamp vdd 0 cp
-xlpf    vctrl 0 lpf
-xvhold  vctrl hold vdd 0 vhold
-xdivref ref clk100 vdd 0 div2
-xdivfb  fb fbh vdd 0 div2
-.control
-op
-print all
-.endc
-.end
-"""
+    # cannot hold them by .ic.
+    return [{name[2:-1]: value for name, value in zip(names, point)
+             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+            for point in points]
 
 
 def parse_profile(log, last):
@@ -485,7 +515,7 @@ rusage all
 """
 
 
-def pll_deck(vdd, band, preset, start, ref_pwl, stop, data, vectors):
+def pll_deck(vdd, band, preset, held, ref_pwl, stop, data, vectors):
     """preset is the pair (VCTRL, C1) of starting voltages."""
     bits = [vdd * ((band >> k) & 1) for k in range(3)]
     icp0, icp1 = (vdd * bit for bit in ICP_CODE)
@@ -508,25 +538,18 @@ voe   oe    0 {vdd}
 cout  clkout 0 {C_LOAD}
 cphok phok  0 10f
 ikick 0 xpll.tp pulse(0 {KICK} {KICK_AT} 10p 10p 20p)
-{initial_conditions(start, preset)}
+{initial_conditions(held, preset)}
 """
     return deck + transient(vectors, stop, data)
 
 
-def initial_conditions(start, preset):
-    """Block operating points as a first guess, the preset as a condition.
-
-    The whole pll's operating point does not converge from a cold guess, so
-    the operating points of the oscillator group and of the detector group
-    seed it. HOLD is asserted at the operating point, as in the detector
-    group's, and released at once. Only VCTRL and C1 are held to the preset.
-    """
-    guesses = {node: value for node, value in start.items()
-               if node not in ("vctrl", "xlpf.nc1")}
-    lines = [f"+ v(xpll.{node})={value:.6g}" for node, value in sorted(guesses.items())]
+def initial_conditions(held, preset):
+    """The held state of the power-up run, every node of the pll held by .ic,
+    and the preset on VCTRL and C1. HOLD is asserted at the operating point,
+    as in the power-up run, and released at once."""
     vctrl, c1 = preset
-    return (".nodeset\n" + "\n".join(lines) +
-            f"\n.ic v(xpll.vctrl)={vctrl:.6g} v(xpll.xlpf.nc1)={c1:.6g}")
+    return (held_conditions(held, OSCILLATOR_NETS | CORE_NETS, prefix="xpll.")
+            + f"\n.ic v(xpll.vctrl)={vctrl:.6g} v(xpll.xlpf.nc1)={c1:.6g}")
 
 
 PLL_VECTORS  = ["v(ref)", "v(xpll.fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.xlpf.nc1)"]
@@ -542,9 +565,9 @@ def budget_stop(stop):
     return stop
 
 
-def start_run(folder, name, vdd, band, preset, start):
+def start_run(folder, name, vdd, band, preset, held):
     """First FB rising edge with REF held low, and the run's waves."""
-    deck = pll_deck(vdd, band, preset, start, "0 0 1e-6 0", 12e-9, f"{name}.data", TANK_VECTORS)
+    deck = pll_deck(vdd, band, preset, held, "0 0 1e-6 0", 12e-9, f"{name}.data", TANK_VECTORS)
     run_ngspice(folder, name, deck)
     waves = measure.read_wrdata(folder / f"{name}.data", TANK_NAMES)
     return first_rise(waves, vdd, name), waves
@@ -558,10 +581,10 @@ def first_rise(waves, vdd, name):
     return float(edges[0])
 
 
-def run_deck(vdd, band, preset, start, first_ref, cycles, step_cycle, step, data, vectors):
+def run_deck(vdd, band, preset, held, first_ref, cycles, step_cycle, step, data, vectors):
     stop = budget_stop(first_ref + (cycles - 0.5) * T_REF + step)
     pwl = ref_source(vdd, first_ref, cycles, step_cycle, step)
-    return pll_deck(vdd, band, preset, start, pwl, stop, data, vectors)
+    return pll_deck(vdd, band, preset, held, pwl, stop, data, vectors)
 
 
 def detector_errors(waves, vdd):
@@ -596,7 +619,7 @@ def fb_edge(waves, vdd):
     return float(rise), float(middle[-1] - tank[-1])
 
 
-def settling_deck(vdd, curve, span, load, edge, preset, phase, ref_pwl, stop, data, guesses):
+def settling_deck(vdd, curve, span, load, edge, preset, phase, ref_pwl, stop, data, held):
     """Detector, pump, filter, hold, bias and the REF and FB div2 on
     transistors. The oscillator and its dividers are a phase integrator at
     f(VCTRL)/32 whose FB edge has the measured rise time and delay and
@@ -641,9 +664,7 @@ rphase  phase 0 1e15
 bfb     fbs 0 v = {vdd / 2} * (1 + tanh({sharpness:.5g} * sin(6.283185307 * (v(phase) - {delay:.6e} * {rate}))))
 rfb     fbs fb {R_SOURCE}
 """
-    deck += ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}"
-                                      for node, value in sorted(guesses.items())
-                                      if node not in ("vctrl", "xlpf.nc1")) + "\n"
+    deck += held_conditions(held, CORE_NETS) + "\n"
     deck += f".ic v(vctrl)={vctrl:.6g} v(xlpf.nc1)={c1:.6g} v(phase)={phase:.6g}\n"
     return deck + transient(SETTLING_VECTORS, stop, data)
 
@@ -783,11 +804,11 @@ def save_errors(folder, name, errors):
 def whole_runs(folder, vdd, tuning, loop_params, kvco):
     """One whole-pll run: lock from START_LAG, then the step in lock."""
     preset = (tuning.preset, tuning.preset)
-    lead, _ = start_run(folder, "start", vdd, tuning.band, preset, tuning.start)
+    lead, _ = start_run(folder, "start", vdd, tuning.band, preset, tuning.held)
     _, offset = start_state(loop_params, kvco, tuning, lead, [START_LAG], STEP_CYCLE, WINDOW)
     report_start("lock", None, offset)
     cycles = STEP_CYCLE + STEP_AFTER
-    deck = run_deck(vdd, tuning.band, (tuning.preset + offset,) * 2, tuning.start,
+    deck = run_deck(vdd, tuning.band, (tuning.preset + offset,) * 2, tuning.held,
                     lead - START_LAG, cycles, STEP_CYCLE, PHASE_STEP, "lock.data", TANK_VECTORS)
     stats = {"pll": analysis_stats(run_ngspice(folder, "lock", deck))}
 
@@ -808,7 +829,7 @@ def two_runs(folder, vdd, tuning, loop_params, kvco, model_run):
     started from its end in lock. The settling run waits for the model's
     block measurement, which holds the VCTRL load."""
     preset = (tuning.preset, tuning.preset)
-    lead, waves = start_run(folder, "start", vdd, tuning.band, preset, tuning.start)
+    lead, waves = start_run(folder, "start", vdd, tuning.band, preset, tuning.held)
     edge = fb_edge(waves, vdd)
     blocks = model_run.join()
     load = float(np.interp(tuning.preset, *zip(*blocks.load_f)))
@@ -824,14 +845,14 @@ def two_runs(folder, vdd, tuning, loop_params, kvco, model_run):
     # settling run, its start edge first
     phase = 0.7
     deck = settling_deck(vdd, curve, span, load, edge, (settle_at, settle_at), phase,
-                         "0 0 1e-6 0", 4e-9, "settling_start.data", tuning.core)
+                         "0 0 1e-6 0", 4e-9, "settling_start.data", tuning.held)
     run_ngspice(folder, "settling_start", deck)
     first = first_rise(measure.read_wrdata(folder / "settling_start.data", LOOP_NAMES),
                        vdd, "settling start")
     stop = first - START_LAG + (LOCK_CYCLES - 0.5) * T_REF
     pwl = ref_source(vdd, first - START_LAG, LOCK_CYCLES, LOCK_CYCLES, 0.0)
     deck = settling_deck(vdd, curve, span, load, edge, (settle_at, settle_at), phase,
-                         pwl, stop, "settling.data", tuning.core)
+                         pwl, stop, "settling.data", tuning.held)
     log = run_ngspice(folder, "settling", deck)
     stats = {"settling": analysis_stats(log)}
 
@@ -857,7 +878,7 @@ def two_runs(folder, vdd, tuning, loop_params, kvco, model_run):
     print(f"inlock_c1_v = {c1:.5f}")
     report_start("inlock", extra, offset)
     cycles = INLOCK_CYCLE + STEP_AFTER
-    deck = run_deck(vdd, tuning.band, (c1 + offset,) * 2, tuning.start, lead - static - extra,
+    deck = run_deck(vdd, tuning.band, (c1 + offset,) * 2, tuning.held, lead - static - extra,
                     cycles, INLOCK_CYCLE, PHASE_STEP, "inlock.data", TANK_VECTORS)
     stats["pll"] = analysis_stats(run_ngspice(folder, "inlock", deck))
     return stats, "inlock", INLOCK_CYCLE, cycles, BASELINE["two"], blocks
@@ -887,8 +908,6 @@ def main():
     model_folder.mkdir(exist_ok=True)
     model_run = Background(model_blocks.measure_all, model_folder, vdd, [tuning.band])
     model_run.start()
-    tuning.core = operating_point(run_ngspice(folder, "core", core_deck(vdd)), CORE_NETS)
-    tuning.start.update(tuning.core)
     kvco = tuning.kvco()
     print(f"band = {tuning.band}")
     print(f"preset_vctrl_v = {tuning.preset:.5f}")

@@ -692,3 +692,45 @@ time and CPU budget and repeated code was merged.
        frequency by 45 MHz at tt.
      - The replica nodes of parts b and c rose by 92 and 151 mV.
      - Only part a's feed was made stronger, with its diode widened.
+
+9 Oscillator start and run budget
+=================================
+
+The notes below were met while every bench that starts the oscillator was
+moved off the DC operating point at full supply and the sign-off was cut to
+make room for the drawn divider and the noise model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The loop bench stopped before its first run at tt with a 1.14 V
+       supply (run at commit ffb2a67): the tuning deck's DC operating point
+       failed gmin and source stepping, and the transient's own operating
+       point stopped on a time step too small.
+     - The oscillator group's only DC point is the cross-coupled pair's
+       balanced, unstable state, which the solver need not find from a
+       guess at full supply.
+     - The pll is powered up from zero under HOLD, with its tank held
+       balanced by a 1 ohm bench resistor, and every tuning and loop run
+       holds the tank, tap, detector and bias nets at the voltages of that
+       run's end by .ic before the tank's kick.
+   * - Loop runs that powered up from zero and closed the loop at once
+       drifted 32.9 ps before the step at tt, 1.14 V (commit 2ef9bdf with
+       the bench change, outside CI).
+     - The pump's mirror gates (about 19 pF charged by 50 to 100 uA) take
+       150 to 200 ns to settle after EN, so the pump was weak while the
+       tank's start-up ran FB 200 ps ahead. The tank also settles about
+       80 ns after power-up, where it settles in 27.5 ns from a held state.
+     - Loop runs start from the held state of a power-up run, so the pump
+       is settled when REF starts, as after the logic's start-up wait.
+   * - Holding every node of the power-up run's end by .ic stopped the
+       tuning runs at 1.26 V on a time step too small within 40 fs.
+     - A capacitor's inner node and its plate, 55 mohm apart, and the
+       bias core's nodes held alone left currents that the first step could
+       not settle.
+     - Only nets are held; the operating point finds each block's inner
+       nodes about them.

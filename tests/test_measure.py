@@ -701,28 +701,69 @@ Values:
 """
 
 
-def test_first_point_known_answer(tmp_path):
-    path = tmp_path / "op.raw"
+def test_raw_points_known_answer(tmp_path):
+    path = tmp_path / "held.raw"
     path.write_text(RAW)
-    assert loop.first_point(path) == {"tp": 0.675, "xvco.gp": 1.125}
+    assert loop.raw_points(path) == [{"tp": 0.675, "xvco.gp": 1.125}, {"tp": 0.68, "xvco.gp": 1.2}]
 
 
-def test_first_point_skips_device_nodes(tmp_path):
-    path = tmp_path / "op.raw"
+def test_raw_points_skip_device_nodes(tmp_path):
+    path = tmp_path / "held.raw"
     path.write_text(RAW.replace("v(xvco.gp)", "v(n.xvco.xmva1.nsg13_lv_nmos#dp)"))
-    assert loop.first_point(path) == {"tp": 0.675}
+    assert loop.raw_points(path) == [{"tp": 0.675}, {"tp": 0.68}]
 
 
 @pytest.mark.parametrize("text", ["", RAW.replace("Values:", "Numbers:"),
                                   RAW.replace("1.125000000000000e+00", "nan"),
-                                  RAW.replace("No. Variables: 4", "No. Variables: 5")])
-def test_first_point_garbled_fails(tmp_path, text):
-    path = tmp_path / "op.raw"
+                                  RAW.replace("No. Variables: 4", "No. Variables: 5"),
+                                  RAW.replace("\t1.2e+00\n", "")])
+def test_raw_points_garbled_fail(tmp_path, text):
+    path = tmp_path / "held.raw"
     path.write_text(text)
     with pytest.raises(loop.BenchError):
-        loop.first_point(path)
+        loop.raw_points(path)
 
 
-def test_first_point_missing_fails(tmp_path):
+def test_raw_points_missing_fails(tmp_path):
     with pytest.raises(loop.BenchError):
-        loop.first_point(tmp_path / "none.raw")
+        loop.raw_points(tmp_path / "none.raw")
+
+
+def held_points(**moves):
+    """Two points of a power-up run, each named node moved by its value in V."""
+    first = {f"xpll.{net}": 0.6 for net in loop.ANALOG_NETS}
+    first.update({"xpll.xcp.pd": 0.59, "xpll.vctrl": 0.50, "xpll.xdiv.xdiv3.qb": 1.14, "ref": 0.0})
+    last = {name: value + moves.get(name.split(".")[-1], 0.0) for name, value in first.items()}
+    return [first, last]
+
+
+def test_settled_state_known_answer():
+    held = loop.settled_state(held_points(qb=-1.14, pd=0.01, vctrl=0.01))
+    assert held["xdiv.xdiv3.qb"] == 0.0
+    assert held["tp"] == 0.6
+    assert "ref" not in held
+
+
+@pytest.mark.parametrize("moves", [{"tp": 0.002}, {"tn": -0.002}, {"ibvco": 0.0015},
+                                   {"ibcp": -0.0011}])
+def test_settled_state_fails_on_a_moving_analog_net(moves):
+    with pytest.raises(loop.BenchError):
+        loop.settled_state(held_points(**moves))
+
+
+def test_settled_state_needs_two_points_and_every_net():
+    with pytest.raises(loop.BenchError):
+        loop.settled_state(held_points()[:1])
+    points = held_points()
+    for point in points:
+        del point["xpll.ibbuf"]
+    with pytest.raises(loop.BenchError):
+        loop.settled_state(points)
+
+
+def test_held_conditions_hold_nets_only():
+    held = {"tp": 0.72, "tn": 0.72, "xvco.gp": 1.1}
+    lines = loop.held_conditions(held, {"tp", "tn"}, prefix="xpll.")
+    assert lines == ".ic v(xpll.tn)=0.72 v(xpll.tp)=0.72"
+    with pytest.raises(loop.BenchError):
+        loop.held_conditions(held, {"tp", "d2"})
