@@ -49,11 +49,11 @@ def window_figures(measured, code=ICP_CODE):
     p = measured.params
     target = p.n * p.f_ref_hz
     rows = []
-    for band, vctrl in stability.window_points(measured.table, target, blocks.WINDOW):
+    for band, vctrl in stability.window_points(measured.curves, target, blocks.WINDOW):
         icp = 0.5 * (np.interp(vctrl, blocks.PUMP_POINTS, measured.icp_up_a[code])
                      + np.interp(vctrl, blocks.PUMP_POINTS, measured.icp_dn_a[code]))
         c2 = stability.loaded_c2(measured.c2_drawn_f, measured.load_f, vctrl)
-        kvco = float(measured.table.kvco(band, vctrl))
+        kvco = float(measured.curves.kvco(band, vctrl))
         fc = stability.unity_gain_hz(icp, p.r_ohm, p.c1_f, c2, kvco, p.n, p.f_ref_hz)
         pm = stability.phase_margin_deg(fc, icp, p.r_ohm, p.c1_f, c2, kvco, p.n, p.f_ref_hz)
         rows.append((band, vctrl, kvco, fc, pm))
@@ -62,10 +62,10 @@ def window_figures(measured, code=ICP_CODE):
 
 def lock_point_figures(measured, code=ICP_CODE):
     """(band, VCTRL, fc, PM, Icp, C2, KVCO) at this corner's own lock point, on
-    the band that runs nearest the target at mid-window."""
+    the ramped band that runs nearest the target at mid-window."""
     p = measured.params
     target = p.n * p.f_ref_hz
-    table = measured.table
+    table = measured.curves
     band = min(table.bands, key=lambda b: abs(float(table.frequency(b, blocks.WINDOW_MID)) - target))
     vctrl = table.lock_voltage(band, target, near=blocks.WINDOW_MID)
     icp = 0.5 * (np.interp(vctrl, blocks.PUMP_POINTS, measured.icp_up_a[code])
@@ -91,9 +91,10 @@ def lock_time_us(table_path, params_path):
         if "=" not in line:
             print(f"logic: {line}", file=sys.stderr)
     found = re.findall(r"^lock_us\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M)
-    if result.returncode != 0 or len(found) != 1:
+    bands = re.findall(r"lock [-+0-9.]+ us, band (\d+)", result.stdout)
+    if result.returncode != 0 or len(found) != 1 or len(bands) != 1:
         raise FigureError(f"lock-time run failed (exit {result.returncode})")
-    return float(found[0])
+    return float(found[0]), int(bands[0])
 
 
 # -----------------------------------------------------------------------------
@@ -106,7 +107,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     if corner not in FLAG_THRESHOLD_S:
         raise FigureError(f"no phase flag threshold for corner {corner}")
-    measured = blocks.measure_all(folder, vdd)
+    measured = blocks.measure_all(folder, vdd, push=True)
     p = measured.params
     p.phase_flag_s = FLAG_THRESHOLD_S[corner]
 
@@ -141,8 +142,10 @@ def main():
     print(f"bw_lock_mhz = {fc / 1e6:.4f}")
     print(f"pm_lock_deg = {lock_margin:.3f}")
 
-    # supply step at the lock point
-    push = blocks.pushing(folder, vdd, band, vctrl)
+    # supply step at the lock point, pushed in the tuning session
+    if measured.lock[0] != band or abs(measured.lock[1] - vctrl) > 1e-6:
+        raise FigureError(f"the pushing ran at {measured.lock}, not at the lock point")
+    push = measured.pushing_hz_v
     edge = stability.supply_step_edge_s(push, SUPPLY_STEP, icp, p.r_ohm, p.c1_f, c2, kvco,
                                         p.n, p.f_ref_hz, p.n * p.f_ref_hz)
     print(f"pushing_mhz_v = {push / 1e6:.2f}")
@@ -165,11 +168,16 @@ def main():
         print(f"band {band}: tank cycles in each FB period {counts}", file=sys.stderr)
     print(f"vhold_v = {p.vhold_v:.4f}")
     print(f"rhold_kohm = {p.rhold_ohm / 1e3:.4f}")
-    for band in measured.table.bands:
-        vctrl, frequency = measured.table.points(band)
+    for band in measured.curves.bands:
+        vctrl, frequency = measured.curves.points(band)
         inside = (vctrl >= blocks.WINDOW[0] - 1e-9) & (vctrl <= blocks.WINDOW[1] + 1e-9)
         print(f"f_band{band}_ghz_low = {frequency[inside][0] / 1e9:.4f}")
         print(f"f_band{band}_ghz_high = {frequency[inside][-1] / 1e9:.4f}")
+    for band, points in sorted(measured.held_hz.items()):
+        for vctrl, frequency in points:
+            print(f"band {band} held at {vctrl:.4f} V: {frequency / 1e9:.5f} GHz", file=sys.stderr)
+        if band not in measured.curves.bands:
+            print(f"f_band{band}_ghz_held = {points[0][1] / 1e9:.4f}")
 
     # A loop without margin never settles, so its lock-time run would fail
     # and with it the whole bench. No lock time is taken for it.
@@ -179,11 +187,14 @@ def main():
         lock = None
     else:
         lock = lock_time_us(table_path, params_path)
+        # only a ramped band carries a tuning curve to lock on
+        if lock is not None and lock[1] not in measured.curves.bands:
+            raise FigureError(f"the logic locked on band {lock[1]}, which was held, not ramped")
         if lock is None:
             print(f"note: {LOCK_ENTRY.relative_to(ROOT)} is not there, so no lock_us is printed",
                   file=sys.stderr)
     if lock is not None:
-        print(f"lock_us = {lock:.3f}")
+        print(f"lock_us = {lock[0]:.3f}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

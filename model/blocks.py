@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,16 +32,17 @@ TABLE_POINTS = np.round(np.arange(0.30, 0.851, 0.05), 3)
 FIT_HALF     = 0.03                      # VCTRL either side of a table point
 RAMP_FROM    = 0.15
 RAMP_TO      = 1.00
-RAMP_START   = 5e-9                      # tank amplitude settled
+RAMP_HOLD    = 2e-9                      # at RAMP_FROM before each ramp
 RAMP_TIME    = 13e-9                     # each way, up then down
 RAMP_TAIL    = 1e-9                      # VCTRL catching up after the ramp
 RAMP_SOURCE  = 1e3                       # VCTRL drive, keeps the filter's ripple
-TUNE_GROUPS  = 2                         # tuning runs side by side
 LEAST_SWING  = 0.3                       # tank amplitude, differential peak
 PUMP_POINTS  = np.round(np.arange(0.35, 0.801, 0.05), 3)
 LOAD_POINTS  = (0.35, WINDOW_MID, 0.80)
 LOAD_STEP    = 0.02
-LOAD_WAIT    = 30e-9                     # start-up drift taken off, see load_deck
+LOAD_WAIT    = 40e-9                     # power-up to the first step
+LOAD_MOVE    = 15e-9                     # next point to its step
+LOAD_AFTER   = 4e-9                      # step to the next move
 LOAD_DRIFT   = 5e-9                      # drift fit before the step
 KICK         = 2e-3
 SUPPLY_RISE  = 1e-9                      # VDD and EN from zero, as at power-up
@@ -48,8 +50,18 @@ KICK_AT      = SUPPLY_RISE + 0.2e-9
 C_LOAD       = 100e-15                   # CLKOUT load
 HOLD_OFFSET  = 0.05                      # VCTRL pulled this far off the hold tap
 PUSH_STEP    = 0.03                      # supply either side of the corner's own
-PUSH_WINDOW  = 2e-9                      # timed before the end of the run
-PUSH_TIME    = 30e-9 + PUSH_WINDOW       # held run, oscillator settled
+
+# settling of the oscillator group, from runs at tt, 1.2 and 1.14 V
+SETTLE_POWER = 50e-9                     # power-up to bias and tank settled
+SETTLE_BANK  = 12e-9                     # band switch moving bit 1 or 2
+SETTLE_BIT0  = 5e-9                      # band switch of bit 0 alone
+SETTLE_STEP  = 12e-9                     # VCTRL step
+SETTLE_PUSH  = 20e-9                     # supply step
+HELD_WINDOW  = 2e-9                      # frequency of a held point
+HELD_DRIFT   = 2e6                       # between the halves of that window
+REACH_MARGIN = 10e6                      # window end this near F_VCO is ramped
+GUESS_KVCO   = 750e6                     # Hz/V, picks the bands ramped at once
+SESSION_END  = 2e-6                      # tran stop, never reached
 
 
 class BenchError(RuntimeError):
@@ -69,6 +81,10 @@ class Blocks:
     n: int
     swing_v: dict                        # band -> least tank amplitude in the ramp
     fb_counts: dict                      # band -> tank cycles in each FB period, or why not
+    curves: BandTable = None             # ramped bands only
+    held_hz: dict = None                 # band -> [(VCTRL, f)] of its held points
+    lock: tuple = None                   # (band, VCTRL) of the pushing run
+    pushing_hz_v: float = None
 
 
 # -----------------------------------------------------------------------------
@@ -220,26 +236,22 @@ def latch_conditions(vdd):
     return f".ic {' '.join(present)}\n" if present else ""
 
 
-# VCTRL is held below the table until the tank amplitude has settled, then
-# ramped up past the table and back down. The ramp drags the AC-coupled
-# varactor gates along (about 1 ns times the ramp rate), and the start-up
-# pulls them down for some 20 ns. Each cycle's VCTRL is therefore referred
-# to the gates of the largest part, less their shift from their operating
-# point, which is their settled bias because no DC flows in the gate
-# resistors. The three parts' gate resistors and coupling capacitors give
-# about the same RC (0.8 to 1.1 ns), so the parts are dragged alike. A ramp
-# started at 30 ns, after the gates have settled, costs about 6.5 CPU
-# minutes more a corner. Each table point is still the mean of the up and
-# down fits. The filter hangs between VCTRL and the ramp source, and the
-# source drives VCTRL through 1 kohm, so VCTRL carries the varactors' ripple
-# as it does on the filter in the pll. With VCTRL held stiff the tank ran 4
-# to 8 MHz faster.
-def ramp_corners():
-    """(time, VCTRL) corners of the tuning ramp, and its stop time."""
-    top = RAMP_START + RAMP_TIME
+# VCTRL is held at RAMP_FROM, then ramped up past the table and back down.
+# The ramp drags the AC-coupled varactor gates along (about 1 ns times the
+# ramp rate). Each cycle's VCTRL is therefore referred to the gates of the
+# largest part, less their shift from their settled bias, which no DC in the
+# gate resistors can move. The three parts' gate resistors and coupling
+# capacitors give about the same RC (0.8 to 1.1 ns), so the parts are dragged
+# alike. Each table point is the mean of the up and down fits. The filter
+# hangs between VCTRL and the ramp source, and the source drives VCTRL
+# through 1 kohm, so VCTRL carries the varactors' ripple as it does on the
+# filter in the pll. With VCTRL held stiff the tank ran 4 to 8 MHz faster.
+def ramp_corners(hold=RAMP_HOLD):
+    """(time, VCTRL) corners of one ramp from its start, and its length."""
+    top = hold + RAMP_TIME
     bottom = top + RAMP_TIME
     stop = bottom + RAMP_TAIL
-    return [(0.0, RAMP_FROM), (RAMP_START, RAMP_FROM), (top, RAMP_TO),
+    return [(0.0, RAMP_FROM), (hold, RAMP_FROM), (top, RAMP_TO),
             (bottom, RAMP_FROM), (stop, RAMP_FROM)], stop
 
 
@@ -285,49 +297,25 @@ def gate_nodes():
     return "(v(xvco.gp)+v(xvco.gn))/2"
 
 
-def tune_deck(vdd, bands):
-    corners, stop = ramp_corners()
-    gate = gate_nodes()
-    ramp = " ".join(f"{t:.4e} {v}" for t, v in corners)
-    deck = preamble("tuning curves at the loop's step and loads") + f"""
-.param band=0
-vdd  vdd 0 {vdd}
-ven  en  0 {vdd}
-vb0  b0  0 {{ {vdd}*(band - 2*floor(band/2)) }}
-vb1  b1  0 {{ {vdd}*(floor(band/2) - 2*floor(band/4)) }}
-vb2  b2  0 {{ {vdd}*floor(band/4) }}
-vctl src 0 pwl({ramp})
-rsrc src vctrl {RAMP_SOURCE}
-{oscillator_group("src")}{latch_conditions(vdd)}.control
-"""
-    for band in bands:
-        deck += (f"alterparam band={band}\nreset\n"
-                 f"tran {MAX_STEP} {stop:.4e} 0 {MAX_STEP}\n"
-                 f"wrdata tune_{band}.data v(tp)-v(tn) v(vctrl) v(fb) {gate}\n")
-    deck += "rusage all\n.endc\n.end\n"
-    return deck
-
-
 def cycle_means(t, y, rises):
     """Mean of y over each tank cycle between successive rises."""
     area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
     return np.diff(np.interp(rises, t, area)) / np.diff(rises)
 
 
-def tuning_curve(t, vd, vctrl, gate):
+def tuning_curve(t, vd, vctrl, gate, reference):
     """f at each table point, the mean of local linear fits of cycle
     frequency on the cycle's gate-referred VCTRL over the up and the down
-    ramp. gate is the mean of the two varactor gates, its first sample being
-    the operating point.
+    ramp. t spans one ramp, gate is the mean of the two varactor gates and
+    reference their settled bias.
 
     Returns (frequencies, least differential peak over the ramp).
     """
     rises = measure.crossings(t, vd, 0.0, "rise")
-    rises = rises[rises >= RAMP_START - 0.3e-9]
     if rises.size < 20:
         raise BenchError(f"tank made {rises.size} cycles in the ramp")
     f_cycle = 1.0 / np.diff(rises)
-    v_cycle = cycle_means(t, vctrl - (gate - gate[0]), rises)
+    v_cycle = cycle_means(t, vctrl - (gate - reference), rises)
     peaks = [np.max(np.abs(vd[(t >= a) & (t < b)])) for a, b in zip(rises[:-1], rises[1:])]
     swing = float(min(peaks))
     if swing < LEAST_SWING:
@@ -345,6 +333,27 @@ def tuning_curve(t, vd, vctrl, gate):
             offsets.append(offset)
         frequencies.append(np.mean(offsets))
     return np.array(frequencies), swing
+
+
+def held_point(t, vd, gate, start, stop):
+    """(f, mean gate) of a held tank over [start, stop].
+
+    The two halves of the window must agree within HELD_DRIFT, so a point
+    still settling fails rather than give a figure.
+    """
+    rises = measure.crossings(t, vd, 0.0, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    inside = (t >= start) & (t <= stop)
+    if rises.size < 9 or float(np.max(np.abs(vd[inside]))) < LEAST_SWING:
+        raise BenchError(f"the tank is not running at {start * 1e9:.1f} ns")
+    half = rises.size // 2
+    first = half / (rises[half] - rises[0])
+    second = (rises.size - 1 - half) / (rises[-1] - rises[half])
+    if abs(second - first) > HELD_DRIFT:
+        raise BenchError(f"the tank drifts {(second - first) / 1e6:.2f} MHz within its "
+                         f"held window at {start * 1e9:.1f} ns")
+    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+    return float(frequency), float(np.mean(cycle_means(t, gate, rises)))
 
 
 def divide_counts(t, vd, fb, vdd):
@@ -371,34 +380,278 @@ def divide_counts(t, vd, fb, vdd):
     return counts
 
 
-def band_table(folder, vdd, bands=range(8)):
-    """Table of the bands, least swings, and N from the band nearest F_VCO.
+# -----------------------------------------------------------------------------
+# Oscillator session
+# -----------------------------------------------------------------------------
+
+class Session:
+    """One ngspice in pipe mode, run from breakpoint to breakpoint, with its
+    PWL sources extended ahead of the run."""
+
+    def __init__(self, folder, name, deck, sources, vectors):
+        self.folder = Path(folder)
+        self.name = name
+        self.vectors = vectors
+        self.points = {source: list(points) for source, points in sources.items()}
+        self.changed = set()
+        self.now = 0.0
+        self.stops = 0
+        (self.folder / f"{name}.spice").write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.spice"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=self.log,
+                                        stderr=subprocess.STDOUT, text=True)
+
+    def level(self, source):
+        return self.points[source][-1][1]
+
+    def move(self, source, value, at, edge=50e-12):
+        if abs(value - self.level(source)) > 1e-9:
+            self.points[source] += [(at, self.level(source)), (at + edge, value)]
+            self.changed.add(source)
+
+    def shape(self, source, corners):
+        self.points[source] += corners
+        self.changed.add(source)
+
+    def run(self, until):
+        """Run on to `until`; returns (t, vectors) from the start."""
+        commands = []
+        for source in sorted(self.changed):
+            values = " ".join(f"{t:.6e} {v:.6f}" for t, v in self.points[source])
+            commands.append(f"alter @{source}[pwl] = [ {values} ]")
+        self.changed.clear()
+        if self.stops:
+            commands.append("delete all")
+        commands.append(f"stop when time > {until:.6e}")
+        commands.append("resume" if self.stops else
+                        f"tran {MAX_STEP} {SESSION_END:.4e} 0 {MAX_STEP}")
+        self.stops += 1
+        data = self.folder / f"{self.name}.data"
+        done = self.folder / f"{self.name}.done"
+        done.unlink(missing_ok=True)
+        commands += [f"wrdata {data.name} {' '.join(self.vectors)}", f"shell touch {done.name}"]
+        try:
+            self.process.stdin.write("\n".join(commands) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise BenchError(f"{self.name}: ngspice ended early")
+        while not done.exists():
+            if self.process.poll() is not None:
+                raise BenchError(f"{self.name}: ngspice ended before {until * 1e9:.1f} ns")
+            time.sleep(0.05)
+        values = np.array(data.read_text().split(), dtype=float)
+        width = 2 * len(self.vectors)
+        if values.size % width or not np.all(np.isfinite(values)):
+            raise BenchError(f"{self.name}: unreadable data at {until * 1e9:.1f} ns")
+        values = values.reshape(-1, width)
+        if values[-1, 0] < until:
+            raise BenchError(f"{self.name}: the run stopped at {values[-1, 0] * 1e9:.2f} ns")
+        self.now = until + 2 * MAX_STEP
+        return values[:, 0], [values[:, 2 * k + 1] for k in range(len(self.vectors))]
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+        code = self.process.wait()
+        self.log.close()
+        log = (self.folder / f"{self.name}.log").read_text(errors="replace")
+        if code != 0 or re.search(r"^\s*Error|Timestep too small", log, re.M | re.I):
+            raise BenchError(f"ngspice failed in {self.name}")
+
+
+def band_levels(vdd, band):
+    return {f"vb{k}": vdd * ((band >> k) & 1) for k in range(3)}
+
+
+def switch_settle(old, new):
+    return SETTLE_BANK if (old ^ new) & 0b110 else SETTLE_BIT0
+
+
+# The session starts unpowered: VDD and EN rise from zero and the tank is
+# kicked once they are up, with VCTRL at its first held value. The first
+# held window follows SETTLE_POWER, by which the bias and the tank
+# amplitude have come within a few MHz of their final values. Band switches
+# and VCTRL steps are held as the SETTLE_ times say before any window, and a
+# ramp starts RAMP_HOLD after its step, since its gate reference takes up
+# the drag. The gate reference is the gate bias of the latest held window.
+def tune_session(folder, vdd, band, vctrl):
+    deck = preamble("oscillator group, band, VCTRL and supply stepped") + f"""{power_up(vdd)}
+vb0  b0  0 pwl(0 {band_levels(vdd, band)['vb0']})
+vb1  b1  0 pwl(0 {band_levels(vdd, band)['vb1']})
+vb2  b2  0 pwl(0 {band_levels(vdd, band)['vb2']})
+vctl src 0 pwl(0 {vctrl})
+rsrc src vctrl {RAMP_SOURCE}
+{oscillator_group("src")}.end
+"""
+    sources = {"vdd": [(0.0, 0.0), (SUPPLY_RISE, vdd)], "ven": [(0.0, 0.0), (SUPPLY_RISE, vdd)],
+               "vctl": [(0.0, vctrl)]}
+    sources.update({name: [(0.0, level)] for name, level in band_levels(vdd, band).items()})
+    vectors = ["v(tp)-v(tn)", "v(vctrl)", "v(fb)", gate_nodes()]
+    return Session(folder, "tune", deck, sources, vectors)
+
+
+class Tour:
+    """Held points and ramps of one session, band after band."""
+
+    def __init__(self, folder, vdd, band, vctrl):
+        self.vdd = vdd
+        self.band = band
+        self.session = tune_session(folder, vdd, band, vctrl)
+        self.ready = SETTLE_POWER
+        self.reference = None
+        self.curves, self.swings, self.counts, self.held = {}, {}, {}, {}
+
+    def select(self, band, vctrl):
+        session = self.session
+        at = session.now
+        settle = 0.0
+        if band != self.band:
+            for name, level in band_levels(self.vdd, band).items():
+                session.move(name, level, at)
+            settle = switch_settle(self.band, band)
+            self.band = band
+        if abs(vctrl - session.level("vctl")) > 1e-6:
+            session.move("vctl", vctrl, at)
+            settle = max(settle, SETTLE_STEP)
+        self.ready = max(self.ready, at + settle)
+
+    def hold(self, band, vctrl):
+        """f of the band held at VCTRL, and the gate bias seen there."""
+        self.select(band, vctrl)
+        start = self.ready
+        t, (vd, _, _, gate) = self.session.run(start + HELD_WINDOW)
+        frequency, self.reference = held_point(t, vd, gate, start, start + HELD_WINDOW)
+        self.held.setdefault(band, []).append((float(vctrl), frequency))
+        self.ready = self.session.now
+        return frequency
+
+    def ramp(self, band):
+        """Tuning curve of the band, from a ramp started now."""
+        if self.reference is None:
+            self.hold(band, RAMP_FROM)
+            self.held.pop(band)
+        session = self.session
+        start = session.now
+        wait = RAMP_HOLD
+        if band != self.band:
+            for name, level in band_levels(self.vdd, band).items():
+                session.move(name, level, start)
+            wait = max(wait, switch_settle(self.band, band))
+            self.band = band
+        corners, length = ramp_corners(wait)
+        session.shape("vctl", [(start, session.level("vctl")), (start + 50e-12, RAMP_FROM)]
+                      + [(start + t, v) for t, v in corners[1:]])
+        t, (vd, vctrl, fb, gate) = session.run(start + length)
+        keep = t >= start + wait - 0.3e-9
+        frequencies, self.swings[band] = tuning_curve(t[keep], vd[keep], vctrl[keep], gate[keep],
+                                                      self.reference)
+        self.curves[band] = frequencies
+        try:
+            self.counts[band] = divide_counts(t[keep], vd[keep], fb[keep], self.vdd)
+        except BenchError as error:
+            self.counts[band] = str(error)
+        self.ready = session.now
+        return frequencies
+
+    def push(self, band, vctrl, supply):
+        """f of the band held at VCTRL with VDD and EN stepped to `supply`."""
+        self.select(band, vctrl)
+        session = self.session
+        for name in ("vdd", "ven"):
+            session.move(name, supply, session.now)
+        self.ready = max(self.ready, session.now + SETTLE_PUSH)
+        start = self.ready
+        t, (vd, _, _, gate) = session.run(start + HELD_WINDOW)
+        frequency, _ = held_point(t, vd, gate, start, start + HELD_WINDOW)
+        self.ready = session.now
+        return frequency
+
+
+def reaches(frequency, vctrl):
+    """Whether a held point at a window end leaves F_VCO within the band's reach."""
+    if vctrl <= WINDOW[0]:
+        return frequency <= F_VCO + REACH_MARGIN
+    return frequency >= F_VCO - REACH_MARGIN
+
+
+def nearest_band(curves):
+    """The ramped band that runs nearest F_VCO at mid-window, as the search picks it."""
+    return min(curves, key=lambda b: abs(np.interp(WINDOW_MID, TABLE_POINTS, curves[b]) - F_VCO))
+
+
+def lock_point(curves):
+    band = nearest_band(curves)
+    table = BandTable([(band, float(v), float(f)) for v, f in zip(TABLE_POINTS, curves[band])])
+    return band, float(table.lock_voltage(band, F_VCO, near=WINDOW_MID))
+
+
+def tuning(folder, vdd, bands=None, vhold=None, push=False):
+    """Tuning curves, held points, N and the pushing at the lock point.
+
+    With `bands` given, each of those bands is ramped and nothing else is
+    run. Otherwise every band is held at the hold voltage, as the band
+    search counts it. A band within GUESS_KVCO of F_VCO over the window is
+    ramped; any other band is held at the window end towards F_VCO as well,
+    and ramped when that point comes within REACH_MARGIN of F_VCO. Every band
+    that reaches F_VCO inside the window is therefore ramped, and every other
+    band has two held points in the table.
+    """
+    plan = list(bands) if bands is not None else list(range(8))
+    first_vctrl = RAMP_FROM if bands is not None else vhold
+    tour = Tour(folder, vdd, plan[0], first_vctrl)
+    try:
+        for band in plan:
+            if bands is not None:
+                tour.ramp(band)
+                continue
+            frequency = tour.hold(band, vhold)
+            offset = frequency - F_VCO
+            if -(WINDOW[1] - vhold) * GUESS_KVCO <= offset <= (vhold - WINDOW[0]) * GUESS_KVCO:
+                tour.ramp(band)
+                continue
+            end = WINDOW[0] if offset > 0 else WINDOW[1]
+            if reaches(tour.hold(band, end), end):
+                tour.ramp(band)
+        pushing = lock = None
+        if push:
+            lock = lock_point(tour.curves)
+            low = tour.push(*lock, vdd - PUSH_STEP)
+            high = tour.push(*lock, vdd + PUSH_STEP)
+            pushing = (high - low) / (2 * PUSH_STEP)
+    finally:
+        tour.session.close()
+    return tour, lock, pushing
+
+
+def band_table(tour):
+    """Table of every band, N from the band nearest F_VCO, and the ramped curves.
 
     N is read on the band that runs nearest 6.4 GHz at mid-window, where the
     loop locks, and every FB period there must hold the same count. The other
     bands' counts are kept for the log only, since the dividers need not
-    work at the top of band 0.
+    work at the top of band 0. A band that was not ramped enters the table
+    with its held points.
     """
-    bands = list(bands)
-    groups = [bands[k::TUNE_GROUPS] for k in range(min(TUNE_GROUPS, len(bands)))]
-    run_side_by_side(folder, {f"tune_{k}": tune_deck(vdd, group)
-                              for k, group in enumerate(groups)})
-    rows, swings, counts, middles = [], {}, {}, {}
-    for band in bands:
-        t, (vd, vctrl, fb, gate) = read_columns(folder / f"tune_{band}.data", 4)
-        frequencies, swings[band] = tuning_curve(t, vd, vctrl, gate)
-        rows += [(band, float(v), float(f)) for v, f in zip(TABLE_POINTS, frequencies)]
-        try:
-            counts[band] = divide_counts(t, vd, fb, vdd)
-        except BenchError as error:
-            counts[band] = str(error)
-        middles[band] = abs(np.interp(WINDOW_MID, TABLE_POINTS, frequencies) - F_VCO)
-    nearest = min(middles, key=middles.get)
-    if isinstance(counts[nearest], str):
-        raise BenchError(f"band {nearest}: {counts[nearest]}")
-    if len(set(counts[nearest])) != 1:
-        raise BenchError(f"band {nearest} FB periods hold {counts[nearest]} tank cycles")
-    return BandTable(rows), swings, counts[nearest][0], counts
+    if not tour.curves:
+        raise BenchError("no band was ramped")
+    rows = [(band, float(v), float(f)) for band, frequencies in tour.curves.items()
+            for v, f in zip(TABLE_POINTS, frequencies)]
+    curves = BandTable(rows)
+    for band, points in tour.held.items():
+        if band not in tour.curves:
+            rows += [(band, v, f) for v, f in points]
+    nearest = nearest_band(tour.curves)
+    counts = tour.counts[nearest]
+    if isinstance(counts, str):
+        raise BenchError(f"band {nearest}: {counts}")
+    if len(set(counts)) != 1:
+        raise BenchError(f"band {nearest} FB periods hold {counts} tank cycles")
+    return BandTable(rows), curves, counts[0]
 
 
 # -----------------------------------------------------------------------------
@@ -407,16 +660,33 @@ def band_table(folder, vdd, bands=range(8)):
 
 # The charge through the VCTRL source is read at the same tank phase before
 # and after a 20 mV step, because the varactors' own ripple charge is many
-# times the charge sought. At 30 ns the start-up tail and a steady leakage
-# (18 nA at fast, 0.35 V) still move the charge, so the drift fitted over
-# the 5 ns before the step is taken off. This keeps the load within 0.8 %
-# of a 50 ns hold at every corner and at ss, -40 C (netlist at 75b135a),
-# where 25 ns was 1.7 % off.
+# times the charge sought. The start-up tail and a steady leakage (18 nA at
+# fast, 0.35 V) still move the charge, so the drift fitted over the 5 ns
+# before each step is taken off.
+def load_steps():
+    """(point, start, step, step time) of each load point, and the run's stop."""
+    steps, at = [], LOAD_WAIT
+    for point in LOAD_POINTS:
+        step = LOAD_STEP if point < 0.7 else -LOAD_STEP
+        start = point - step / 2 if 0.4 < point < 0.7 else point
+        steps.append((point, start, step, at))
+        at += LOAD_AFTER + LOAD_MOVE
+    return steps, steps[-1][3] + LOAD_AFTER
+
+
+# One run from power-up: VDD and EN rise from zero with VCTRL at the first
+# point, whose step comes LOAD_WAIT later. Each later point is reached by a
+# move LOAD_MOVE before its step.
 def load_deck(vdd):
-    deck = preamble("VCTRL node load, oscillator running") + f"""
-.param vstart=0.35 vstep=0.02
-vdd   vdd  0 {vdd}
-ven   en   0 {vdd}
+    steps, stop = load_steps()
+    corners = [(0.0, steps[0][1])]
+    for index, (point, start, step, at) in enumerate(steps):
+        if index:
+            move = at - LOAD_MOVE
+            corners += [(move, corners[-1][1]), (move + 1e-9, start)]
+        corners += [(at, start), (at + 2e-9, start + step)]
+    ramp = " ".join(f"{t:.4e} {v:.4f}" for t, v in corners)
+    return preamble("VCTRL node load, oscillator running") + f"""{power_up(vdd)}
 vb0   b0   0 {vdd}
 vb1   b1   0 {vdd}
 vb2   b2   0 0
@@ -432,38 +702,33 @@ xtspc ck d2 vdd 0 tspc_div2
 cwvctrl vctrl 0 8f
 cwtp    tp    0 6f
 cwtn    tn    0 6f
-vramp src  0 pwl(0 {{vstart}} {LOAD_WAIT:.4e} {{vstart}} {LOAD_WAIT + 2e-9:.4e} {{vstart+vstep}})
+vramp src  0 pwl({ramp})
 vam   src  vctrl 0
-.ic v(tp)={vdd / 2 + 0.1} v(tn)={vdd / 2 - 0.1}
+ikick 0 tp pulse(0 {KICK} {KICK_AT:.4e} 10p 10p 20p)
 .control
-"""
-    for index, point in enumerate(LOAD_POINTS):
-        step = LOAD_STEP if point < 0.7 else -LOAD_STEP
-        start = point - step / 2 if 0.4 < point < 0.7 else point
-        deck += f"""alterparam vstart={start:.4f}
-alterparam vstep={step:.4f}
-reset
-tran {MAX_STEP} {LOAD_WAIT + 4e-9:.4e} 0 {MAX_STEP}
+tran {MAX_STEP} {stop:.4e} 0 {MAX_STEP}
 let q = integ(i(vam))
 let vd = v(tp) - v(tn)
-wrdata load_{index}.data q vd
+wrdata load.data q vd
+rusage all
+.endc
+.end
 """
-    deck += ".endc\n.end\n"
-    return deck
 
 
-def step_capacitance(t, q, vd, step):
+def step_capacitance(t, q, vd, step, at=LOAD_WAIT):
     """Load on VCTRL, F, from the step's charge through the source less the drift.
 
-    The charge is read at the last tank rise before the step and at the last
-    rise of the 2.5 to 4 ns after its start. The drift is the slope of a line
-    through the charge at the tank rises of the LOAD_DRIFT before the step.
+    The step starts at `at`. The charge is read at the last tank rise before
+    the step and at the last rise of the 2.5 to 4 ns after its start. The
+    drift is the slope of a line through the charge at the tank rises of the
+    LOAD_DRIFT before the step.
     """
     if not (np.all(np.isfinite(q)) and np.all(np.isfinite(vd))):
         raise BenchError("load run is not finite")
     rises = measure.crossings(t, vd, 0.0, "rise")
-    held = rises[(rises >= LOAD_WAIT - LOAD_DRIFT) & (rises <= LOAD_WAIT)]
-    after = rises[(rises >= LOAD_WAIT + 2.5e-9) & (rises <= LOAD_WAIT + 4e-9)]
+    held = rises[(rises >= at - LOAD_DRIFT) & (rises <= at)]
+    after = rises[(rises >= at + 2.5e-9) & (rises <= at + 4e-9)]
     if held.size < 8 or after.size == 0:
         raise BenchError("tank not running in the load run")
     drift = np.polyfit(held - held[-1], np.interp(held, t, q), 1)[0]
@@ -474,12 +739,11 @@ def step_capacitance(t, q, vd, step):
 def vctrl_load(folder, vdd):
     """(VCTRL, capacitance on VCTRL beside the filter) at LOAD_POINTS, F."""
     run_ngspice(folder, "load", load_deck(vdd))
+    t, (q, vd) = read_columns(folder / "load.data", 2)
     loads = []
-    for index, point in enumerate(LOAD_POINTS):
-        step = LOAD_STEP if point < 0.7 else -LOAD_STEP
-        t, (q, vd) = read_columns(folder / f"load_{index}.data", 2)
+    for point, _, step, at in load_steps()[0]:
         try:
-            capacitance = step_capacitance(t, q, vd, step)
+            capacitance = step_capacitance(t, q, vd, step, at)
         except BenchError as error:
             raise BenchError(f"{error} at {point} V")
         if not 0 < capacitance < 20e-12:
@@ -585,76 +849,32 @@ print ipull
 
 
 # -----------------------------------------------------------------------------
-# Supply pushing
-# -----------------------------------------------------------------------------
-
-def push_deck(supply, band, vctrl, name):
-    deck = preamble("oscillator at a held VCTRL, supply off its corner") + f"""
-vdd  vdd 0 {supply}
-ven  en  0 {supply}
-vb0  b0  0 {supply * (band & 1)}
-vb1  b1  0 {supply * ((band >> 1) & 1)}
-vb2  b2  0 {supply * (band >> 2)}
-vctl src 0 {vctrl}
-rsrc src vctrl {RAMP_SOURCE}
-{oscillator_group("src")}{latch_conditions(supply)}.control
-tran {MAX_STEP} {PUSH_TIME} 0 {MAX_STEP}
-wrdata {name}.data v(tp)-v(tn)
-rusage all
-.endc
-.end
-"""
-    return deck
-
-
-def held_frequency(t, vd):
-    """Tank frequency over whole cycles in the last PUSH_WINDOW of a held run."""
-    stop = float(t[-1])
-    tail = np.abs(vd[t >= stop - PUSH_WINDOW])
-    if tail.size == 0 or float(np.max(tail)) < LEAST_SWING:
-        raise BenchError("the tank is not running at the end of the held run")
-    try:
-        return measure.frequency(t, vd, 0.0, start=stop - PUSH_WINDOW, stop=stop,
-                                 least_cycles=8)
-    except measure.MeasureError as error:
-        raise BenchError(f"held run: {error}")
-
-
-def pushing(folder, vdd, band, vctrl):
-    """df/dVDD at a held VCTRL, Hz/V, from runs PUSH_STEP either side of vdd."""
-    folder = Path(folder)
-    names = {"push_low": vdd - PUSH_STEP, "push_high": vdd + PUSH_STEP}
-    run_side_by_side(folder, {name: push_deck(supply, band, vctrl, name)
-                              for name, supply in names.items()})
-    frequencies = {}
-    for name in names:
-        t, (vd,) = read_columns(folder / f"{name}.data", 1)
-        frequencies[name] = held_frequency(t, vd)
-    return (frequencies["push_high"] - frequencies["push_low"]) / (2 * PUSH_STEP)
-
-
-# -----------------------------------------------------------------------------
 # All blocks
 # -----------------------------------------------------------------------------
 
-def measure_all(folder, vdd, bands=range(8)):
+def measure_all(folder, vdd, bands=None, push=False):
+    """Blocks of this corner. `bands` ramps just those bands, as the loop bench
+    asks; without it every band is held and the bands near F_VCO ramped.
+    `push` adds the pushing at the lock point to the same session."""
     folder = Path(folder)
     spiceinit(folder)
     up, dn = pump_currents(folder, vdd)
     r, c1, c2 = filter_values(folder, vdd)
     vhold, rhold = hold_values(folder, vdd)
     loads = vctrl_load(folder, vdd)
-    table, swings, n, counts = band_table(folder, vdd, bands)
+    tour, lock, pushing = tuning(folder, vdd, bands, vhold, push)
+    table, curves, n = band_table(tour)
     mid_load = float(np.interp(WINDOW_MID, [v for v, _ in loads], [c for _, c in loads]))
     params = LoopParams(
         icp_up_a=[float(np.interp(WINDOW_MID, PUMP_POINTS, up[k])) for k in range(4)],
         icp_dn_a=[float(np.interp(WINDOW_MID, PUMP_POINTS, dn[k])) for k in range(4)],
         r_ohm=r, c1_f=c1, c2_f=c2 + mid_load, n=n, f_ref_hz=F_REF,
         vhold_v=vhold, rhold_ohm=rhold, vdd_v=vdd)
-    return Blocks(params, table, up, dn, loads, r, c1, c2, n, swings, counts)
+    return Blocks(params, table, up, dn, loads, r, c1, c2, n, tour.swings, tour.counts,
+                  curves, tour.held, lock, pushing)
 
 
-def measure_blocks(folder, vdd, bands=range(8)):
+def measure_blocks(folder, vdd, bands=None):
     """LoopParams and BandTable of this corner, for the loop bench."""
     blocks = measure_all(folder, vdd, bands)
     return blocks.params, blocks.table

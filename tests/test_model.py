@@ -344,8 +344,10 @@ def ramp_tank(f_of_v, amplitude=0.8, step=1e-12, drag=0.0, ripple=0.0, gate_sign
     drag lifts the varactor gates with the ramp's direction, so the tank sees
     VCTRL less the drag, and the gate vector returned carries the drag times
     gate_sign. ripple adds a second-harmonic ripple to the VCTRL returned.
+    The ramp is held 5 ns at its foot, so the cycles fall on the fit windows
+    as the tolerances below were set for.
     """
-    corners, stop = blocks.ramp_corners()
+    corners, stop = blocks.ramp_corners(5e-9)
     t = np.arange(0, stop, step)
     vctrl = np.interp(t, *zip(*corners))
     lift = drag * np.sign(np.gradient(vctrl, t))
@@ -358,7 +360,7 @@ def ramp_tank(f_of_v, amplitude=0.8, step=1e-12, drag=0.0, ripple=0.0, gate_sign
 
 def test_tuning_curve_known_slope():
     t, vd, vctrl, gate, _ = ramp_tank(lambda v: 6.4e9 + 800e6 * (v - 0.575))
-    frequencies, swing = blocks.tuning_curve(t, vd, vctrl, gate)
+    frequencies, swing = blocks.tuning_curve(t, vd, vctrl, gate, 1.05)
     expected = 6.4e9 + 800e6 * (blocks.TABLE_POINTS - 0.575)
     assert np.max(np.abs(frequencies - expected)) < 1e6
     assert swing == pytest.approx(0.8, rel=0.01)
@@ -369,7 +371,7 @@ def test_tuning_curve_cancels_drag_and_ripple(drag, ripple):
     def f_of_v(v):
         return 6.4e9 + 800e6 * (v - 0.575)
     t, vd, vctrl, gate, _ = ramp_tank(f_of_v, drag=drag, ripple=ripple)
-    frequencies, _ = blocks.tuning_curve(t, vd, vctrl, gate)
+    frequencies, _ = blocks.tuning_curve(t, vd, vctrl, gate, 1.05)
     assert np.max(np.abs(frequencies - f_of_v(blocks.TABLE_POINTS))) < 1e6
 
 
@@ -387,21 +389,21 @@ def curved_fit():
 
 def test_tuning_curve_refers_to_the_gates():
     t, vd, vctrl, gate, _ = ramp_tank(curved, drag=0.06)
-    frequencies, _ = blocks.tuning_curve(t, vd, vctrl, gate)
+    frequencies, _ = blocks.tuning_curve(t, vd, vctrl, gate, 1.05)
     assert np.max(np.abs(frequencies - curved_fit())) < 0.5e6
 
 
 @pytest.mark.parametrize("gate_sign", [0.0, -1.0])
 def test_tuning_curve_without_gate_reference_is_off(gate_sign):
     t, vd, vctrl, gate, _ = ramp_tank(curved, drag=0.06, gate_sign=gate_sign)
-    frequencies, _ = blocks.tuning_curve(t, vd, vctrl, gate)
+    frequencies, _ = blocks.tuning_curve(t, vd, vctrl, gate, 1.05)
     assert np.max(np.abs(frequencies - curved_fit())) > 10e6
 
 
 def test_tuning_curve_dead_tank_fails():
     t, vd, vctrl, gate, _ = ramp_tank(lambda v: 6.4e9 + 0 * v, amplitude=0.1)
     with pytest.raises(blocks.BenchError):
-        blocks.tuning_curve(t, vd, vctrl, gate)
+        blocks.tuning_curve(t, vd, vctrl, gate, 1.05)
 
 
 @pytest.mark.parametrize("ratio", [32, 16])
@@ -487,31 +489,62 @@ def test_supply_step_unstable_loop_fails():
 
 
 # -----------------------------------------------------------------------------
-# Held-run frequency for the pushing
+# Held points of the tuning session
 # -----------------------------------------------------------------------------
 
-def test_held_frequency_known_answer():
+def held_tank(f_of_t, amplitude=0.8):
     t = np.arange(0, 30e-9, 3.125e-12)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (f_of_t(t[1:]) + f_of_t(t[:-1])) * 3.125e-12)))
+    return t, amplitude * np.sin(2 * np.pi * phase + 0.3), 1.1 + 0.01 * np.sin(4 * np.pi * phase)
+
+
+def test_held_point_known_answer():
     for f in (6.4e9, 6.41e9):
-        vd = 0.8 * np.sin(2 * np.pi * f * t + 0.3)
-        assert blocks.held_frequency(t, vd) == pytest.approx(f, rel=2e-5)
+        t, vd, gate = held_tank(lambda t: f + 0 * t)
+        frequency, bias = blocks.held_point(t, vd, gate, 20e-9, 22e-9)
+        assert frequency == pytest.approx(f, rel=2e-5)
+        assert bias == pytest.approx(1.1, abs=1e-3)
 
 
-def test_held_frequency_dead_tank_fails():
-    t = np.arange(0, 30e-9, 3.125e-12)
+def test_held_point_dead_tank_fails():
+    t, vd, gate = held_tank(lambda t: 6.4e9 + 0 * t, amplitude=0.1)
     with pytest.raises(blocks.BenchError):
-        blocks.held_frequency(t, 0.1 * np.sin(2 * np.pi * 6.4e9 * t))
+        blocks.held_point(t, vd, gate, 20e-9, 22e-9)
 
 
-def test_held_frequency_short_or_garbled_fails():
-    t = np.arange(0, 30e-9, 3.125e-12)
-    slow = 0.8 * np.sin(2 * np.pi * 1e9 * t)
+# 3 MHz/ns, as a tank 10 ns after power-up at 1.14 V
+def test_held_point_still_settling_fails():
+    t, vd, gate = held_tank(lambda t: 6.4e9 + 3e6 * t / 1e-9)
     with pytest.raises(blocks.BenchError):
-        blocks.held_frequency(t, slow)
-    garbled = 0.8 * np.sin(2 * np.pi * 6.4e9 * t)
-    garbled[-100] = np.nan
-    with pytest.raises((blocks.BenchError, ValueError)):
-        blocks.held_frequency(t, garbled)
+        blocks.held_point(t, vd, gate, 20e-9, 22e-9)
+
+
+def test_held_point_short_window_fails():
+    t, vd, gate = held_tank(lambda t: 1e9 + 0 * t)
+    with pytest.raises(blocks.BenchError):
+        blocks.held_point(t, vd, gate, 20e-9, 22e-9)
+
+
+def test_reach_at_the_window_ends():
+    assert blocks.reaches(blocks.F_VCO + 5e6, blocks.WINDOW[0])
+    assert not blocks.reaches(blocks.F_VCO + 15e6, blocks.WINDOW[0])
+    assert blocks.reaches(blocks.F_VCO - 5e6, blocks.WINDOW[1])
+    assert not blocks.reaches(blocks.F_VCO - 15e6, blocks.WINDOW[1])
+
+
+def test_band_switch_settling():
+    assert blocks.switch_settle(2, 3) == blocks.SETTLE_BIT0
+    assert blocks.switch_settle(3, 4) == blocks.SETTLE_BANK
+    assert blocks.switch_settle(1, 2) == blocks.SETTLE_BANK
+
+
+def test_load_steps_follow_each_other():
+    steps, stop = blocks.load_steps()
+    assert [point for point, *_ in steps] == list(blocks.LOAD_POINTS)
+    assert steps[0][3] == blocks.LOAD_WAIT
+    assert all(b[3] - a[3] == pytest.approx(blocks.LOAD_AFTER + blocks.LOAD_MOVE)
+               for a, b in zip(steps[:-1], steps[1:]))
+    assert stop == pytest.approx(steps[-1][3] + blocks.LOAD_AFTER)
 
 
 # -----------------------------------------------------------------------------
