@@ -423,7 +423,7 @@ class Session:
         self.changed.clear()
         if self.stops:
             commands.append("delete all")
-        commands.append(f"stop when time > {until:.6e}")
+        commands.append(f"stop when time > {until:.9e}")
         commands.append("resume" if self.stops else
                         f"tran {MAX_STEP} {SESSION_END:.4e} 0 {MAX_STEP}")
         self.stops += 1
@@ -445,7 +445,7 @@ class Session:
         if values.size % width or not np.all(np.isfinite(values)):
             raise BenchError(f"{self.name}: unreadable data at {until * 1e9:.1f} ns")
         values = values.reshape(-1, width)
-        if values[-1, 0] < until:
+        if values[-1, 0] < until - 1e-12:
             raise BenchError(f"{self.name}: the run stopped at {values[-1, 0] * 1e9:.2f} ns")
         self.now = until + 2 * MAX_STEP
         return values[:, 0], [values[:, 2 * k + 1] for k in range(len(self.vectors))]
