@@ -53,7 +53,8 @@ PUSH_STEP    = 0.03                      # supply either side of the corner's ow
 
 # settling of the oscillator group, from runs at tt, 1.2 and 1.14 V
 SETTLE_POWER = 50e-9                     # power-up to bias and tank settled
-SETTLE_BANK  = 12e-9                     # band switch moving bit 1 or 2
+SETTLE_BIT2  = 20e-9                     # band switch moving bit 2
+SETTLE_BIT1  = 12e-9                     # band switch moving bit 1, not bit 2
 SETTLE_BIT0  = 5e-9                      # band switch of bit 0 alone
 SETTLE_STEP  = 12e-9                     # VCTRL step
 SETTLE_PUSH  = 20e-9                     # supply step
@@ -349,6 +350,8 @@ def held_point(t, vd, gate, start, stop):
     half = rises.size // 2
     first = half / (rises[half] - rises[0])
     second = (rises.size - 1 - half) / (rises[-1] - rises[half])
+    print(f"held at {start * 1e9:.1f} ns: {(first + second) / 2e9:.5f} GHz, halves "
+          f"{(second - first) / 1e6:+.3f} MHz apart", file=sys.stderr)
     if abs(second - first) > HELD_DRIFT:
         raise BenchError(f"the tank drifts {(second - first) / 1e6:.2f} MHz within its "
                          f"held window at {start * 1e9:.1f} ns")
@@ -468,8 +471,11 @@ def band_levels(vdd, band):
     return {f"vb{k}": vdd * ((band >> k) & 1) for k in range(3)}
 
 
+# Bit 2 switches the largest bank capacitors, whose nodes are pulled through
+# 50 kohm and a 0.3 um pull-down, so it settles slowest.
 def switch_settle(old, new):
-    return SETTLE_BANK if (old ^ new) & 0b110 else SETTLE_BIT0
+    moved = old ^ new
+    return SETTLE_BIT2 if moved & 4 else SETTLE_BIT1 if moved & 2 else SETTLE_BIT0
 
 
 # The session starts unpowered: VDD and EN rise from zero and the tank is

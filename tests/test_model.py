@@ -534,8 +534,9 @@ def test_reach_at_the_window_ends():
 
 def test_band_switch_settling():
     assert blocks.switch_settle(2, 3) == blocks.SETTLE_BIT0
-    assert blocks.switch_settle(3, 4) == blocks.SETTLE_BANK
-    assert blocks.switch_settle(1, 2) == blocks.SETTLE_BANK
+    assert blocks.switch_settle(3, 4) == blocks.SETTLE_BIT2
+    assert blocks.switch_settle(1, 2) == blocks.SETTLE_BIT1
+    assert blocks.switch_settle(7, 6) == blocks.SETTLE_BIT0
 
 
 def test_load_steps_follow_each_other():
