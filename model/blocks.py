@@ -40,8 +40,8 @@ LEAST_SWING  = 0.3                       # tank amplitude, differential peak
 PUMP_POINTS  = np.round(np.arange(0.35, 0.801, 0.05), 3)
 LOAD_POINTS  = (0.35, WINDOW_MID, 0.80)
 LOAD_STEP    = 0.02
-LOAD_WAIT    = 40e-9                     # power-up to the first step
-LOAD_MOVE    = 15e-9                     # next point to its step
+LOAD_WAIT    = 70e-9                     # power-up to the first step
+LOAD_MOVE    = 20e-9                     # next point to its step
 LOAD_AFTER   = 4e-9                      # step to the next move
 LOAD_DRIFT   = 5e-9                      # drift fit before the step
 KICK         = 2e-3
@@ -682,7 +682,8 @@ def load_steps():
 
 # One run from power-up: VDD and EN rise from zero with VCTRL at the first
 # point, whose step comes LOAD_WAIT later. Each later point is reached by a
-# move LOAD_MOVE before its step.
+# move LOAD_MOVE before its step. With the first step 40 ns after power-up
+# the bias was still settling at slow and the 0.35 V load read 18 % high.
 def load_deck(vdd):
     steps, stop = load_steps()
     corners = [(0.0, steps[0][1])]
