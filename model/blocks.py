@@ -478,10 +478,11 @@ def switch_settle(old, new):
     return SETTLE_BIT2 if moved & 4 else SETTLE_BIT1 if moved & 2 else SETTLE_BIT0
 
 
-# The session starts unpowered: VDD and EN rise from zero and the tank is
-# kicked once they are up, with VCTRL at its first held value. The first
-# held window follows SETTLE_POWER, by which the bias and the tank
-# amplitude have come within a few MHz of their final values. Band switches
+# The session starts unpowered: VDD and EN rise from zero with VCTRL at its
+# first held value. At tt the tank grows from about 16 ns on, once the bias
+# is up, whatever the kick, and the bias and amplitude take some 40 ns more
+# (at 1.14 V) to settle within a few MHz, so the first held window follows
+# SETTLE_POWER. Band switches
 # and VCTRL steps are held as the SETTLE_ times say before any window, and a
 # ramp starts RAMP_HOLD after its step, since its gate reference takes up
 # the drag. The gate reference is the gate bias of the latest held window.
