@@ -30,9 +30,9 @@ LOCK_ENTRY  = ROOT / "benches" / "logic.py"
 
 # phflag threshold by corner, the phflag bench's mean over its 12 mismatch
 # samples (README, section 2). The flag bench is not rerun here, because its
-# bisection costs about 5 CPU minutes a corner and only the lock-time run
+# bisection costs about 2 CPU minutes a corner and only the lock-time run
 # reads the figure.
-FLAG_THRESHOLD_S = {"tt": 159.3e-12, "slow": 222.4e-12, "fast": 116.7e-12}
+FLAG_THRESHOLD_S = {"tt": 159.31e-12, "slow": 223.30e-12, "fast": 117.01e-12}
 
 
 class FigureError(RuntimeError):
