@@ -22,13 +22,15 @@ rtl:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv; synth -top anchorclock_logic; select -assert-none t:\$$_DLATCH* t:\$$_SR_* t:\$$dlatch* t:\$$sr"
 
-# loop bench at one corner: whole pll at tt, settling and in-lock runs at slow and fast
+# loop bench at one corner: the whole pll locks, then takes a phase step
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
 
-# whole-pll lock and step runs at slow and fast, kept out of CI
+# whole-pll lock and step runs at the crossings, kept out of CI
 loop-corners: deps
-	signoff sim $(CONFIG) loop --corner slow,fast -D loop_mode=whole -j 2 --out build/loop-corners
+	signoff sim $(CONFIG) loop --corner slow --at temp=-40 -j 1 --out build/loop-corners/slow-cold & \
+	signoff sim $(CONFIG) loop --corner fast --at temp=125 --at vdd=1.14 -j 1 --out build/loop-corners/fast-hot; \
+	status=$$?; wait $$! || status=1; exit $$status
 
 # whole-pll lock and step runs at tt at both supply ends, kept out of CI
 loop-supply: deps

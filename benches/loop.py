@@ -890,8 +890,8 @@ def two_runs(folder, vdd, tuning, loop_params, kvco, model_run):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mode", choices=("auto", "whole"), default="auto",
-                        help="whole: the whole pll from its start lag at every corner")
+    parser.add_argument("--mode", choices=("auto", "whole"), default="whole",
+                        help="auto: the settling and in-lock runs at slow and fast")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -444,3 +444,94 @@ oscillator and dividers behavioural, and the rest from the run on
 transistors. The largest model-to-transistor difference falls 6 to 7
 cycles after the step, and the overshoot peaks at cycle 30 (ss cold) and
 25 (ff hot low), inside the 32 cycles the bench runs after the step.
+
+6 Benches with the power-up and held starts
+===========================================
+
+Every bench that starts the oscillator now starts it from power-up or from
+the held state of a power-up run, and the flag and divider benches were
+shortened. Each changed bench was run again, outside CI, at tt with 1.14 V
+and 1.26 V and at the two crossings of section 1. The runs are named by
+their output folder, and every figure is from the schematic or, for the
+model bench, from the model on schematic block runs.
+
+The flag bench (commit 10b659e, 3 samples at each condition) gave the
+thresholds below, and the per-cycle rows were 1 in every sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Condition
+     - Threshold, three samples (ps)
+     - Run
+   * - ss, -40 C, 1.14 V
+     - 232.8, 234.6, 227.4
+     - ``new3_ss_m40``
+   * - ff, 125 C, 1.14 V
+     - 133.4, 135.2, 129.9
+     - ``new3_ff_125_114``
+   * - tt, 1.14 V
+     - 176.0, 177.8, 170.7
+     - ``new3_tt_114``
+   * - tt, 1.26 V
+     - 145.9, 147.7, 142.3
+     - ``new3_tt_126``
+
+The divider benches (commit c9dc710 for tspc, 1af5def for divbuf, nominal
+divbuf runs) gave the figures below. At tt with 1.14 V and 1.26 V the tank
+table has no amplitude, so divbuf and outmux_runt print nothing and tspc
+prints only its self-oscillation, as designed. Their operating points
+converged there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Condition
+     - tspc
+     - divbuf duty
+     - outmux_runt
+   * - ss, -40 C, 1.14 V
+     - divides 1 to 7 GHz, CK margin 20 fF, 7.0 GHz at 0.8 drive fails
+     - 59.18 %
+     - 126.2 ps
+   * - ff, 125 C, 1.14 V
+     - divides 1 to 10 GHz, CK margin 60 fF, low drive met
+     - 51.81 %
+     - 150.8 ps
+
+The model bench (commit 79d5223) gave every figure at each condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 15 15 25
+
+   * - Condition
+     - Bandwidth (MHz)
+     - Phase margin
+     - Lock time
+     - Edge shift after 10 mV
+   * - tt, 1.14 V
+     - 2.914 to 4.681
+     - 58.57 deg
+     - 17.43 us
+     - 61.2 ps
+   * - tt, 1.26 V
+     - 3.442 to 4.835
+     - 58.09 deg
+     - 17.43 us
+     - 45.6 ps
+   * - ss, -40 C, 1.14 V
+     - 2.718 to 4.940
+     - 57.12 deg
+     - 17.43 us
+     - 51.8 ps
+   * - ff, 125 C, 1.14 V
+     - 3.240 to 4.453
+     - 58.61 deg
+     - 17.43 us
+     - 49.3 ps
+
+At ss, -40 C, 1.14 V the model bench used to stop with FB periods of 66,
+38 and 34 tank cycles. From power-up every band it counts gives 32.
