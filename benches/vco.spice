@@ -1,4 +1,4 @@
-vco bands across the VCTRL window, settling and supply pushing
+vco bands across the VCTRL window, settling and pushing
 * ============================================================================
 * vco.spice           oscillator bands, settling and pushing
 * ============================================================================
@@ -6,7 +6,10 @@ vco bands across the VCTRL window, settling and supply pushing
 * ----------------------------------------------------------------------------
 * Sweep settings
 * ----------------------------------------------------------------------------
-.param band=0 vctl=0.575
+* vc0 to vc4 are the VCTRL levels of one run, each held for t_step after
+* the first, which is held to t_initial.
+.param band=0 vc0=0.35 vc1=0.35 vc2=0.35 vc3=0.35 vc4=0.35
+.param t_initial=30n t_step=5n t_rise=1n
 .param v_push=0 t_up=1 t_down=2
 .param settling=1
 
@@ -16,11 +19,11 @@ vco bands across the VCTRL window, settling and supply pushing
 * Each source has 0.1 ohm of source resistance, so a pushing step reaches
 * the cells through a real supply. The pushing run steps all three by
 * +v_push at t_up and to -v_push at t_down, with 100 ps edges.
-vddv   vsupv  0      pwl(0 {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
+vddv   vsupv  0      pwl(0 0 {t_rise} {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
 +                        {t_down} {vdd+v_push} {t_down+100p} {vdd-v_push})
-vdda   vsupa  0      pwl(0 {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
+vdda   vsupa  0      pwl(0 0 {t_rise} {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
 +                        {t_down} {vdd+v_push} {t_down+100p} {vdd-v_push})
-vddb   vsupb  0      pwl(0 {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
+vddb   vsupb  0      pwl(0 0 {t_rise} {vdd} {t_up} {vdd} {t_up+100p} {vdd+v_push}
 +                        {t_down} {vdd+v_push} {t_down+100p} {vdd-v_push})
 rsupv  vsupv  vddv   0.1
 rsupa  vsupa  vdda   0.1
@@ -37,13 +40,16 @@ vibcp  ibcp   0      0.5
 viba   ibamp  0      0.5
 vibb   ibbuf  0      0.5
 
-vctl   vctls  0      {vctl}
+vctl   vctls  0      pwl(0 {vc0} {t_initial} {vc0} {t_initial+100p} {vc1}
++                        {t_initial+t_step} {vc1} {t_initial+t_step+100p} {vc2}
++                        {t_initial+2*t_step} {vc2} {t_initial+2*t_step+100p} {vc3}
++                        {t_initial+3*t_step} {vc3} {t_initial+3*t_step+100p} {vc4})
 rctl   vctls  vctrl  1k
 cfilt  vctrl  0      0.4p    ; loop filter C2
 
-vb0    b0s    0      {vdd*(band-2*floor(band/2))}
-vb1    b1s    0      {vdd*(floor(band/2)-2*floor(band/4))}
-vb2    b2s    0      {vdd*floor(band/4)}
+vb0    b0s    0      pwl(0 0 {t_rise} {vdd*(band-2*floor(band/2))})
+vb1    b1s    0      pwl(0 0 {t_rise} {vdd*(floor(band/2)-2*floor(band/4))})
+vb2    b2s    0      pwl(0 0 {t_rise} {vdd*floor(band/4)})
 rb0    b0s    b0     1k
 rb1    b1s    b1     1k
 rb2    b2s    b2     1k
@@ -65,24 +71,28 @@ cwckb  ckb    0      5f
 
 * first divider on CK, and an inverter of the retiming latch's clock load
 * on CKB
-vddd   vddd   0      {vdd}
+vddd   vddd   0      pwl(0 0 {t_rise} {vdd})
 xdiv   ck d2 vddd 0  tspc_div2
 cwd2   d2     0      3f
 xlp    lckb   ckb    vddd   vddd  sg13_lv_pmos  w=2u    l=0.13u
 xln    lckb   ckb    0      0     sg13_lv_nmos  w=1.5u  l=0.13u
 
 * start-up kick
-* A current pulse leaves the varactor coupling capacitors at their DC
-* charge. An .ic kick moves it, and it then settles slowly through the
-* varactor gate bias, so every point is timed at t_point.
-ikick  tn     tp     pulse(0 2m 10p 10p 10p 20p 1)
+* Every run starts unpowered, with the supplies, EN and the band bits rising
+* from zero over t_rise, and kicks the tank 200 ps after that. The bias then
+* comes up by itself and the tank swings from about 15 ns.
+ikick  tn     tp     pulse(0 2m {t_rise+200p} 10p 10p 20p 1)
 
 * run temperature, read back by the drift check
 btemp  tsense 0      v=temper
 
-* settling and pushing runs wanted, read back before they start
+* settling flag and supply setting, read back before the runs start
 vsetl  setl   0      {settling}
 rsetl  setl   0      1meg
+vnom   nom    0      {vdd}
+rnom   nom    0      1meg
+
+.save v(tp) v(tn) v(ck) v(vddv) v(tsense) v(setl) v(nom) i(vddv) i(vddb) i(vibv)
 
 .control
 set num_threads=1
@@ -90,18 +100,18 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* Every band, drift and settling point is timed over the whole tank cycles
-* in the t_window before t_point. The oscillator needs about 27.5 ns after
-* start-up to come within 0.5 MHz of its 200 ns frequency at every corner,
-* but a band sweep timed at 30 ns costs about 47 CPU minutes a corner, so
-* t_point stays at 4 ns and the settling figure gives the error of that
-* timing. Each pushing step is timed t_push after the step, where the cell
-* has settled.
-let t_point  = 4n
-let t_window = 2n
-let t_hold   = 200n           ; end of the held settling runs
-let t_push   = 30n            ; pushing step to its timing
-let v_push   = 30m            ; supply step either side of VDD
+* Every point is timed over the whole tank cycles in the t_window before its
+* timing. A band runs once from power-up and holds VCTRL at 0.35 V to
+* t_initial, then steps it through the other four points, each held for
+* t_step. The tank swings from about 15 ns and its frequency is still
+* falling at 30 ns, so the settling runs give the error of this timing.
+* Each pushing step is timed t_push after the step.
+let t_initial = 30n
+let t_step    = 5n
+let t_window  = 2n
+let t_hold    = 200n          ; end of the held settling runs
+let t_push    = 30n           ; pushing step to its timing
+let v_push    = 30m           ; supply step either side of VDD
 
 * ----------------------------------------------------------------------------
 * Point acceptance
@@ -118,15 +128,41 @@ let settle    = 0.05          ; second half against the first
 let hold_frac = 0.479         ; vhold tap, fraction of VDD
 
 * ----------------------------------------------------------------------------
+* Condition
+* ----------------------------------------------------------------------------
+* A 2 ps run of the unpowered circuit reads the settling flag, the supply
+* setting and the temperature. The rows' crossings (settling = 0) run the
+* drift points in place of the settling and pushing runs. The hot crossing
+* only picks the bands either side of 6.4 GHz, so its bands stop at the
+* grid point above the hold point.
+let want_settle = 1
+let vdd_set     = 1.2
+let t_run       = 27
+tran 1p 2p
+let const.want_settle = v(setl)[0]
+let const.vdd_set     = v(nom)[0]
+let const.t_run       = v(tsense)[0]
+setplot const
+destroy all
+
+let grid = vector(5)*0.1125 + 0.35
+let top  = 4
+if want_settle < 0.5 and t_run > 42.5
+  let top = floor((hold_frac*vdd_set - 0.35)/0.1125) + 1
+end
+
+* ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* Runs 0 to 39 are bands 0 to 7 at five VCTRL points, VCTRL fastest.
-* Runs 40 and 41 are the drift points at the other temperature extreme: the
-* band just below 6.4 GHz at 0.80 V, and the band just above it at 0.35 V.
-* Runs 42 to 44 hold the band nearest 6.4 GHz at the hold point to t_hold,
-* at 0.35 V, the hold point and 0.80 V. Run 43 then steps the supplies for
-* the pushing figure, timed at t_hold + t_push and t_hold + 2 t_push. A
-* condition with settling = 0 (the rows' crossings) skips runs 42 to 44.
+* Runs 0 to 7 are bands 0 to 7, VCTRL stepped from 0.35 to 0.80 V.
+* With settling wanted, runs 8 to 10 hold the band nearest 6.4 GHz at the
+* hold point from its timing to t_hold: at 0.35 V from the start, at the
+* hold point stepped there through the grid points below it, and at 0.80 V
+* after the whole sweep, so each has the history of the band points. Run 9
+* then steps the supplies for the pushing figure, timed at t_hold + t_push
+* and t_hold + 2 t_push. On the crossings, runs 8 and 9 are the drift
+* points at the other temperature extreme: the band just below 6.4 GHz at
+* 0.80 V after the whole sweep, and the band just above it at 0.35 V.
 let freq     = vector(40)*0 + marker
 let amp      = vector(40)*0 + marker
 let ivdd     = vector(40)*0 + marker
@@ -137,41 +173,45 @@ let cklow    = vector(40)*0 + marker
 let fdrift   = vector(2)*0 + marker
 let fhold    = vector(8)*0 + marker
 let fsettle  = vector(3)*0 + none
-let fmark    = vector(4)*0 + marker
-let goodmark = vector(4)*0
-let ampmark  = vector(4)*0 + marker
-let icmark   = vector(4)*0 + marker
-let ibmark   = vector(4)*0 + marker
-let ivmark   = vector(4)*0 + marker
-let ckhmark  = vector(4)*0 + marker
-let cklmark  = vector(4)*0 + marker
-let supmark  = vector(4)*0 + marker
-let tmpmark  = vector(4)*0 + marker
+let mark_at  = vector(5)*0
+let levels   = vector(5)*0
+let mark_level = vector(5)*0
+let fmark    = vector(5)*0 + marker
+let goodmark = vector(5)*0
+let ampmark  = vector(5)*0 + marker
+let icmark   = vector(5)*0 + marker
+let ibmark   = vector(5)*0 + marker
+let ivmark   = vector(5)*0 + marker
+let ckhmark  = vector(5)*0 + marker
+let cklmark  = vector(5)*0 + marker
+let supmark  = vector(5)*0 + marker
+let tmpmark  = vector(5)*0 + marker
 let f_ref    = none
 let f_up     = none
 let f_down   = none
 let dead_points = 0
-let t_run   = 27
 let t_other = 27
 let supply  = 1.2
 let hold    = 0.575
-let want_settle = 1
 let below   = -1
 let above   = -1
 let nearest = -1
 let cycles  = 0
 
-foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44
+foreach run 0 1 2 3 4 5 6 7 8 9 10
   let n = $run
 
   * bands for the drift and settling runs, from the hold-point frequencies
-  if n > 39.5 and n < 40.5
+  if n > 7.5 and n < 8.5
     if dead_points > 0.5
       break
     end
     let hold = hold_frac*supply
     let seg  = floor((hold - 0.35)/0.1125)
     let frac = (hold - 0.35)/0.1125 - seg
+    if seg + 1 > top
+      break
+    end
     foreach k 0 1 2 3 4 5 6 7
       let i = 5*$k + seg
       let fhold[$k] = freq[i] + frac*(freq[i+1] - freq[i])
@@ -197,65 +237,96 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
     print hold below above nearest
   end
 
-  * settling and pushing runs only where the condition asks for them
-  if n > 41.5 and want_settle < 0.5
+  * two drift runs on the crossings, three settling runs otherwise
+  if n > 9.5 and want_settle < 0.5
+    break
+  end
+  if n > 7.5 and want_settle < 0.5 and above < -0.5
     break
   end
 
-  * drift runs need a band on either side of 6.4 GHz
-  if n > 39.5 and n < 41.5 and above < -0.5
-    continue
+  * band, VCTRL levels, timings and supply steps of this run
+  let kind = 0
+  if n > 7.5
+    let kind = n - 7 + 3*(want_settle lt 0.5)
   end
-
-  * band, VCTRL, timings and supply steps of this run
   let marks  = 1
   let push   = 0
   let up     = 1
   let down   = 2
-  if n < 40
-    let code = floor(n/5)
-    let vc = 0.35 + 0.1125*(n - 5*code)
+  let levels = grid
+  let mark_at = vector(5)*t_step + t_initial
+  let mark_level = grid
+  let t_stop = t_initial + 4*t_step
+  if kind < 0.5
+    let code   = n
+    let marks  = top + 1
+    let t_stop = t_initial + top*t_step
   end
-  if n > 39.5 and n < 41.5
+  if kind > 0.5 and kind < 3.5
+    let code   = nearest
+    let marks  = 2
+    let t_stop = t_hold
+  end
+  if kind > 0.5 and kind < 1.5
+    let levels = vector(5)*0 + 0.35
+    let mark_level = levels
+    let mark_at[1] = t_hold
+  end
+  if kind > 1.5 and kind < 2.5
+    let ih = floor((hold - 0.35)/0.1125) + 1
+    let levels = grid*(vector(5) lt ih) + hold*(vector(5) ge ih)
+    let mark_at[0] = t_initial + ih*t_step
+    let mark_at[1] = t_hold
+    let mark_at[2] = t_hold + t_push
+    let mark_at[3] = t_hold + 2*t_push
+    let mark_level = vector(5)*0 + hold
+    let marks  = 4
+    let push   = v_push
+    let up     = t_hold
+    let down   = t_hold + t_push
+    let t_stop = t_hold + 2*t_push
+  end
+  if kind > 2.5 and kind < 3.5
+    let mark_at[0] = t_initial + 4*t_step
+    let mark_at[1] = t_hold
+    let mark_level = vector(5)*0 + 0.8
+  end
+  if kind > 3.5 and kind < 4.5
     let code = below
-    let vc = 0.8
-    if n > 40.5
-      let code = above
-      let vc = 0.35
-    end
+    let mark_at[0] = t_initial + 4*t_step
+    let mark_level = vector(5)*0 + 0.8
   end
-  if n > 41.5
-    let code  = nearest
-    let marks = 2
-    let vc    = 0.35
-    if n > 42.5
-      let vc = 0.8
-    end
-    if n > 42.5 and n < 43.5
-      let vc    = hold
-      let marks = 4
-      let push  = v_push
-      let up    = t_hold
-      let down  = t_hold + t_push
-    end
+  if kind > 4.5
+    let code   = above
+    let levels = vector(5)*0 + 0.35
+    let mark_level = levels
+    let t_stop = t_initial
   end
-  let t_stop = t_point
-  if marks > 1.5
-    let t_stop = t_hold + (marks - 2)*t_push
-  end
+  let vc = levels[0]
+  let l0 = levels[0]
+  let l1 = levels[1]
+  let l2 = levels[2]
+  let l3 = levels[3]
+  let l4 = levels[4]
   alterparam band = $&code
-  alterparam vctl = $&vc
+  alterparam vc0 = $&l0
+  alterparam vc1 = $&l1
+  alterparam vc2 = $&l2
+  alterparam vc3 = $&l3
+  alterparam vc4 = $&l4
+  alterparam t_initial = $&t_initial
+  alterparam t_step = $&t_step
   alterparam v_push = $&push
   alterparam t_up = $&up
   alterparam t_down = $&down
   reset
 
   * reset restores the deck's temperature, so the drift runs set theirs after it
-  if n > 39.5 and n < 41.5
+  if kind > 3.5
     option temp=$&t_other
   end
   tran 1p $&t_stop 0 3.125p
-  let const.want_settle = v(setl)[0]
 
   * sample pairs
   let np     = length(time)
@@ -286,14 +357,12 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
   let rise   = (v0 lt 0) & (v1 ge 0)
   let tcross = t0 - v0*dt/(v1 - v0 + 10*(rise lt 0.5))
 
-  foreach mark 0 1 2 3
+  foreach mark 0 1 2 3 4
     if $mark < const.marks
 
       * window before this timing
-      let t_mark = const.t_point
-      if $mark > 0.5
-        let t_mark = const.t_hold + ($mark - 1)*const.t_push
-      end
+      let t_mark = const.mark_at[$mark]
+      let v_mark = const.mark_level[$mark]
       let w_begin = t_mark - const.t_window
       let w_mid   = t_mark - const.t_window/2
       let first_half  = (t0 ge w_begin) & (t0 lt w_mid)
@@ -387,7 +456,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
           let good = 0
         end
       end
-      echo "run $&const.n mark $mark at $&t_mark s, band $&const.code vctrl $&const.vc at $&tnow C: $&ftimed GHz, $&a_late V after $&a_early V, CK $&ckmin to $&ckmax V, CK rises $&n_up falls $&n_down in $&cycles cycles, counted $&good"
+      echo "run $&const.n mark $mark at $&t_mark s, band $&const.code vctrl $&v_mark at $&tnow C: $&ftimed GHz, $&a_late V after $&a_early V, CK $&ckmin to $&ckmax V, CK rises $&n_up falls $&n_down in $&cycles cycles, counted $&good"
 
       * keep this timing
       let const.goodmark[$mark] = good
@@ -407,42 +476,46 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
   destroy all
 
   * band points
-  if n < 40
+  if kind < 0.5
     let supply = supmark[0]
-    let t_run  = tmpmark[0]
-    if goodmark[0] > 0.5
-      let freq[n]   = fmark[0]
-      let amp[n]    = ampmark[0]
-      let ivdd[n]   = -1000*icmark[0]
-      let ibuf[n]   = -1000*ibmark[0]
-      let ibias[n]  = 1e6*ivmark[0]
-      let ckhigh[n] = ckhmark[0]
-      let cklow[n]  = cklmark[0]
-    else
-      let dead_points = dead_points + 1
-    end
-  end
-
-  * drift points
-  if n > 39.5 and n < 41.5
-    if goodmark[0] > 0.5
-      let fdrift[n-40] = fmark[0]
+    foreach j 0 1 2 3 4
+      if $j < marks
+        let i = 5*n + $j
+        if goodmark[$j] > 0.5
+          let freq[i]   = fmark[$j]
+          let amp[i]    = ampmark[$j]
+          let ivdd[i]   = -1000*icmark[$j]
+          let ibuf[i]   = -1000*ibmark[$j]
+          let ibias[i]  = 1e6*ivmark[$j]
+          let ckhigh[i] = ckhmark[$j]
+          let cklow[i]  = cklmark[$j]
+        else
+          let dead_points = dead_points + 1
+        end
+      end
     end
   end
 
   * settling runs, both ends counted
-  if n > 41.5
+  if kind > 0.5 and kind < 3.5
     if goodmark[0] > 0.5 and goodmark[1] > 0.5
-      let fsettle[n-42] = 1000*(fmark[0] - fmark[1])
+      let fsettle[kind-1] = 1000*(fmark[0] - fmark[1])
     end
   end
 
   * pushing steps
-  if n > 42.5 and n < 43.5
+  if kind > 1.5 and kind < 2.5
     if goodmark[1] > 0.5 and goodmark[2] > 0.5 and goodmark[3] > 0.5
       let f_ref  = fmark[1]
       let f_up   = fmark[2]
       let f_down = fmark[3]
+    end
+  end
+
+  * drift points
+  if kind > 3.5
+    if goodmark[0] > 0.5
+      let fdrift[kind-4] = fmark[0]
     end
   end
   let goodmark = goodmark*0
@@ -450,12 +523,14 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
 end
 
 print freq
-print dead_points
+if top > 3.5
+  print dead_points
+end
 
 * ----------------------------------------------------------------------------
 * Figures, only with every point counted
 * ----------------------------------------------------------------------------
-if dead_points < 0.5
+if dead_points < 0.5 and top > 3.5
 
   * band edges and adjacent pairs
   let f_low_ghz  = vecmin(freq)
@@ -567,9 +642,10 @@ if vecmin(fdrift) > 0
 end
 
 * ----------------------------------------------------------------------------
-* Settling, band nearest 6.4 GHz held from the start to t_hold
+* Settling, band nearest 6.4 GHz held from its timing to t_hold
 * ----------------------------------------------------------------------------
-* Each run gives f(t_point) - f(t_hold) in MHz. The figure is the largest
+* Each run gives the frequency at its point's timing less that at t_hold,
+* in MHz. The figure is the largest
 * magnitude of the three, printed only when all three runs counted.
 if nearest > -0.5
   let settle_band = nearest

@@ -9,8 +9,9 @@ import pytest
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "vco.spice"
 
-T_POINT = "4n"
-T_HOLD  = "16n"
+T_INITIAL = "4n"
+T_STEP  = "6n"
+T_HOLD  = "40n"
 SAG     = 0.1 * 1.2 / 400.1          # V, stand-in load through the 0.1 ohm source
 HOLD    = 0.479 * (1.2 - SAG)
 
@@ -20,14 +21,14 @@ HOLD    = 0.479 * (1.2 - SAG)
 # -----------------------------------------------------------------------------
 # The oscillator runs at f = 7.0 - 0.16 code + (VCTRL - 0.35) GHz, plus kp
 # GHz/V on its own VDD, plus a settling offset of s_low MHz at 0.35 V to
-# s_high MHz at 0.80 V that ends at t_settle. The tank swings amp a side
-# until t_fail and a fifth of that after. The buffer swings ck_swing of VDD
-# either side of mid-supply, at twice the tank rate with ck_double.
+# s_high MHz at 0.80 V that ends at t_settle, after the last band point at
+# 28 ns. The tank swings amp a side until t_fail and a fifth of that after.
+# The buffer swings ck_swing of VDD either side of mid-supply, at twice the
+# tank rate with ck_double.
 
 STUBS = """
 .param vdd=1.2
 .option method=trap
-.temp 27
 
 .subckt vco TP TN VCTRL B0 B1 B2 IBVCO VDD VSS
 bcode code VSS v = (v(B0) > 0.6 ? 1 : 0) + (v(B1) > 0.6 ? 2 : 0) + (v(B2) > 0.6 ? 4 : 0)
@@ -75,17 +76,20 @@ r1 d s 1meg
 
 
 def run_bench(tmp_path, s_low=3.0, s_high=-1.0, kp=-1.0, amp=0.35, t_fail="1",
-              ck_swing=0.5, ck_double=0):
+              ck_swing=0.5, ck_double=0, settling=1, temp=27):
     text = DECK.read_text()
     title, body = text.split("\n", 1)
-    body, count_point = re.subn(r"^let t_point\s*=\s*\S+", f"let t_point  = {T_POINT}", body, flags=re.M)
-    body, count_hold = re.subn(r"^let t_hold\s*=\s*\S+", f"let t_hold   = {T_HOLD}", body, flags=re.M)
-    assert count_point == 1 and count_hold == 1, "timing constants not found in the deck"
+    counts = []
+    for name, value in (("t_initial", T_INITIAL), ("t_step", T_STEP), ("t_hold", T_HOLD)):
+        body, count = re.subn(rf"^let {name}\s*=\s*\S+", f"let {name} = {value}", body, flags=re.M)
+        counts.append(count)
+    assert counts == [1, 1, 1], "timing constants not found in the deck"
 
     params = (f".param s_low={s_low} s_high={s_high} kp={kp} amp={amp} "
-              f"t_settle=10n t_fail={t_fail} ck_swing={ck_swing} ck_double={ck_double}\n")
+              f"t_settle=35n t_fail={t_fail} ck_swing={ck_swing} ck_double={ck_double}\n")
     deck = tmp_path / "vco_test.spice"
-    deck.write_text(title + "\n" + params + STUBS + body)
+    deck.write_text(title + "\n" + params + f".temp {temp}\n" + STUBS + body
+                    + f"\n.param settling={settling}\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr[-2000:]
@@ -129,7 +133,28 @@ def test_settling_and_pushing(tmp_path):
     assert figures["kvco_mhz_v"] == pytest.approx(slope, rel=0.005)
     assert figures["f_low_ghz"] == pytest.approx(7.0 - 0.16 * 7 + 1e-3 * 3.0 + sag, abs=2e-5)
     assert figures["f_high_ghz"] == pytest.approx(7.0 + 0.45 - 1e-3 * 1.0 + sag, abs=2e-5)
+    assert "drift_margin_mhz" not in figures
+
+
+def test_drift_on_the_crossing(tmp_path):
+    # The crossing runs the drift points and no settling or pushing run.
+    figures = run_bench(tmp_path, s_low=3.0, s_high=-1.0, kp=-1.0, settling=0)
+    sag = 1.0 * SAG
+    assert figures["dead_points"] == 0
     assert figures["drift_margin_mhz"] == pytest.approx(90 - 1.0 + 1000 * sag, abs=0.02)
+    for name in ("settle_mhz", "pushing_mhz_v"):
+        assert name not in figures
+
+
+def test_hot_crossing_runs_the_hold_points_only(tmp_path):
+    # Bands stop at the grid point above the hold point, so no band figure
+    # or dead-point count is printed, and the drift runs go cold.
+    figures = run_bench(tmp_path, settling=0, temp=125)
+    sag = 1.0 * SAG
+    assert figures["drift_margin_mhz"] == pytest.approx(90 - 1.0 + 1000 * sag, abs=0.02)
+    assert figures["t_other"] == -40
+    for name in ("dead_points", "f_low_ghz", "overlap_pct", "kvco_min_mhz_v", "settle_mhz"):
+        assert name not in figures
 
 
 def test_largest_settling_in_either_order(tmp_path):
@@ -152,7 +177,7 @@ def test_dead_tank_prints_nothing(tmp_path):
 
 
 def test_tank_lost_before_the_settling_end(tmp_path):
-    figures = run_bench(tmp_path, t_fail="12n")
+    figures = run_bench(tmp_path, t_fail="32n")
     assert figures["dead_points"] == 0
     assert "f_low_ghz" in figures
     for name in ("settle_mhz", "settle_low_mhz", "pushing_mhz_v", "pushing_up_mhz_v"):
