@@ -9,7 +9,7 @@ vco bands across the VCTRL window, settling and pushing
 * vc0 to vc4 are the VCTRL levels of one run, each held for t_step after
 * the first, which is held to t_initial.
 .param band=0 vc0=0.35 vc1=0.35 vc2=0.35 vc3=0.35 vc4=0.35
-.param t_initial=30n t_step=5n t_rise=1n
+.param t_initial=45n t_step=5n t_rise=1n
 .param v_push=0 t_up=1 t_down=2
 .param settling=1
 
@@ -80,7 +80,7 @@ xln    lckb   ckb    0      0     sg13_lv_nmos  w=1.5u  l=0.13u
 * start-up kick
 * Every run starts unpowered, with the supplies, EN and the band bits rising
 * from zero over t_rise, and kicks the tank 200 ps after that. The bias then
-* comes up by itself and the tank swings from about 15 ns.
+* comes up by itself, and the tank swings once its tail current is there.
 ikick  tn     tp     pulse(0 2m {t_rise+200p} 10p 10p 20p 1)
 
 * run temperature, read back by the drift check
@@ -103,10 +103,12 @@ set num_threads=1
 * Every point is timed over the whole tank cycles in the t_window before its
 * timing. A band runs once from power-up and holds VCTRL at 0.35 V to
 * t_initial, then steps it through the other four points, each held for
-* t_step. The tank swings from about 15 ns and its frequency is still
-* falling at 30 ns, so the settling runs give the error of this timing.
-* Each pushing step is timed t_push after the step.
-let t_initial = 30n
+* t_step. The bias comes up slowly from power-up, and at ss, 125 C and
+* 1.14 V the tank of band 7 swings only from about 36 ns, so the first
+* point is timed at 45 ns. The bias and the frequency are still settling
+* there, so the settling runs give the error of this timing. Each pushing
+* step is timed t_push after the step.
+let t_initial = 45n
 let t_step    = 5n
 let t_window  = 2n
 let t_hold    = 200n          ; end of the held settling runs
