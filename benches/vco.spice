@@ -1,4 +1,4 @@
-vco bands across the VCTRL window, settling and pushing
+vco bands across the VCTRL window, settling and supply pushing
 * ============================================================================
 * vco.spice           oscillator bands, settling and pushing
 * ============================================================================
@@ -175,8 +175,8 @@ let cklow    = vector(40)*0 + marker
 let fdrift   = vector(2)*0 + marker
 let fhold    = vector(8)*0 + marker
 let fsettle  = vector(3)*0 + none
-let mark_at  = vector(5)*0
-let levels   = vector(5)*0
+let mark_at    = vector(5)*0
+let levels     = vector(5)*0
 let mark_level = vector(5)*0
 let fmark    = vector(5)*0 + marker
 let goodmark = vector(5)*0
@@ -305,7 +305,6 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10
     let mark_level = levels
     let t_stop = t_initial
   end
-  let vc = levels[0]
   let l0 = levels[0]
   let l1 = levels[1]
   let l2 = levels[2]
