@@ -6,10 +6,15 @@ vco bands across the VCTRL window, settling and supply pushing
 * ----------------------------------------------------------------------------
 * Sweep settings
 * ----------------------------------------------------------------------------
-* vc0 to vc4 are the VCTRL levels of one run, each held for t_step after
-* the first, which is held to t_initial.
-.param band=0 vc0=0.35 vc1=0.35 vc2=0.35 vc3=0.35 vc4=0.35
-.param t_initial=45n t_step=5n t_rise=1n
+* A run holds VCTRL at vc0 to t_initial and steps it through vc1 to vc4,
+* each held for t_step. Runs that step the band code hold slot 0 with code
+* c0 to t_slot, then each further slot for t_band, with VCTRL back at vc0
+* from the start of a slot. Runs of one band set t_slot and t_band past
+* their end.
+.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0
+.param vc0=0.35 vc1=0.35 vc2=0.35 vc3=0.35 vc4=0.35
+.param t_initial=45n t_step=5n t_rise=1n t_edge=100p
+.param t_slot=1 t_band=2
 .param v_push=0 t_up=1 t_down=2
 .param settling=1
 
@@ -40,16 +45,46 @@ vibcp  ibcp   0      0.5
 viba   ibamp  0      0.5
 vibb   ibbuf  0      0.5
 
-vctl   vctls  0      pwl(0 {vc0} {t_initial} {vc0} {t_initial+100p} {vc1}
-+                        {t_initial+t_step} {vc1} {t_initial+t_step+100p} {vc2}
-+                        {t_initial+2*t_step} {vc2} {t_initial+2*t_step+100p} {vc3}
-+                        {t_initial+3*t_step} {vc3} {t_initial+3*t_step+100p} {vc4})
+* VCTRL levels in series, each level a pulse that ends with its slot
+vctl0  vctl1  0      {vc0}
+vctl1  vctl2  vctl1  pulse(0 {vc1-vc0} {t_initial} {t_edge} {t_edge}
++                        {max(t_slot-t_initial-t_edge, t_edge)} {t_band})
+vctl2  vctl3  vctl2  pulse(0 {vc2-vc1} {t_initial+t_step} {t_edge} {t_edge}
++                        {max(t_slot-t_initial-t_step-t_edge, t_edge)} {t_band})
+vctl3  vctl4  vctl3  pulse(0 {vc3-vc2} {t_initial+2*t_step} {t_edge} {t_edge}
++                        {max(t_slot-t_initial-2*t_step-t_edge, t_edge)} {t_band})
+vctl4  vctls  vctl4  pulse(0 {vc4-vc3} {t_initial+3*t_step} {t_edge} {t_edge}
++                        {max(t_slot-t_initial-3*t_step-t_edge, t_edge)} {t_band})
 rctl   vctls  vctrl  1k
 cfilt  vctrl  0      0.4p    ; loop filter C2
 
-vb0    b0s    0      pwl(0 0 {t_rise} {vdd*(band-2*floor(band/2))})
-vb1    b1s    0      pwl(0 0 {t_rise} {vdd*(floor(band/2)-2*floor(band/4))})
-vb2    b2s    0      pwl(0 0 {t_rise} {vdd*floor(band/4)})
+.func bit0(c) {c-2*floor(c/2)}
+.func bit1(c) {floor(c/2)-2*floor(c/4)}
+.func bit2(c) {floor(c/4)}
+vb0    b0s    0      pwl(0 0 {t_rise} {vdd*bit0(c0)}
++                        {t_slot} {vdd*bit0(c0)} {t_slot+t_edge} {vdd*bit0(c1)}
++                        {t_slot+1*t_band} {vdd*bit0(c1)} {t_slot+1*t_band+t_edge} {vdd*bit0(c2)}
++                        {t_slot+2*t_band} {vdd*bit0(c2)} {t_slot+2*t_band+t_edge} {vdd*bit0(c3)}
++                        {t_slot+3*t_band} {vdd*bit0(c3)} {t_slot+3*t_band+t_edge} {vdd*bit0(c4)}
++                        {t_slot+4*t_band} {vdd*bit0(c4)} {t_slot+4*t_band+t_edge} {vdd*bit0(c5)}
++                        {t_slot+5*t_band} {vdd*bit0(c5)} {t_slot+5*t_band+t_edge} {vdd*bit0(c6)}
++                        {t_slot+6*t_band} {vdd*bit0(c6)} {t_slot+6*t_band+t_edge} {vdd*bit0(c7)})
+vb1    b1s    0      pwl(0 0 {t_rise} {vdd*bit1(c0)}
++                        {t_slot} {vdd*bit1(c0)} {t_slot+t_edge} {vdd*bit1(c1)}
++                        {t_slot+1*t_band} {vdd*bit1(c1)} {t_slot+1*t_band+t_edge} {vdd*bit1(c2)}
++                        {t_slot+2*t_band} {vdd*bit1(c2)} {t_slot+2*t_band+t_edge} {vdd*bit1(c3)}
++                        {t_slot+3*t_band} {vdd*bit1(c3)} {t_slot+3*t_band+t_edge} {vdd*bit1(c4)}
++                        {t_slot+4*t_band} {vdd*bit1(c4)} {t_slot+4*t_band+t_edge} {vdd*bit1(c5)}
++                        {t_slot+5*t_band} {vdd*bit1(c5)} {t_slot+5*t_band+t_edge} {vdd*bit1(c6)}
++                        {t_slot+6*t_band} {vdd*bit1(c6)} {t_slot+6*t_band+t_edge} {vdd*bit1(c7)})
+vb2    b2s    0      pwl(0 0 {t_rise} {vdd*bit2(c0)}
++                        {t_slot} {vdd*bit2(c0)} {t_slot+t_edge} {vdd*bit2(c1)}
++                        {t_slot+1*t_band} {vdd*bit2(c1)} {t_slot+1*t_band+t_edge} {vdd*bit2(c2)}
++                        {t_slot+2*t_band} {vdd*bit2(c2)} {t_slot+2*t_band+t_edge} {vdd*bit2(c3)}
++                        {t_slot+3*t_band} {vdd*bit2(c3)} {t_slot+3*t_band+t_edge} {vdd*bit2(c4)}
++                        {t_slot+4*t_band} {vdd*bit2(c4)} {t_slot+4*t_band+t_edge} {vdd*bit2(c5)}
++                        {t_slot+5*t_band} {vdd*bit2(c5)} {t_slot+5*t_band+t_edge} {vdd*bit2(c6)}
++                        {t_slot+6*t_band} {vdd*bit2(c6)} {t_slot+6*t_band+t_edge} {vdd*bit2(c7)})
 rb0    b0s    b0     1k
 rb1    b1s    b1     1k
 rb2    b2s    b2     1k
@@ -101,17 +136,23 @@ set num_threads=1
 * Timing
 * ----------------------------------------------------------------------------
 * Every point is timed over the whole tank cycles in the t_window before its
-* timing. A band runs once from power-up and holds VCTRL at 0.35 V to
-* t_initial, then steps it through the other four points, each held for
-* t_step. The bias comes up slowly from power-up, and at ss, 125 C and
-* 1.14 V the tank of band 7 swings only from about 36 ns, so the first
-* point is timed at 45 ns. The bias and the frequency are still settling
-* there, so the settling runs give the error of this timing. Each pushing
-* step is timed t_push after the step.
-let t_initial = 45n
-let t_step    = 5n
-let t_window  = 2n
-let t_hold    = 200n          ; end of the held settling runs
+* timing. The band run powers up once and steps the band code through all
+* eight bands in Gray order, so each step switches one bank and the other
+* banks' nodes stay put. In each band VCTRL is held at 0.35 V to the first
+* timing and then stepped through the other grid points, each held for
+* t_step. The first band is timed from t_initial. The bias comes up slowly
+* from power-up, and at ss, 125 C and 1.14 V the tank of band 7 swings only
+* from about 36 ns, so the first point is timed at 45 ns. Each later band is
+* stepped in, with VCTRL back at 0.35 V, t_band_settle before its first
+* timing. At tt that first point read 25 to 180 MHz high 5 ns after the
+* step and 3 to 5 MHz high 10 ns after it, while the varactor gates and the
+* switch nodes recovered, so each band gets 20 ns. Each pushing step is
+* timed t_push after the step.
+let t_initial     = 45n
+let t_step        = 5n
+let t_band_settle = 20n
+let t_window      = 2n
+let t_hold        = 200n      ; end of the held settling runs
 let t_push    = 30n           ; pushing step to its timing
 let v_push    = 30m           ; supply step either side of VDD
 
@@ -147,24 +188,30 @@ let const.t_run       = v(tsense)[0]
 setplot const
 destroy all
 
-let grid = vector(5)*0.1125 + 0.35
-let top  = 4
+let grid  = vector(5)*0.1125 + 0.35
+let first_point = 0
+let top   = 4
 if want_settle < 0.5 and t_run > 42.5
-  let top = floor((hold_frac*vdd_set - 0.35)/0.1125) + 1
+  let top   = floor((hold_frac*vdd_set - 0.35)/0.1125) + 1
+  let first_point = top - 1
 end
+let points = top - first_point + 1
+compose sweep values 0 1 3 2 6 7 5 4
 
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* Runs 0 to 7 are bands 0 to 7, VCTRL stepped from 0.35 to 0.80 V.
-* With settling wanted, runs 8 to 10 hold the band nearest 6.4 GHz at the
-* hold point from its timing to t_hold: at 0.35 V from the start, at the
-* hold point stepped there through the grid points below it, and at 0.80 V
-* after the whole sweep, so each has the history of the band points. Run 9
-* then steps the supplies for the pushing figure, timed at t_hold + t_push
-* and t_hold + 2 t_push. On the crossings, runs 8 and 9 are the drift
-* points at the other temperature extreme: the band just below 6.4 GHz at
-* 0.80 V after the whole sweep, and the band just above it at 0.35 V.
+* Run 0 is the band run. With settling wanted, runs 1 to 3 hold the band
+* nearest 6.4 GHz at the hold point from its timing to t_hold: at 0.35 V
+* from the start, at the hold point stepped there through the grid points
+* below it, and at 0.80 V after the whole sweep. Each of these runs powers
+* up in that band alone, so its timing point is its own and not the one of
+* the band run, and the figure compares the frequency at that timing with
+* the frequency at t_hold in the same run. Run 2 then steps the supplies
+* for the pushing figure, timed at t_hold + t_push and t_hold + 2 t_push.
+* On the crossings, run 1 gives the drift points at the other temperature
+* extreme: the band just below 6.4 GHz at 0.80 V after the whole sweep,
+* then the band just above it, stepped in at 0.35 V.
 let freq     = vector(40)*0 + marker
 let amp      = vector(40)*0 + marker
 let ivdd     = vector(40)*0 + marker
@@ -175,19 +222,22 @@ let cklow    = vector(40)*0 + marker
 let fdrift   = vector(2)*0 + marker
 let fhold    = vector(8)*0 + marker
 let fsettle  = vector(3)*0 + none
-let mark_at    = vector(5)*0
+let codes      = vector(8)*0
 let levels     = vector(5)*0
-let mark_level = vector(5)*0
-let fmark    = vector(5)*0 + marker
-let goodmark = vector(5)*0
-let ampmark  = vector(5)*0 + marker
-let icmark   = vector(5)*0 + marker
-let ibmark   = vector(5)*0 + marker
-let ivmark   = vector(5)*0 + marker
-let ckhmark  = vector(5)*0 + marker
-let cklmark  = vector(5)*0 + marker
-let supmark  = vector(5)*0 + marker
-let tmpmark  = vector(5)*0 + marker
+let mark_at    = vector(40)*0
+let mark_level = vector(40)*0
+let mark_code  = vector(40)*0
+let new_count  = vector(40)*0
+let fmark    = vector(40)*0 + marker
+let goodmark = vector(40)*0
+let ampmark  = vector(40)*0 + marker
+let icmark   = vector(40)*0 + marker
+let ibmark   = vector(40)*0 + marker
+let ivmark   = vector(40)*0 + marker
+let ckhmark  = vector(40)*0 + marker
+let cklmark  = vector(40)*0 + marker
+let supmark  = vector(40)*0 + marker
+let tmpmark  = vector(40)*0 + marker
 let f_ref    = none
 let f_up     = none
 let f_down   = none
@@ -200,18 +250,18 @@ let above   = -1
 let nearest = -1
 let cycles  = 0
 
-foreach run 0 1 2 3 4 5 6 7 8 9 10
+foreach run 0 1 2 3
   let n = $run
 
   * bands for the drift and settling runs, from the hold-point frequencies
-  if n > 7.5 and n < 8.5
+  if n > 0.5 and n < 1.5
     if dead_points > 0.5
       break
     end
     let hold = hold_frac*supply
     let seg  = floor((hold - 0.35)/0.1125)
     let frac = (hold - 0.35)/0.1125 - seg
-    if seg + 1 > top
+    if seg + 1 > top or seg < first_point
       break
     end
     foreach k 0 1 2 3 4 5 6 7
@@ -239,40 +289,54 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10
     print hold below above nearest
   end
 
-  * two drift runs on the crossings, three settling runs otherwise
-  if n > 9.5 and want_settle < 0.5
+  * one drift run on the crossings, three settling runs otherwise
+  if n > 1.5 and want_settle < 0.5
     break
   end
-  if n > 7.5 and want_settle < 0.5 and above < -0.5
+  if n > 0.5 and want_settle < 0.5 and above < -0.5
     break
   end
 
-  * band, VCTRL levels, timings and supply steps of this run
+  * band codes, VCTRL levels, timings and supply steps of this run
   let kind = 0
-  if n > 7.5
-    let kind = n - 7 + 3*(want_settle lt 0.5)
+  if n > 0.5
+    let kind = n + 3*(want_settle lt 0.5)
   end
-  let marks  = 1
-  let push   = 0
-  let up     = 1
-  let down   = 2
-  let levels = grid
-  let mark_at = vector(5)*t_step + t_initial
-  let mark_level = grid
-  let t_stop = t_initial + 4*t_step
+  let mark_index = vector(40)
+  let slot       = floor(mark_index/points)
+  let point      = mark_index - points*slot
+  let marks      = 1
+  let push       = 0
+  let up         = 1
+  let down       = 2
+  let slot_end   = 1
+  let band_time  = 2
+  let levels     = grid
+  let mark_at    = vector(40)*0 + t_initial + t_step*(mark_index lt 5)*mark_index
+  let mark_level = grid[0] + 0.1125*(mark_index lt 5)*mark_index
+  let mark_code  = vector(40)*0 + nearest
+  let new_count  = vector(40)*0
+  let new_count[0] = 1
+  let t_stop = t_hold
   if kind < 0.5
-    let code   = n
-    let marks  = top + 1
-    let t_stop = t_initial + top*t_step
+    let codes      = sweep
+    let levels     = grid[first_point] + 0.1125*vector(5)*(vector(5) lt points)
+    let levels     = levels + 0.1125*(points - 1)*(vector(5) ge points)
+    let marks      = 8*points
+    let slot_end   = t_initial + (points - 1)*t_step
+    let band_time  = t_band_settle + (points - 1)*t_step
+    let mark_at    = t_initial + slot*band_time + point*t_step
+    let mark_level = grid[first_point] + 0.1125*point
+    let new_count  = point lt 0.5
+    let t_stop     = t_initial + 7*band_time + (points - 1)*t_step
   end
   if kind > 0.5 and kind < 3.5
-    let code   = nearest
-    let marks  = 2
-    let t_stop = t_hold
+    let codes = vector(8)*0 + nearest
+    let marks = 2
   end
   if kind > 0.5 and kind < 1.5
     let levels = vector(5)*0 + 0.35
-    let mark_level = levels
+    let mark_level = vector(40)*0 + 0.35
     let mark_at[1] = t_hold
   end
   if kind > 1.5 and kind < 2.5
@@ -282,7 +346,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10
     let mark_at[1] = t_hold
     let mark_at[2] = t_hold + t_push
     let mark_at[3] = t_hold + 2*t_push
-    let mark_level = vector(5)*0 + hold
+    let mark_level = vector(40)*0 + hold
     let marks  = 4
     let push   = v_push
     let up     = t_hold
@@ -292,25 +356,38 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10
   if kind > 2.5 and kind < 3.5
     let mark_at[0] = t_initial + 4*t_step
     let mark_at[1] = t_hold
-    let mark_level = vector(5)*0 + 0.8
+    let mark_level = vector(40)*0 + 0.8
   end
-  if kind > 3.5 and kind < 4.5
-    let code = below
-    let mark_at[0] = t_initial + 4*t_step
-    let mark_level = vector(5)*0 + 0.8
+  if kind > 3.5
+    let codes      = vector(8)*0 + above
+    let codes[0]   = below
+    let marks      = 2
+    let slot_end   = t_initial + 4*t_step
+    let band_time  = t_band_settle + 4*t_step
+    let mark_at[0] = slot_end
+    let mark_at[1] = t_initial + band_time
+    let mark_level[0] = 0.8
+    let mark_level[1] = 0.35
+    let mark_code  = vector(40)*0 + above
+    let mark_code[0] = below
+    let new_count[1] = 1
+    let t_stop     = t_initial + band_time
   end
-  if kind > 4.5
-    let code   = above
-    let levels = vector(5)*0 + 0.35
-    let mark_level = levels
-    let t_stop = t_initial
+  if kind < 0.5
+    let mark_code = vector(40)*0
+    foreach k 0 1 2 3 4 5 6 7
+      let mark_code = mark_code + codes[$k]*(slot eq $k)
+    end
+  end
+  foreach k 0 1 2 3 4 5 6 7
+    let code = codes[$k]
+    alterparam c$k = $&code
   end
   let l0 = levels[0]
   let l1 = levels[1]
   let l2 = levels[2]
   let l3 = levels[3]
   let l4 = levels[4]
-  alterparam band = $&code
   alterparam vc0 = $&l0
   alterparam vc1 = $&l1
   alterparam vc2 = $&l2
@@ -318,6 +395,8 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10
   alterparam vc4 = $&l4
   alterparam t_initial = $&t_initial
   alterparam t_step = $&t_step
+  alterparam t_slot = $&slot_end
+  alterparam t_band = $&band_time
   alterparam v_push = $&push
   alterparam t_up = $&up
   alterparam t_down = $&down
@@ -358,12 +437,12 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10
   let rise   = (v0 lt 0) & (v1 ge 0)
   let tcross = t0 - v0*dt/(v1 - v0 + 10*(rise lt 0.5))
 
-  foreach mark 0 1 2 3 4
+  foreach mark 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
     if $mark < const.marks
-
       * window before this timing
       let t_mark = const.mark_at[$mark]
       let v_mark = const.mark_level[$mark]
+      let b_mark = const.mark_code[$mark]
       let w_begin = t_mark - const.t_window
       let w_mid   = t_mark - const.t_window/2
       let first_half  = (t0 ge w_begin) & (t0 lt w_mid)
@@ -386,7 +465,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10
       * tank rises in the window
       let inside  = rise & (tcross ge w_begin) & (tcross lt t_mark)
       let n_cross = mean(inside)*(np-1)
-      if $mark < 0.5
+      if const.new_count[$mark] > 0.5
         let const.cycles = n_cross - 2
       end
       let cycles = const.cycles
@@ -457,7 +536,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10
           let good = 0
         end
       end
-      echo "run $&const.n mark $mark at $&t_mark s, band $&const.code vctrl $&v_mark at $&tnow C: $&ftimed GHz, $&a_late V after $&a_early V, CK $&ckmin to $&ckmax V, CK rises $&n_up falls $&n_down in $&cycles cycles, counted $&good"
+      echo "run $&const.n mark $mark at $&t_mark s, band $&b_mark vctrl $&v_mark at $&tnow C: $&ftimed GHz, $&a_late V after $&a_early V, CK $&ckmin to $&ckmax V, CK rises $&n_up falls $&n_down in $&cycles cycles, counted $&good"
 
       * keep this timing
       let const.goodmark[$mark] = good
@@ -479,17 +558,17 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10
   * band points
   if kind < 0.5
     let supply = supmark[0]
-    foreach j 0 1 2 3 4
-      if $j < marks
-        let i = 5*n + $j
-        if goodmark[$j] > 0.5
-          let freq[i]   = fmark[$j]
-          let amp[i]    = ampmark[$j]
-          let ivdd[i]   = -1000*icmark[$j]
-          let ibuf[i]   = -1000*ibmark[$j]
-          let ibias[i]  = 1e6*ivmark[$j]
-          let ckhigh[i] = ckhmark[$j]
-          let cklow[i]  = cklmark[$j]
+    foreach m 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
+      if $m < marks
+        let i = 5*mark_code[$m] + first_point + point[$m]
+        if goodmark[$m] > 0.5
+          let freq[i]   = fmark[$m]
+          let amp[i]    = ampmark[$m]
+          let ivdd[i]   = -1000*icmark[$m]
+          let ibuf[i]   = -1000*ibmark[$m]
+          let ibias[i]  = 1e6*ivmark[$m]
+          let ckhigh[i] = ckhmark[$m]
+          let cklow[i]  = cklmark[$m]
         else
           let dead_points = dead_points + 1
         end
@@ -515,8 +594,10 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10
 
   * drift points
   if kind > 3.5
-    if goodmark[0] > 0.5
-      let fdrift[kind-4] = fmark[0]
+    foreach k 0 1
+      if goodmark[$k] > 0.5
+        let fdrift[$k] = fmark[$k]
+      end
     end
   end
   let goodmark = goodmark*0

@@ -11,7 +11,8 @@ DECK = Path(__file__).resolve().parents[1] / "benches" / "vco.spice"
 
 T_INITIAL = "4n"
 T_STEP  = "6n"
-T_HOLD  = "40n"
+T_BAND  = "8n"
+T_HOLD  = "280n"
 SAG     = 0.1 * 1.2 / 400.1          # V, stand-in load through the 0.1 ohm source
 HOLD    = 0.479 * (1.2 - SAG)
 
@@ -21,8 +22,8 @@ HOLD    = 0.479 * (1.2 - SAG)
 # -----------------------------------------------------------------------------
 # The oscillator runs at f = 7.0 - 0.16 code + (VCTRL - 0.35) GHz, plus kp
 # GHz/V on its own VDD, plus a settling offset of s_low MHz at 0.35 V to
-# s_high MHz at 0.80 V that ends at t_settle, after the last band point at
-# 28 ns. The tank swings amp a side until t_fail and a fifth of that after.
+# s_high MHz at 0.80 V that ends at t_settle. Band 0 is timed from 4 to
+# 28 ns and has the offset, and the bands stepped in after it do not. The tank swings amp a side until t_fail and a fifth of that after.
 # The buffer swings ck_swing of VDD either side of mid-supply, at twice the
 # tank rate with ck_double.
 
@@ -80,10 +81,11 @@ def run_bench(tmp_path, s_low=3.0, s_high=-1.0, kp=-1.0, amp=0.35, t_fail="1",
     text = DECK.read_text()
     title, body = text.split("\n", 1)
     counts = []
-    for name, value in (("t_initial", T_INITIAL), ("t_step", T_STEP), ("t_hold", T_HOLD)):
+    for name, value in (("t_initial", T_INITIAL), ("t_step", T_STEP),
+                        ("t_band_settle", T_BAND), ("t_hold", T_HOLD)):
         body, count = re.subn(rf"^let {name}\s*=\s*\S+", f"let {name} = {value}", body, flags=re.M)
         counts.append(count)
-    assert counts == [1, 1, 1], "timing constants not found in the deck"
+    assert counts == [1, 1, 1, 1], "timing constants not found in the deck"
 
     params = (f".param s_low={s_low} s_high={s_high} kp={kp} amp={amp} "
               f"t_settle=35n t_fail={t_fail} ck_swing={ck_swing} ck_double={ck_double}\n")
@@ -126,12 +128,11 @@ def test_settling_and_pushing(tmp_path):
     assert figures["pushing_up_mhz_v"] == pytest.approx(-1000, rel=0.01)
     assert figures["pushing_down_mhz_v"] == pytest.approx(-1000, rel=0.01)
 
-    # band table from the same timing point
+    # band table, band 0 first and band 7 stepped in past the settling
     # The sag of the stand-in's own supply pushes every point up by 1 GHz/V.
     sag = 1.0 * SAG
-    slope = 1000 + (-1.0 - 3.0) / 0.45
-    assert figures["kvco_mhz_v"] == pytest.approx(slope, rel=0.005)
-    assert figures["f_low_ghz"] == pytest.approx(7.0 - 0.16 * 7 + 1e-3 * 3.0 + sag, abs=2e-5)
+    assert figures["kvco_mhz_v"] == pytest.approx(1000, rel=0.005)
+    assert figures["f_low_ghz"] == pytest.approx(7.0 - 0.16 * 7 + sag, abs=2e-5)
     assert figures["f_high_ghz"] == pytest.approx(7.0 + 0.45 - 1e-3 * 1.0 + sag, abs=2e-5)
     assert "drift_margin_mhz" not in figures
 
@@ -177,7 +178,8 @@ def test_dead_tank_prints_nothing(tmp_path):
 
 
 def test_tank_lost_before_the_settling_end(tmp_path):
-    figures = run_bench(tmp_path, t_fail="32n")
+    # the band run ends at 252 ns
+    figures = run_bench(tmp_path, t_fail="260n")
     assert figures["dead_points"] == 0
     assert "f_low_ghz" in figures
     for name in ("settle_mhz", "settle_low_mhz", "pushing_mhz_v", "pushing_up_mhz_v"):
