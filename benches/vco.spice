@@ -144,8 +144,8 @@ set num_threads=1
 * from power-up, and at ss, 125 C and 1.14 V the tank of band 7 swings only
 * from about 36 ns, so the first point is timed at 45 ns. Each later band is
 * stepped in, with VCTRL back at 0.35 V, t_band_settle before its first
-* timing. At tt that first point read 25 to 180 MHz high 5 ns after the
-* step and 3 to 5 MHz high 10 ns after it, while the varactor gates and the
+* timing. With 5 ns there, the 0.35 V point read 25 to 180 MHz high at tt
+* and the next point 3 to 5 MHz high, while the varactor gates and the
 * switch nodes recovered, so each band gets 20 ns. Each pushing step is
 * timed t_push after the step.
 let t_initial     = 45n
