@@ -664,3 +664,48 @@ same way. The table gives the cases found.
      - The bench prints the ends of the unbroken range through 6.4 GHz
        only.
      - The same ``divide_range`` tests as T13.
+
+9 Fourth review: oscillator start and run budget
+================================================
+
+The landings of the run-cost and oscillator work were read again, and the
+loop bench was run at a supply inside the specified range that the sign-off
+corners do not reach. The table gives the cases found, the fix and the run
+that closes each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - H1
+     - At tt with a 1.14 V supply the loop bench stopped before its first
+       run: the tuning deck's DC operating point failed gmin and source
+       stepping, the transient's own operating point stopped on a time
+       step too small on VCTRL, and every node read nan (run at commit
+       ffb2a67).
+     - high
+     - The pll is powered up from zero under HOLD with the tank held
+       balanced, and every tuning and loop run starts from that run's
+       held tank, tap, detector and bias nets with the tank's kick. The
+       vco and model benches power up from zero in every run. The divider
+       benches start from a held divider state, and the flag bench from
+       the settled lock state.
+     - ``make loop-supply`` (loop bench at tt, 1.14 V and 1.26 V), with the
+       runs in the README, and the block benches at the crossings
+       (``doc/crossings.rst``, section 6).
+   * - R1
+     - The sign-off took 51 of its 60 minutes and 310 of its 320 CPU
+       minutes, with the drawn divider, the noise model and the flow still
+       to add.
+     - high
+     - The flag bench starts its threshold runs from the settled lock
+       state, the divider benches from a held divider state with one
+       judged D8 period, and the vco bench powers up once a condition.
+       The model bench's power-up start costs what its old start saved, so
+       the bench and its filter fault cost as before.
+     - The clean-clone CI run and its CPU table in the README.
