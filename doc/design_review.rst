@@ -709,3 +709,63 @@ that closes each.
        The model bench's power-up start costs what its old start saved, so
        the bench and its filter fault cost as before.
      - The clean-clone CI run and its CPU table in the README.
+
+10 Fourth review: logic, model and loop bench
+=============================================
+
+The same landings were read for the logic, the bring-up code, the model and
+the loop bench, each case run against the RTL, C and model of the time. The
+table gives the cases and what closes each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - Against a register file that reads 0xFF, the bring-up returned 0
+       (lock) after one STATUS read and never read the ID.
+     - high
+     - The bring-up reads the ID first and returns its own code (3) with
+       nothing written unless it matches, and reports lock only with
+       LOCKED and CAL_DONE set and CAL_FAIL clear.
+     - Logic bench cases ``no_device_ff`` and ``no_device_00`` and the C
+       tests on Python register files (both fail on the old code).
+   * - L2
+     - FB slips of 1, 2 and 4 cycles one cycle after LOCKED left LOCKED
+       high, and a loop 25 MHz out of range kept LOCKED for 30 windows.
+     - high
+     - The lock detector counts both FBH edges and checks the FB phase at
+       every window end and, for a fall behind, in every cycle. The
+       watchdog times heartbeat changes to half an FBH cycle and reports a
+       REF gap, and only a move ahead around a reported gap is excused.
+     - Logic bench cases ``slip_1_cycles`` to ``slip_8_cycles`` at tt, slow
+       and fast, ``out_of_range_25mhz``, and the REF-gap cases, which still
+       hold LOCKED.
+   * - L3
+     - A second REF loss 5 to 12 periods after the first was seen in 1 to 3
+       of 100 samples.
+     - medium
+     - A toggle handshake: each loss toggles a request, and the lost flag
+       clears only on a heartbeat change with the acknowledge equal to it.
+     - Logic bench cases ``ref_loss_twice`` with gaps of 3, 5, 8, 12 and
+       40 periods (5, 8 and 12 fail on the old RTL).
+   * - L4
+     - The model's VCTRL reached -13.7 to +14.9 V in drift runs.
+     - medium
+     - Not done yet. The clamp needs the pump's compliance measured at
+       each corner, and the model bench does not measure it yet. It stands
+       in the pending list (``model_vctrl_clamp``).
+     - None yet.
+   * - L5
+     - CI used the two runs at slow and fast, where the whole runs took
+       26.4 and 30.4 CPU minutes against 24.4 and 28.2.
+     - medium
+     - The loop bench runs the whole pll at every corner in CI, and
+       ``make loop-corners`` runs it at the two crossings.
+     - ``loop`` bench rows at tt, slow and fast in the CI run, and the
+       ``make loop-corners`` runs in the README.

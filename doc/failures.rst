@@ -734,3 +734,13 @@ make room for the drawn divider and the noise model.
        not settle.
      - Only nets are held; the operating point finds each block's inner
        nodes about them.
+   * - The loop at tt, 1.14 V drifted 2.07 ps before its step, where the same
+       bench met every row at 1.26 V.
+     - The divider taps of the held state were wherever the dividers,
+       leaking with no clock, had stopped. With FB low the first FB edge
+       came 1.2 ns after the kick, while the start-up lift still moved
+       VCTRL, and the model that picks the start offset does not follow
+       that first cycle.
+     - The taps are held in one fixed state (D2 low, D4, D8 and FB high),
+       so the first FB edge comes about 5 ns after the kick at both supply
+       ends.

@@ -102,22 +102,37 @@ at 0.87 to 0.98 V peak differential near 6.4 GHz. The filter's C1 is
 band that reaches 6.4 GHz at tt, slow and fast, and the planted filter
 fault (half R) now fails the bandwidth row.
 
-The oscillator comes within 0.5 MHz of its 200 ns frequency 27.5 ns after
-start-up at every corner (vco_settling attempts 1 and 2), but the vco bench
-still times its points at 4 ns and the model's ramps start at 5 ns. A vco
-bench timed at 30 ns costs about 47 CPU minutes a corner, which the
-sign-off's 320 CPU minutes cannot carry, so the settling row prints the
-error of the 4 ns timing and stands in the pending list. The loop bench's
-tuning runs are timed at 30 ns. The model's bandwidth and phase margin from
-a ramp started at 30 ns agreed with the 5 ns ramp within 0.01 MHz and 0.03°
-at tt, slow and fast (model bench runs `build/model_C` and `build/model5_C`
-outside CI).
-A cell with a 0.2 µm tail mirror, halved varactor gate resistors and a
-stronger replica feed for part a settles within 0.5 MHz by 11.5 ns at
-every corner and crossing and meets the settling row timed at 12 ns
-(`doc/attempts/vco_settling-3.rst`), but it costs 4 to 7 % of the tank
-swing and about 25 CPU minutes more in the vco bench, so it is not in the
-design yet.
+A DC operating point of the oscillator's cross-coupled pair at full supply
+need not exist for the solver: at tt with a 1.14 V supply the loop bench's
+tuning deck failed gmin and source stepping, and the transient's own
+operating point stopped on a time step too small. Every bench that starts
+the oscillator therefore starts it as the chip does. The vco and model
+benches power up from zero in every run, with the tank's kick once the
+supply is up. The loop bench first powers the whole pll up from zero under
+HOLD, with the tank held balanced by a 1 ohm bench resistor, and every
+tuning and loop run then starts from the tank, divider tap, detector and
+bias nets of that run's end, held by .ic, with VCTRL and C1 at the preset
+and the tank's kick. This is the state the chip reaches in its start-up
+wait, where the pump's mirror gates (about 19 pF) take 150 to 200 ns to
+settle after EN. The divider benches start from a held divider state and
+the flag bench from the settled lock state. The loop bench meets every
+loop row at tt with 1.14 V and with 1.26 V (section 5.2).
+
+From power-up the bias needs about 40 ns at ss, 125 °C, 1.14 V to bring the
+tank up, so the vco bench powers up once a condition, times its first point
+at 45 ns and steps the band code through the bands in the same run, each
+band timed 20 ns after its step. Its settling runs are timed at 45 ns after
+power-up and held to 200 ns, where the frequency still moves 10.5 MHz at
+tt, 28.9 MHz at slow (the bias tail) and 8.3 MHz at fast, so the settling
+row stands in the pending list. From a held start the present cell comes
+within 0.5 MHz of its 200 ns frequency 27.5 ns after the kick
+(vco_settling attempts 1 and 2). A cell with a 0.2 µm tail mirror, halved
+varactor gate resistors and a stronger replica feed for part a settles by
+11.5 ns from a held start (`doc/attempts/vco_settling-3.rst`), but it costs
+4 to 7 % of the tank swing, so it is not in the design yet. The model bench
+holds 50 ns after power-up before its first measured window and measures
+its tuning ramps on the bands that reach 6.4 GHz in the window, with every
+other band held at the hold voltage and at its window end.
 Supply pushing is about −1 GHz/V and stands in the pending list with seven
 recorded attempts, the best of which reached −320 MHz/V at tt. The output
 edge shift after a 10 mV step has three attempts of its own: the widest
@@ -135,26 +150,25 @@ wider, the first TSPC stage's output falls faster and the D2 tap is a plain
 inverter pair, so the chain divides 7.0 GHz at slow with 40 fF more on CK
 and CKB.
 
-The loop bench makes its figures in two ways. At tt one run of the whole
-pll on transistors starts 110 ps behind, locks for 52 reference cycles, and
-then takes a 300 ps step; the lock figures come from the 20 cycles before
-the step, and the agreement, correction and FB count from the 32 cycles
-after it, which hold the largest difference (cycle 6) and the overshoot
-peak (cycles 22 to 30 at the corners and crossings). At slow and fast the specification's two runs serve. A settling
-run, with the oscillator and dividers behavioural and fitted to the
-corner's own tuning runs, FB edge and VCTRL load, and every other block on
-transistors, gives the start step, the lock spread and the static error. A
-run of the whole pll on transistors, started in lock from the settling
-run's end, gives the FB count, the correction and the agreement on the
-300 ps step. The bench prints a note that names the run of each figure.
-The band comes from runs at mid-window of bands 2 to 4, side by side,
-widened one band at a time while 6.4 GHz lies outside them. The preset
-comes from three tuning runs 45 mV apart about a first guess from the
-chosen band's mid-window frequency at 800 MHz/V (the band's window ends
-give the guess instead where those runs miss 6.4 GHz), all timed at
-30 ns: C1 and the VCTRL node share the start-up lift of VCTRL, so each
-run's relaxed VCTRL is their charge-weighted mean, and the preset is the
-root of the tuning curve less that lift.
+At every corner one run of the whole pll on transistors starts 110 ps
+behind, locks for 52 reference cycles, and then takes a 300 ps step. The
+lock figures come from the 20 cycles before the step, and the agreement,
+correction and FB count from the 32 cycles after it, which hold the
+largest difference (cycle 6) and the overshoot peak (cycles 22 to 30 at the
+corners and crossings). Each run's whole pll took 23 to 28 CPU minutes of
+the bench in the runs of section 5, under the 30 minutes beyond which the
+specification lets two runs serve, so the settling and in-lock runs are
+kept only as the bench's `auto` mode. The band comes from runs at
+mid-window of bands 2 to 4, side by side, widened one band at a time while
+6.4 GHz lies outside them. The preset comes from three tuning runs 45 mV
+apart about a first guess from the chosen band's mid-window frequency at
+800 MHz/V (the band's window ends give the guess instead where those runs
+miss 6.4 GHz), all timed at 30 ns after the kick: C1 and the VCTRL node
+share the start-up lift of VCTRL, so each run's relaxed VCTRL is their
+charge-weighted mean, and the preset is the root of the tuning curve less
+that lift. The divider taps of the held state are set to one fixed state,
+D2 low and D4, D8 and FB high, so the first FB edge comes about 5 ns after
+the kick, once the start-up lift has passed.
 
 The logic bench runs the RTL in Icarus with the C bring-up code through
 ctypes and the model as the loop, on band tables written by
@@ -174,18 +188,20 @@ installs the Python packages it needs first.
 ```
 make test      # builds the bring-up library, synthesises the logic, runs the code tests
 make loop      # loop bench at one corner (CORNER=tt by default)
-make loop-corners  # whole-pll lock and step runs on transistors at slow and fast
+make loop-corners  # loop bench at ss -40 C 1.14 V and ff 125 C 1.14 V
+make loop-supply   # loop bench at tt with 1.14 V and 1.26 V
 make model     # phase-domain model with its block measurements at one corner
 make logic     # logic bench and reset test
 ```
 
 `make bench BENCH=vco CORNER=slow` runs one block bench, and `make signoff`
-runs the whole sign-off. `make loop-corners` is not part of CI. It runs the
-loop bench at slow and fast with `-D loop_mode=whole`, so that both corners
-take the whole pll on transistors as tt does, and it is run and recorded in
-section 5 before every landing that changes a block in the loop. `make behavioural` closes the loop on the
-behavioural stand-ins in `benches/behavioural/`, which no sign-off bench
-includes.
+runs the whole sign-off. `make loop-corners` and `make loop-supply` are not
+part of CI. They run the loop bench, with the whole pll on transistors as
+at every sign-off corner, at the two crossings of the specified ranges and
+at both supply ends at tt, and they are run and recorded in section 5
+before every landing that changes a block in the loop or the loop bench's
+start. `make behavioural` closes the loop on the behavioural stand-ins in
+`benches/behavioural/`, which no sign-off bench includes.
 
 ## 4 Tools
 
@@ -265,44 +281,70 @@ stop time is checked against that budget at 50 steps a VCO cycle before it
 runs, and its accepted steps are a figure with its own row. The bench
 time-outs are 55 minutes for the loop bench and 25 for the model bench.
 
-### 5.1 Whole transistor loop at slow and fast
+### 5.1 Whole transistor loop at slow and fast, and at the crossings
 
-`make loop-corners` was run five times on the cells of this landing, each
-on a clean clone. Every run and its outcome is listed below. The cells in
-the loop have not changed since run 2. Run 5 is the loop bench of this
-landing, with its band search, its first guess from the band's mid-window
-frequency and 32 cycles after the step.
+`make loop-corners` was run seven times. Runs 1 to 5 ran the whole pll at
+slow and fast, which CI now does itself, on the earlier start from a DC
+operating point. Run 6 did the same on the held-state start of this
+landing, before the model bench's power-up start was merged, and run 7 is
+today's `make loop-corners` at the two crossings, on this landing's loop
+bench. Every run and its outcome is listed below.
 
-| Run | Commit | slow | fast |
+| Run | Commit | Conditions | Outcome |
 |---|---|---|---|
-| 1 | 52aa64e | failed: the tuning runs' operating point did not converge | failed: the same |
-| 2 | 0336435 | every loop row met | stopped by the bench's 55-minute time-out, with the run at the lowest priority beside a CI run |
-| 3 | 75b135a, fast only | | stopped 21 minutes in, at 117 ns of its lock run, to give the CI run of section 2 the machine |
-| 4 | 1349364, fast only | | every loop row met |
-| 5 | cd8dffa | every loop row met | every loop row met |
+| 1 | 52aa64e | slow, fast | failed at both: the tuning runs' operating point did not converge |
+| 2 | 0336435 | slow, fast | slow met every loop row; fast stopped by the 55-minute time-out at the lowest priority beside a CI run |
+| 3 | 75b135a | fast | stopped 21 minutes in, to give a CI run the machine |
+| 4 | 1349364 | fast | every loop row met |
+| 5 | cd8dffa | slow, fast | every loop row met |
+| 6 | 24fc41c | slow, fast | every loop row met |
+| 7 | c4c1192 | ss −40 °C 1.14 V, ff 125 °C 1.14 V | every loop row met |
 
 The first run found that the oscillator group's DC operating point fails at
-fast and its transient operating point at slow. The loop bench now holds
-the output mux latches in every tuning run and takes the operating point
-from a short transient where the DC one fails. At slow, run 2 took the tt
-method: one whole-pll run on transistors that locks from a 110 ps lag for
-52 cycles and then takes the 300 ps step, followed by 52 cycles. Run 4 did
-the same at fast, with one core of its own beside the work of other runs
-(`signoff sim signoff/anchorclock.toml loop --corner fast -D
-loop_mode=whole -j 1`, 2,675 CPU seconds). Run 5 follows the step for 32
-cycles and took 24.2 minutes of wall time and 57.2 CPU minutes for both
-corners (1,584 and 1,826 CPU seconds in the benches). Their figures are
-given below.
+fast and its transient operating point at slow, and a later run found the
+same at tt with 1.14 V (section 5.2). Runs 6 and 7 took 1,399 and 1,654
+CPU seconds in the bench at slow and fast, and 1,593 and 1,549 at the cold
+and hot crossings. Their figures are given below.
 
-| Figure | slow (run 2) | fast (run 4) | slow (run 5) | fast (run 5) | Limit |
+| Figure | slow (run 6) | fast (run 6) | ss −40 °C (run 7) | ff 125 °C 1.14 V (run 7) | Limit |
 |---|---|---|---|---|---|
-| Phase error at the start (ps) | 109.76 | 108.46 | 109.78 | 108.48 | ≥ 100 |
-| Lock spread over the last 20 cycles (ps) | 1.33 | 1.38 | 1.29 | 1.47 | ≤ 5 |
-| Lock drift over those cycles (ps) | −0.58 | −0.67 | −0.56 | −0.71 | |
-| Static phase error (ps) | −4.02 | 8.87 | −4.19 | 8.94 | ±80 |
-| Supply power in lock (mW) | 13.23 | 18.46 | 13.23 | 18.46 | (limit at tt only) |
-| Model agreement on the 300 ps step (%) | 5.94 | 6.52 | 5.79 | 6.53 | ≤ 20 |
-| Correction 5 cycles after the step (%) | 34.2 | 44.0 | 34.1 | 44.0 | ≥ 10 |
+| Phase error at the start (ps) | 109.65 | 110.78 | 110.05 | 110.23 | ≥ 100 |
+| Lock spread over the last 20 cycles (ps) | 1.40 | 1.25 | 1.01 | 1.32 | ≤ 5 |
+| Lock drift over those cycles (ps) | −0.59 | −0.62 | −0.31 | −0.58 | |
+| Static phase error (ps) | −3.89 | 8.62 | −10.02 | 7.61 | ±80 |
+| Supply power in lock (mW) | 13.23 | 18.46 | 11.61 | 17.29 | (limit at tt only) |
+| Model agreement on the 300 ps step (%) | 5.78 | 6.40 | 5.69 | 8.15 | ≤ 20 |
+| Correction 5 cycles after the step (%) | 34.1 | 44.0 | 33.8 | 39.1 | ≥ 10 |
 | PHOK high in lock | 1 | 1 | 1 | 1 | 1 |
 | Tank cycles in every FB period | 32 | 32 | 32 | 32 | 32 |
-| Accepted steps | 202,290 | 199,942 | 163,687 | 161,242 | ≤ 220,000 |
+| Accepted steps | 163,843 | 162,566 | 160,271 | 165,332 | ≤ 220,000 |
+
+### 5.2 Loop at both supply ends
+
+The loop bench was run at tt with 1.14 V and 1.26 V (`make loop-supply`),
+outside CI, as the bench's start was changed. Every run and its outcome is
+listed below.
+
+| Run | Commit | 1.14 V | 1.26 V |
+|---|---|---|---|
+| a | ffb2a67 | stopped before its first run: the tuning deck's DC operating point failed gmin and source stepping, and the transient one stopped on a time step too small | not run |
+| b | 2ef9bdf with every run powered up from zero | the lock drifted 32.9 ps before the step, with the pump's mirrors still settling, so no lock figure | not run |
+| c | 2ef9bdf with every node of the held state held | tuning lost its preset while the filter's inner nodes were held too; with them left out, tuning met and the run was stopped in its lock run | stopped on a time step too small in the tuning runs |
+| d | 2ef9bdf with nets held | lock drifted −2.07 ps before the step, so no lock figure | every loop row met |
+| e | 24fc41c | every loop row met, but no agreement (the model's decks then failed at 1.14 V) | not run |
+| f | 0523116 | every loop row met | every loop row met |
+
+Run f, on this landing's loop bench and model, gave the figures below. Its
+bench took 1,617 and 1,731 CPU seconds.
+
+| Figure | 1.14 V | 1.26 V | Limit |
+|---|---|---|---|
+| Phase error at the start (ps) | 109.94 | 110.02 | ≥ 100 |
+| Lock spread over the last 20 cycles (ps) | 1.61 | 1.11 | ≤ 5 |
+| Static phase error (ps) | −5.93 | 2.22 | ±80 |
+| Supply power in lock (mW) | 14.05 | 17.56 | ≤ 36 |
+| Model agreement on the 300 ps step (%) | 6.48 | 6.43 | ≤ 20 |
+| Correction 5 cycles after the step (%) | 34.7 | 38.5 | ≥ 10 |
+| PHOK high in lock | 1 | 1 | 1 |
+| Tank cycles in every FB period | 32 | 32 | 32 |
+| Accepted steps | 170,518 | 171,164 | ≤ 220,000 |
