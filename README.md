@@ -40,56 +40,62 @@ failures (`failures.rst`).
 ## 2 Results
 
 Every figure below comes from one run, the sign-off of `.ci/run` on a clean
-clone at commit acb6122 (`signoff run signoff/anchorclock.toml`), unless a row
+clone at commit 600cd23 (`signoff run signoff/anchorclock.toml`), unless a row
 names another, and says whether it comes from the schematic (transistor
 netlists with the kit's junction areas and estimated wire loads) or the
 model. Nothing is drawn or extracted yet. Mismatch rows use 12 samples with
 signoff's seeds and give mean ±3σ. The table lists every locked row and the
 project's own rows with a limit. The project's reported rows (KVCO, FB
 rise, drive amplitudes, VCTRL load) are in signoff's own table of the same
-run.
+run. The model bench prints the worst bandwidth of each corner, and the
+other end of each range is from its runs `final_tt`, `final_slow` and
+`final_fast` at commit 79d5223, outside CI.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| VCO lowest frequency | ≤ 6.24 GHz | 5.878 | 5.910 | 5.853 | schematic | met |
-| VCO highest frequency | ≥ 6.56 GHz | 6.983 | 7.129 | 6.851 | schematic | met |
-| Least band overlap | ≥ 20 % | 65.9 | 60.8 | 70.0 | schematic | met |
+| VCO lowest frequency | ≤ 6.24 GHz | 5.860 | 5.898 | 5.831 | schematic | met |
+| VCO highest frequency | ≥ 6.56 GHz | 6.936 | 7.104 | 6.787 | schematic | met |
+| Least band overlap | ≥ 20 % | 65.3 | 59.3 | 68.4 | schematic | met |
 | Dead band points at −40 °C, 1.14 V | 0 | 0 | 0 | 0 | schematic | met |
-| Reach past 6.4 GHz after −40 ↔ 125 °C, at 1.14 V | ≥ 0 MHz | 80.2 | 24.9 | 108.4 | schematic | met |
-| Frequency change from the bench's 4 ns timing to 200 ns | ≤ 0.5 MHz | 34.8 | 18.5 | 44.9 | schematic | missed |
-| Supply pushing, ±30 mV at mid-window | ±150 MHz/V | −1004 | −1005 | −888 | schematic | missed |
-| Output edge shift after a 10 mV supply step | ≤ 6 ps | 52.5 | 64.7 | 42.9 | model | missed |
+| Reach past 6.4 GHz after −40 ↔ 125 °C, at 1.14 V | ≥ 0 MHz | 93.9 | 10.4 | 45.7 | schematic | met |
+| Frequency change from the timing point to 200 ns | ≤ 0.5 MHz | 10.5 | 28.9 | 8.3 | schematic | missed |
+| Supply pushing, ±30 mV at the hold point | ±150 MHz/V | −1005 | −1006 | −921 | schematic | missed |
+| Output edge shift after a 10 mV supply step | ≤ 6 ps | 50.0 | 58.2 | 42.3 | model | missed |
 | First TSPC highest input | ≥ 7.0 GHz | 10 | 7 | 12 (grid end) | schematic | met |
 | First TSPC lowest input | ≤ 5.8 GHz | 1.0 (grid end) | 1.0 (grid end) | 1.0 (grid end) | schematic | met |
-| Extra CK and CKB load at 6.4 and 7.0 GHz | ≥ 20 fF | 60 (list end) | 40 | 60 (list end) | schematic | met |
+| Extra CK and CKB load at 6.4 and 7.0 GHz | ≥ 20 fF | 60 (list end) | 60 (list end) | 60 (list end) | schematic | met |
 | Division at 0.8 of the tank drive | 1 | 1 | 1 | 1 | schematic | met |
-| 3.2 GHz duty, mean ±3σ | 45 to 55 % | 45.2 to 55.8 | 7 of 12 samples | 47.4 to 52.6 | schematic | missed |
+| 3.2 GHz duty, mean ±3σ | 45 to 55 % | 45.2 to 55.9 | 7 of 12 samples | 47.4 to 52.6 | schematic | missed |
 | div4, div2 and FBH rates, also at 1.14 V, −40 and 125 °C | 200, 100, 100 MHz | exact | exact | exact | schematic | met |
-| Narrowest CLKOUT pulse while OE or SEL steps (none where the drive leaves its amplitude window) | ≥ 156 ps | none | none | 153.2 | schematic | missed |
+| Narrowest CLKOUT pulse while OE or SEL steps | ≥ 156 ps | 145.0 | none | 153.2 | schematic | missed |
 | Static phase error, mean ±3σ | ±80 ps | −46.0 to 65.8 | −65.2 to 74.8 | −17.9 to 56.5 | schematic | met |
-| Cycle after FB leads by 300 ps or 1 ns, mean ±3σ | ±80 ps | −27.8 to 11.4 | −36.3 to 15.0 | −23.1 to 15.0 | schematic | met |
-| Phase flag threshold, mean ±3σ | 80 to 300 ps | 152.0 to 166.6 | 214.0 to 232.4 | 111.7 to 122.1 | schematic | met |
+| Cycle after FB leads by 300 ps or 1 ns, mean ±3σ | ±80 ps | −27.8 to 11.4 | −36.3 to 13.5 | −23.0 to 15.0 | schematic | met |
+| Phase flag threshold, mean ±3σ | 80 to 300 ps | 152.0 to 166.6 | 213.9 to 232.8 | 111.5 to 122.5 | schematic | met |
 | Flag held at 73 ps, clear at 300 ps and under HOLD, every sample | 1 | 1 | 1 | 1 | schematic | met |
 | VCTRL drift under HOLD | ±5 mV | 0.31 | 0.37 | −0.26 | schematic | met |
-| Bias, tank, held VCTRL settled after EN | ≤ 1706 ns | 31, 22, 1022 | 51, 38, 1268 | 33, 11, 816 | schematic | met |
-| Bandwidth over the window | 2.4 to 5.6 MHz | 3.32 to 4.65 | 2.74 to 4.32 | 3.16 to 4.91 | model | met |
-| Phase margin, worst window point | ≥ 55° | 58.7 | 59.5 | 57.8 | model | met |
-| Lock from reset, search included | ≤ 20 µs | 17.43 | 17.43 | 17.43 | model and RTL | met |
+| Bias, tank, held VCTRL settled after EN | ≤ 1706 ns | 31, 22, 1022 | 51, 38, 1267 | 33, 11, 816 | schematic | met |
+| Bandwidth over the window | 2.4 to 5.6 MHz | 3.32 to 4.68 | 2.75 to 4.34 | 3.28 to 4.93 | model | met |
+| Phase margin, worst window point | ≥ 55° | 58.5 | 59.3 | 57.7 | model | met |
+| Lock from reset, search included | ≤ 20 µs | 17.45 | 17.45 | 17.45 | model and RTL | met |
 | Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | none | | | model | not built |
 | Reference spur (stretch) | ≤ −45 dBc | none | none | none | model | not built |
 | Area estimate (reported) | none | none | none | none | model | not built |
-| Phase error at the start of the loop run | ≥ 100 ps | 108.5 | 107.9 | 107.7 | schematic | met |
-| Lock, spread over the last 20 cycles (rows lock_typical and lock_corners) | ≤ 5 ps | 1.33 | 0.13 | 0.25 | schematic | met |
-| Loop's own static phase error | ±80 ps | 3.75 | −0.19 | 7.61 | schematic | met |
+| Phase error at the start of the loop run | ≥ 100 ps | 110.0 | 109.7 | 110.8 | schematic | met |
+| Lock, spread over the last 20 cycles (rows lock_typical and lock_corners) | ≤ 5 ps | 1.14 | 1.40 | 1.25 | schematic | met |
+| Loop's own static phase error | ±80 ps | 3.33 | −3.89 | 8.62 | schematic | met |
 | PHOK high in lock before the step | 1 | 1 | 1 | 1 | schematic | met |
 | Supply power in lock | ≤ 36 mW | 15.78 | | | schematic | met |
-| Model against transistors after a 300 ps step | ≤ 20 % | 6.21 | 5.25 | 6.19 | both | met |
+| Model against transistors after a 300 ps step | ≤ 20 % | 6.19 | 5.91 | 6.46 | both | met |
 | Tank cycles in every FB period of the whole-pll run | 32 | 32 | 32 | 32 | schematic | met |
-| Correction 5 cycles after the step | ≥ 10 % | 40.6 | 34.3 | 44.1 | schematic | met |
-| Accepted steps of the whole-pll run | ≤ 220,000 | 168,807 | 121,183 | 119,003 | schematic | met |
-| Logic bench failures (65 cases) | 0 | 0 | | | RTL, C and model | met |
+| Correction 5 cycles after the step | ≥ 10 % | 40.6 | 34.1 | 44.0 | schematic | met |
+| Accepted steps of the whole-pll run | ≤ 220,000 | 170,109 | 163,843 | 162,566 | schematic | met |
+| Logic bench failures (85 cases) | 0 | 0 | | | RTL, C and model | met |
 | Unknown outputs and registers after reset | 0 | 0 | | | RTL | met |
 | Logic flow: setup slack, hold slack, routing violations | ≥ 0 ns, ≥ 0 ns, 0 | none | | | flow | not built |
+
+At slow 5 of the 12 duty samples give no figure, because CLKOUT misses full
+swing, so the duty row prints nothing there, and at slow the runt bench
+prints no width for the same reason in its OE part.
 
 The oscillator (band plan, `doc/band_plan.rst`) splits its varactor into
 three parts whose diode-connected replica biases sit on taps at 0.64, 0.40
@@ -225,56 +231,49 @@ each corner in the CI run of section 2, largest first, with the planted
 faults on their own lines. The CPU was read from every simulator and script
 process of the run, grouped by its run folder, every 3 seconds.
 
-| Bench | tt | slow | fast | Total |
-|---|---|---|---|---|
-| loop | 29.1 | 24.4 | 28.2 | 81.7 |
-| model | 12.9 | 11.8 | 12.8 | 37.5 |
-| vco | 11.1 | 10.9 | 11.6 | 33.5 |
-| model with fault lpf_half_r | 10.6 | 9.9 | 10.2 | 30.7 |
-| divbuf | 8.0 | 9.2 | 9.1 | 26.2 |
-| tspc | 9.0 | 5.8 | 9.9 | 24.6 |
-| pfdcp | 7.1 | 7.2 | 7.5 | 21.8 |
-| phflag | 5.5 | 5.6 | 5.6 | 16.6 |
-| outmux_runt | 2.4 | 2.2 | 2.6 | 7.3 |
-| vctrl | 2.3 | 2.2 | 2.5 | 7.0 |
-| startup | 2.4 | 1.8 | 2.3 | 6.5 |
-| starthold | 1.0 | 0.9 | 0.9 | 2.8 |
-| logic | 1.7 |  |  | 1.7 |
-| divs | 0.6 | 0.6 | 0.6 | 1.7 |
-| logic with fault logic_no_neighbour | 1.7 |  |  | 1.7 |
-| divs with fault div2_slave_phase | 0.2 | 0.2 | 0.2 | 0.7 |
-| hold | 0.2 | 0.2 | 0.2 | 0.5 |
+| Bench | tt | slow | fast | Total | Freed against acb6122 |
+|---|---|---|---|---|---|
+| loop | 28.9 | 26.1 | 30.1 | 85.1 | −3.4 |
+| vco | 14.1 | 12.7 | 15.0 | 41.7 | −8.2 |
+| model | 11.3 | 10.1 | 12.2 | 33.7 | 3.8 |
+| model with fault lpf_half_r | 10.4 | 9.4 | 11.2 | 30.9 | −0.2 |
+| pfdcp | 6.9 | 6.3 | 6.9 | 20.0 | 1.8 |
+| divbuf | 5.3 | 5.3 | 5.5 | 16.1 | 10.1 |
+| vctrl | 2.5 | 2.3 | 2.6 | 7.5 | −0.5 |
+| outmux_runt | 2.5 | 2.3 | 2.5 | 7.2 | 0.1 |
+| tspc | 2.4 | 1.9 | 2.7 | 6.9 | 17.7 |
+| startup | 2.1 | 1.7 | 2.2 | 6.0 | 0.5 |
+| phflag | 1.5 | 1.3 | 1.6 | 4.4 | 12.2 |
+| starthold | 0.9 | 0.9 | 0.9 | 2.7 | 0.1 |
+| logic | 2.2 |  |  | 2.2 | −0.5 |
+| logic with fault logic_no_neighbour | 2.0 |  |  | 2.0 | −0.3 |
+| divs | 0.6 | 0.6 | 0.5 | 1.8 | −0.1 |
+| divs with fault div2_slave_phase | 0.2 | 0.2 | 0.2 | 0.6 | 0.1 |
+| hold | 0.2 | 0.2 | 0.2 | 0.6 | −0.1 |
 
 The whole CI run (`bash .ci/run` on a clean clone with no HOME, at commit
-acb6122) ended in SIGNOFF OPEN with exit 0: every failing item stands in
+600cd23) ended in SIGNOFF OPEN with exit 0: every failing item stands in
 `signoff/pending`, and the three planted faults each failed their row. It
-took 51.2 minutes of wall time and 309.7 CPU minutes (18,414 s user and
-167 s system). Its critical path is the tt loop bench, which signoff
-starts about 13 minutes in, after the block benches of the locked rows'
-order, and which took about 26 minutes. The planted faults run after every
-bench and took about 10 minutes more.
+took 57.5 minutes of wall time and 276.7 CPU minutes (16,414 s user and
+187 s system), against 51.2 minutes and 309.7 CPU minutes at acb6122. The
+sampled processes above add up to 270.4 CPU minutes. For its first
+18 minutes the `make loop-corners` run of section 5.1 shared the machine
+with it. The spec benches took 35.6 minutes and the planted faults 20.9
+more, because the model bench's filter fault now runs one oscillator
+session after another at each corner where it ran two decks at once.
 
-The run before it, at commit 6d4f529, took 53.0 minutes but 336.6 CPU
-minutes. For about ten minutes 15 to 22 ngspice then ran on the 8 cores,
-because the model bench ran four tuning decks at once at each corner beside
-the loop bench's tuning runs, and benches that had not changed took 14 to
-18 % more CPU than before. The model bench now runs two decks at once, and
-the loop bench takes its first guess from the band's mid-window frequency
-instead of two more runs at the window ends. Against the run at 75b135a
-(62.8 minutes, 325.0 CPU minutes), the loop bench starts its band runs from
-bands 2 to 4 side by side and widens only as needed, runs 32 cycles after
-the step instead of 52 and keeps device-internal nodes out of its node
-guesses, and the model bench holds its VCTRL load runs 30 ns instead of
-50 ns. The flag bench now runs at slow and fast as well (11 CPU minutes).
-
-The vco bench is timed at 4 ns. Timed at 30 ns, where the present
-oscillator has settled, it took about 15.6 CPU minutes a condition and 47 a
-corner (`doc/attempts/vco_settling-2.rst`), and timed at 12 ns with the
-faster-settling cell of settling attempt 3 about 25 CPU minutes more over
-the three corners. Its settling and pushing runs are made at each corner's
-own condition only (`settling = 0` on the crossings of its rows), which
-saves about 10 CPU minutes a corner. The divbuf bench starts each run from
-a held divider state.
+The run frees 33 CPU minutes, short of the 70 that the drawn divider, the
+noise model and the flow are expected to need, and above the 250 CPU
+minutes asked of this landing, so that budget stays open. The flag bench
+starts its threshold runs from the settled lock state with one compared
+cycle each, and the tspc and divbuf benches start from a held divider state
+and judge one D8 period (32 CPU minutes freed together). The power-up start
+cost what it saved in the vco and model benches: the vco bench powers up
+once a condition but holds its three settling runs from power-up to 200 ns,
+and the model bench holds 50 ns after power-up before each measured window.
+The loop bench runs the whole pll at slow and fast as well as at tt, which
+cost 3.4 CPU minutes more than the specification's two runs there, with the
+power-up run of its held state.
 
 Each transistor loop run is held by count to 220,000 accepted steps: its
 stop time is checked against that budget at 50 steps a VCO cycle before it
