@@ -707,7 +707,9 @@ that closes each.
        state, the divider benches from a held divider state with one
        judged D8 period, and the vco bench powers up once a condition.
        The model bench's power-up start costs what its old start saved, so
-       the bench and its filter fault cost as before.
+       the bench and its filter fault cost as before. The CI run at
+       600cd23 took 276.7 CPU minutes against 309.7, so 33 are freed and
+       the 250 asked of this work are not met yet.
      - The clean-clone CI run and its CPU table in the README.
 
 10 Fourth review: logic, model and loop bench

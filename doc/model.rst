@@ -31,7 +31,7 @@ the widest UP or DN pulse that closed in it or was still open at its end (UP,
 FB late, positive). The phase flag PHOK is high while that error lies under
 ``phase_flag_s`` of the loop parameters. The model bench sets it to the
 mean threshold that the phflag bench measured at the corner (159.3 ps at tt,
-222.4 ps at slow and 116.7 ps at fast, 12 mismatch samples each). Under HOLD the error
+223.3 ps at slow and 117.0 ps at fast, 12 mismatch samples each). Under HOLD the error
 and the flag keep their last values, as the cell does. A static phase error
 can be given to a run (``offset_s``) as a constant pump current of Icp times
 the offset over the period, which the loop balances with detector pulses of
@@ -53,21 +53,24 @@ header, and ``set num_threads=1``.
        switch pair held on
      - bias, cp, cpamp
    * - f(VCTRL), bands 0 to 7
-     - VCTRL held at 0.15 V for 5 ns, then ramped to 1.00 V and back
-       over 13 ns each way by a source through 1 kohm, with the filter
-       returned to the source, trap at 3.125 ps (50 steps of a 6.4 GHz
-       cycle). Each table point (0.30 to 0.85 V in 50 mV steps) is the
-       mean of two straight-line fits of cycle frequency on the cycle's
-       gate-referred VCTRL within 30 mV, one on the way up and one on the
-       way down. Two runs of four bands go side by side.
+     - One oscillator session powered up from zero, held 50 ns, then every
+       band held at the hold voltage, and each band that reaches 6.4 GHz in
+       the window ramped from 0.15 V to 1.00 V and back over 13 ns each way
+       by a source through 1 kohm, with the filter returned to the source,
+       trap at 3.125 ps (50 steps of a 6.4 GHz cycle). Each table point
+       (0.30 to 0.85 V in 50 mV steps) is the mean of two straight-line
+       fits of cycle frequency on the cycle's gate-referred VCTRL within
+       30 mV, one on the way up and one on the way down. The other bands
+       enter the table with their held points.
      - bias, vco, coil, lpf, divchain, div4, outmux, the loop's wire loads
    * - N
      - FB period over the mean tank period, in the same runs, on the band
        nearest 6.4 GHz at mid-window
      - as above
    * - VCTRL load beside the filter
-     - charge through a 20 mV VCTRL step, read at the same tank phase, at
-       0.35, 0.575 and 0.80 V, oscillator running
+     - charge through 20 mV VCTRL steps, read at the same tank phase, at
+       0.35, 0.575 and 0.80 V in one run powered up from zero, the first
+       step 70 ns after power-up, oscillator running
      - bias, cp (idle), vhold (off), vco, coil, vcobuf, tspc_div2
    * - R, C1, C2 drawn
      - AC admittance of lpf from 1 kHz to 10 GHz, fitted to R in series
@@ -80,11 +83,13 @@ header, and ``set num_threads=1``.
 The ramp drags the AC-coupled varactor gates along, by about 1 ns times the
 ramp rate, and the start-up pulls them down for some 20 ns. The tuning runs
 therefore write the mean of the two varactor gates, and each cycle's VCTRL
-is taken less the gates' shift from their operating point. The gate
-resistors carry no DC, so the operating point is the settled gate bias, and
+is taken less the gates' shift from their bias in the latest held window,
+which from power-up takes the place of the operating point. The gate
+resistors carry no DC, so that is the settled gate bias, and
 the table is the curve that the loop sees at its own speed. At tt the up and
 down fits then differ by at most 10 to 15 MHz instead of 77 to 105 MHz, and
-their mean removes the rest. Runs of 50 ns at a fixed VCTRL on band 4 at tt,
+their mean removes the rest. The comparison below was made with the
+earlier start from a DC operating point. Runs of 50 ns at a fixed VCTRL on band 4 at tt,
 settled within 0.03 MHz, are compared with the table below. The earlier
 table, from 36 ns ramps referred to VCTRL alone, is given beside it.
 
