@@ -100,8 +100,8 @@ prints no width for the same reason in its OE part.
 The oscillator (band plan, `doc/band_plan.rst`) splits its varactor into
 three parts whose diode-connected replica biases sit on taps at 0.64, 0.40
 and 0.10 VDD, so their C-V steps spread over the window and KVCO stays at
-529 to 888 MHz/V over the window on every band that reaches 6.4 GHz at tt,
-slow and fast (model bench). Both nodes of every bank switch are pulled up through 50 kohm, which
+509 to 872 MHz/V over the window on every band that reaches 6.4 GHz at tt,
+slow and fast (vco bench). Both nodes of every bank switch are pulled up through 50 kohm, which
 removed a 100 ns start-up tail, and the tail mirror of 100:1 holds the tank
 at 0.87 to 0.98 V peak differential near 6.4 GHz. The filter's C1 is
 24 pF. Bandwidth and phase margin are met at every window point of every
