@@ -307,7 +307,6 @@ def relaxed_lift(settled, c1, c2):
 # VCTRL and C1 at the preset, and the tank's kick.
 def held_deck(vdd):
     """The whole pll powered up from zero under HOLD, tank held balanced."""
-    rise = model_blocks.SUPPLY_RISE
     return preamble("power-up under HOLD") + f"""
 {model_blocks.power_up(vdd)}vref  ref   0 0
 xpll  ref en hold b0 b1 b2 icp0 icp1 sel0 sel1 oe clkout clk100 fbh phok vdd 0 pll
@@ -544,7 +543,7 @@ ikick 0 xpll.tp pulse(0 {KICK} {KICK_AT} 10p 10p 20p)
 
 
 def initial_conditions(held, preset):
-    """The held state of the power-up run, every node of the pll held by .ic,
+    """The tank, tap, detector and bias nets of the held state held by .ic,
     and the preset on VCTRL and C1. HOLD is asserted at the operating point,
     as in the power-up run, and released at once."""
     vctrl, c1 = preset
