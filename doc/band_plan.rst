@@ -13,7 +13,10 @@ tries, and keeps the band whose count is nearest TARGET. The loop then tunes
 inside the 0.35 to 0.80 V window. The band is not searched again when the
 temperature changes, so a band chosen at -40 C must still reach 6.4 GHz
 inside the window at 125 C, and the other way round, at every process
-corner.
+corner. This holds only at the supply at which the band was searched: a
+supply change after the search moves the band by the supply pushing of
+section 8 and can leave 6.4 GHz outside the window, so the search must run
+again after the supply moves. With AUTO set, the loss of lock restarts it.
 
 The varactor is split into three parts. Each part is AC-coupled to the tank
 and its gates are biased by a diode-connected replica whose source sits on

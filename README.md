@@ -57,7 +57,7 @@ other end of each range is from its runs `final_tt`, `final_slow` and
 | VCO highest frequency | ≥ 6.56 GHz | 6.936 | 7.104 | 6.787 | schematic | met |
 | Least band overlap | ≥ 20 % | 65.3 | 59.3 | 68.4 | schematic | met |
 | Dead band points at −40 °C, 1.14 V | 0 | 0 | 0 | 0 | schematic | met |
-| Reach past 6.4 GHz after −40 ↔ 125 °C, at 1.14 V | ≥ 0 MHz | 93.9 | 10.4 | 45.7 | schematic | met |
+| Reach past 6.4 GHz after −40 ↔ 125 °C, at 1.14 V, the supply of the search | ≥ 0 MHz | 93.9 | 10.4 | 45.7 | schematic | met |
 | Frequency change from the timing point to 200 ns | ≤ 0.5 MHz | 10.5 | 28.9 | 8.3 | schematic | missed |
 | Supply pushing, ±30 mV at the hold point | ±150 MHz/V | −1005 | −1006 | −921 | schematic | missed |
 | Output edge shift after a 10 mV supply step | ≤ 6 ps | 50.0 | 58.2 | 42.3 | model | missed |
@@ -140,8 +140,13 @@ holds 50 ns after power-up before its first measured window and measures
 its tuning ramps on the bands that reach 6.4 GHz in the window, with every
 other band held at the hold voltage and at its window end.
 Supply pushing is about −1 GHz/V and stands in the pending list with seven
-recorded attempts, the best of which reached −320 MHz/V at tt. The output
-edge shift after a 10 mV step has three attempts of its own: the widest
+recorded attempts, the best of which reached −320 MHz/V at tt. A searched
+band therefore holds over temperature only at the supply of its search, and
+the reach row takes both the bands either side of 6.4 GHz and their
+temperature move at 1.14 V, so it is measured at the supply of the search:
+after a supply move 6.4 GHz can lie outside the window, so the search must
+run again, which the loss of lock starts when AUTO is set. The output edge
+shift after a 10 mV step has three attempts of its own: the widest
 loop that the bandwidth and phase margin rows allow still needs pushing
 under 126 MHz/V at slow (`doc/attempts/supply_step_edge-3.rst`).
 
