@@ -744,3 +744,12 @@ make room for the drawn divider and the noise model.
      - The taps are held in one fixed state (D2 low, D4, D8 and FB high),
        so the first FB edge comes about 5 ns after the kick at both supply
        ends.
+   * - The model bench gave no value at any corner in a CI run at commit
+       42c47a8 on a machine that needed 1.8 times the CPU of the run at
+       600cd23, and the sign-off failed.
+     - Its 25-minute time-out was about twice its wall time on the machine
+       of the run at 600cd23, and the loop bench's 55 minutes left 3 to
+       spare on the slower one.
+     - The time-outs are 55 minutes for the model bench and 110 for the
+       loop bench, guards against a hung run only; the loop runs stay held
+       by accepted steps.

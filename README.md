@@ -283,7 +283,21 @@ power-up run of its held state.
 Each transistor loop run is held by count to 220,000 accepted steps: its
 stop time is checked against that budget at 50 steps a VCO cycle before it
 runs, and its accepted steps are a figure with its own row. The bench
-time-outs are 55 minutes for the loop bench and 25 for the model bench.
+time-outs are 110 minutes for the loop bench and 55 for the model bench.
+They only guard against a hung run and are sized for a machine twice as
+slow as the one of the table above.
+
+A CI run at commit 42c47a8, whose benches are those of 600cd23, on
+another machine took 112.5 minutes of wall time and 502.9 CPU minutes
+(29,869 s user and 304 s system), 1.8 times the CPU of the table's run,
+and ended in SIGNOFF FAIL. The model bench ran past its 25-minute time-out
+of then at every corner before it printed, so the bandwidth, phase margin,
+lock time and supply step rows gave no value, and the filter fault could
+catch nothing. The model bench
+took 1,167 CPU seconds at tt under the filter fault in the same run, and
+the loop bench 52 minutes of wall time at fast, 3 under its time-out of
+then. The 60 minutes and 320 CPU minutes above are not met on such a
+machine.
 
 ### 5.1 Whole transistor loop at slow and fast, and at the crossings
 
