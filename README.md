@@ -296,8 +296,15 @@ lock time and supply step rows gave no value, and the filter fault could
 catch nothing. The model bench
 took 1,167 CPU seconds at tt under the filter fault in the same run, and
 the loop bench 52 minutes of wall time at fast, 3 under its time-out of
-then. The 60 minutes and 320 CPU minutes above are not met on such a
-machine.
+then. The CI run at commit 0edc9a3, with the time-outs above, on the same
+slower machine ended in SIGNOFF OPEN with exit 0: every failing item
+stands in `signoff/pending` and the three planted faults each failed their
+row. It took 105.4 minutes of wall time and 510.9 CPU minutes (30,357 s
+user and 298 s system); the spec benches took 63.6 minutes and the faults
+40.1. Its sampled CPU minutes at tt, slow and fast were 55.4, 49.7 and
+58.2 for the loop bench, 21.4, 20.1 and 23.1 for the model bench and 19.6,
+18.0 and 21.5 for the model bench under the filter fault. The 60 minutes
+and 320 CPU minutes above are not met on such a machine.
 
 ### 5.1 Whole transistor loop at slow and fast, and at the crossings
 
