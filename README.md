@@ -293,10 +293,9 @@ another machine took 112.5 minutes of wall time and 502.9 CPU minutes
 and ended in SIGNOFF FAIL. The model bench ran past its 25-minute time-out
 of then at every corner before it printed, so the bandwidth, phase margin,
 lock time and supply step rows gave no value, and the filter fault could
-catch nothing. The model bench
-took 1,167 CPU seconds at tt under the filter fault in the same run, and
-the loop bench 52 minutes of wall time at fast, 3 under its time-out of
-then. The CI run at commit 0edc9a3, with the time-outs above, on the same
+catch nothing. The model bench took 1,167 CPU seconds at tt under the
+filter fault in the same run, and the loop bench 52 minutes of wall time
+at fast, 3 under its time-out of then. The CI run at commit 0edc9a3, with the time-outs above, on the same
 slower machine ended in SIGNOFF OPEN with exit 0: every failing item
 stands in `signoff/pending` and the three planted faults each failed their
 row. It took 105.4 minutes of wall time and 510.9 CPU minutes (30,357 s
